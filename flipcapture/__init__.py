@@ -1,0 +1,1 @@
+"""flipcapture standard-cell library tools."""

@@ -1,0 +1,198 @@
+# encoding: UTF-8
+# flipcapture row template: the numbers of doc/template.rst and the helpers every cell macro uses.
+
+module Flipcapture
+
+  # Template numbers, nm
+  SITE = 480
+  HEIGHT = 5040
+  TRACK = 420
+  VSS_RAIL = [-220, 220]
+  VDD_RAIL = [4820, 5260]
+  VREF_RAIL = [2400, 2640]
+  NWELL = [2520, 5480]
+  NWELL_OVERHANG = 240
+  PSD = [2520, 4740]
+  NMOS_BAND = [600, 2210]
+  PMOS_BAND = [2830, 4440]
+  PIN_TRACKS = [2, 3, 4, 5, 7, 8, 9, 10]
+  KEEPOUT = { "Activ" => 105, "GatPoly" => 90, "Metal1" => 90, "Metal2" => 105 }
+
+  LAYERS = {
+    "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "nSD" => [7, 0],
+    "Metal1" => [8, 0], "Metal1.pin" => [8, 2], "Metal1.text" => [8, 25],
+    "Metal2" => [10, 0], "Metal2.pin" => [10, 2], "Metal2.text" => [10, 25],
+    "pSD" => [14, 0], "Via1" => [19, 0], "NWell" => [31, 0], "nBuLay" => [32, 0],
+    "prBoundary" => [189, 4]
+  }
+
+  # Contact and via sizes, nm
+  CONT = 160
+  CONT_SPACE = 180
+  POLY_ENCLOSURE = 70
+  M1_ENDCAP = 50
+  VIA1 = 190
+  VIA1_ENCLOSURE = 10
+  VIA1_ENDCAP = 50
+
+  class BuildError < RuntimeError
+  end
+
+  def self.track_y(k)
+    k * TRACK
+  end
+
+  def self.m2_track_x(j)
+    j * SITE
+  end
+
+  # One cell under construction
+  class Cell
+    attr_reader :layout, :top, :name, :width, :source
+
+    def initialize(name, sites, source)
+      @name = name
+      @sites = sites
+      @width = sites * SITE
+      @source = source
+      @layout = RBA::Layout.new
+      @layout.dbu = 0.001
+      @layout.technology_name = "sg13g2"
+      @top = @layout.create_cell(name)
+      @layers = {}
+      @devices = []
+      @library = RBA::Library.library_by_name("SG13_dev")
+      fail_build("the kit's PCell library SG13_dev is not loaded (KLAYOUT_PATH)") unless @library
+    end
+
+    def fail_build(message)
+      raise BuildError, "#{@name} (#{@source}): #{message}"
+    end
+
+    def layer(key)
+      spec = LAYERS[key] or fail_build("unknown layer #{key}")
+      @layers[key] ||= @layout.layer(spec[0], spec[1])
+    end
+
+    def box(key, x1, y1, x2, y2)
+      x1, x2 = [x1, x2].minmax
+      y1, y2 = [y1, y2].minmax
+      fail_build("empty #{key} box at #{x1},#{y1}") if x1 == x2 || y1 == y2
+      @top.shapes(layer(key)).insert(RBA::Box.new(x1, y1, x2, y2))
+    end
+
+    def label(key, text, x, y)
+      @top.shapes(layer(key)).insert(RBA::Text.new(text, RBA::Trans.new(x, y)))
+    end
+
+    # Rails, wells and implant bands
+    def rails
+      box("Metal1", 0, VSS_RAIL[0], @width, VSS_RAIL[1])
+      box("Metal1", 0, VDD_RAIL[0], @width, VDD_RAIL[1])
+      box("Metal1", 0, VREF_RAIL[0], @width, VREF_RAIL[1])
+      pin("VSS", 0, VSS_RAIL[0], @width, VSS_RAIL[1])
+      pin("VDD", 0, VDD_RAIL[0], @width, VDD_RAIL[1])
+      pin("VREF", 0, VREF_RAIL[0], @width, VREF_RAIL[1])
+    end
+
+    def wells(psd_top = PSD[1])
+      box("NWell", -NWELL_OVERHANG, NWELL[0], @width + NWELL_OVERHANG, NWELL[1])
+      box("pSD", 0, PSD[0], @width, psd_top)
+    end
+
+    def boundary
+      box("prBoundary", 0, 0, @width, HEIGHT)
+    end
+
+    # A pin rectangle on Metal1 with its label at the centre
+    def pin(name, x1, y1, x2, y2)
+      box("Metal1.pin", x1, y1, x2, y2)
+      label("Metal1.text", name, (x1 + x2) / 2, (y1 + y2) / 2)
+    end
+
+    # Metal1 pin on a pin track, from x1 to x2, 0.16 um wide unless told
+    def track_pin(name, track, x1, x2, half = 80)
+      fail_build("pin #{name} on track #{track}, which is no pin track") unless PIN_TRACKS.include?(track)
+      y = Flipcapture.track_y(track)
+      box("Metal1", x1, y - half, x2, y + half)
+      pin(name, x1, y - half, x2, y + half)
+    end
+
+    # A kit PCell, placed with its origin at (x, y)
+    def device(kind, params, x, y, rotation = 0, mirror = false)
+      strings = {}
+      params.each { |key, value| strings[key.to_s] = value.to_s }
+      sub = @layout.create_cell(kind, "SG13_dev", strings)
+      fail_build("PCell #{kind} #{strings} could not be made") unless sub
+      if sub.bbox.empty?
+        fail_build("PCell #{kind} #{strings} has an empty bounding box")
+      end
+      trans = RBA::Trans.new(rotation, mirror, x, y)
+      instance = @top.insert(RBA::CellInstArray.new(sub.cell_index, trans))
+      @devices << [kind, strings, instance]
+      sub.bbox.transformed(trans)
+    end
+
+    # Contact on poly with its Metal1 pad, centred at (x, y)
+    def poly_contact(x, y, metal = true)
+      h = CONT / 2
+      box("Cont", x - h, y - h, x + h, y + h)
+      e = h + POLY_ENCLOSURE
+      box("GatPoly", x - e, y - e, x + e, y + e)
+      box("Metal1", x - h, y - h - M1_ENDCAP, x + h, y + h + M1_ENDCAP) if metal
+    end
+
+    # Via1 with Metal1 and Metal2 pads, centred at (x, y); endcaps vertical on Metal1, horizontal on Metal2
+    def via1(x, y)
+      h = VIA1 / 2
+      box("Via1", x - h, y - h, x + h, y + h)
+      box("Metal1", x - h - VIA1_ENCLOSURE, y - h - VIA1_ENDCAP, x + h + VIA1_ENCLOSURE, y + h + VIA1_ENDCAP)
+      box("Metal2", x - h - VIA1_ENDCAP, y - h - VIA1_ENCLOSURE, x + h + VIA1_ENDCAP, y + h + VIA1_ENCLOSURE)
+    end
+
+    # Keep-out at the left and right edges; rails and wells are allowed through
+    def check_keepouts
+      flat = RBA::Region.new
+      KEEPOUT.each do |key, distance|
+        region = RBA::Region.new(@top.begin_shapes_rec(layer(key)))
+        if key == "Metal1"
+          rails = RBA::Region.new
+          [VSS_RAIL, VDD_RAIL, VREF_RAIL].each { |y1, y2| rails.insert(RBA::Box.new(0, y1, @width, y2)) }
+          region -= rails
+        end
+        zone = RBA::Region.new
+        zone.insert(RBA::Box.new(-10_000, -10_000, distance, HEIGHT + 10_000))
+        zone.insert(RBA::Box.new(@width - distance, -10_000, @width + 10_000, HEIGHT + 10_000))
+        bad = region & zone
+        fail_build("#{key} inside the #{distance} nm side keep-out at #{bad.bbox}") unless bad.is_empty?
+      end
+    end
+
+    def check_devices
+      @devices.each do |kind, strings, instance|
+        if instance.bbox.empty?
+          fail_build("PCell #{kind} #{strings} was drawn empty")
+        end
+      end
+    end
+
+    def write(path)
+      boundary
+      check_devices
+      check_keepouts
+      @layout.write(path)
+      puts "#{@name}: #{@width / 1000.0} x #{HEIGHT / 1000.0} um written to #{path}"
+    end
+  end
+
+  # Macro entry: $out comes from klayout -rd out=PATH
+  def self.build(name, sites, source)
+    out = $out or raise BuildError, "#{name} (#{source}): no output path given (-rd out=...)"
+    cell = Cell.new(name, sites, source)
+    yield cell
+    cell.write(out)
+  rescue BuildError => error
+    $stderr.puts "error: #{error.message}"
+    exit 1
+  end
+end
