@@ -40,10 +40,13 @@ def read_cell(path, cell_name):
     return layout, cell
 
 
-def region(layout, cell, layer):
+def region(layout, cell, layer, own=False):
+    """Shapes on layer flattened through cell, or only cell's own shapes if own is set."""
     index = layout.find_layer(*layer)
     if index is None:
         return db.Region()
+    if own:
+        return db.Region(cell.shapes(index))
     return db.Region(cell.begin_shapes_rec(index))
 
 

@@ -58,7 +58,9 @@ def find_ports(layout, cell):
         raise GdsError("shape on Metal2 pin (%d/%d), ports must be on Metal1" % gdsread.METAL2_PIN)
 
     metal = gdsread.pieces(gdsread.region(layout, cell, gdsread.METAL1))
-    pins = gdsread.pieces(gdsread.region(layout, cell, gdsread.METAL1_PIN))
+    # The kit's tap PCells draw unlabelled Metal1 pin shapes of their own, so ports are
+    # taken from the pin rectangles of the top cell only.
+    pins = gdsread.pieces(gdsread.region(layout, cell, gdsread.METAL1_PIN, own=True))
     metal_region = db.Region(metal)
 
     ports = {}

@@ -1,8 +1,11 @@
 """Tests of the LEF abstract writer on small cells drawn here."""
 
+import os
+
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from flipcapture import gdsread, lef, library
 
 TEST_CELL = "rx_test_1"
@@ -163,6 +166,70 @@ def test_pin_pieces_merged(tmp_path, test_cell):
     assert (1.1, 2.8) in points
 
 
+# The kit's ntap1 draws a Metal1 pin shape of its own, with no label, away from the rails.
+def test_device_pins_ignored(tmp_path, test_cell):
+    drawing = full_cell()
+    tie = drawing.layout.create_cell("ntap1")
+    tie.shapes(drawing.layer(gdsread.METAL1)).insert(db.Box(180, 130, 340, 390))
+    tie.shapes(drawing.layer(gdsread.METAL1_PIN)).insert(db.Box(180, 130, 340, 390))
+    drawing.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(460, 3530)))
+    drawing.box(gdsread.METAL1, 640, 3660, 800, 4820)
+    gds = drawing.write(tmp_path / "cell.gds")
+    output = tmp_path / "cell.lef"
+
+    assert lef.main([str(gds), "--cell", TEST_CELL, "-o", str(output)]) == 0
+    [(kind, points)] = parse_lef(output.read_text())["pins"]["VDD"]["layers"]["Metal1"]
+    assert kind == "POLYGON"
+    assert (0.64, 3.66) in points
+
+
+def covered(shapes, x, y):
+    point = db.DPoint(x, y)
+    for kind, values in shapes:
+        if kind == "RECT":
+            polygon = db.DPolygon(db.DBox(*values))
+        else:
+            polygon = db.DPolygon([db.DPoint(px, py) for px, py in values])
+        if polygon.inside(point):
+            return True
+    return False
+
+
+# tap_1's ptap1 draws Metal1 from 0.13 to 0.39 um, partly above the VSS rail. A LEF with the
+# rail alone left that metal under no PIN or OBS, and signoff's lef check failed on it.
+def test_tie_metal_in_rail_pin(tmp_path):
+    drawing = Drawing(name="tap_1", sites=6)
+    drawing.rails()
+    tie = drawing.layout.create_cell("ptap1")
+    tie.shapes(drawing.layer(gdsread.METAL1)).insert(db.Box(180, 20, 1020, 280))
+    drawing.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(840, 110)))
+    gds = drawing.write(tmp_path / "tap_1.gds")
+    output = tmp_path / "tap_1.lef"
+
+    assert lef.main([str(gds), "--cell", "tap_1", "-o", str(output)]) == 0
+    macro = parse_lef(output.read_text())
+    vss = macro["pins"]["VSS"]["layers"]["Metal1"]
+    assert covered(vss, 1.19, 0.305)
+    assert covered(vss, 1.69, 0.305)
+    assert not covered(vss, 1.19, 0.45)
+    assert "Metal1" not in macro["obs"]
+
+
+def test_ring_obstruction(tmp_path, test_cell):
+    drawing = full_cell()
+    ring = db.Polygon(db.Box(100, 3000, 600, 4500))
+    ring.insert_hole(db.Box(200, 3200, 500, 4000))
+    drawing.cell.shapes(drawing.layer(gdsread.METAL1)).insert(ring)
+    gds = drawing.write(tmp_path / "cell.gds")
+    output = tmp_path / "cell.lef"
+
+    assert lef.main([str(gds), "--cell", TEST_CELL, "-o", str(output)]) == 0
+    shapes = parse_lef(output.read_text())["obs"]["Metal1"]
+    assert all(kind == "RECT" for kind, _ in shapes)
+    area = sum((x2 - x1) * (y2 - y1) for _, (x1, y1, x2, y2) in shapes)
+    assert area == pytest.approx(0.2 * 0.9 + 0.5 * 1.5 - 0.3 * 0.8)
+
+
 def test_command_line_tap(tmp_path, run_module):
     drawing = Drawing(name="tap_1", sites=6)
     drawing.rails()
@@ -310,3 +377,11 @@ def test_cell_not_in_library(tmp_path, capsys):
     gds = drawing.write(tmp_path / "cell.gds")
     assert lef.main([str(gds), "--cell", "nocell_1", "-o", str(tmp_path / "cell.lef")]) == 1
     assert "lef: nocell_1 in %s: cell is not listed in flipcapture/library.py" % gds in capsys.readouterr().err
+
+
+def test_committed_tap_covers_tie_metal():
+    with open(os.path.join(ROOT, "cells", "tap_1", "tap_1.lef")) as handle:
+        macro = parse_lef(handle.read())
+    vss = macro["pins"]["VSS"]["layers"]["Metal1"]
+    assert covered(vss, 1.19, 0.305)
+    assert covered(vss, 1.69, 0.305)

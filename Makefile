@@ -1,0 +1,60 @@
+# flipcapture: layout, abstracts, extraction and sign-off
+
+CELLS := tap_1
+CONFIG := signoff/flipcapture.toml
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= python3
+
+# The kit's PCells are registered by KLayout's autorun macros, which -zz runs and -b skips.
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all views gds lef extract lef-commit signoff test pytest kit clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: views
+	$(MAKE) signoff
+
+views: gds lef extract
+
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	@test -d "$(KIT)/libs.tech/klayout" || { echo "error: the kit ihp-sg13g2 is missing from PDK_ROOT ($(PDK_ROOT))"; exit 1; }
+
+build/gds/%.gds: $$(wildcard cells/$$*/$$*.rb) layout/template.rb | kit
+	@test -r cells/$*/$*.rb || { echo "error: $*: no readable layout macro cells/$*/$*.rb"; exit 1; }
+	@mkdir -p $(@D)
+	klayout -zz -r cells/$*/$*.rb -rd out=$@
+	@test -s $@ || { echo "error: $* ($<) wrote no GDS"; exit 1; }
+
+build/lef/%.lef: build/gds/%.gds flipcapture/lef.py flipcapture/gdsread.py flipcapture/library.py
+	$(PYTHON) -m flipcapture.lef $< --cell $* -o $@
+
+build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/$$*/$$*.spice) $(CONFIG) | kit
+	@test -r cells/$*/$*.spice || { echo "error: $*: no readable schematic cells/$*/$*.spice"; exit 1; }
+	signoff extract $(CONFIG) $*
+	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
+
+lef-commit: $(LEF)
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+signoff: | kit
+	signoff run $(CONFIG)
+
+pytest: views
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/try/abutment && klayout -b -r /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=/work/main/build/signoff/try/abutment/checked.gds -rd report=/work/main/build/signoff/try/abutment/back.lyrdb -rd top_cell=checked -rd topcell=checked -rd thr=1 -rd threads=1 -rd run_mode=flat -rd log=/dev/null -rd no_recommended=false -rd no_feol=true

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/try/drc && klayout -b -r /opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc -rd input=/work/main/build/signoff/try/drc/checked.gds -rd report=/work/main/build/signoff/try/drc/extra.lyrdb -rd top_cell=checked -rd topcell=checked -rd thr=1 -rd threads=1 -rd run_mode=flat -rd log=/dev/null -rd no_recommended=false

@@ -1,0 +1,47 @@
+# flipcapture
+
+flipcapture is a small standard-cell library for IHP SG13G2 that receives single-ended, small-swing lines against one shared reference and registers them at 1.2 V CMOS levels. Its receivers are the compensated circuits of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), re-sized for the kit's low-voltage devices, and every receiver has a sleep pin that leaves it drawing only leakage. They share one row template with inverters, a buffer, a tie cell, taps, fillers and flip-flops, so that a block of receivers and a scan chain can be placed and routed by OpenROAD.
+
+Today the library holds tap_1. The cells still to come, and every figure not met yet, are listed in signoff/pending.
+
+## Building and checking
+
+    make          # every view, then signoff run
+    make test     # pytest, then signoff run
+
+Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
+
+`make` needs nothing set beforehand except PDK_ROOT, which must hold ihp-sg13g2. It stops at once when the kit is missing. Views can also be made one kind at a time:
+
+| Target | Makes |
+| --- | --- |
+| `make gds` | build/gds/CELL.gds from cells/CELL/CELL.rb |
+| `make lef` | build/lef/CELL.lef from the GDS |
+| `make extract` | build/extracted/CELL.spice through `signoff extract` |
+| `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
+
+Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| signoff | the project's sign-off (drc, abutment, lvs, pex, lef, original and the specification rows) and `signoff extract` |
+| KLayout 0.30 | layout macros, run as `klayout -zz -r` |
+| Magic, Netgen, ngspice | called by signoff |
+| GNU make, patch | the build and the planted faults |
+| Python 3.11 with pytest and klayout (PyPI) | the LEF writer, the geometry test and the tests |
+
+The characteriser will add numpy and liberty-parser when it comes.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| cells/CELL/ | layout macro, schematic, LEF and Verilog of one cell |
+| layout/template.rb | the row template's numbers and the helpers every macro uses |
+| lef/ | flipcapture_site.lef |
+| flipcapture/ | the Python package (LEF writer, geometry test) |
+| signoff/ | flipcapture.toml, flipcapture.limits.toml and pending |
+| tests/ | pytest tests, with our own inputs in cases/ and files from elsewhere in fixtures/ |
+| doc/ | template.rst and design_review.rst |
