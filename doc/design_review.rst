@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading added R13 to R18. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R1
+     - Constraint tables of 5 x 5 for four flip-flops at two corners need about 19,000 transient runs, some 68 min on 8 cores for constraints alone.
+     - critical
+     - Constraint tables of 3 x 3, each bisection bracketed from its neighbour, several staggered flop copies per deck. CI held to 60 min on 8 cores and 110 min on 2.
+     - The timed runs in doc/ci_budget.rst, which come with the characteriser. Open.
+   * - R2
+     - With the planning sizes the stage gain at the trip point is 12.4 at typ and 11.3 at slow, against at least 15 and 10.
+     - serious
+     - The gain rows stay. The pair is lengthened to 0.26 um and the loads to about 1 um as the first step of sizing.
+     - Rows ``dmc_gain_typ`` and ``dmc_gain_slow`` and their .ac cross-check, with the sizing issue. Open.
+   * - R3
+     - The offset budget used one device's sigma. A pair difference has the square root of 2 times that, and the kit's dl term adds 4.5 to 12.7 mV, so the total reaches 35 to 43 mV.
+     - serious
+     - Threshold shift of 3 sigma of the difference, and a conductance change from factuo, dw and dl combined. The 35 mV row stays.
+     - Rows ``dmc_total_offset_*``, the offset split benches and a hand calculation of one pair's sigma, with the sizing issue. Open.
+   * - R4
+     - The supply current is 78.7 uA at tt, 1.32 V and 107 uA at ff, 1.32 V, -40 C, against one 60 uA row.
+     - serious
+     - The fast condition gets its own 120 uA row, and the current is also reported at VREF +- 100 mV.
+     - Rows ``dmc_supply_*``, including ``dmc_supply_hotfast``. The fast library corner is not added yet. Open.
+   * - R5
+     - The delay cross-check compared signoff's VREF +- 100 mV arc with the paper's 300 mV step, which differ by 22 to 37 % on the rising edge.
+     - serious
+     - The Liberty arc is compared with a bench at the Liberty drive within 5 %, and the 300 mV delay is a datasheet figure only.
+     - The delay cross-check test of the characteriser. Open.
+   * - R6
+     - OpenROAD's tapcell staggers taps in alternate rows, so there are no tap columns and LU.b breaks near row starts.
+     - serious
+     - The floorplan script places tap_1 at both row ends and every 60 sites, aligned. tap_1 has no Metal2.
+     - ``signoff run --early`` and drc and lvs of the routed block, with capture8. tap_1 without Metal2 is drawn. Open.
+   * - R7
+     - At ss, 1.08 V, -40 C the planning cell falls in 2.18 ns at 100 mV, against 0.86 ns at 125 C, so a 125 C slow view is optimistic.
+     - serious
+     - The library is specified from -40 C to 125 C. Slow rows run at both temperatures, with their own limits at -40 C.
+     - The ``*_slow_cold`` rows, and the cold Liberty corner after capture8. Open.
+   * - R8
+     - The flow buffers input ports by default, so each rx_in would pass through buf_2 first, which draws current near VREF and moves the threshold.
+     - serious
+     - DONT_BUFFER_PORTS = 1, dont_touch on the receivers, their analog nets and the clock buffers.
+     - The final-netlist test and its planted buffer, with capture8. Open.
+   * - R9
+     - Asleep, the direct-drive cell's N1 follows A and Q2 conducts from the park into VREF, 2.7 uA at slow with A 300 mV above VREF.
+     - serious
+     - One header per load, and an NMOS clamping N1 to VSS in sleep.
+     - Rows ``dd_sleep_*`` with their input search, with rx_dd_sl_1. Open.
+   * - R10
+     - One VREF net at VDD/2 put the direct-drive receiver on the wrong reference, where Y reaches only 0.19 V.
+     - serious
+     - capture8 gets vref_lo and rx_lo_in on a row of its own, and each row's rail is assigned to one net.
+     - LVS of the routed block and the final-netlist test, with capture8 and rx_dd_sl_1. Open.
+   * - R11
+     - Three planned checks could not fail: a Kirchhoff sum, a recompute that walked the Liberty under test, and a settling time with no crossing.
+     - serious
+     - Sleep current against signoff's leakage and a gear transient, states listed from each cell's function, and a settling run that fails without a crossing.
+     - The leakage recompute tests and faults, and the settling test, with the characteriser. Open.
+   * - R12
+     - With the sleep gate contact removed, signoff's extraction refuses the layout, so the sleep row would crash rather than catch it.
+     - minor
+     - The fault's entry fails lvs.
+     - The ``sleep_contact_removed`` fault, with the rx_dmc_sl_1 layout. Open.
+   * - R13
+     - At ss, -40 C and VREF = 0.44 V the NMOS pair draws 1 uA and falls in 16 ns at 100 mV, and wider pairs do not bring it under 12 ns.
+     - critical
+     - QCS headroom is reported, not required. The sizing study reports the lowest VREF at which every row holds and tries a parallel PMOS pair. The VREF range row stays.
+     - Rows ``dmc_vref_range_*`` and the low-VREF study, with the sizing issue. Open.
+   * - R14
+     - At mos_ff, 1.32 V, 125 C the planning cell leaks 35 to 38 nA asleep, while every typ and slow row passes.
+     - serious
+     - A hot fast condition with 30 nA at the worst input, and sleep devices sized against it.
+     - Row ``dmc_sleep_hotfast`` on the hotfast corner of signoff/flipcapture.limits.toml. No bench yet. Open.
+   * - R15
+     - At slow, -40 C a 50 mV input against 35 mV of offset leaves 15 mV of drive, and the planning cell needs 4.1 ns, or 22.5 ns at the low VREF end, while STA assumes the 100 mV arc.
+     - serious
+     - A delay row at 50 mV with the total offset against the input, and capture8's SDC adds its excess over the arc.
+     - Rows ``dmc_delay50_offset_*``, and capture8's SDC check. Open.
+   * - R16
+     - Seven receivers switching together put about 2.3 fC into VREF, 12 mV on 200 fF, close to the 15 mV margin of an eighth input at 50 mV.
+     - serious
+     - A transient on capture8's extracted netlist with seven inputs stepping and the eighth at 50 mV less the total offset, through the datasheet's source impedance.
+     - The reference-kick bench of capture8. Open.
+   * - R17
+     - At hot fast with A = VREF the planning cell draws 133 to 137 uA, against the fast limit of 120 uA.
+     - serious
+     - The supply row is judged at hot fast with the fast limit from the first receiver bench.
+     - Row ``dmc_supply_hotfast``. No bench yet. Open.
+   * - R18
+     - One row with at = {temp = [-40, 125]} has one limit, so either the cold item fails its own column or the 125 C row is eased by a factor of two.
+     - serious
+     - A figure whose limit differs between the two slow temperatures is two rows.
+     - signoff/flipcapture.limits.toml, where every delay and wake-up figure has a ``_slow_hot`` and a ``_slow_cold`` row. Done.
