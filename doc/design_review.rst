@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading added R13 to R18. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
+Three readers went through the plan before any design work and found R1 to R12, and a second reading added R13 to R18. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,30 @@ The plan was reviewed before any design work, and a second reading added R13 to 
      - serious
      - A figure whose limit differs between the two slow temperatures is two rows.
      - signoff/flipcapture.limits.toml, where every delay and wake-up figure has a ``_slow_hot`` and a ``_slow_cold`` row. Done.
+
+Cases from the second reading, run on the planning schematic
+-----------------------------------------------------------
+
+Four cases of the second reading were run on the planning schematic, one short simulation each, with the decks in ``benches/planning`` (``sh benches/planning/run_all.sh``). All four held for the plan, so each is kept as rows of our own configuration. None of the parts concerned is built yet, so the rule sits in the rows and the case stays on the pending list until the part's own bench judges it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Case
+     - What the planning schematic does
+     - Rule, rows and state
+   * - 1. Sleep current where leakage is worst (R14)
+     - Asleep at mos_ff, 1.32 V, 125 C it draws 37.7 nA at the worst input (A = VREF + 300 mV). The output inverter takes 16.6 nA, the sleep inverter 8.5 nA and QSL 12.3 nA, with 0.88 V across QSL. At ss, 125 C it draws 1.00 nA and at typ 0.137 nA.
+     - The receiver's sleep current is judged at hot fast with the specification's 30 nA at the worst input, and the sleep devices and both inverters are sized against it from the first cell. Row ``dmc_sleep_hotfast`` on the hotfast corner. Open until the sizing issue's bench.
+   * - 2. A legal 50 mV input with the full offset is slower than the Liberty arc (R15)
+     - At ss, 1.08 V, -40 C with 15 mV of net drive it rises in 3.80 ns and falls in 4.10 ns at VREF = 0.54 V, against 1.14 and 2.18 ns at 100 mV. At VREF = 0.44 V it needs 17.3 and 22.5 ns.
+     - The offset-loaded delay is a row at each column, and capture8's SDC adds its excess over the arc at the edge of the stated VREF window to each rx_in's input delay. Rows ``dmc_delay50_offset_*``. Open, and the SDC comes with capture8.
+   * - 3. The NMOS pair has no headroom at the low VREF end when cold (R13)
+     - At ss, 1.08 V, -40 C and VREF = 0.44 V it draws 1.19 uA with 2.2 mV across QCS and falls in 16.7 ns at 100 mV. A pair of 16 or 32 fingers falls in 13.7 or 12.3 ns.
+     - Before layout, the sizing issue shows a schematic against every row at slow, -40 C and VDD/2 - 0.1 V, or lists each missed row with its three best attempts, and tries a PMOS pair in parallel. Rows ``dmc_delay100_slow_cold`` and ``dmc_vref_range_slow``. Open.
+   * - 4. The receivers' own kick into VREF (R16)
+     - Seven receivers stepping together put a net 2.35 fC into a 200 fF VREF at typ (1.01 fC at ss, -40 C). Through 1 kOhm and 10 kOhm the peak excursion is 14 to 19 mV, at or above the 15 mV margin. The eighth output, held at 15 mV against the step, moved by at most 50 mV and never switched.
+     - capture8's reference gets a transient on its extracted netlist with seven inputs stepping and the eighth at 50 mV less the total offset, in both directions, through the datasheet's source impedance, and the eighth output must stay correct. Open, with capture8.
+
+The source impedance of the reference is not stated yet, so case 4 was run at 1 kOhm and 10 kOhm. The datasheet must state it before capture8's run can judge the case.

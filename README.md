@@ -42,6 +42,7 @@ The characteriser will add numpy and liberty-parser when it comes.
 | layout/template.rb | the row template's numbers and the helpers every macro uses |
 | lef/ | flipcapture_site.lef |
 | flipcapture/ | the Python package (LEF writer, geometry test) |
+| benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
 | signoff/ | flipcapture.toml, flipcapture.limits.toml and pending |
 | tests/ | pytest tests, with our own inputs in cases/ and files from elsewhere in fixtures/ |
 | doc/ | template.rst and design_review.rst |
