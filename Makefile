@@ -34,7 +34,7 @@ build/gds/%.gds: $$(wildcard cells/$$*/$$*.rb) layout/template.rb | kit
 	@test -r cells/$*/$*.rb || { echo "error: $*: no readable layout macro cells/$*/$*.rb"; exit 1; }
 	@mkdir -p $(@D)
 	klayout -zz -r cells/$*/$*.rb -rd out=$@
-	@test -s $@ || { echo "error: $* ($<) wrote no GDS"; exit 1; }
+	@test -s $@ || { echo "error: $* (cells/$*/$*.rb) wrote no GDS"; exit 1; }
 
 build/lef/%.lef: build/gds/%.gds flipcapture/lef.py flipcapture/gdsread.py flipcapture/library.py
 	$(PYTHON) -m flipcapture.lef $< --cell $* -o $@
