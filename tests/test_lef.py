@@ -114,6 +114,14 @@ def microns(*coordinates):
     return tuple(round(c * gdsread.DBU, 3) for c in coordinates)
 
 
+def abstract(drawing, tmp_path, cell=TEST_CELL):
+    """Write the drawing's LEF through the command entry and read it back."""
+    gds = drawing.write(tmp_path / "cell.gds")
+    output = tmp_path / "cell.lef"
+    assert lef.main([str(gds), "--cell", cell, "-o", str(output)]) == 0
+    return parse_lef(output.read_text())
+
+
 def test_macro(tmp_path, test_cell):
     gds = full_cell().write(tmp_path / "cell.gds")
     output = tmp_path / "cell.lef"
@@ -157,11 +165,7 @@ def test_pin_pieces_merged(tmp_path, test_cell):
     drawing = full_cell()
     drawing.box(gdsread.METAL1, 1000, 2940, 1240, 3300)
     drawing.box(gdsread.METAL1, 1100, 2800, 1240, 3000)
-    gds = drawing.write(tmp_path / "cell.gds")
-    output = tmp_path / "cell.lef"
-
-    assert lef.main([str(gds), "--cell", TEST_CELL, "-o", str(output)]) == 0
-    [(kind, points)] = parse_lef(output.read_text())["pins"]["Y"]["layers"]["Metal1"]
+    [(kind, points)] = abstract(drawing, tmp_path)["pins"]["Y"]["layers"]["Metal1"]
     assert kind == "POLYGON"
     assert (1.1, 2.8) in points
 
@@ -174,11 +178,7 @@ def test_device_pins_ignored(tmp_path, test_cell):
     tie.shapes(drawing.layer(gdsread.METAL1_PIN)).insert(db.Box(180, 130, 340, 390))
     drawing.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(460, 3530)))
     drawing.box(gdsread.METAL1, 640, 3660, 800, 4820)
-    gds = drawing.write(tmp_path / "cell.gds")
-    output = tmp_path / "cell.lef"
-
-    assert lef.main([str(gds), "--cell", TEST_CELL, "-o", str(output)]) == 0
-    [(kind, points)] = parse_lef(output.read_text())["pins"]["VDD"]["layers"]["Metal1"]
+    [(kind, points)] = abstract(drawing, tmp_path)["pins"]["VDD"]["layers"]["Metal1"]
     assert kind == "POLYGON"
     assert (0.64, 3.66) in points
 
@@ -203,11 +203,7 @@ def test_tie_metal_in_rail_pin(tmp_path):
     tie = drawing.layout.create_cell("ptap1")
     tie.shapes(drawing.layer(gdsread.METAL1)).insert(db.Box(180, 20, 1020, 280))
     drawing.cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(840, 110)))
-    gds = drawing.write(tmp_path / "tap_1.gds")
-    output = tmp_path / "tap_1.lef"
-
-    assert lef.main([str(gds), "--cell", "tap_1", "-o", str(output)]) == 0
-    macro = parse_lef(output.read_text())
+    macro = abstract(drawing, tmp_path, "tap_1")
     vss = macro["pins"]["VSS"]["layers"]["Metal1"]
     assert covered(vss, 1.19, 0.305)
     assert covered(vss, 1.69, 0.305)
@@ -220,11 +216,7 @@ def test_ring_obstruction(tmp_path, test_cell):
     ring = db.Polygon(db.Box(100, 3000, 600, 4500))
     ring.insert_hole(db.Box(200, 3200, 500, 4000))
     drawing.cell.shapes(drawing.layer(gdsread.METAL1)).insert(ring)
-    gds = drawing.write(tmp_path / "cell.gds")
-    output = tmp_path / "cell.lef"
-
-    assert lef.main([str(gds), "--cell", TEST_CELL, "-o", str(output)]) == 0
-    shapes = parse_lef(output.read_text())["obs"]["Metal1"]
+    shapes = abstract(drawing, tmp_path)["obs"]["Metal1"]
     assert all(kind == "RECT" for kind, _ in shapes)
     area = sum((x2 - x1) * (y2 - y1) for _, (x1, y1, x2, y2) in shapes)
     assert area == pytest.approx(0.2 * 0.9 + 0.5 * 1.5 - 0.3 * 0.8)
