@@ -8,9 +8,9 @@ from conftest import ROOT
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 
 
-def make(*args, **env):
+def make(*args, directory=ROOT, **env):
     return subprocess.run(
-        ["make", "--no-print-directory", "-C", ROOT, *args],
+        ["make", "--no-print-directory", "-C", str(directory), *args],
         env=dict(os.environ, **env), capture_output=True, text=True, timeout=120,
     )
 
@@ -43,10 +43,7 @@ def test_missing_schematic(tmp_path):
     os.utime(tmp_path / "build/gds/x_1.gds", (2e9, 2e9))
     (tmp_path / "Makefile").write_text(open(os.path.join(ROOT, "Makefile")).read())
 
-    result = subprocess.run(
-        ["make", "--no-print-directory", "-C", str(tmp_path), "build/extracted/x_1.spice"],
-        capture_output=True, text=True, timeout=120,
-    )
+    result = make("build/extracted/x_1.spice", directory=tmp_path)
     assert result.returncode != 0
     assert "x_1: no readable schematic cells/x_1/x_1.spice" in result.stdout
 
