@@ -36,5 +36,6 @@ meas dc idd_minus100_ua find supply at=$minus100
 meas dc idd_plus100_ua find supply at=$plus100
 let offset_mv = 1e3*(trip - $vref_v)
 print offset_mv gain
+echo "rx_dmc_dc finished"
 .endc
 .end

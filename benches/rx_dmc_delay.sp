@@ -25,7 +25,7 @@ alterparam start=-0.3
 alterparam stop=0.1
 alterparam vos=0
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran rise100 trig v(apin) val=$vref_v rise=1 targ v(y) val=$half rise=1
 let delay100_ns = 1e9*rise100
 let rise100_ns = delay100_ns
@@ -34,7 +34,7 @@ print rise100_ns delay100_ns
 alterparam start=0.3
 alterparam stop=-0.1
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran fall100 trig v(apin) val=$vref_v fall=1 targ v(y) val=$half fall=1
 let delay100_ns = 1e9*fall100
 let fall100_ns = delay100_ns
@@ -44,7 +44,7 @@ print fall100_ns delay100_ns
 alterparam start=-0.3
 alterparam stop=0.05
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran rise50 trig v(apin) val=$vref_v rise=1 targ v(y) val=$half rise=1
 let delay50_ns = 1e9*rise50
 let rise50_ns = delay50_ns
@@ -53,7 +53,7 @@ print rise50_ns delay50_ns
 alterparam start=0.3
 alterparam stop=-0.05
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran fall50 trig v(apin) val=$vref_v fall=1 targ v(y) val=$half fall=1
 let delay50_ns = 1e9*fall50
 let fall50_ns = delay50_ns
@@ -64,7 +64,7 @@ alterparam start=-0.3
 alterparam stop=0.05
 alterparam vos=-0.035
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran rise50_offset trig v(apin) val=$vref_v rise=1 targ v(y) val=$half rise=1
 let delay50_offset_ns = 1e9*rise50_offset
 let rise50_offset_ns = delay50_offset_ns
@@ -74,10 +74,11 @@ alterparam start=0.3
 alterparam stop=-0.05
 alterparam vos=0.035
 reset
-tran 1p 41n 0 5p
+tran 2p 21n 0 10p
 meas tran fall50_offset trig v(apin) val=$vref_v fall=1 targ v(y) val=$half fall=1
 let delay50_offset_ns = 1e9*fall50_offset
 let fall50_offset_ns = delay50_offset_ns
 print fall50_offset_ns delay50_offset_ns
+echo "rx_dmc_delay finished"
 .endc
 .end

@@ -19,8 +19,9 @@ dc va $lo $hi 0.01
 let supply = -1e9*i(vdd)
 meas dc sleep_na max supply
 meas dc sleep_input_v max_at supply
-meas dc y_sleep_mv max v(y)
-let y_sleep_mv = 1e3*y_sleep_mv
+meas dc y_sleep max v(y)
+let y_sleep_mv = 1e3*y_sleep
 print sleep_na y_sleep_mv
+echo "rx_dmc_sleep finished"
 .endc
 .end

@@ -20,5 +20,6 @@ let mirror_na = 1e9*(@n.xdut.xq1l.nsg13_lv_pmos[ids] + @n.xdut.xq2l.nsg13_lv_pmo
 let sleep_switch_na = 1e9*@n.xdut.xqsl.nsg13_lv_nmos[ids]
 let device_sum_na = sleep_inverter_na + output_inverter_na + park_na + mirror_na
 print sleep_na sleep_inverter_na output_inverter_na park_na mirror_na sleep_switch_na device_sum_na
+echo "rx_dmc_sleep_split finished"
 .endc
 .end

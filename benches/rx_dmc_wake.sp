@@ -17,18 +17,19 @@ op
 let half = v(vdd)/2
 set half = $&half
 
-tran 1p 31n 0 5p
-meas tran y_asleep_mv find v(y) at=11n
+tran 2p 31n 0 10p
+meas tran y_asleep find v(y) at=11n
 meas tran wake trig v(sleep) val=$half fall=1 targ v(y) val=$half rise=1 td=11n
 let wake_ns = 1e9*wake
-let y_asleep_mv = 1e3*y_asleep_mv
+let y_asleep_mv = 1e3*y_asleep
 print wake_ns y_asleep_mv
 
 alterparam amp=-0.1
 reset
-tran 1p 31n 0 5p
-meas tran y_glitch_mv max v(y) from=11n to=31n
-let y_glitch_mv = 1e3*y_glitch_mv
+tran 2p 31n 0 10p
+meas tran y_glitch max v(y) from=11n to=31n
+let y_glitch_mv = 1e3*y_glitch
 print y_glitch_mv
+echo "rx_dmc_wake finished"
 .endc
 .end

@@ -46,20 +46,20 @@ def test_device_missing():
 # ngspice output
 
 def test_op_read():
-    values = offset_budget.read_printed(case("op_good.log"), OP_KEYS)
+    values = offset_budget.read_printed(case("op_good.out"), OP_KEYS)
     assert values["@n.xdut.xq1.nsg13_lv_nmos[gm]"] == pytest.approx(2.714671e-4)
     assert values["@n.xdut.xq2l.nsg13_lv_pmos[ids]"] == pytest.approx(1.558665e-5)
 
 
 def test_op_error_line():
     with pytest.raises(BudgetError, match="Error: no such vector"):
-        offset_budget.read_printed(case("op_error.log"), OP_KEYS)
+        offset_budget.read_printed(case("op_error.out"), OP_KEYS)
 
 
 # The log stops inside the last number, which would still read as 1.5586.
 def test_op_truncated():
     with pytest.raises(BudgetError, match="stops before"):
-        offset_budget.read_printed(case("op_truncated.log"), OP_KEYS)
+        offset_budget.read_printed(case("op_truncated.out"), OP_KEYS)
 
 
 # formulas
