@@ -1,6 +1,6 @@
 rx_dmc_sl_1 supply current asleep, split by device
 * Needs the schematic (signoff sim --schematic), because it reads device currents.
-* A sits 300 mV above VREF, the worst input of the sleep bench at every corner run so far.
+* A sits 300 mV above VREF, the sleep bench's worst input at hotfast, typ and slow at 125 C.
 .param vref={vdd/2+dvref}
 
 vdd VDD 0 {vdd}

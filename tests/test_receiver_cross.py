@@ -34,3 +34,13 @@ def test_sleep_current_against_device_sum(tmp_path):
     swept = run_deck("rx_dmc_sleep", os.path.join(ROOT, "benches", "rx_dmc_sleep.sp"), 100,
                      str(tmp_path / "sweep"), header("ff", 1.32, 125), SCHEMATIC)
     assert swept.figures["sleep_na"][0] == pytest.approx(total, rel=0.02)
+
+
+@pytest.mark.parametrize("stub, worst_input", [("falling", -0.3), ("rising", 0.3)])
+def test_sleep_bench_takes_the_worst_input(tmp_path, stub, worst_input):
+    netlist = os.path.join(ROOT, "tests", "cases", "sleep_worst", stub + ".spice")
+    result = run_deck("rx_dmc_sleep", os.path.join(ROOT, "benches", "rx_dmc_sleep.sp"), 0,
+                      str(tmp_path), header("tt", 1.2, 25), netlist)
+    vref = 0.6
+    current_na = 10 * (1.5 - (vref + worst_input)) if stub == "falling" else 10 * (vref + worst_input)
+    assert result.figures["sleep_na"][0] == pytest.approx(current_na, rel=1e-3)
