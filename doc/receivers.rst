@@ -1,0 +1,418 @@
+Receivers
+=========
+
+rx_dmc_sl_1
+-----------
+
+rx_dmc_sl_1 is the double-mirror-compensated receiver of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), sized for the kit's low-voltage devices. The input A drives Q2 on the N2 side of an NMOS pair and VREF drives Q1 on the diode side. N1 drives both the mirror load Q2L and the current source QCS, so a rise of A pulls N2 down through both, and the output inverter turns the low N2 into a high Y. Asleep, QSL opens the tail, QPK holds N2 at VDD and Y is low.
+
+The schematic is ``cells/rx_dmc_sl_1/rx_dmc_sl_1.spice``. W is the total width over all fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - Drain, gate, source
+     - W (um)
+     - L (um)
+     - Fingers
+   * - XQ1
+     - sg13_lv_nmos
+     - N1, VREF, TAIL
+     - 8.0
+     - 0.50
+     - 8
+   * - XQ2
+     - sg13_lv_nmos
+     - N2, A, TAIL
+     - 8.0
+     - 0.50
+     - 8
+   * - XQ1L
+     - sg13_lv_pmos
+     - N1, N1, VDD
+     - 2.0
+     - 0.50
+     - 2
+   * - XQ2L
+     - sg13_lv_pmos
+     - N2, N1, VDD
+     - 2.0
+     - 0.50
+     - 2
+   * - XQCS
+     - sg13_lv_nmos
+     - TAIL, N1, CS
+     - 2.0
+     - 0.26
+     - 2
+   * - XQSL
+     - sg13_lv_nmos
+     - CS, SLEEP_B, VSS
+     - 2.0
+     - 0.13
+     - 2
+   * - XQPK
+     - sg13_lv_pmos
+     - N2, SLEEP_B, VDD
+     - 0.3
+     - 0.13
+     - 1
+   * - XN (output inverter)
+     - sg13_lv_nmos
+     - Y, N2, VSS
+     - 0.3
+     - 0.13
+     - 1
+   * - XP (output inverter)
+     - sg13_lv_pmos
+     - Y, N2, VDD
+     - 1.5
+     - 0.18
+     - 1
+   * - XSN (sleep inverter)
+     - sg13_lv_nmos
+     - SLEEP_B, SLEEP, VSS
+     - 0.3
+     - 0.13
+     - 1
+   * - XSP (sleep inverter)
+     - sg13_lv_pmos
+     - SLEEP_B, SLEEP, VDD
+     - 0.3
+     - 1.0
+     - 1
+
+How the sizes were reached
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We started from the planning sizes with the changes that the design review asked for (pair length 0.26 um, loads of about 1 um) and moved one group of devices at a time, judging every row with ``signoff sim`` on the schematic after each move. The figures in this list come from those runs on intermediate schematics, which were not kept.
+
+- The gain was the first row to miss. It falls as VREF rises, because TAIL follows VREF and leaves Q2 less drain-source voltage at the trip point (0.35 V at typ with VREF at 0.70 V, with the final sizes). Loads of 2 um by 0.5 um and a pair length of 0.4 um brought the worst typ gain from 12.7 to 15.3. A pair length of 0.5 um gives 16.6, at the cost of about 30 ps on the typ 100 mV delay, and its larger area cuts the pair's threshold mismatch by about a quarter against 0.26 um.
+- A narrow output NMOS (0.3 um) raises the inverter's threshold, so N2 trips higher and Q2 keeps more drain voltage. That added about 0.3 to the gain.
+- In the kit's low-voltage NMOS the shortest gate leaks least. QSL at 0.26 um leaked 48 nA at hot fast against 12 nA at 0.13 um, so QSL stays at 0.13 um. The PMOS behaves the other way round, which is why the sleep inverter's PMOS is 1 um long and the output PMOS 0.18 um.
+- The output PMOS sets the rising edge of Y. At 1 um by 0.26 um it leaked 2.7 nA but missed the typ 100 mV delay (0.62 ns), and 1.5 um by 0.18 um is the compromise that holds both rows.
+
+The pair is 8 fingers of 1 um at 0.5 um, and with the interleaving of the architecture and the devices beside it we estimate the NMOS band at about 30 sites (14.4 um). The layout fixes the real width.
+
+Figures on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row with a bench is met on the schematic. The figures below are signoff's, from ``signoff run signoff/flipcapture.toml`` (through ``bash .ci/run``) at commit ad192ab, read from ``spec/values.csv``. A delay is the slower of the rising and falling edges, and VREF is VDD/2 plus the offset in each column, so 0.5, 0.6 and 0.7 V at typ, 0.44, 0.54 and 0.64 V at slow and 0.56, 0.66 and 0.76 V at hot fast. Supply current is taken at A = VREF, and sleep current at the worst input across VREF +- 300 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Condition
+     - Limit
+     - VDD/2 - 0.1 V
+     - VDD/2
+     - VDD/2 + 0.1 V
+   * - ``dmc_gain_typ``
+     - typ
+     - at least 15 V/V
+     - 20.6
+     - 18.6
+     - 16.8
+   * - ``dmc_gain_slow``
+     - slow, -40 C
+     - at least 10 V/V
+     - 27.1
+     - 23.7
+     - 20.8
+   * - ``dmc_gain_slow``
+     - slow, 125 C
+     - at least 10 V/V
+     - 16.4
+     - 14.7
+     - 13.2
+   * - ``dmc_supply_typ``
+     - typ
+     - at most 60 uA
+     - 33.1
+     - 34.4
+     - 35.1
+   * - ``dmc_supply_slow``
+     - slow, -40 C
+     - at most 60 uA
+     - 6.91
+     - 7.69
+     - 8.02
+   * - ``dmc_supply_slow``
+     - slow, 125 C
+     - at most 60 uA
+     - 16.7
+     - 17.6
+     - 18
+   * - ``dmc_sleep_typ``
+     - typ
+     - at most 0.5 nA
+     - 0.067
+     - 0.0691
+     - 0.0715
+   * - ``dmc_sleep_slow``
+     - slow, -40 C
+     - at most 5 nA
+     - 0.00165
+     - 0.00147
+     - 0.00135
+   * - ``dmc_sleep_slow``
+     - slow, 125 C
+     - at most 5 nA
+     - 0.844
+     - 0.864
+     - 0.881
+   * - ``dmc_delay100_typ``
+     - typ
+     - at most 0.6 ns
+     - 0.519
+     - 0.513
+     - 0.521
+   * - ``dmc_delay100_slow_hot``
+     - slow, 125 C
+     - at most 1.2 ns
+     - 0.896
+     - 0.885
+     - 0.9
+   * - ``dmc_delay100_slow_cold``
+     - slow, -40 C
+     - at most 2.5 ns
+     - 1.19
+     - 1.13
+     - 1.13
+   * - ``dmc_delay50_typ``
+     - typ
+     - at most 0.9 ns
+     - 0.705
+     - 0.678
+     - 0.665
+   * - ``dmc_delay50_slow_hot``
+     - slow, 125 C
+     - at most 1.8 ns
+     - 1.23
+     - 1.18
+     - 1.15
+   * - ``dmc_delay50_slow_cold``
+     - slow, -40 C
+     - at most 3.5 ns
+     - 1.56
+     - 1.47
+     - 1.43
+   * - ``dmc_delay50_offset_typ``
+     - typ
+     - at most 1.5 ns
+     - 1.23
+     - 1.14
+     - 1.09
+   * - ``dmc_delay50_offset_slow_hot``
+     - slow, 125 C
+     - at most 3 ns
+     - 2.31
+     - 1.95
+     - 1.83
+   * - ``dmc_delay50_offset_slow_cold``
+     - slow, -40 C
+     - at most 6 ns
+     - 3.19
+     - 2.88
+     - 2.73
+   * - ``dmc_wake_typ``
+     - typ
+     - at most 2 ns
+     - 0.653
+     - 0.647
+     - 0.66
+   * - ``dmc_wake_slow_hot``
+     - slow, 125 C
+     - at most 4 ns
+     - 1.08
+     - 1.07
+     - 1.09
+   * - ``dmc_wake_slow_cold``
+     - slow, -40 C
+     - at most 6 ns
+     - 1.06
+     - 1.01
+     - 1.02
+   * - ``dmc_supply_hotfast``
+     - hot fast
+     - at most 120 uA
+     - 80.5
+     - 82.2
+     - 83.2
+   * - ``dmc_sleep_hotfast``
+     - hot fast
+     - at most 30 nA
+     - 18.5
+     - 19.1
+     - 19.8
+   * - ``dmc_vref_range_typ``
+     - typ
+     - at least 100 mV
+     - 
+     - 120 (searched to 120 mV)
+     - 
+   * - ``dmc_vref_range_slow``
+     - slow, -40 C
+     - at least 100 mV
+     - 
+     - 120 (searched to 120 mV)
+     - 
+   * - ``dmc_vref_range_slow``
+     - slow, 125 C
+     - at least 100 mV
+     - 
+     - 120 (searched to 120 mV)
+     - 
+
+The window rows search only 120 mV either way in CI to keep the run short, so their figure is the search's limit. The study below searches 300 mV. The DC bench also reports, with no limit, the current at A = VREF +- 100 mV and the voltage across QCS. At typ and VDD/2 the supply current is 23.1 uA at VREF - 100 mV, 34.4 uA at VREF and 31.4 uA at VREF + 100 mV, and QCS has 216 mV across it.
+
+Low end of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the low end of the reference the NMOS pair loses gate-source voltage, and the review found that the planning schematic needs 16 ns for its 100 mV fall at slow, -40 C and VREF = 0.44 V. The kit's shortest NMOS has the highest threshold, and a longer pair is most of the cure. Lengthening only the planning schematic's pair from 0.13 um to 0.5 um raises its current there from 1.2 uA to 8.3 uA (``benches/planning/headroom_op.sp`` filled by ``benches/planning/fill.py`` with CORNER=ss VDD=1.08 TEMP=-40 VREF=0.44 FINGERS=8, and the same deck with the pair's l set to 0.5u, at commit ad192ab), and the sized cell draws 6.9 uA there, with its slower 100 mV edge at 1.19 ns against the 2.5 ns limit.
+
+``flipcapture/vref_window.py`` steps VREF away from VDD/2 in 10 mV steps and runs the dc, delay, sleep and wake benches at each step, judging every row of that condition against its limit, until a row misses. The lowest VREF is the last step before the first miss. We ran it at each condition on the product schematic and on a bench-only variant with a PMOS pair in parallel with the NMOS pair (``benches/study/rx_dmc_pmos_pair.spice``), with ``python3 -m flipcapture.vref_window --corner typ --temp 25 --steps 30 --out build/study2/nmos_typ_25`` and the same for slow at 125 C and -40 C, adding ``--netlist benches/study/rx_dmc_pmos_pair.spice`` for the variant, at commit 22e70fd. The offset rows have no bench yet and were not searched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - VDD/2
+     - Product, lowest VREF
+     - First miss below it
+     - Variant, lowest VREF
+     - First miss below it
+   * - typ
+     - 0.60 V
+     - 0.42 V
+     - ``dmc_delay100_typ`` 0.602 ns
+     - 0.53 V
+     - ``dmc_delay100_typ`` 0.607 ns
+   * - slow, 125 C
+     - 0.54 V
+     - 0.34 V
+     - ``dmc_delay100_slow_hot`` 1.257 ns
+     - 0.42 V
+     - ``dmc_delay100_slow_hot`` 1.201 ns
+   * - slow, -40 C
+     - 0.54 V
+     - 0.37 V
+     - ``dmc_delay100_slow_cold`` 2.884 ns
+     - 0.41 V
+     - ``dmc_delay50_offset_slow_cold`` 7.84 ns
+
+At the top end the product holds up to 0.81 V at typ (the gain falls to 14.9 at 0.82 V), 0.72 V at slow, 125 C (the offset-loaded delay reaches 3.13 ns at 0.73 V) and beyond 0.84 V at slow, -40 C, where the search stopped. Over every condition the product holds from 0.42 V to 0.72 V, which is the window we state for capture8's VREF. Its offset-loaded 50 mV delay is slowest at the low edge of each condition's own window (1.39 ns at typ, 2.99 ns at slow, 125 C and 4.65 ns at slow, -40 C).
+
+The variant reaches less far down at every condition. Its PMOS current can only leave through the NMOS pair, so the mirror diode starves as VREF falls, and its typ 100 mV delay misses at VDD/2 - 0.1 V (0.625 ns), which also narrows its typ window to 70 mV. It raises the gain everywhere and the typ sleep current about sevenfold (0.47 nA of 0.5 nA), mostly as gate current of the PMOS pair. ``benches/study/README.md`` has its devices and figures. The product cell therefore stays the circuit of the architecture.
+
+Sleep current at hot fast
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Asleep, both inverters have their input high, so their PMOS devices are off and leak, and the stage leaks from the park device through Q2, QCS and the sleep switch. The split comes from the operating point at A = VREF + 300 mV, which is the worst input of the sleep bench at hot fast, at typ and at slow, 125 C (at slow, -40 C the worst is 300 mV below VREF, with under 2 pA). It was made by ``signoff sim signoff/flipcapture.toml rx_dmc_sleep_split --schematic --corner hotfast --at dvref=-0.1,0,0.1`` at commit 22e70fd (mos_ff, 1.32 V, 125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current from VDD (nA)
+     - VREF 0.56 V
+     - VREF 0.66 V
+     - VREF 0.76 V
+   * - Output inverter, XP
+     - 6.91
+     - 6.91
+     - 6.91
+   * - Park, XQPK, through Q2, QCS and XQSL
+     - 10.89
+     - 11.56
+     - 12.21
+   * - Sleep inverter, XSP
+     - 0.34
+     - 0.34
+     - 0.34
+   * - Mirror, XQ1L and XQ2L
+     - 0.04
+     - 0.03
+     - 0.02
+   * - Total drawn from VDD
+     - 18.46
+     - 19.12
+     - 19.76
+
+The limit is 30 nA. The devices' drain currents add up to 0.28 nA less than the total, which is the junction and gate current that a drain current leaves out. The sleep switch itself carries 10.8 to 12.1 nA, almost all of the park current. The planning schematic drew 35 to 38 nA here, and most of the saving is in the output PMOS, which is 0.18 um long instead of 0.13 um, and the sleep inverter's PMOS, which is 1 um long.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The offset budget is a hand calculation from the kit's mismatch model, made by ``python3 -m flipcapture.offset_budget --corner typ`` (and ``slow_hot``, ``slow_cold``) at commit 22e70fd. The kit draws each device's mismatch on its own (``sg13g2_moslv_mod_mismatch.lib``), so a matched pair's difference has the square root of 2 times one device's sigma, and we take 3 sigma of that difference. The parameters are those of ``sg13g2_moslv_mismatch.lib``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+     - One device's sigma
+   * - Threshold (delvto_mm)
+     - 3.9 mV um
+     - 2.2 mV um
+     - delvto_mm / sqrt(W L)
+   * - Mobility (factuo_mm)
+     - 0.005 um
+     - 0.0033 um
+     - factuo_mm / sqrt(W L), relative
+   * - Width (dw_mm)
+     - 4 nm
+     - 4 nm
+     - dw_mm / W, relative
+   * - Length (dl_mm)
+     - 2 nm
+     - 2 nm
+     - dl_mm / L, relative
+
+For the pair (8 um by 0.5 um) one device's threshold sigma is 3.9 / sqrt(4) = 1.95 mV, so 3 sigma of the difference is 3 x 1.414 x 1.95 = 8.27 mV. For the loads (2 um by 0.5 um) it is 3 x 1.414 x 2.2 = 9.33 mV at the load, which reaches the input scaled by gm(load) / gm(pair). The conductance terms (mobility, width and length by root sum square, 0.47 % for one pair device and 0.56 % for one load) become a current mismatch, which reaches the input multiplied by Id / gm of the pair. The gm and Id values come from an ngspice operating point at A = VREF = VDD/2. Each term is taken in the sense that adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at the input (mV)
+     - typ
+     - slow, 125 C
+     - slow, -40 C
+   * - Pair threshold
+     - 8.27
+     - 8.27
+     - 8.27
+   * - Load threshold
+     - 3.44 (x 0.368)
+     - 4.20 (x 0.450)
+     - 4.16 (x 0.446)
+   * - Pair conductance
+     - 1.16
+     - 1.25
+     - 0.66
+   * - Load conductance
+     - 1.35
+     - 1.47
+     - 0.77
+   * - Threshold and conductance
+     - 14.2
+     - 15.2
+     - 13.9
+
+The total-offset row allows 35 mV for this sum plus the common-mode offset, which has its own limit of 10 mV, so the budget leaves about 10 mV for the output inverter's mismatch against the stage and for anything the split finds beyond the calculation. The script leaves the inverter out. As a rough bound, XN alone (0.3 um by 0.13 um) has 3.9 / sqrt(0.039) = 19.7 mV of threshold sigma, so 3 sigma of a difference is about 84 mV at N2, or about 5 mV at the input after a stage gain of 16. The offset split on the extracted netlist replaces all of this with simulated figures.
+
+Cross-checks
+~~~~~~~~~~~~
+
+Two figures are checked against a second method in ``tests/test_receiver_cross.py``, which CI runs.
+
+- Gain. The DC slope dV(N2)/dA at the trip point is compared with an .ac run biased at that trip point (``benches/rx_dmc_gain_ac.sp``), within 10 %. At typ and VREF = VDD/2 the two give 18.620 and 18.625.
+- Sleep current. At hot fast with A = VREF + 300 mV, the total from VDD is compared with the sum of the devices' drain currents from the same operating point (within 10 %, 19.48 against 19.76 nA), and with the worst point of the sleep bench's sweep (within 2 %). The first comparison only catches a device or an operating point that is missing from the split, because the two sides obey the same current law.
+
+Not judged yet
+~~~~~~~~~~~~~~
+
+The sensitivity, common-mode offset and total offset rows have no bench yet, because the offset split is measured on the extracted netlist by a later issue. Every other row is judged only on the schematic until the layout exists, and each stays in ``signoff/pending`` with its schematic figure until it is judged after extraction.
