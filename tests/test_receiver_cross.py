@@ -44,3 +44,22 @@ def test_sleep_bench_takes_the_worst_input(tmp_path, stub, worst_input):
     vref = 0.6
     current_na = 10 * (1.5 - (vref + worst_input)) if stub == "falling" else 10 * (vref + worst_input)
     assert result.figures["sleep_na"][0] == pytest.approx(current_na, rel=1e-3)
+
+
+def test_dvref_moves_the_reference(tmp_path):
+    # VREF must land at VDD/2 - 100 mV, so the trip point sits near 0.5 V and not near 0.6 V or 0.4999 V
+    result = run_deck("rx_dmc_dc", os.path.join(ROOT, "benches", "rx_dmc_dc.sp"), -100,
+                      str(tmp_path), header("tt", 1.2, 25), SCHEMATIC)
+    assert result.figures["trip"][0] == pytest.approx(0.5, abs=0.02)
+    assert result.figures["offset_mv"][0] == pytest.approx(1e3 * (result.figures["trip"][0] - 0.5), abs=0.01)
+
+
+def test_offset_runs_drive_against_the_edge(tmp_path):
+    # 35 mV against a 50 mV step leaves 15 mV of drive, so both edges must be slower than the plain 50 mV runs
+    result = run_deck("rx_dmc_delay", os.path.join(ROOT, "benches", "rx_dmc_delay.sp"), 0,
+                      str(tmp_path), header("tt", 1.2, 25), SCHEMATIC)
+    figures = {name: values[0] for name, values in result.figures.items()}
+    assert figures["rise50_offset_ns"] > 1.2 * figures["rise50_ns"]
+    assert figures["fall50_offset_ns"] > 1.2 * figures["fall50_ns"]
+    assert figures["rise100_ns"] < figures["rise50_ns"]
+    assert figures["fall100_ns"] < figures["fall50_ns"]
