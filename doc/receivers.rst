@@ -304,7 +304,7 @@ At the low end of the reference the NMOS pair loses gate-source voltage, and the
      - 0.41 V
      - ``dmc_delay50_offset_slow_cold`` 7.84 ns
 
-At the top end the product holds up to 0.81 V at typ (the gain falls to 14.9 at 0.82 V), 0.72 V at slow, 125 C (the offset-loaded delay reaches 3.13 ns at 0.73 V) and beyond 0.84 V at slow, -40 C, where the search stopped. Over every condition the product holds from 0.42 V to 0.72 V, which is the window we state for capture8's VREF. Its offset-loaded 50 mV delay is slowest at the low edge of each condition's own window (1.39 ns at typ, 2.99 ns at slow, 125 C and 4.65 ns at slow, -40 C).
+At the top end the product holds up to 0.81 V at typ (the gain falls to 14.9 at 0.82 V), 0.72 V at slow, 125 C (the offset-loaded delay reaches 3.13 ns at 0.73 V) and beyond 0.84 V at slow, -40 C, where the search stopped. Taken about each condition's own VDD/2, every condition holds from VDD/2 - 170 mV to VDD/2 + 180 mV, and that is the window we state for capture8's VREF (0.43 V to 0.78 V at typ, 0.37 V to 0.72 V at slow). Its offset-loaded 50 mV delay is slowest at the low edge of each condition's own window (1.39 ns at typ, 2.99 ns at slow, 125 C and 4.65 ns at slow, -40 C).
 
 The variant reaches less far down at every condition. Its PMOS current can only leave through the NMOS pair, so the mirror diode starves as VREF falls, and its typ 100 mV delay misses at VDD/2 - 0.1 V (0.625 ns), which also narrows its typ window to 70 mV. It raises the gain everywhere and the typ sleep current about sevenfold (0.47 nA of 0.5 nA), mostly as gate current of the PMOS pair. ``benches/study/README.md`` has its devices and figures. The product cell therefore stays the circuit of the architecture.
 
