@@ -17,7 +17,7 @@ op
 let half = v(vdd)/2
 set half = $&half
 
-tran 2p 31n 0 10p
+tran 2p 23n 0 10p
 meas tran y_asleep find v(y) at=11n
 meas tran wake trig v(sleep) val=$half fall=1 targ v(y) val=$half rise=1 td=11n
 let wake_ns = 1e9*wake
@@ -26,8 +26,8 @@ print wake_ns y_asleep_mv
 
 alterparam amp=-0.1
 reset
-tran 2p 31n 0 10p
-meas tran y_glitch max v(y) from=11n to=31n
+tran 2p 23n 0 10p
+meas tran y_glitch max v(y) from=11n to=23n
 let y_glitch_mv = 1e3*y_glitch
 print y_glitch_mv
 echo "rx_dmc_wake finished"

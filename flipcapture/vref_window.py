@@ -176,6 +176,9 @@ def run_deck(bench, deck, dvref_mv, folder, head, netlist):
     with open(path, "w") as out:
         out.write("\n".join(text) + "\n")
     shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    # ngspice runs two threads unless told otherwise
+    with open(os.path.join(folder, ".spiceinit"), "a") as init:
+        init.write("\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
