@@ -4,10 +4,10 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
+
+from flipcapture import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "rx_dmc_sl_1"
@@ -270,36 +270,27 @@ def pair_bias(values, pair):
 
 
 def operating_point(corner, kit, schematic_text, pairs, folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BudgetError("ngspice is not on PATH")
-
     # The schematic is copied into the run so that the sizes and the simulation see one version.
     try:
         os.makedirs(folder, exist_ok=True)
-        shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), os.path.join(folder, ".spiceinit"))
-        with open(os.path.join(folder, ".spiceinit"), "a") as handle:
-            handle.write("\nset num_threads=1\n")
         with open(os.path.join(folder, CELL + ".spice"), "w") as handle:
             handle.write(schematic_text)
         write_deck(os.path.join(folder, "deck.sp"), corner, kit, pairs)
+        status, output = ngspice.run(folder, "deck.sp")
     except OSError as error:
-        raise BudgetError("cannot set up the run in %s (%s: %s)" % (folder, error.filename, error.strerror))
+        raise BudgetError("cannot run ngspice in %s (%s)" % (folder, error))
 
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = os.path.join(folder, "log.txt")
     with open(log, "w") as handle:
-        handle.write(run.stdout)
+        handle.write(output)
 
     keys = [key for pair in pairs.values() for device in pair for key in bias_keys(device).values()]
     try:
-        values = read_printed(run.stdout, keys)
+        values = read_printed(output, keys)
     except BudgetError as error:
         raise BudgetError("%s, see %s" % (error, log))
-    if run.returncode != 0:
-        raise BudgetError("ngspice exited with status %d, see %s" % (run.returncode, log))
+    if status != 0:
+        raise BudgetError("ngspice exited with status %d, see %s" % (status, log))
     return {role: pair_bias(values, pair) for role, pair in pairs.items()}
 
 

@@ -3,12 +3,12 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+
+from flipcapture import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "flipcapture.toml")
@@ -159,11 +159,11 @@ def slower_end(low, high):
 
 # runs
 
-def header_lines(corner, temp, model_root):
+def header_lines(process, vdd, temp):
     return [
-        f".lib {model_root}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {ngspice.models()}/cornerMOSlv.lib mos_{process}",
         f".temp {temp}",
-        f".param vdd={corner['vdd']}",
+        f".param vdd={vdd}",
     ]
 
 
@@ -175,17 +175,11 @@ def run_deck(bench, deck, dvref_mv, folder, head, netlist):
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as out:
         out.write("\n".join(text) + "\n")
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
-    # ngspice runs two threads unless told otherwise
-    with open(os.path.join(folder, ".spiceinit"), "a") as init:
-        init.write("\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    status, log = ngspice.run(folder, "run.sp")
     with open(os.path.join(folder, "run.log"), "w") as out:
         out.write(log)
-    if done.returncode != 0:
-        raise BenchError(f"{bench} at dvref {dvref_mv} mV: ngspice exited with {done.returncode}")
+    if status != 0:
+        raise BenchError(f"{bench} at dvref {dvref_mv} mV: ngspice exited with {status}")
     return parse_output(log, bench)
 
 
@@ -211,8 +205,7 @@ def main(argv=None):
         if os.environ.get("SIGNOFF_HEADER"):
             head = [f".include {os.environ['SIGNOFF_HEADER']}"]
         else:
-            model_root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-            head = header_lines(corner, temp, model_root)
+            head = header_lines(corner["process"], corner["vdd"], temp)
         netlist = os.path.abspath(args.netlist)
         benches = sorted({row.bench for row in rows})
 
@@ -228,6 +221,7 @@ def main(argv=None):
         if outcome[0][0]:
             raise BenchError(f"{args.corner}, {temp} C: a row misses at VDD/2: "
                              + ", ".join(f"{n} = {v}" for n, v in outcome[0][0]))
+
         def search(direction):
             found = {}
             for step in range(1, args.steps + 1):
@@ -258,10 +252,10 @@ def main(argv=None):
         figures = outcome[step][1]["rx_dmc_delay"].figures if "rx_dmc_delay" in benches else {}
         values = figures.get("delay50_offset_ns", [])
         edge_delay[step] = max(values) if values else float("nan")
-    end = slower_end((-low * STEP_MV, edge_delay[-low]), (high * STEP_MV, edge_delay[high]))
     if any(value != value for value in edge_delay.values()):
         print(f"{OWN_BENCH}: no offset-loaded delay at a window edge", file=sys.stderr)
         return 1
+    end = slower_end((-low * STEP_MV, edge_delay[-low]), (high * STEP_MV, edge_delay[high]))
     vdd = float(os.environ.get("SIGNOFF_VDD") or corner["vdd"])
     print(f"half_range_mv = {min(low, high) * STEP_MV}")
     print(f"vref_low_v = {vdd / 2 - low * STEP_MV / 1000:.3f}")

@@ -2,15 +2,10 @@ import os
 
 import pytest
 
-from flipcapture.vref_window import run_deck
+from flipcapture.vref_window import header_lines as header, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "cells", "rx_dmc_sl_1", "rx_dmc_sl_1.spice")
-MODELS = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
-
-
-def header(process, vdd, temp):
-    return [f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".temp {temp}", f".param vdd={vdd}"]
 
 
 def test_gain_against_ac(tmp_path):
