@@ -1,6 +1,6 @@
 # flipcapture: layout, abstracts, extraction and sign-off
 
-CELLS := tap_1
+CELLS := tap_1 rx_dmc_sl_1
 CONFIG := signoff/flipcapture.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
@@ -33,7 +33,9 @@ kit:
 build/gds/%.gds: $$(wildcard cells/$$*/$$*.rb) layout/template.rb | kit
 	@test -r cells/$*/$*.rb || { echo "error: $*: no readable layout macro cells/$*/$*.rb"; exit 1; }
 	@mkdir -p $(@D)
-	klayout -zz -r cells/$*/$*.rb -rd out=$@
+	@# The kit's PCell library writes its preprocessed modules under the temporary folder and deletes
+	@# them after import, so KLayout runs side by side get a folder each.
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r cells/$*/$*.rb -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 	@test -s $@ || { echo "error: $* (cells/$*/$*.rb) wrote no GDS"; exit 1; }
 
 build/lef/%.lef: build/gds/%.gds flipcapture/lef.py flipcapture/gdsread.py flipcapture/library.py

@@ -30,6 +30,8 @@ module Flipcapture
   CONT = 160
   CONT_SPACE = 180
   POLY_ENCLOSURE = 70
+  CONT_TO_GATE = 110
+  SD_WIDTH = 300
   M1_ENDCAP = 50
   VIA1 = 190
   VIA1_ENCLOSURE = 10
@@ -148,6 +150,62 @@ module Flipcapture
       box("Via1", x - h, y - h, x + h, y + h)
       box("Metal1", x - h - VIA1_ENCLOSURE, y - h - VIA1_ENDCAP, x + h + VIA1_ENCLOSURE, y + h + VIA1_ENDCAP)
       box("Metal2", x - h - VIA1_ENDCAP, y - h - VIA1_ENCLOSURE, x + h + VIA1_ENDCAP, y + h + VIA1_ENCLOSURE)
+    end
+
+    # A kit MOS PCell ("nmos" or "pmos") with the lower-left corner of its Activ at (x, y) and fingers
+    # of finger_w nm. Returns the x of each source/drain column's centre, each gate's [left, right],
+    # and the Activ's extent. The Activ must lie inside the kit device's band of the template.
+    def mos(label, kind, finger_w, length, fingers, x, y)
+      band = { "nmos" => NMOS_BAND, "pmos" => PMOS_BAND }[kind] or fail_build("#{label}: unknown device #{kind}")
+      fail_build("#{label}: finger width #{finger_w} nm is not on the 10 nm grid") if finger_w % 10 != 0
+      fail_build("#{label}: finger width #{finger_w} nm is under 300 nm") if finger_w < 300
+      fail_build("#{label}: length #{length} nm is not on the 10 nm grid") if length % 10 != 0
+      if y < band[0] || y + finger_w > band[1]
+        fail_build("#{label}: Activ from y = #{y} to #{y + finger_w} nm does not fit the #{kind} band #{band[0]} to #{band[1]}")
+      end
+      # Strings made by interpolation carry this file's UTF-8; Integer#to_s would give US-ASCII, which
+      # reaches the kit's Python PCells as bytes, and they would draw nothing.
+      params = { "w" => "#{(finger_w * fingers) / 1000.0}u", "l" => "#{length / 1000.0}u", "ng" => "#{fingers}" }
+      device(kind, params, x, y)
+      pitch = length + CONT + 2 * CONT_TO_GATE
+      {
+        :columns => (0..fingers).map { |i| x + SD_WIDTH / 2 + i * pitch },
+        :gates => (0...fingers).map { |i| [x + SD_WIDTH + 40 + i * pitch, x + SD_WIDTH + 40 + i * pitch + length] },
+        :left => x, :right => x + SD_WIDTH + fingers * pitch, :bottom => y, :top => y + finger_w
+      }
+    end
+
+    # Metal1 on a source/drain column at x, 0.16 um wide, between y1 and y2
+    def column(x, y1, y2)
+      box("Metal1", x - CONT / 2, y1, x + CONT / 2, y2)
+    end
+
+    # Contact on poly centred at (x, y) whose Metal1 pad has horizontal endcaps
+    def poly_contact_wide(x, y)
+      poly_contact(x, y, false)
+      h = CONT / 2
+      box("Metal1", x - h - M1_ENDCAP, y - h, x + h + M1_ENDCAP, y + h)
+    end
+
+    # Via1 with a Metal2 pad whose endcaps are vertical, for a vertical Metal2 bridge. Its Metal1 pad has
+    # vertical endcaps on a 0.16 um column and horizontal ones on a Metal1 line at least 0.21 um high.
+    def bridge_via(x, y, on_line)
+      h = VIA1 / 2
+      box("Via1", x - h, y - h, x + h, y + h)
+      if on_line
+        box("Metal1", x - h - VIA1_ENDCAP, y - h - VIA1_ENCLOSURE, x + h + VIA1_ENDCAP, y + h + VIA1_ENCLOSURE)
+      else
+        box("Metal1", x - h - VIA1_ENCLOSURE, y - h - VIA1_ENDCAP, x + h + VIA1_ENCLOSURE, y + h + VIA1_ENDCAP)
+      end
+    end
+
+    # A vertical Metal2 bridge at x between Via1 cuts centred at y1 and y2; on_line as for bridge_via
+    def bridge(x, y1, y2, on_line1 = false, on_line2 = false)
+      bridge_via(x, y1, on_line1)
+      bridge_via(x, y2, on_line2)
+      h = VIA1 / 2
+      low, high = [y1, y2].minmax
+      box("Metal2", x - h - VIA1_ENCLOSURE, low - h - VIA1_ENDCAP, x + h + VIA1_ENCLOSURE, high + h + VIA1_ENDCAP)
     end
 
     # Keep-out at the left and right edges; rails and wells are allowed through

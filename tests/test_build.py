@@ -3,6 +3,8 @@
 import os
 import subprocess
 
+import pytest
+
 from conftest import ROOT
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
@@ -59,4 +61,22 @@ def test_empty_pcell(tmp_path):
     assert result.returncode != 0
     assert "error: empty_pcell (%s): PCell ntap1" % macro in result.stderr
     assert "has an empty bounding box" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("name, says", [
+    ("out_of_band", "N1: Activ from y = 1300 to 2300 nm does not fit the nmos band 600 to 2210"),
+    ("off_track_pin", "pin A on track 6, which is no pin track"),
+    ("odd_finger", "P1: finger width 455 nm is not on the 10 nm grid"),
+])
+def test_macro_stops(tmp_path, name, says):
+    macro = os.path.join(ROOT, "tests", "cases", "build", name + ".rb")
+    output = tmp_path / (name + ".gds")
+    env = dict(os.environ, KLAYOUT_PATH=os.path.join(KIT, "libs.tech", "klayout"), PDK="ihp-sg13g2")
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", macro, "-rd", "out=%s" % output],
+        env=env, capture_output=True, text=True, timeout=120,
+    )
+    assert result.returncode != 0
+    assert "error: %s (%s): %s" % (name, macro, says) in result.stderr
     assert not output.exists()

@@ -2,7 +2,7 @@
 
 flipcapture is a small standard-cell library for IHP SG13G2 that receives single-ended, small-swing lines against one shared reference and registers them at 1.2 V CMOS levels. Its receivers are the compensated circuits of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), re-sized for the kit's low-voltage devices, and every receiver has a sleep pin that leaves it drawing only leakage. They share one row template with inverters, a buffer, a tie cell, taps, fillers and flip-flops, so that a block of receivers and a scan chain can be placed and routed by OpenROAD.
 
-Today the library holds tap_1, and rx_dmc_sl_1 exists as a sized schematic whose specification rows signoff judges on that schematic until its layout is drawn. The cells still to come, and every figure not met yet, are listed in signoff/pending.
+Today the library holds tap_1 and the receiver rx_dmc_sl_1, drawn from its sized schematic. signoff judges its specification rows on the netlist that `signoff extract` writes from the layout. The cells still to come, and every figure not met yet, are listed in signoff/pending.
 
 ## Building and checking
 
@@ -41,10 +41,10 @@ The characteriser will add numpy and liberty-parser when it comes.
 | cells/CELL/ | layout macro, schematic, LEF and Verilog of one cell |
 | layout/template.rb | the row template's numbers and the helpers every macro uses |
 | lef/ | flipcapture_site.lef |
-| flipcapture/ | the Python package (LEF writer, geometry test, VREF window search, offset budget) |
+| flipcapture/ | the Python package (LEF writer, geometry test, extracted-net check, VREF window search, offset budget) |
 | benches/ | the receiver testbenches that signoff's [[bench]] entries name |
 | benches/study/ | the PMOS-pair variant of the low-VREF study, not a product cell |
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
 | signoff/ | flipcapture.toml, flipcapture.limits.toml and pending |
-| tests/ | pytest tests, with our own inputs in cases/ and files from elsewhere in fixtures/ |
+| tests/ | pytest tests, with our own inputs in cases/, files from elsewhere in fixtures/ and the planted faults' patches in faults/ |
 | doc/ | template.rst, receivers.rst and design_review.rst |
