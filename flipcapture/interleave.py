@@ -1,11 +1,12 @@
 """Geometry check of the interleaved input pair of rx_dmc_sl_1."""
 
 import argparse
+import os
 import sys
 
 import klayout.db as db
 
-from flipcapture import gdsread
+from flipcapture import gdsread, netcheck
 from flipcapture.gdsread import GdsError, point_text
 
 
@@ -175,6 +176,46 @@ def check(path, cell_name, fingers):
         fingers, nets.name(first), nets.name(second), nets.name(source))
 
 
+def schematic_fingers(path, cell):
+    """Finger count of the pair in the schematic: the ng of the devices gated by VREF and by A."""
+    try:
+        _, body = netcheck.subcircuit(path, cell)
+    except netcheck.NetlistError as error:
+        raise CheckFailed("schematic %s: %s" % (path, error))
+    counts = {}
+    for words in body:
+        if words[0][0].lower() not in "xm":
+            continue
+        try:
+            nodes = netcheck.element_nodes(words)
+        except netcheck.NetlistError as error:
+            raise CheckFailed("schematic %s: %s" % (path, error))
+        if len(nodes) < 4:
+            continue
+        gate = nodes[1].upper()
+        if gate in ("VREF", "A"):
+            ng = 1
+            for word in words:
+                key, _, value = word.partition("=")
+                if key.lower() == "ng":
+                    try:
+                        ng = int(value)
+                    except ValueError:
+                        raise CheckFailed("schematic %s: %s has ng=%s, which is no whole number" % (path, words[0], value))
+            if gate in counts:
+                raise CheckFailed("schematic %s: more than one device is gated by %s" % (path, gate))
+            counts[gate] = ng
+    for gate in ("VREF", "A"):
+        if gate not in counts:
+            raise CheckFailed("schematic %s: no device is gated by %s" % (path, gate))
+    if counts["VREF"] != counts["A"]:
+        raise CheckFailed("schematic %s: Q1 (VREF) has %d fingers and Q2 (A) %d" % (path, counts["VREF"], counts["A"]))
+    fingers = counts["VREF"]
+    if fingers <= 0 or fingers % 2:
+        raise CheckFailed("schematic %s: %d fingers a device, which do not come in pairs" % (path, fingers))
+    return fingers
+
+
 def finger_count(text):
     value = int(text)
     if value <= 0 or value % 2:
@@ -186,11 +227,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m flipcapture.interleave", description="Check the interleaved input pair of a receiver.")
     parser.add_argument("gds", help="GDS file, for example build/gds/rx_dmc_sl_1.gds")
     parser.add_argument("--cell", default="rx_dmc_sl_1", help="top cell (default rx_dmc_sl_1)")
-    parser.add_argument("--fingers", type=finger_count, default=8, help="fingers per device (default 8)")
+    parser.add_argument("--fingers", type=finger_count, help="fingers per device (default: the ng of the schematic's pair)")
+    parser.add_argument("--schematic", help="schematic that gives the finger count (default cells/CELL/CELL.spice)")
     args = parser.parse_args(argv)
 
     try:
-        summary = check(args.gds, args.cell, args.fingers)
+        fingers = args.fingers
+        if fingers is None:
+            schematic = args.schematic or os.path.join("cells", args.cell, args.cell + ".spice")
+            fingers = schematic_fingers(schematic, args.cell)
+        summary = check(args.gds, args.cell, fingers)
     except (GdsError, CheckFailed) as error:
         print("interleave: FAIL %s in %s: %s" % (args.cell, args.gds, error))
         return 1

@@ -151,7 +151,7 @@ def test_garbled_gds(run_module):
 
 def test_missing_top_cell(tmp_path, run_module):
     gds = draw_case(read_case("interleaved"), tmp_path / "pair.gds")
-    result = run_module("flipcapture.interleave", gds, "--cell", "rx_other_1")
+    result = run_module("flipcapture.interleave", gds, "--cell", "rx_other_1", "--fingers", 8)
     assert result.returncode != 0
     assert "interleave: FAIL rx_other_1 in %s: no cell rx_other_1 (top cells: %s)" % (gds, CELL) in result.stdout
 
@@ -162,3 +162,27 @@ def test_built_cell(run_module):
     result = run_module("flipcapture.interleave", gds)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("interleave: ok ")
+
+
+@pytest.mark.parametrize("name, says", [
+    ("six_fingers", "8 fingers of Q1 (VREF) and 8 of Q2 (A), expected 6 each"),
+    ("unequal", "Q1 (VREF) has 8 fingers and Q2 (A) 6"),
+    ("odd", "7 fingers a device, which do not come in pairs"),
+    ("no_q2", "no device is gated by A"),
+    ("missing", "file not found"),
+])
+def test_schematic_finger_count(tmp_path, run_module, name, says):
+    gds = draw_case(read_case("interleaved"), tmp_path / "pair.gds")
+    schematic = os.path.join(CASES, name + ".spice")
+    result = run_module("flipcapture.interleave", gds, "--schematic", schematic)
+    assert result.returncode != 0
+    assert result.stdout.startswith("interleave: FAIL %s in %s: " % (CELL, gds))
+    assert says in result.stdout
+
+
+def test_schematic_default(tmp_path, run_module):
+    # without --fingers or --schematic the count is the ng of cells/rx_dmc_sl_1/rx_dmc_sl_1.spice
+    gds = draw_case(read_case("interleaved"), tmp_path / "pair.gds")
+    result = run_module("flipcapture.interleave", gds)
+    assert result.returncode == 0, result.stdout
+    assert "8 fingers each of Q1 (VREF) and Q2 (A)" in result.stdout
