@@ -3,10 +3,10 @@
 #
 # NMOS band, left to right: sleep inverter N, QSL, QCS, the interleaved input pair, output inverter N.
 # PMOS band: sleep inverter P, QPK, the mirror Q1L Q2L, output inverter P.
-# Metal1 lines between the NMOS Activ and the VREF rail carry SLEEP_B, CS, N1 and the N2 link to the
-# output inverter; TAIL runs on Metal1 below the NMOS Activ, and N2 above the rail. Q1's fingers reach
-# the VREF rail on GatPoly, N1 and SLEEP_B cross the rail on GatPoly to the mirror and QPK, and short
-# vertical Metal2 bridges join N2, N1, SLEEP_B and Y across a Metal1 line or the rail.
+# Metal1 lines between the NMOS Activ and the VREF rail carry SLEEP_B, CS and N1; TAIL runs on Metal1
+# below the NMOS Activ, and N2 above the rail. Q1's fingers reach the VREF rail on GatPoly, N1 and
+# SLEEP_B cross the rail on GatPoly to the mirror and QPK, N2 reaches the output inverter's gate on
+# GatPoly, and short vertical Metal2 bridges join N2, N1, SLEEP_B and Y across a Metal1 line or the rail.
 load File.join(File.dirname(__FILE__), "..", "..", "layout", "template.rb")
 
 # Sizes of cells/rx_dmc_sl_1/rx_dmc_sl_1.spice, nm: finger width, length, fingers of one PCell
@@ -123,7 +123,7 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   metal.call(n1_contact_x - half - t::M1_ENDCAP, LINE[0], n1_drains.last + 80, LINE[1])
   n2_high_y = (N2_HIGH[0] + N2_HIGH[1]) / 2
   n2_drains.each_with_index do |x, i|
-    cell.bridge(x, (N_BOTTOM + N_BOTTOM + PAIR[0]) / 2, i.zero? ? n2_y : n2_high_y, false, true)
+    cell.bridge(x, N_BOTTOM + PAIR[0] - t::VIA1 / 2 - t::VIA1_ENDCAP, i.zero? ? n2_y : n2_high_y, false, true)
   end
 
   pairs.each do |name, device|
@@ -166,9 +166,9 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   end
   metal.call(n2_left, N2_LINE[0], jog + 160, N2_LINE[1])
   metal.call(jog, N2_LINE[0], jog + 160, N2_HIGH[1])
-  metal.call(jog, N2_HIGH[0], n2_drains.last + 145, N2_HIGH[1])
 
-  # output inverter: N2 reaches its gate on a Metal1 line from Q2's last drain, Y is bridged over the rail
+  # output inverter: its gate takes N2 from the line on track 9 through a GatPoly branch that passes
+  # under the output PMOS; Y is bridged over the rail
   out_x = a_x + 180 + 180 - 70
   on = cell.mos("output inverter N", "nmos", *OUT_N, out_x, SMALL_N_BOTTOM)
   op = cell.mos("output inverter P", "pmos", *OUT_P, out_x - 50, OUT_P_BOTTOM)
@@ -176,11 +176,12 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
     cell.fail_build("the output inverter's Y columns are at x = #{on[:columns][1]} and #{op[:columns][1]} nm")
   end
   poly.call(on[:gates][0][0], on[:top], on[:gates][0][1], op[:bottom])
-  gate_x = (on[:gates][0][0] + on[:gates][0][1]) / 2
-  cell.poly_contact_wide(gate_x, line_y)
-  last_n2 = n2_drains.last
-  cell.column(last_n2, N_BOTTOM + PAIR[0], LINE[1])
-  metal.call(last_n2 - 80, LINE[0], gate_x + half + t::M1_ENDCAP, LINE[1])
+  tap_x = op[:left] - 140 - half - t::M1_ENDCAP - 110
+  branch = [op[:bottom] - 70 - 180, op[:bottom] - 70]
+  poly.call(tap_x - 100, branch[0], on[:gates][0][1], branch[1])
+  poly.call(tap_x - 100, branch[0], tap_x + 100, n2_high_y)
+  cell.poly_contact_wide(tap_x, n2_high_y)
+  metal.call(jog, N2_HIGH[0], tap_x, N2_HIGH[1])
   to_vss.call(on[:columns][0], on)
   to_vdd.call(op[:columns][0], op)
   y_x = on[:columns][1]
