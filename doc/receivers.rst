@@ -94,19 +94,79 @@ We started from the planning sizes with the changes that the design review asked
 - In the kit's low-voltage NMOS the shortest gate leaks least. QSL at 0.26 um leaked 48 nA at hot fast against 12 nA at 0.13 um, so QSL stays at 0.13 um. The PMOS behaves the other way round, which is why the sleep inverter's PMOS is 1 um long and the output PMOS 0.18 um.
 - The output PMOS sets the rising edge of Y. At 1 um by 0.26 um it leaked 2.7 nA but missed the typ 100 mV delay (0.62 ns), and 1.5 um by 0.18 um is the compromise that holds both rows.
 
-The pair is 8 fingers of 1 um at 0.5 um, and with the interleaving of the architecture and the devices beside it we estimate the NMOS band at about 30 sites (14.4 um). The layout fixes the real width.
+The pair is 8 fingers of 1 um at 0.5 um. Before the layout we estimated the NMOS band at about 30 sites (14.4 um); the layout below needs 43 sites.
 
-Figures on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
+Layout
+~~~~~~
 
-Every row with a bench is met on the schematic. The figures below are signoff's, from ``signoff run signoff/flipcapture.toml`` (through ``bash .ci/run``) at commit ad192ab, read from ``spec/values.csv``. A delay is the slower of the rising and falling edges, and VREF is VDD/2 plus the offset in each column, so 0.5, 0.6 and 0.7 V at typ, 0.44, 0.54 and 0.64 V at slow and 0.56, 0.66 and 0.76 V at hot fast. Supply current is taken at A = VREF, and sleep current at the worst input across VREF +- 300 mV.
+``cells/rx_dmc_sl_1/rx_dmc_sl_1.rb`` draws the cell on the row template from the kit's nmos and pmos PCells, with the sizes of the schematic. It is 43 sites wide (20.64 um). In the run of ``make test`` at commit 450305d signoff gives its area as 104.03 um2 (``rx_dmc_sl_1.area_um2``, about twice the kit's sg13g2_dfrbp_1 at 52.6 um2) and its wiring capacitance as 22.98 fF (``rx_dmc_sl_1.wiring_fF``). drc, abutment (with tap_1 in every flip), lvs, pex, lef and original pass, and so does the geometry test on ``build/gds/rx_dmc_sl_1.gds``.
+
+- NMOS band, left to right: the sleep inverter's NMOS, QSL, QCS, the input pair and the output inverter's NMOS. The 1 um fingers have their Activ from y = 0.82 to 1.82 um and the 0.3 um devices from 1.52 to 1.82 um.
+- PMOS band: the sleep inverter's PMOS (one GatPoly with its NMOS carries SLEEP), QPK (sharing that PMOS's VDD column), the mirror Q1L and Q2L (sharing their middle VDD column, above QCS and the pair's first fingers) and the output PMOS (one GatPoly with the output NMOS).
+- The input pair: each drain-sharing finger pair is one PCell with two fingers, and the eight PCells abut on their source columns, Q1 Q2 Q1 Q2 ..., so one Activ strip carries the 16 fingers as Q1 Q1 Q2 Q2 ... with a TAIL diffusion at every change of device. Each of Q1's fingers runs up on GatPoly to its own contact inside the VREF rail. Q2's fingers run down to a GatPoly bar under the TAIL line, which is contacted to A beyond the pair's right end.
+- Below the NMOS Activ, TAIL runs on Metal1 from QCS across the pair (y = 0.44 to 0.64 um). Between the NMOS Activ and the rail three Metal1 lines share y = 2.00 to 2.21 um: SLEEP_B from the sleep inverter to a contact on QSL's gate bar, CS from QSL's middle column to QCS's, and N1 from a contact on QCS's gate bar across Q1's four drains. QSL's gate bar rises on GatPoly under the rail to QPK's gate, and the mirror's gate bar drops on GatPoly to its own contact on the N1 line.
+- N2 runs above the rail on Metal1: from QPK past the mirror to Q2's first drain at y = 3.00 to 3.16 um, then on track 9 (3.70 to 3.86 um) to a contact on a GatPoly branch that reaches the output inverter's gate under the output PMOS.
+- Metal2 is used only for vertical bridges, the longest 2.4 um: SLEEP_B over the rail, N1 from Q1L's drain down to the N1 line, N2 from the top of each of Q2's four drains up to the N2 line, and Y over the rail.
+- SLEEP, A and Y are Metal1 pins on track 2 (y = 0.84 um), each covering a Metal2 track. VREF, VDD and VSS are the rails.
+
+Three planted faults, each a patch in ``tests/faults/`` that signoff applies to a copy, check that the sign-off sees what matters in this layout: QCS's gate moved from N1 to VDD and the contact of the sleep switch's gate left out both fail lvs, and the pair drawn side by side (all of Q1's fingers, then Q2's) passes lvs and fails the geometry test. ``tests/test_netcheck.py`` checks that the extracted netlist keeps the schematic's internal nets N1, N2, TAIL, CS and SLEEP_B, which the benches probe.
+
+What extraction costs
+^^^^^^^^^^^^^^^^^^^^^
+
+The DC rows hardly move after extraction. Gain and supply current are the same as on the schematic to every digit printed, because the extracted netlist adds capacitance, which DC does not see. The sleep current moves by a few per cent (0.0697 against 0.0715 nA at typ, 19.74 against 19.76 nA at hot fast), because the extracted netlist gives each device its drawn junction areas, which set the junction leakage. The delays grow, and four delay rows miss (``dmc_delay100_typ``, ``dmc_delay100_slow_hot``, ``dmc_delay50_offset_typ`` and ``dmc_delay50_offset_slow_hot``), as do the VREF range rows at typ and at slow, 125 C, which need every delay row to hold.
+
+Most of it is the wiring on N2, the stage's high-impedance output. At typ and VDD/2 - 0.1 V the 100 mV rising and falling delays are 0.616 and 0.661 ns on the extracted netlist. We ran signoff's own deck of that condition (the run folder ``spec/rx_dmc_delay/typ_dvref_-0.1`` of the run at 450305d) in ngspice again on copies of its extracted netlist with capacitors taken out. The script that made the copies was a scratch script and was not kept.
 
 .. list-table::
    :header-rows: 1
 
+   * - Extracted netlist
+     - 100 mV, rising / falling (ns)
+     - 50 mV with the offset, rising / falling (ns)
+   * - as extracted
+     - 0.616 / 0.661
+     - 1.522 / 1.664
+   * - without the capacitors on N2
+     - 0.512 / 0.458
+     - 1.176 / 0.824
+   * - without the capacitors on N1
+     - 0.573 / 0.625
+     - 1.433 / 1.646
+   * - without the capacitors on TAIL
+     - 0.605 / 0.639
+     - 1.482 / 1.589
+   * - without any wiring capacitor
+     - 0.488 / 0.439
+     - 1.143 / 0.895
+
+N2 carries 4.40 fF of wiring: 1.80 fF to VDD (mostly the N well under its line), 1.05 fF to VREF, 0.57 fF to TAIL, 0.46 fF to N1 and the rest to VSS, A, Y and the sleep nets, summed from the extracted netlist's capacitors. N1 carries 6.34 fF, but its mirror and QCS gates are several times larger. The first layouts drew N2 on a line 0.18 um above the rail and reached the output gate with a Metal1 line between the NMOS Activ and the rail. That gave 7.1 fF on N2 and 0.79 ns at the condition above. Moving the line away from the rail, the GatPoly branch to the output gate and lower vias on the drains brought it to 4.40 fF and 0.661 ns. These layouts were not committed, and their figures come from ``signoff run`` on each of them. What is left is the line's length (QPK at the left end and Q2's last drain at the right end set it), the four bridges and the drains' own columns. The template allows no shorter N2 with one row of Q1 and Q2 fingers.
+
+Meeting the four rows after extraction therefore needs more current in the stage or less capacitance on N2 than the sized schematic has. The same scratch method, with device widths scaled in the extracted netlist and its wiring left as it is, gives these figures for QCS and the mirror both 1.5 times as wide: 0.567 ns and 1.45 ns at typ, 1.05 ns and 2.95 ns at slow, 125 C, and 113 uA of hot fast supply current against 120 uA. These margins are thin, and wider devices change the floorplan and add wiring that this scaling leaves out. The cell keeps the sizes of its schematic, and the four rows stay in ``signoff/pending`` with both figures.
+
+Figures on the schematic and after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row with a bench is met on the schematic, and after extraction the delay rows at typ and at slow, 125 C miss (see Layout below). The schematic figures are signoff's, from ``signoff run signoff/flipcapture.toml`` (through ``bash .ci/run``) at commit ad192ab, when the cell had no layout and signoff judged its schematic. The extracted figures come from ``make test`` at commit 450305d, where signoff judges the netlist that ``signoff extract`` writes from the layout. Both are read from ``spec/values.csv``. A delay is the slower of the rising and falling edges, and VREF is VDD/2 plus the offset in each column, so 0.5, 0.6 and 0.7 V at typ, 0.44, 0.54 and 0.64 V at slow and 0.56, 0.66 and 0.76 V at hot fast. Supply current is taken at A = VREF, and sleep current at the worst input across VREF +- 300 mV.
+
+.. list-table::
+   :header-rows: 2
+
    * - Row
      - Condition
      - Limit
+     - Schematic
+     -
+     -
+     - Extracted
+     -
+     -
+   * -
+     -
+     -
+     - VDD/2 - 0.1 V
+     - VDD/2
+     - VDD/2 + 0.1 V
      - VDD/2 - 0.1 V
      - VDD/2
      - VDD/2 + 0.1 V
@@ -116,9 +176,15 @@ Every row with a bench is met on the schematic. The figures below are signoff's,
      - 20.6
      - 18.6
      - 16.8
+     - 20.6
+     - 18.6
+     - 16.8
    * - ``dmc_gain_slow``
      - slow, -40 C
      - at least 10 V/V
+     - 27.1
+     - 23.7
+     - 20.8
      - 27.1
      - 23.7
      - 20.8
@@ -128,9 +194,15 @@ Every row with a bench is met on the schematic. The figures below are signoff's,
      - 16.4
      - 14.7
      - 13.2
+     - 16.4
+     - 14.7
+     - 13.2
    * - ``dmc_supply_typ``
      - typ
      - at most 60 uA
+     - 33.1
+     - 34.4
+     - 35.1
      - 33.1
      - 34.4
      - 35.1
@@ -140,9 +212,15 @@ Every row with a bench is met on the schematic. The figures below are signoff's,
      - 6.91
      - 7.69
      - 8.02
+     - 6.91
+     - 7.69
+     - 8.02
    * - ``dmc_supply_slow``
      - slow, 125 C
      - at most 60 uA
+     - 16.7
+     - 17.6
+     - 18
      - 16.7
      - 17.6
      - 18
@@ -152,93 +230,141 @@ Every row with a bench is met on the schematic. The figures below are signoff's,
      - 0.067
      - 0.0691
      - 0.0715
+     - 0.0651
+     - 0.0673
+     - 0.0697
    * - ``dmc_sleep_slow``
      - slow, -40 C
      - at most 5 nA
      - 0.00165
      - 0.00147
      - 0.00135
+     - 0.00135
+     - 0.00122
+     - 0.00114
    * - ``dmc_sleep_slow``
      - slow, 125 C
      - at most 5 nA
      - 0.844
      - 0.864
      - 0.881
+     - 0.843
+     - 0.863
+     - 0.88
    * - ``dmc_delay100_typ``
      - typ
      - at most 0.6 ns
      - 0.519
      - 0.513
      - 0.521
+     - 0.661
+     - 0.604
+     - 0.605
    * - ``dmc_delay100_slow_hot``
      - slow, 125 C
      - at most 1.2 ns
      - 0.896
      - 0.885
      - 0.9
+     - 1.24
+     - 1.06
+     - 1.06
    * - ``dmc_delay100_slow_cold``
      - slow, -40 C
      - at most 2.5 ns
      - 1.19
      - 1.13
      - 1.13
+     - 1.99
+     - 1.49
+     - 1.35
    * - ``dmc_delay50_typ``
      - typ
      - at most 0.9 ns
      - 0.705
      - 0.678
      - 0.665
+     - 0.856
+     - 0.819
+     - 0.799
    * - ``dmc_delay50_slow_hot``
      - slow, 125 C
      - at most 1.8 ns
      - 1.23
      - 1.18
      - 1.15
+     - 1.64
+     - 1.44
+     - 1.4
    * - ``dmc_delay50_slow_cold``
      - slow, -40 C
      - at most 3.5 ns
      - 1.56
      - 1.47
      - 1.43
+     - 2.38
+     - 1.83
+     - 1.77
    * - ``dmc_delay50_offset_typ``
      - typ
      - at most 1.5 ns
      - 1.23
      - 1.14
      - 1.09
+     - 1.66
+     - 1.41
+     - 1.34
    * - ``dmc_delay50_offset_slow_hot``
      - slow, 125 C
      - at most 3 ns
      - 2.31
      - 1.95
      - 1.83
+     - 3.46
+     - 2.89
+     - 2.45
    * - ``dmc_delay50_offset_slow_cold``
      - slow, -40 C
      - at most 6 ns
      - 3.19
      - 2.88
      - 2.73
+     - 4.24
+     - 3.69
+     - 3.48
    * - ``dmc_wake_typ``
      - typ
      - at most 2 ns
      - 0.653
      - 0.647
      - 0.66
+     - 0.757
+     - 0.743
+     - 0.752
    * - ``dmc_wake_slow_hot``
      - slow, 125 C
      - at most 4 ns
      - 1.08
      - 1.07
      - 1.09
+     - 1.28
+     - 1.25
+     - 1.27
    * - ``dmc_wake_slow_cold``
      - slow, -40 C
      - at most 6 ns
      - 1.06
      - 1.01
      - 1.02
+     - 1.28
+     - 1.21
+     - 1.2
    * - ``dmc_supply_hotfast``
      - hot fast
      - at most 120 uA
+     - 80.5
+     - 82.2
+     - 83.2
      - 80.5
      - 82.2
      - 83.2
@@ -248,26 +374,38 @@ Every row with a bench is met on the schematic. The figures below are signoff's,
      - 18.5
      - 19.1
      - 19.8
+     - 18.4
+     - 19.1
+     - 19.7
    * - ``dmc_vref_range_typ``
      - typ
      - at least 100 mV
-     - 
+     -
      - 120 (searched to 120 mV)
-     - 
+     -
+     -
+     - no value (dmc_delay100_typ misses at VDD/2)
+     -
    * - ``dmc_vref_range_slow``
      - slow, -40 C
      - at least 100 mV
-     - 
+     -
      - 120 (searched to 120 mV)
-     - 
+     -
+     -
+     - 120 (searched to 120 mV)
+     -
    * - ``dmc_vref_range_slow``
      - slow, 125 C
      - at least 100 mV
-     - 
+     -
      - 120 (searched to 120 mV)
-     - 
+     -
+     -
+     - 10
+     -
 
-The window rows search only 120 mV either way in CI to keep the run short, so their figure is the search's limit. The study below searches 300 mV. The DC bench also reports, with no limit, the current at A = VREF +- 100 mV and the voltage across QCS. At typ and VDD/2 the supply current is 23.1 uA at VREF - 100 mV, 34.4 uA at VREF and 31.4 uA at VREF + 100 mV, and QCS has 216 mV across it.
+The window rows search only 120 mV either way in CI to keep the run short, so a figure of 120 is the search's limit. After extraction the typ search has no value, because dmc_delay100_typ already misses at VDD/2 (0.604 ns), and at slow, 125 C the window is 10 mV, where dmc_delay50_offset_slow_hot reaches 3.01 ns at VDD/2 - 20 mV. The study below was run on the schematic and searches 300 mV. The DC bench also reports, with no limit, the current at A = VREF +- 100 mV and the voltage across QCS. At typ and VDD/2 the supply current is 23.1 uA at VREF - 100 mV, 34.4 uA at VREF and 31.4 uA at VREF + 100 mV, and QCS has 216 mV across it.
 
 Low end of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,4 +553,4 @@ Two figures are checked against a second method in ``tests/test_receiver_cross.p
 Not judged yet
 ~~~~~~~~~~~~~~
 
-The sensitivity, common-mode offset and total offset rows have no bench yet, because the offset split is measured on the extracted netlist by a later issue. Every other row is judged only on the schematic until the layout exists, and each stays in ``signoff/pending`` with its schematic figure until it is judged after extraction.
+The sensitivity, common-mode offset and total offset rows have no bench yet, because the offset split is measured on the extracted netlist by a later issue. Every other row is judged on the extracted netlist, and each row that misses there stays in ``signoff/pending`` with its extracted and its schematic figure.
