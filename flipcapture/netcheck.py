@@ -8,55 +8,24 @@ import argparse
 import os
 import sys
 
+from flipcapture import spice
+
 
 class NetlistError(Exception):
     pass
 
 
-def logical_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
+def subcircuit(path, cell):
+    """Ports and body lines, split into words, of subcircuit cell in the file at path."""
     if not os.path.isfile(path):
         raise NetlistError("file not found")
-    lines = []
     with open(path, errors="replace") as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            stripped = line.strip()
-            if not stripped or stripped.startswith("*"):
-                continue
-            if stripped.startswith("+"):
-                if not lines:
-                    raise NetlistError("continuation line before any statement")
-                lines[-1] += " " + stripped[1:]
-            else:
-                lines.append(stripped)
-    return lines
-
-
-def subcircuit(path, cell):
-    """Ports and body lines of subcircuit cell in path."""
-    ports, body, inside = None, [], False
-    for line in logical_lines(path):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise NetlistError(".subckt line with no name")
-            if words[1].lower() == cell.lower():
-                if ports is not None:
-                    raise NetlistError("subcircuit %s is defined twice" % cell)
-                ports, inside = words[2:], True
-                continue
-        if inside:
-            if keyword == ".ends":
-                inside = False
-            else:
-                body.append(words)
-    if ports is None:
-        raise NetlistError("no subcircuit %s" % cell)
-    if inside:
-        raise NetlistError("subcircuit %s has no .ends" % cell)
-    return ports, body
+        text = handle.read()
+    try:
+        ports, body = spice.subcircuit(text, cell)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error))
+    return ports, [line.split() for line in body]
 
 
 def element_nodes(words):

@@ -7,7 +7,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from flipcapture import ngspice
+from flipcapture import ngspice, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "rx_dmc_sl_1"
@@ -139,28 +139,10 @@ def spice_value(text):
 
 
 def subcircuit_lines(text, cell=CELL):
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-
-    inside = False
-    lines = []
-    for line in joined:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0] == ".ends":
-            if inside:
-                return lines
-        elif inside:
-            lines.append(line)
-    raise BudgetError("no complete .subckt %s" % cell)
+    try:
+        return spice.subcircuit(text, cell)[1]
+    except spice.SpiceError as error:
+        raise BudgetError("no complete .subckt %s (%s)" % (cell, error))
 
 
 def read_devices(text, names):

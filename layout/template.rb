@@ -32,6 +32,7 @@ module Flipcapture
   POLY_ENCLOSURE = 70
   CONT_TO_GATE = 110
   SD_WIDTH = 300
+  GATE_OFFSET = SD_WIDTH / 2 + CONT / 2 + CONT_TO_GATE   # a PCell's first gate from its Activ's left edge
   M1_ENDCAP = 50
   VIA1 = 190
   VIA1_ENCLOSURE = 10
@@ -42,6 +43,11 @@ module Flipcapture
 
   def self.track_y(k)
     k * TRACK
+  end
+
+  # Distance between neighbouring gates of a kit MOS PCell, with one contacted diffusion between them
+  def self.gate_pitch(length)
+    length + CONT + 2 * CONT_TO_GATE
   end
 
   def self.m2_track_x(j)
@@ -167,10 +173,10 @@ module Flipcapture
       # reaches the kit's Python PCells as bytes, and they would draw nothing.
       params = { "w" => "#{(finger_w * fingers) / 1000.0}u", "l" => "#{length / 1000.0}u", "ng" => "#{fingers}" }
       device(kind, params, x, y)
-      pitch = length + CONT + 2 * CONT_TO_GATE
+      pitch = Flipcapture.gate_pitch(length)
       {
         :columns => (0..fingers).map { |i| x + SD_WIDTH / 2 + i * pitch },
-        :gates => (0...fingers).map { |i| [x + SD_WIDTH + 40 + i * pitch, x + SD_WIDTH + 40 + i * pitch + length] },
+        :gates => (0...fingers).map { |i| [x + GATE_OFFSET + i * pitch, x + GATE_OFFSET + i * pitch + length] },
         :left => x, :right => x + SD_WIDTH + fingers * pitch, :bottom => y, :top => y + finger_w
       }
     end

@@ -108,10 +108,10 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   cell.poly_contact_wide(drop_x, line_y)
 
   # the interleaved input pair: Q1 Q1 Q2 Q2 ...
-  pair_x = [drop_x + half + t::POLY_ENCLOSURE + 180 - t::SD_WIDTH - 40, qcs[:right] + 210].max
+  pair_x = [drop_x + half + t::POLY_ENCLOSURE + 180 - t::GATE_OFFSET, qcs[:right] + 210].max
   pairs = (0...PAIR_PCELLS).map do |k|
     name = k.even? ? "Q1" : "Q2"
-    [name, cell.mos("#{name} fingers #{2 * k + 1} and #{2 * k + 2}", "nmos", *PAIR, pair_x + k * (PAIR[1] + 380) * 2, N_BOTTOM)]
+    [name, cell.mos("#{name} fingers #{2 * k + 1} and #{2 * k + 2}", "nmos", *PAIR, pair_x + k * 2 * t.gate_pitch(PAIR[1]), N_BOTTOM)]
   end
   sources = pairs.flat_map { |_, device| [device[:columns][0], device[:columns][2]] }.uniq
   (sources + [qcs[:columns][2]]).each { |x| cell.column(x, TAIL_LINE[0], N_BOTTOM) }
@@ -146,7 +146,7 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   metal.call(a_x - half, A_CONTACT_Y, a_x + half, a_y)
   cell.track_pin("A", A_TRACK, a_x - half, a_x + 180)
 
-  # the mirror: Q1L VDD N1 VDD, then Q2L VDD N2 VDD, its gates on a bar that drops to QCS's bar
+  # the mirror: Q1L VDD N1 VDD, then Q2L VDD N2 VDD, its gates on a bar that drops to its own contact on N1
   mirror_x = 3500
   q1l = cell.mos("Q1L", "pmos", *LOAD, mirror_x, P_BOTTOM)
   q2l = cell.mos("Q2L", "pmos", *LOAD, q1l[:columns][2] - t::SD_WIDTH / 2, P_BOTTOM)
