@@ -74,17 +74,17 @@ def test_falling_output_is_no_trip():
 # ngspice logs
 
 def test_log_read():
-    assert offset_split.read_log(case("typ_nominal_run.log"), "typ") == pytest.approx(0.5421518)
+    assert offset_split.read_log(case("typ_nominal_run.out"), "typ") == pytest.approx(0.5421518)
 
 
 def test_log_error_line():
     with pytest.raises(SplitError, match="Error: no such vector"):
-        offset_split.read_log(case("run_error.log"), "typ")
+        offset_split.read_log(case("run_error.out"), "typ")
 
 
 def test_log_truncated():
     with pytest.raises(SplitError, match="stops before 'sweep written'"):
-        offset_split.read_log(case("run_truncated.log"), "typ")
+        offset_split.read_log(case("run_truncated.out"), "typ")
 
 
 # reach of each rail, 10 % of VDD: a level just past it needs one more mV
