@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views gds lef extract lef-commit signoff test pytest kit clean
+.PHONY: all views gds lef extract lef-commit signoff datasheet test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -51,6 +51,11 @@ lef-commit: $(LEF)
 
 signoff: | kit
 	signoff run $(CONFIG)
+
+# After a signoff run: make datasheet RUN="the run that made the figures"
+datasheet:
+	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
+	$(PYTHON) -m flipcapture.datasheet --run "$(RUN)"
 
 pytest: views
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@
 
 flipcapture is a small standard-cell library for IHP SG13G2 that receives single-ended, small-swing lines against one shared reference and registers them at 1.2 V CMOS levels. Its receivers are the compensated circuits of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), re-sized for the kit's low-voltage devices, and every receiver has a sleep pin that leaves it drawing only leakage. They share one row template with inverters, a buffer, a tie cell, taps, fillers and flip-flops, so that a block of receivers and a scan chain can be placed and routed by OpenROAD.
 
-Today the library holds tap_1 and the receiver rx_dmc_sl_1, drawn from its sized schematic. signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them. The cells still to come, and every figure not met yet, are listed in signoff/pending.
+Today the library holds tap_1 and the receiver rx_dmc_sl_1, drawn from its sized schematic. signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them, and doc/datasheet.rst gives its DC figures. The cells still to come, and every figure not met yet, are listed in signoff/pending.
 
 ## Building and checking
 
@@ -19,6 +19,7 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make lef` | build/lef/CELL.lef from the GDS |
 | `make extract` | build/extracted/CELL.spice through `signoff extract` |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
+| `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run |
 
 Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`.
 
@@ -30,9 +31,9 @@ Cells build in parallel under `make -j`. Everything made goes under build/, whic
 | KLayout 0.30 | layout macros, run as `klayout -zz -r` |
 | Magic, Netgen, ngspice | called by signoff |
 | GNU make, patch | the build and the planted faults |
-| Python 3.11 with pytest and klayout (PyPI) | the LEF writer, the geometry test, the receiver's VREF window, offset budget, offset split and output-sense test, and the tests |
+| Python 3.11 with pytest, klayout and matplotlib (PyPI) | the LEF writer, the geometry test, the receiver's VREF window, offset budget, offset split and output-sense test, and the tests |
 
-The characteriser will add numpy and liberty-parser when it comes.
+matplotlib draws the datasheet's plots. The characteriser will add numpy and liberty-parser when it comes.
 
 ## Layout of the repository
 
@@ -47,4 +48,4 @@ The characteriser will add numpy and liberty-parser when it comes.
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
 | signoff/ | flipcapture.toml, flipcapture.limits.toml and pending |
 | tests/ | pytest tests, with our own inputs in cases/, files from elsewhere in fixtures/ and the planted faults' patches in faults/ |
-| doc/ | template.rst, receivers.rst and design_review.rst |
+| doc/ | template.rst, receivers.rst, datasheet.rst (generated, with its plots in datasheet/) and design_review.rst |
