@@ -412,7 +412,7 @@ Low end of the reference
 
 At the low end of the reference the NMOS pair loses gate-source voltage, and the review found that the planning schematic needs 16 ns for its 100 mV fall at slow, -40 C and VREF = 0.44 V. The kit's shortest NMOS has the highest threshold, and a longer pair is most of the cure. Lengthening only the planning schematic's pair from 0.13 um to 0.5 um raises its current there from 1.2 uA to 8.3 uA (``benches/planning/headroom_op.sp`` filled by ``benches/planning/fill.py`` with CORNER=ss VDD=1.08 TEMP=-40 VREF=0.44 FINGERS=8, and the same deck with the pair's l set to 0.5u, at commit ad192ab), and the sized cell draws 6.9 uA there, with its slower 100 mV edge at 1.19 ns against the 2.5 ns limit.
 
-``flipcapture/vref_window.py`` steps VREF away from VDD/2 in 10 mV steps and runs the dc, delay, sleep and wake benches at each step, judging every row of that condition against its limit, until a row misses. The lowest VREF is the last step before the first miss. We ran it at each condition on the product schematic and on a bench-only variant with a PMOS pair in parallel with the NMOS pair (``benches/study/rx_dmc_pmos_pair.spice``), with ``python3 -m flipcapture.vref_window --corner typ --temp 25 --steps 30 --out build/study2/nmos_typ_25`` and the same for slow at 125 C and -40 C, adding ``--netlist benches/study/rx_dmc_pmos_pair.spice`` for the variant, at commit 22e70fd. The offset rows have no bench yet and were not searched.
+``flipcapture/vref_window.py`` steps VREF away from VDD/2 in 10 mV steps and runs the dc, delay, sleep and wake benches at each step, judging every row of that condition against its limit, until a row misses. The lowest VREF is the last step before the first miss. We ran it at each condition on the product schematic and on a bench-only variant with a PMOS pair in parallel with the NMOS pair (``benches/study/rx_dmc_pmos_pair.spice``), with ``python3 -m flipcapture.vref_window --corner typ --temp 25 --steps 30 --out build/study2/nmos_typ_25`` and the same for slow at 125 C and -40 C, adding ``--netlist benches/study/rx_dmc_pmos_pair.spice`` for the variant, at commit 22e70fd. The offset rows had no bench then and were not searched. The window search still leaves them out, because the offset bench is a command of its own rather than a deck.
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +540,7 @@ For the pair (8 um by 0.5 um) one device's threshold sigma is 3.9 / sqrt(4) = 1.
      - 15.2
      - 13.9
 
-The total-offset row allows 35 mV for this sum plus the common-mode offset, which has its own limit of 10 mV, so the budget leaves about 10 mV for the output inverter's mismatch against the stage and for anything the split finds beyond the calculation. The script leaves the inverter out. As a rough bound, XN alone (0.3 um by 0.13 um) has 3.9 / sqrt(0.039) = 19.7 mV of threshold sigma, so 3 sigma of a difference is about 84 mV at N2, or about 5 mV at the input after a stage gain of 16. The offset split on the extracted netlist replaces all of this with simulated figures.
+The total-offset row allows 35 mV for this sum plus the common-mode offset, which has its own limit of 10 mV, so the budget leaves about 10 mV for the output inverter's mismatch against the stage and for anything the split finds beyond the calculation. The script leaves the inverter out. As a rough bound, XN alone (0.3 um by 0.13 um) has 3.9 / sqrt(0.039) = 19.7 mV of threshold sigma, so 3 sigma of a difference is about 84 mV at N2, or about 5 mV at the input after a stage gain of 16. The offset split on the extracted netlist replaces all of this with simulated figures, described below.
 
 Cross-checks
 ~~~~~~~~~~~~
@@ -550,7 +550,24 @@ Two figures are checked against a second method in ``tests/test_receiver_cross.p
 - Gain. The DC slope dV(N2)/dA at the trip point is compared with an .ac run biased at that trip point (``benches/rx_dmc_gain_ac.sp``), within 10 %. At typ and VREF = VDD/2 the two give 18.620 and 18.625.
 - Sleep current. At hot fast with A = VREF + 300 mV, the total from VDD is compared with the sum of the devices' drain currents from the same operating point (within 10 %, 19.48 against 19.76 nA), and with the worst point of the sleep bench's sweep (within 2 %). The first comparison only catches a device or an operating point that is missing from the split, because the two sides obey the same current law.
 
-Not judged yet
-~~~~~~~~~~~~~~
+Offset split and sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sensitivity, common-mode offset and total offset rows have no bench yet, because the offset split is measured on the extracted netlist by a later issue. Every other row is judged on the extracted netlist, and each row that misses there stays in ``signoff/pending`` with its extracted and its schematic figure.
+``flipcapture/offset_split.py`` is the command of the ``rx_dmc_offset`` bench, which signoff runs on the extracted netlist at typ and at slow at both temperatures, each with VREF at VDD/2 and VDD/2 +- 0.1 V. Every run is a DC sweep of A from VREF - 300 mV to VREF + 300 mV in 1 mV steps, and the offset is read where Y rises through VDD/2.
+
+- Common mode. The kit's MOS corner is moved to sf and fs and VDD by 10 % up and down, eight cases with the condition's own corner, and VREF is held at the condition's value while VDD moves, as the paper holds the ECL reference while its supplies move. The cases that put N2 highest and lowest at A = VREF are stick-high and stick-low.
+- Threshold mismatch. A voltage source is placed in series with every finger's gate of Q2 (against Q1), Q2L (against Q1L), and the output inverter's XN and XP (against QCS and Q2L, the stage's own inverter-like pair). Each is 3 sigma of the pair's difference, which is the root sum of squares of the two devices' sigma from the kit's delvto term for their W and L, so 3 x sqrt(2) x sigma for a matched pair.
+- Conductance mismatch. The widths of the same devices are scaled by 3 sigma of the relative difference, from the kit's factuo, dw and dl terms combined.
+
+Each mismatch is first run alone to find the sign in which it raises the trip point. All four are then applied together in that pattern and in its negative, and the larger shift is the figure. Sensitivity applies the higher of the two common-mode cases and the raising patterns against a rising Y, and the others against a falling one, and finds the smallest whole-mV amplitude from which Y stays within 10 % of the rail.
+
+The extracted netlist has one device per finger and the nets in lower case, so the bench finds each role by model, gate net and channel nets, never by instance name, and it stops with the missing role's name when one is absent. The figures of this section come from the signoff run of ``bash .ci/run`` on a clean clone of main at a4dee1b, and the hand budget from ``python3 -m flipcapture.offset_budget --corner typ`` at the same commit. At typ and VDD/2 the single runs agree with the hand budget above: Q2's threshold moves the trip point 8.26 mV (8.27 by hand), Q2L's 3.53 (3.44), Q2's conductance 1.24 (1.16) and Q2L's 1.28 (1.35). ``tests/test_offset_split.py`` holds the four within 15 %, and the inverter adds 1.5 and 0.4 mV of threshold and 0.2 and 0.1 mV of conductance offset.
+
+The figures of each condition, with the cases picked and the transfer curves, are in ``doc/datasheet.rst``. Common-mode offset misses at slow, 125 C (29.5 mV at VDD/2 + 0.1 V and 10.4 mV at VDD/2). Most of it is the nominal trip point, 7.8 mV below VREF at VDD/2 and 9.2 mV at VDD/2 + 0.1 V, and the fs case at 0.972 V with VREF held at 0.64 V adds the rest. The total offset and the sensitivity miss there too (48.3 mV and 52 mV), and every typ and slow -40 C row holds.
+
+Output sense
+~~~~~~~~~~~~
+
+``flipcapture/sense.py`` drives A to VREF - 100 mV and VREF + 100 mV on the extracted netlist at typ and at slow at both temperatures, and fails unless Y is within 10 % of VSS and of VDD. Its planted fault ``tests/faults/signal_vref_swapped.patch`` gives Q1's fingers A and Q2's fingers VREF in the layout macro and the schematic together. lvs still passes on that copy, and the sense test fails.
+
+The second method for the offset is a 10 mV source in series with Q2's gate, which moves the extracted netlist's trip point by -10.00 mV at typ and VDD/2 (a sweep of ``flipcapture.offset_split`` at a4dee1b; the test holds it within 20 %). Because A drives only Q2, the source is an exact shift of the input, so the check proves the source's placement and sign rather than any gain. The sleep current's second method, against signoff's leakage figure for the SLEEP state, waits for the Liberty view, because the arcs check gives that figure only then. It stays in ``signoff/pending``.

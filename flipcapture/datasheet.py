@@ -252,6 +252,10 @@ def write(spec, limits_path, output, run, plots=True):
         "kit's mismatch parameters. Conductance mismatch is a width change on the same devices, of 3 sigma of the kit's "
         "factuo, dw and dl terms combined. Each is applied in the sign that adds. The total adds the three magnitudes.",
         "",
+        "The slow corner already runs at 1.08 V, the low end of the library's supply range, so its low-supply cases run at "
+        "0.972 V. We keep them, because the split moves the supply by 10 % about each condition's own VDD, and the tables "
+        "name the case that each figure comes from.",
+        "",
         "Sensitivity is the smallest amplitude about VREF, in 1 mV steps, that drives Y within 10 % of each rail, with the "
         "common-mode case and both mismatch patterns set against the edge. The net signal is the 50 mV sensitivity target "
         "less the total offset. Offsets are in mV.",

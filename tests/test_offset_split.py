@@ -341,3 +341,22 @@ def test_sense_log_errors():
 def test_sense_missing_netlist(tmp_path, capsys):
     assert sense.main([str(tmp_path / "none.spice"), "--runs", str(tmp_path)]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+@pytest.mark.built
+def test_mismatch_shifts_against_hand_budget(typ_split, tmp_path):
+    # the hand budget refers each pair's 3 sigma to the input through gm and Id of the schematic's operating point
+    split = typ_split[0]
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    parameters = offset_budget.read_kit(kit)
+    with open(offset_budget.SCHEMATIC) as handle:
+        text = handle.read()
+    pairs = offset_budget.read_pairs(text)
+    bias = offset_budget.operating_point("typ", kit, text, pairs, str(tmp_path))
+    terms = {term.label: term.input_mv for term in offset_budget.budget(parameters, pairs, bias)[0]}
+    thresholds, threshold_shifts = split.threshold
+    conductances, conductance_shifts = split.conductance
+    assert abs(threshold_shifts["Q2"]) == pytest.approx(terms["pair threshold"], rel=0.15)
+    assert abs(threshold_shifts["Q2L"]) == pytest.approx(terms["load threshold"], rel=0.15)
+    assert abs(conductance_shifts["Q2"]) == pytest.approx(terms["pair conductance"], rel=0.15)
+    assert abs(conductance_shifts["Q2L"]) == pytest.approx(terms["load conductance"], rel=0.15)
