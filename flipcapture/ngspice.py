@@ -1,10 +1,19 @@
 """One batch ngspice run in its own folder, set up for the ihp-sg13g2 kit."""
 
 import os
+import re
 import shutil
 import subprocess
 
 KIT = "ihp-sg13g2"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(%s)\s*$" % NUMBER)
+ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
+
+
+class OutputError(Exception):
+    pass
 
 
 def kit_root():
@@ -31,3 +40,20 @@ def run(folder, deck):
     done = subprocess.run([ngspice, "-b", deck], cwd=folder, env=environment,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return done.returncode, done.stdout
+
+
+def printed(text, end_mark):
+    """Values printed as 'name = number', names in lower case, from output with no error line that reaches end_mark."""
+    lines = text.splitlines()
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if errors:
+        raise OutputError("ngspice reported: %s" % errors[0])
+    # a log cut inside the last number still reads as a value, so each deck echoes a line after them
+    if end_mark not in [line.strip() for line in lines]:
+        raise OutputError("the ngspice output stops before '%s'" % end_mark)
+    values = {}
+    for line in lines:
+        found = PRINTED.match(line)
+        if found:
+            values[found.group(1).lower()] = float(found.group(2))
+    return values

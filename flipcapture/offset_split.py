@@ -37,10 +37,8 @@ ROLES = {
 PAIRS = (("Q1", "Q2"), ("Q1L", "Q2L"), ("QCS", "XN"), ("Q2L", "XP"))
 
 INSTANCE = re.compile(r"^x\S*$", re.IGNORECASE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = ngspice.NUMBER
 DATA_LINE = re.compile(r"^\s*(%s)\s+(%s)\s+(%s)\s*$" % (NUMBER, NUMBER, NUMBER))
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(%s)\s*$" % NUMBER)
-ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
 END_MARK = "sweep written"
 
 
@@ -268,25 +266,19 @@ def read_sweep(text, label, vdd, vref):
 
 
 def read_log(text, label):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SplitError("%s: ngspice reported: %s" % (label, errors[0]))
-    if END_MARK not in [line.strip() for line in text.splitlines()]:
-        raise SplitError("%s: the ngspice output stops before '%s'" % (label, END_MARK))
-    values = {}
-    for line in text.splitlines():
-        found = PRINTED.match(line)
-        if found:
-            values[found.group(1).lower()] = float(found.group(2))
+    try:
+        values = ngspice.printed(text, END_MARK)
+    except ngspice.OutputError as error:
+        raise SplitError("%s: %s" % (label, error))
     if "v(xdut.n2)" not in values:
         raise SplitError("%s: ngspice printed no V(N2) at A = VREF" % label)
     return values["v(xdut.n2)"]
 
 
-DECK = """{label}
+DECK = """{title}
 .lib {models}/cornerMOSlv.lib mos_{process}
 .temp {temp}
-.include netlist.spice
+.include {netlist}
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -296,25 +288,32 @@ vsleep SLEEP 0 0
 xdut A VREF SLEEP Y VDD VSS {cell}
 
 .control
-op
-print v(xdut.n2)
-dc va {low} {high} 0.001
-set wr_singlescale
-set wr_vecnames
-wrdata sweep.txt v(xdut.n2) v(y)
+{control}
 echo "{end}"
 .endc
 .end
 """
+
+SWEEP = """op
+print v(xdut.n2)
+dc va {low} {high} 0.001
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(xdut.n2) v(y)"""
+
+
+def awake_deck(title, process, temp, netlist, vdd, vref, control, end):
+    """A deck of the receiver awake, with A's source va at VREF and the given control lines."""
+    return DECK.format(title=title, models=ngspice.models(), process=process, temp=temp, netlist=netlist,
+                       vdd=format_value(vdd), vref=format_value(vref), cell=CELL, control=control, end=end)
 
 
 def sweep(folder, label, case, temp, vref, netlist_text):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "netlist.spice"), "w") as handle:
         handle.write(netlist_text)
-    deck = DECK.format(label=label, models=ngspice.models(), process=case.process, temp=temp, vdd=format_value(case.vdd),
-                       vref=format_value(vref), cell=CELL, low=format_value(vref - SPAN_MV * 1e-3),
-                       high=format_value(vref + SPAN_MV * 1e-3), end=END_MARK)
+    control = SWEEP.format(low=format_value(vref - SPAN_MV * 1e-3), high=format_value(vref + SPAN_MV * 1e-3))
+    deck = awake_deck(label, case.process, temp, "netlist.spice", case.vdd, vref, control, END_MARK)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck)
     status, log = ngspice.run(folder, "deck.sp")

@@ -2,10 +2,9 @@
 
 import argparse
 import os
-import re
 import sys
 
-from flipcapture import ngspice
+from flipcapture import ngspice, offset_split
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "rx_dmc_sl_1"
@@ -14,39 +13,19 @@ RUNS = os.path.join(ROOT, "build", "sense")
 
 DRIVE = 0.1
 RAIL_FRACTION = 0.10
-# name: (kit section, VDD in V, temperature in C), the typ corner and slow at both temperatures
+# name: (kit MOS corner, VDD in V, temperature in C), the typ corner and slow at both temperatures
 CONDITIONS = {
-    "typ": ("mos_tt", 1.2, 25),
-    "slow_hot": ("mos_ss", 1.08, 125),
-    "slow_cold": ("mos_ss", 1.08, -40),
+    "typ": ("tt", 1.2, 25),
+    "slow_hot": ("ss", 1.08, 125),
+    "slow_cold": ("ss", 1.08, -40),
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(r"^\s*(y_below|y_above)\s*=\s*(%s)\s*$" % NUMBER, re.IGNORECASE)
-ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
 END_MARK = "sense measured"
 
-DECK = """rx_dmc_sl_1 output sense, {name}
-.lib {models}/cornerMOSlv.lib {section}
-.temp {temp}
-.include {netlist}
-
-vdd VDD 0 {vdd}
-vss VSS 0 0
-vref VREF 0 {vref}
-va A 0 {vref}
-vsleep SLEEP 0 0
-xdut A VREF SLEEP Y VDD VSS {cell}
-
-.control
-dc va {low} {high} {step}
+CONTROL = """dc va {low} {high} {step}
 let y_below = v(y)[0]
 let y_above = v(y)[1]
-print y_below y_above
-echo "{end}"
-.endc
-.end
-"""
+print y_below y_above"""
 
 
 class SenseError(Exception):
@@ -54,16 +33,10 @@ class SenseError(Exception):
 
 
 def read_levels(text, name):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SenseError("%s: ngspice reported: %s" % (name, errors[0]))
-    if END_MARK not in [line.strip() for line in text.splitlines()]:
-        raise SenseError("%s: the ngspice output stops before '%s'" % (name, END_MARK))
-    levels = {}
-    for line in text.splitlines():
-        found = PRINTED.match(line)
-        if found:
-            levels[found.group(1).lower()] = float(found.group(2))
+    try:
+        levels = ngspice.printed(text, END_MARK)
+    except ngspice.OutputError as error:
+        raise SenseError("%s: %s" % (name, error))
     for key in ("y_below", "y_above"):
         if key not in levels:
             raise SenseError("%s: ngspice printed no %s" % (name, key))
@@ -79,14 +52,13 @@ def judge(name, vdd, below, above):
 
 
 def check(name, netlist, runs):
-    section, vdd, temp = CONDITIONS[name]
+    process, vdd, temp = CONDITIONS[name]
     folder = os.path.join(runs, name)
     os.makedirs(folder, exist_ok=True)
     vref = vdd / 2
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(DECK.format(name=name, models=ngspice.models(), section=section, temp=temp, netlist=netlist,
-                                 vdd=vdd, vref=vref, low=vref - DRIVE, high=vref + DRIVE, step=2 * DRIVE,
-                                 cell=CELL, end=END_MARK))
+        control = CONTROL.format(low=vref - DRIVE, high=vref + DRIVE, step=2 * DRIVE)
+        handle.write(offset_split.awake_deck("rx_dmc_sl_1 output sense, " + name, process, temp, netlist, vdd, vref, control, END_MARK))
     status, log = ngspice.run(folder, "deck.sp")
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
