@@ -201,19 +201,21 @@ class Sweep:
     n2_at_vref: float
 
     def trip(self):
-        """Input at which Y rises through VDD/2, by linear interpolation."""
+        """Input at which Y rises through VDD/2, by linear interpolation, and the index of the point above it."""
         half = self.vdd / 2
-        falls = []
+        rises, falls = [], []
         for k in range(1, len(self.y)):
             before, after = self.y[k - 1] - half, self.y[k] - half
             if before < 0 <= after:
                 fraction = -before / (after - before)
-                return self.inputs[k - 1] + fraction * (self.inputs[k] - self.inputs[k - 1]), k
-            if before >= 0 > after:
+                rises.append((self.inputs[k - 1] + fraction * (self.inputs[k] - self.inputs[k - 1]), k))
+            elif before >= 0 > after:
                 falls.append(self.inputs[k])
         if falls:
             raise SplitError("%s: Y falls through VDD/2 as A rises (at A = %.4f V), so Y does not follow A" % (self.label, falls[0]))
-        raise SplitError("%s: Y does not cross VDD/2 between VREF - %d mV and VREF + %d mV" % (self.label, SPAN_MV, SPAN_MV))
+        if not rises:
+            raise SplitError("%s: Y does not cross VDD/2 between VREF - %d mV and VREF + %d mV" % (self.label, SPAN_MV, SPAN_MV))
+        return rises[0]
 
     def offset_mv(self):
         return 1e3 * (self.trip()[0] - self.vref)
@@ -345,6 +347,11 @@ def stick_cases(nominal, candidates):
     return max(higher, key=lambda s: s.n2_at_vref), min(lower, key=lambda s: s.n2_at_vref)
 
 
+def against_edges(first, second):
+    """The two common-mode cases as (the one with the higher trip point, the other)."""
+    return (first, second) if first.offset_mv() >= second.offset_mv() else (second, first)
+
+
 def greater_magnitude(first, second):
     return first if abs(first) >= abs(second) else second
 
@@ -436,7 +443,7 @@ def measure(condition, process, vdd, temp, vref, netlist_text, parameters, folde
 
         # every offset against the edge: the common-mode case with the higher trip point and the
         # mismatch patterns that raise it oppose a rising Y, and the other three a falling one
-        up_case, down_case = sorted((stick_high, stick_low), key=lambda s: s.offset_mv(), reverse=True)
+        up_case, down_case = against_edges(stick_high, stick_low)
         case_of = {s.label: c for s, c in zip(cases, candidates)}
         opposed = {
             "rise": pool.submit(run, "sense_rise", case_of[up_case.label],

@@ -71,6 +71,14 @@ def test_falling_output_is_no_trip():
         ramp([1.2] * 300 + [0.0] * 301).trip()
 
 
+def test_glitch_is_no_trip():
+    # Y rises, falls back and rises again: the falling crossing is reported
+    levels = rising(10)
+    levels[offset_split.SPAN_MV + 40] = 0.0
+    with pytest.raises(SplitError, match="Y falls through VDD/2 as A rises"):
+        ramp(levels).trip()
+
+
 # ngspice logs
 
 def test_log_read():
@@ -137,6 +145,13 @@ def test_stick_cases_both_orders():
     for order in ([high, low, middle], [middle, low, high], [low, middle, high]):
         picked = offset_split.stick_cases(nominal, order)
         assert (picked[0].label, picked[1].label) == ("high", "low")
+
+
+def test_case_against_each_edge_both_orders():
+    higher, lower = ramp(rising(0)), ramp(rising(20))
+    higher.label, lower.label = "trips at VREF", "trips 20 mV above"
+    assert offset_split.against_edges(higher, lower) == (lower, higher)
+    assert offset_split.against_edges(lower, higher) == (lower, higher)
 
 
 @pytest.mark.parametrize("side", ["stick-high", "stick-low"])
