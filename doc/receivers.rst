@@ -561,7 +561,7 @@ Offset split and sensitivity
 
 Each mismatch is first run alone to find the sign in which it raises the trip point. All four are then applied together in that pattern and in its negative, and the larger shift is the figure. Sensitivity applies the higher of the two common-mode cases and the raising patterns against a rising Y, and the others against a falling one, and finds the smallest whole-mV amplitude from which Y stays within 10 % of the rail.
 
-The extracted netlist has one device per finger and the nets in lower case, so the bench finds each role by model, gate net and channel nets, never by instance name, and it stops with the missing role's name when one is absent. The figures of this section come from the signoff run of ``bash .ci/run`` on a clean clone of main at a4dee1b, and the hand budget from ``python3 -m flipcapture.offset_budget --corner typ`` at the same commit. At typ and VDD/2 the single runs agree with the hand budget above: Q2's threshold moves the trip point 8.26 mV (8.27 by hand), Q2L's 3.53 (3.44), Q2's conductance 1.24 (1.16) and Q2L's 1.28 (1.35). ``tests/test_offset_split.py`` holds the four within 15 %, and the inverter adds 1.5 and 0.4 mV of threshold and 0.2 and 0.1 mV of conductance offset.
+The extracted netlist has one device per finger and the nets in lower case, so the bench finds each role by model, gate net and channel nets, never by instance name, and it stops with the missing role's name when one is absent. The figures of this section come from the signoff run of ``bash .ci/run`` on a clean clone of main at a4dee1b, and the hand budget from ``python3 -m flipcapture.offset_budget --corner typ`` at the same commit. At typ and VDD/2 the single runs agree with the hand budget above: Q2's threshold moves the trip point 8.26 mV (8.27 in the budget), Q2L's 3.53 (3.44), Q2's conductance 1.24 (1.16) and Q2L's 1.28 (1.35). ``tests/test_offset_split.py`` holds the four within 15 %, and the inverter adds 1.5 and 0.4 mV of threshold and 0.2 and 0.1 mV of conductance offset.
 
 The figures of each condition, with the cases picked and the transfer curves, are in ``doc/datasheet.rst``. Common-mode offset misses at slow, 125 C (29.5 mV at VDD/2 + 0.1 V and 10.4 mV at VDD/2). Most of it is the nominal trip point, 7.8 mV below VREF at VDD/2 and 9.2 mV at VDD/2 + 0.1 V, and the fs case at 0.972 V with VREF held at 0.64 V adds the rest. The total offset and the sensitivity miss there too (48.3 mV and 52 mV), and every typ and slow -40 C row holds.
 

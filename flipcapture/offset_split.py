@@ -380,8 +380,8 @@ class Split:
     cases: list
     stick_high: Sweep
     stick_low: Sweep
-    threshold: dict
-    conductance: dict
+    threshold: tuple
+    conductance: tuple
     threshold_mv: float
     conductance_mv: float
     rise: Sweep
@@ -453,8 +453,7 @@ def measure(condition, process, vdd, temp, vref, netlist_text, parameters, folde
         }
         rise, fall = opposed["rise"].result(), opposed["fall"].result()
 
-    details = {"threshold": (thresholds, threshold_shift), "conductance": (conductances, conductance_shift)}
-    split = Split(nominal, cases, stick_high, stick_low, details["threshold"], details["conductance"],
+    split = Split(nominal, cases, stick_high, stick_low, (thresholds, threshold_shift), (conductances, conductance_shift),
                   greater_magnitude(shifts["vt_up"], shifts["vt_down"]),
                   greater_magnitude(shifts["gm_up"], shifts["gm_down"]), rise, fall)
     return split, candidates

@@ -171,7 +171,7 @@ def test_stick_search_empty():
 def split_with(stick_high_mv, stick_low_mv, rise, fall, threshold_mv=10.0, conductance_mv=-2.0):
     def at(offset_mv):
         return ramp([0.0] * int(300 + offset_mv) + [1.2] * int(301 - offset_mv))
-    return offset_split.Split(ramp([0.0]), [], at(stick_high_mv), at(stick_low_mv), {}, {}, threshold_mv, conductance_mv, rise, fall)
+    return offset_split.Split(ramp([0.0]), [], at(stick_high_mv), at(stick_low_mv), ({}, {}), ({}, {}), threshold_mv, conductance_mv, rise, fall)
 
 
 def test_judged_common_mode_both_orders():

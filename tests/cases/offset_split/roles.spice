@@ -1,4 +1,4 @@
-* rx_dmc_sl_1 written by hand in the form that extraction gives: one line a finger, nets in lower case, N2 in two pieces
+* rx_dmc_sl_1 in the form that extraction gives: one line a finger, nets in lower case, N2 in two pieces
 .subckt rx_dmc_sl_1 A VREF SLEEP Y VDD VSS
 X0 n1 VREF tail VSS sg13_lv_nmos w=1u l=0.5u
 X1 tail VREF n1 VSS sg13_lv_nmos w=1u l=0.5u

@@ -19,7 +19,7 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make lef` | build/lef/CELL.lef from the GDS |
 | `make extract` | build/extracted/CELL.spice through `signoff extract` |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
-| `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run |
+| `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run; PYTHON must have matplotlib, as the venv that .ci/run builds does |
 
 Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`.
 
