@@ -45,9 +45,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPICE_NUMBER = re.compile(r"(%s)(meg|mil|[tgkmunpfa])?[a-z]*$" % NUMBER, re.IGNORECASE)
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(%s)\s*$" % NUMBER)
 END_MARK = "end of operating point"
-ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BudgetError(Exception):
@@ -219,23 +217,13 @@ echo {end}
 
 
 def read_printed(text, keys):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise BudgetError("ngspice reported: %s" % errors[0])
-
-    values = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values.setdefault(match.group(1).lower(), float(match.group(2)))
-
+    try:
+        values = ngspice.printed(text, END_MARK)
+    except ngspice.OutputError as error:
+        raise BudgetError(str(error))
     missing = [key for key in keys if key.lower() not in values]
     if missing:
         raise BudgetError("ngspice printed no %s" % " ".join(missing))
-
-    # A log cut inside the last number still reads as a value, so the deck echoes a line after them.
-    if END_MARK not in [line.strip() for line in text.splitlines()]:
-        raise BudgetError("the ngspice output stops before '%s'" % END_MARK)
     return {key: values[key.lower()] for key in keys}
 
 

@@ -51,7 +51,6 @@ class SplitError(Exception):
 @dataclass
 class Finger:
     line: int
-    words: list
     w: float
     l: float
 
@@ -79,34 +78,23 @@ def parameters_of(words):
 
 @dataclass
 class Netlist:
-    lines: list
-    start: int
-    end: int
+    ports: list
+    body: list
     fingers: dict = field(default_factory=dict)
 
 
 def read_netlist(text, cell=CELL):
     """The subcircuit's instances sorted into roles; every role must be present."""
-    lines = spice.logical_lines(text)
-    start = end = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            if start is not None:
-                raise SplitError("subcircuit %s is defined twice" % cell)
-            start = number
-        elif words[0].lower() == ".subckt" and start is not None and end is None:
-            raise SplitError("a .subckt is nested inside %s" % cell)
-        elif words[0].lower() == ".ends" and start is not None and end is None:
-            end = number
-    if start is None:
-        raise SplitError("no subcircuit %s" % cell)
-    if end is None:
-        raise SplitError("subcircuit %s has no .ends" % cell)
+    try:
+        ports, body = spice.subcircuit(text, cell)
+    except spice.SpiceError as error:
+        raise SplitError(str(error))
+    if any(line.split()[0].lower() == ".subckt" for line in body):
+        raise SplitError("a .subckt is nested inside %s" % cell)
 
-    netlist = Netlist(lines, start, end)
-    for number in range(start + 1, end):
-        words = re.sub(r"\s*=\s*", "=", lines[number]).split()
+    netlist = Netlist(ports, body)
+    for number, line in enumerate(body):
+        words = re.sub(r"\s*=\s*", "=", line).split()
         if not INSTANCE.match(words[0]):
             continue
         role = classify(words)
@@ -118,7 +106,7 @@ def read_netlist(text, cell=CELL):
             l = offset_budget.spice_value(settings["l"])
         except (KeyError, ValueError):
             raise SplitError("%s (%s) gives no readable w and l" % (words[0], role))
-        netlist.fingers.setdefault(role, []).append(Finger(number, words, w, l))
+        netlist.fingers.setdefault(role, []).append(Finger(number, w, l))
 
     missing = [role for role in ROLES if role not in netlist.fingers]
     if missing:
@@ -146,7 +134,7 @@ def varied(netlist, shifts=None, scales=None):
     """Netlist text with a source in series with the gate of each role in shifts (V) and the
     width of each role in scales multiplied by that factor."""
     shifts, scales = shifts or {}, scales or {}
-    lines = list(netlist.lines)
+    lines = list(netlist.body)
     sources = []
     for role, shift in shifts.items():
         node = "%s_vt_%s" % (ROLES[role][1], role.lower())
@@ -165,8 +153,8 @@ def varied(netlist, shifts=None, scales=None):
             words = ["w=%su" % format_value(finger.w * factor * 1e6) if word.lower().startswith("w=") else word
                      for word in words]
             lines[finger.line] = " ".join(words)
-    lines[netlist.end:netlist.end] = sources
-    return "\n".join(lines) + "\n"
+    text = [".subckt %s %s" % (CELL, " ".join(netlist.ports))] + lines + sources + [".ends %s" % CELL]
+    return "\n".join(text) + "\n"
 
 
 # mismatch magnitudes
@@ -199,6 +187,7 @@ class Sweep:
     n2: list
     y: list
     n2_at_vref: float
+    case: Case = None
 
     def trip(self):
         """Input at which Y rises through VDD/2, by linear interpolation, and the index of the point above it."""
@@ -329,7 +318,7 @@ def sweep(folder, label, case, temp, vref, netlist_text):
             text = handle.read()
     except OSError:
         raise SplitError("%s: ngspice wrote no sweep file" % label)
-    return Sweep(label, case.vdd, vref, *read_sweep(text, label, case.vdd, vref), n2_at_vref)
+    return Sweep(label, case.vdd, vref, *read_sweep(text, label, case.vdd, vref), n2_at_vref, case)
 
 
 # picks
@@ -444,11 +433,10 @@ def measure(condition, process, vdd, temp, vref, netlist_text, parameters, folde
         # every offset against the edge: the common-mode case with the higher trip point and the
         # mismatch patterns that raise it oppose a rising Y, and the other three a falling one
         up_case, down_case = against_edges(stick_high, stick_low)
-        case_of = {s.label: c for s, c in zip(cases, candidates)}
         opposed = {
-            "rise": pool.submit(run, "sense_rise", case_of[up_case.label],
+            "rise": pool.submit(run, "sense_rise", up_case.case,
                                 varied(netlist, shifts=threshold_up, scales=scale_of(conductance_up))),
-            "fall": pool.submit(run, "sense_fall", case_of[down_case.label],
+            "fall": pool.submit(run, "sense_fall", down_case.case,
                                 varied(netlist, shifts=negated(threshold_up), scales=scale_of(negated(conductance_up)))),
         }
         rise, fall = opposed["rise"].result(), opposed["fall"].result()
@@ -456,7 +444,7 @@ def measure(condition, process, vdd, temp, vref, netlist_text, parameters, folde
     split = Split(nominal, cases, stick_high, stick_low, (thresholds, threshold_shift), (conductances, conductance_shift),
                   greater_magnitude(shifts["vt_up"], shifts["vt_down"]),
                   greater_magnitude(shifts["gm_up"], shifts["gm_down"]), rise, fall)
-    return split, candidates
+    return split
 
 
 def write_curves(path, split):
@@ -467,18 +455,16 @@ def write_curves(path, split):
                 handle.write("%s,%.1f,%.6f,%.6f\n" % (name, 1e3 * (a - run.vref), n2, y))
 
 
-def report(split, candidates):
+def report(split):
     lines = []
-    for run, case in zip(split.cases, candidates):
+    for run in split.cases:
         lines.append("# cm %-10s mos_%s %6.4f V: N2 at VREF %.4f V, offset %+.2f mV, gain %.2f"
-                     % (case.label, case.process, case.vdd, run.n2_at_vref, run.offset_mv(), run.gain()))
+                     % (run.case.label, run.case.process, run.case.vdd, run.n2_at_vref, run.offset_mv(), run.gain()))
     for kind, (magnitudes, shifts) in (("threshold", split.threshold), ("conductance", split.conductance)):
         for role, value in magnitudes.items():
             amount = "%.2f mV" % (1e3 * value) if kind == "threshold" else "%.2f %%" % (1e2 * value)
             lines.append("# %s mismatch on %s: %s alone moves the trip point %+.3f mV" % (kind, role, amount, shifts[role]))
-    high = next(c for r, c in zip(split.cases, candidates) if r is split.stick_high)
-    low = next(c for r, c in zip(split.cases, candidates) if r is split.stick_low)
-    lines.append("# stick-high case %s, stick-low case %s" % (high.label, low.label))
+    lines.append("# stick-high case %s, stick-low case %s" % (split.stick_high.case.label, split.stick_low.case.label))
     figures = [
         ("nominal_offset_mv", split.nominal.offset_mv()),
         ("nominal_gain", split.nominal.gain()),
@@ -530,9 +516,9 @@ def main(argv=None):
         except offset_budget.BudgetError as error:
             raise SplitError(str(error))
         vref = args.vdd / 2 + args.dvref
-        split, candidates = measure(condition, args.process, args.vdd, args.temp, vref, text, parameters,
+        split = measure(condition, args.process, args.vdd, args.temp, vref, text, parameters,
                                     os.path.abspath(args.out), args.jobs)
-        lines = report(split, candidates)
+        lines = report(split)
         write_curves(os.path.join(args.out, "transfer.csv"), split)
     except (SplitError, spice.SpiceError, OSError) as error:
         print("%s: %s: %s" % (BENCH, condition, error), file=sys.stderr)

@@ -297,8 +297,7 @@ def typ_split(tmp_path_factory):
     parameters = offset_budget.read_kit(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2"))
     with open(EXTRACTED) as handle:
         text = handle.read()
-    split, candidates = offset_split.measure("typ", "tt", 1.2, 25, 0.6, text, parameters, str(folder), 2)
-    return split, candidates, folder
+    return offset_split.measure("typ", "tt", 1.2, 25, 0.6, text, parameters, str(folder), 2), folder
 
 
 @pytest.mark.built
