@@ -10,21 +10,21 @@
 load File.join(File.dirname(__FILE__), "..", "..", "layout", "template.rb")
 
 # Sizes of cells/rx_dmc_sl_1/rx_dmc_sl_1.spice, nm: finger width, length, fingers of one PCell
-PAIR = [1000, 500, 2]     # one drain-sharing finger pair; Q1 and Q2 have four each
+PAIR = [1000, 450, 2]     # one drain-sharing finger pair; Q1 and Q2 have four each
 PAIR_PCELLS = 8
-LOAD = [1000, 500, 2]     # Q1L, Q2L
-QCS = [1000, 260, 2]
+LOAD = [750, 500, 4]      # Q1L, Q2L
+QCS = [1000, 260, 3]
 QSL = [1000, 130, 2]
 QPK = [300, 130, 1]
 SLEEP_N = [300, 130, 1]
 SLEEP_P = [300, 1000, 1]
 OUT_N = [300, 130, 1]
-OUT_P = [1500, 180, 1]
+OUT_P = [1200, 180, 1]
 
 # Vertical plan, nm
 N_BOTTOM = 820            # Activ of the 1 um NMOS fingers
 SMALL_N_BOTTOM = 1520     # Activ of the 0.3 um NMOS
-P_BOTTOM = 3440           # Activ of the 1 um and 0.3 um PMOS
+P_BOTTOM = 3440           # Activ of the 0.75 um and 0.3 um PMOS
 OUT_P_BOTTOM = 2940       # Activ of the output PMOS
 LINE = [2000, 2210]       # Metal1 lines between the NMOS Activ and the VREF rail
 BAR = [1955, 2255]        # GatPoly bars under those lines
@@ -93,38 +93,34 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   cell.column(qpk[:columns][1], N2_LINE[0], qpk[:bottom])
   n2_left = qpk[:columns][1] - 80
 
-  # QCS: TAIL on its outer columns, CS in the middle, its gates on a bar contacted to N1
+  # QCS: CS on its first and third columns, TAIL on its second and fourth, its gates on a bar contacted
+  # to N1; the mirror's gates drop on GatPoly from that contact
   qcs = cell.mos("QCS", "nmos", *QCS, 2790, N_BOTTOM)
   qcs[:gates].each { |left, right| poly.call(left, qcs[:top], right, BAR[0]) }
-  up_to_line.call(qcs[:columns][1], qcs)
-  metal.call(cs_left, LINE[0], qcs[:columns][1] + 80, LINE[1])
-  n1_contact_x = qcs[:columns][1] + 80 + 180 + half + t::M1_ENDCAP
+  cs_columns = [qcs[:columns][0], qcs[:columns][2]]
+  tail_columns = [qcs[:columns][1], qcs[:columns][3]]
+  cs_columns.each { |x| up_to_line.call(x, qcs) }
+  metal.call(cs_left, LINE[0], cs_columns.last + 80, LINE[1])
+  n1_contact_x = cs_columns.last + 80 + 180 + half + t::M1_ENDCAP
   poly.call(qcs[:gates][0][0], BAR[0], n1_contact_x + half + t::POLY_ENCLOSURE, BAR[1])
   cell.poly_contact_wide(n1_contact_x, line_y)
-  cell.column(qcs[:columns][0], TAIL_LINE[0], qcs[:bottom])
-
-  # the mirror's gates reach N1 through their own contact, between QCS's bar and Q1's first finger
-  drop_x = n1_contact_x + half + t::POLY_ENCLOSURE + 180 + half + t::POLY_ENCLOSURE
-  cell.poly_contact_wide(drop_x, line_y)
+  drop_x = n1_contact_x
 
   # the interleaved input pair: Q1 Q1 Q2 Q2 ...
-  pair_x = [drop_x + half + t::POLY_ENCLOSURE + 180 - t::GATE_OFFSET, qcs[:right] + 210].max
+  pair_x = [n1_contact_x + half + t::POLY_ENCLOSURE + 180 - t::GATE_OFFSET, qcs[:right] + 210].max
   pairs = (0...PAIR_PCELLS).map do |k|
     name = k.even? ? "Q1" : "Q2"
     [name, cell.mos("#{name} fingers #{2 * k + 1} and #{2 * k + 2}", "nmos", *PAIR, pair_x + k * 2 * t.gate_pitch(PAIR[1]), N_BOTTOM)]
   end
   sources = pairs.flat_map { |_, device| [device[:columns][0], device[:columns][2]] }.uniq
-  (sources + [qcs[:columns][2]]).each { |x| cell.column(x, TAIL_LINE[0], N_BOTTOM) }
-  metal.call(qcs[:columns][0] - 80, TAIL_LINE[0], sources.last + 80, TAIL_LINE[1])
+  (sources + tail_columns).each { |x| cell.column(x, TAIL_LINE[0], N_BOTTOM) }
+  metal.call(tail_columns.first - 80, TAIL_LINE[0], sources.last + 80, TAIL_LINE[1])
 
   n1_drains = pairs.select { |name, _| name == "Q1" }.map { |_, device| device[:columns][1] }
   n2_drains = pairs.select { |name, _| name == "Q2" }.map { |_, device| device[:columns][1] }
   n1_drains.each { |x| up_to_line.call(x, pairs[0][1]) }
   metal.call(n1_contact_x - half - t::M1_ENDCAP, LINE[0], n1_drains.last + 80, LINE[1])
   n2_high_y = (N2_HIGH[0] + N2_HIGH[1]) / 2
-  n2_drains.each_with_index do |x, i|
-    cell.bridge(x, N_BOTTOM + PAIR[0] - t::VIA1 / 2 - t::VIA1_ENDCAP, i.zero? ? n2_y : n2_high_y, false, true)
-  end
 
   pairs.each do |name, device|
     device[:gates].each do |left, right|
@@ -146,10 +142,12 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   metal.call(a_x - half, A_CONTACT_Y, a_x + half, a_y)
   cell.track_pin("A", A_TRACK, a_x - half, a_x + 180)
 
-  # the mirror: Q1L VDD N1 VDD, then Q2L VDD N2 VDD, its gates on a bar that drops to its own contact on N1
-  mirror_x = 3500
+  # the mirror: Q1L VDD N1 VDD N1 VDD, then Q2L VDD N2 VDD N2 VDD, its gates on a bar that drops on
+  # GatPoly to QCS's N1 contact. Each N1 column reaches the N1 line over its own Metal2 bridge, and each
+  # N2 column drops to the N2 line below the mirror.
+  mirror_x = 4040
   q1l = cell.mos("Q1L", "pmos", *LOAD, mirror_x, P_BOTTOM)
-  q2l = cell.mos("Q2L", "pmos", *LOAD, q1l[:columns][2] - t::SD_WIDTH / 2, P_BOTTOM)
+  q2l = cell.mos("Q2L", "pmos", *LOAD, q1l[:columns][-1] - t::SD_WIDTH / 2, P_BOTTOM)
   gates = q1l[:gates] + q2l[:gates]
   gates.each { |left, right| poly.call(left, MIRROR_BAR[1], right, q1l[:bottom]) }
   poly.call(gates.first[0], MIRROR_BAR[0], gates.last[1], MIRROR_BAR[1])
@@ -157,12 +155,29 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
     cell.fail_build("the mirror's GatPoly drop at x = #{drop_x} nm is not under the mirror's gate bar")
   end
   poly.call(drop_x - 100, BAR[1], drop_x + 100, MIRROR_BAR[0])
-  [q1l[:columns][0], q1l[:columns][2], q2l[:columns][2]].each { |x| to_vdd.call(x, q1l) }
-  cell.bridge(q1l[:columns][1], line_y, 3700, true, false)
-  cell.column(q2l[:columns][1], N2_LINE[0], q2l[:bottom])
-  jog = n2_drains.first + 145
-  if jog - 180 < q2l[:columns][2] + 80
-    cell.fail_build("the N2 line's step at x = #{jog} nm is too close to the mirror's last column")
+  vdd_columns = q1l[:columns].values_at(0, 2, 4) + q2l[:columns].values_at(2, 4)
+  vdd_columns.each { |x| to_vdd.call(x, q1l) }
+  n1_line_left = n1_contact_x - half - t::M1_ENDCAP
+  q1l[:columns].values_at(1, 3).each do |x|
+    if x - 145 < n1_contact_x + half + t::M1_ENDCAP + 180 || x < n1_line_left
+      cell.fail_build("Q1L's N1 column at x = #{x} nm has no room on the N1 line")
+    end
+    cell.bridge(x, line_y, 3700, true, false)
+  end
+  q2l[:columns].values_at(1, 3).each { |x| cell.column(x, N2_LINE[0], q2l[:bottom]) }
+
+  # N2: the line below the mirror from QPK past the mirror, then up to track 9 towards the output
+  # inverter; each of Q2's drains is bridged to whichever part of the line lies above it
+  # the step clears the mirror's last column and, by a notch's width, the pad of the last via on the low line
+  jog = q2l[:columns][-1] + 80 + 180
+  low_drains = n2_drains.select { |x| x + 145 <= jog + 160 }
+  jog = [jog, low_drains.map { |x| x + 145 + 180 }.max || jog].max
+  n2_drains.each do |x|
+    low = low_drains.include?(x)
+    if !low && x - 145 < jog + 160 + 180
+      cell.fail_build("Q2's drain at x = #{x} nm is too close to the N2 line's step at x = #{jog} nm")
+    end
+    cell.bridge(x, N_BOTTOM + PAIR[0] - t::VIA1 / 2 - t::VIA1_ENDCAP, low ? n2_y : n2_high_y, false, true)
   end
   metal.call(n2_left, N2_LINE[0], jog + 160, N2_LINE[1])
   metal.call(jog, N2_LINE[0], jog + 160, N2_HIGH[1])
