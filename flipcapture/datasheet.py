@@ -1,4 +1,4 @@
-"""Writes the DC part of doc/datasheet.rst, with its transfer-curve plots, from a signoff run's spec folder."""
+"""Writes doc/datasheet.rst, with its transfer-curve and delay plots, from a signoff run's spec folder."""
 
 import argparse
 import csv
@@ -7,6 +7,8 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass
+
+from flipcapture import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "build", "signoff", "flipcapture", "spec")
@@ -28,6 +30,14 @@ FIGURES = ("nominal_offset_mv", "nominal_gain", "stick_high_offset_mv", "stick_h
            "stick_low_gain", "cm_offset_mv", "threshold_offset_mv", "conductance_offset_mv", "total_offset_mv",
            "sensitivity_rise_mv", "sensitivity_fall_mv", "sensitivity_mv")
 DC_ROWS = ("dmc_gain_", "dmc_supply_", "dmc_sleep_", "dmc_sensitivity_", "dmc_cm_offset_", "dmc_total_offset_")
+TRANSIENT_ROWS = ("dmc_delay100_", "dmc_delay50_typ", "dmc_delay50_slow", "dmc_delay50_offset_", "dmc_wake_")
+
+# condition folders of the datasheet benches (VREF = VDD/2), in the order of the tables
+TRANSIENT_CONDITIONS = [("typ", "typ_dvref_0"), ("slow 125 C", "slow_dvref_0_temp_125"), ("slow -40 C", "slow_dvref_0_temp_-40")]
+AMPLITUDE_BENCH = "rx_dmc_amplitude"
+AMPLITUDES_MV = (25, 50, 100, 200, 300)
+SETTLE_BENCH = "rx_dmc_settle"
+SETTLE_FIGURES = ("sleep_dc_na", "worst_input_mv", "settle_us", "settle_end_na")
 
 FIGURE_LINE = re.compile(r"^([a-z_]+) = (\S+)$")
 CASE_LINE = re.compile(r"^# stick-high case (\S+), stick-low case (\S+)$")
@@ -88,6 +98,28 @@ def read_curves(path):
     return curves
 
 
+def read_bench_log(spec, bench, folder, names):
+    """The figures named, from one run log of a deck bench; a missing log, an error or a missing figure fails."""
+    path = os.path.join(spec, bench, folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError("%s at %s: cannot read %s (%s)" % (bench, folder, path, error.strerror))
+    try:
+        figures = ngspice.printed(text, "%s finished" % bench)
+    except ngspice.OutputError as error:
+        raise DatasheetError("%s at %s: %s" % (bench, folder, error))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError("%s at %s printed no %s" % (bench, folder, ", ".join(missing)))
+    return {name: figures[name] for name in names}
+
+
+def amplitude_names():
+    return ["%s%d_ns" % (edge, amplitude) for amplitude in AMPLITUDES_MV for edge in ("rise", "fall")]
+
+
 def read_conditions(spec):
     conditions = []
     for name, folder, dvref in CONDITIONS:
@@ -110,7 +142,7 @@ class Value:
     unit: str
 
 
-def read_values(path):
+def read_values(path, prefixes=DC_ROWS):
     values = []
     try:
         with open(path, newline="") as handle:
@@ -118,7 +150,7 @@ def read_values(path):
             if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
                 raise DatasheetError("%s does not start with the columns row, where, value, unit" % path)
             for number, row in enumerate(reader, 2):
-                if not row["row"].startswith(DC_ROWS):
+                if not row["row"].startswith(prefixes):
                     continue
                 try:
                     values.append(Value(row["row"], row["where"], float(row["value"]), row["unit"]))
@@ -191,6 +223,56 @@ def plot(condition, curves, path, run):
     pyplot.close(figure)
 
 
+def plot_amplitude(name, delays, path, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.0, 3.6))
+    for edge, color, style in (("rise", "tab:red", "-"), ("fall", "tab:blue", "--")):
+        axes.plot(AMPLITUDES_MV, [delays["%s%d_ns" % (edge, a)] for a in AMPLITUDES_MV], color=color, linestyle=style,
+                  marker="o", label="Y %sing" % edge)
+    axes.set_xlabel("amplitude about VREF (mV)")
+    axes.set_ylabel("delay into 10 fF (ns)")
+    axes.set_ylim(bottom=0)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7)
+    axes.set_title("rx_dmc_sl_1 delay against amplitude, %s, VREF = VDD/2" % name, fontsize=9)
+    figure.text(0.01, 0.005, run, fontsize=6)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path, dpi=72)
+    pyplot.close(figure)
+
+
+def sleep_where(name):
+    """values.csv's condition text of the sleep row at VREF = VDD/2 for a datasheet condition."""
+    return {"typ": "typ dvref=0", "slow 125 C": "slow dvref=0 temp=125", "slow -40 C": "slow dvref=0 temp=-40"}[name]
+
+
+def sleep_value(values, name):
+    """The sleep row's one value at a datasheet condition's VREF = VDD/2."""
+    where = sleep_where(name)
+    found = [value.value for value in values if value.where == where]
+    if len(found) != 1:
+        raise DatasheetError("values.csv has %d sleep values at %s, not one" % (len(found), where))
+    return found[0]
+
+
+def row_table(values, limits, limits_path, order):
+    """One line a row with its worst value against its limit, and the rows that miss."""
+    rows, missed = [], []
+    for name in sorted({value.row for value in values}, key=lambda row: (order.index(next(p for p in order if row.startswith(p))), row)):
+        if name not in limits:
+            raise DatasheetError("row %s is not in %s" % (name, limits_path))
+        limit = limits[name]
+        picked = worst([value for value in values if value.row == name], limit)
+        state = "missed" if misses(picked.value, limit) else "met"
+        if state == "missed":
+            missed.append((name, picked))
+        rows.append([name, picked.where, "%.4g %s" % (picked.value, picked.unit), "%s %s" % (limit_text(limit), picked.unit), state])
+    return rows, missed
+
+
 # document
 
 def table(header, rows):
@@ -226,16 +308,7 @@ def write(spec, limits_path, output, run, plots=True):
         "A from VREF - 300 mV to VREF + 300 mV.",
         "",
     ]
-    rows, missed = [], []
-    for name in sorted({value.row for value in values}, key=lambda row: (DC_ROWS.index(next(p for p in DC_ROWS if row.startswith(p))), row)):
-        if name not in limits:
-            raise DatasheetError("row %s is not in %s" % (name, limits_path))
-        limit = limits[name]
-        picked = worst([value for value in values if value.row == name], limit)
-        state = "missed" if misses(picked.value, limit) else "met"
-        if state == "missed":
-            missed.append((name, picked))
-        rows.append([name, picked.where, "%.4g %s" % (picked.value, picked.unit), "%s %s" % (limit_text(limit), picked.unit), state])
+    rows, missed = row_table(values, limits, limits_path, DC_ROWS)
     if not rows:
         raise DatasheetError("values.csv holds none of the DC rows")
     lines += table(["Row", "Worst at", "Value", "Limit", "State"], rows) + [""]
@@ -274,19 +347,79 @@ def write(spec, limits_path, output, run, plots=True):
     lines += table(["Condition", "VREF - VDD/2 (V)", "Nominal Vos / gain", "Stick-high Vos / gain", "Stick-low Vos / gain",
                     "Common-mode", "Threshold", "Conductance", "Total", "Sensitivity (rise / fall)", "Net signal"], rows) + [""]
 
+    transient_values = read_values(os.path.join(spec, "values.csv"), TRANSIENT_ROWS)
+    transient_rows, transient_missed = row_table(transient_values, limits, limits_path, TRANSIENT_ROWS)
+    if not transient_rows:
+        raise DatasheetError("values.csv holds none of the delay and wake-up rows")
+    missed += transient_missed
+    delays = [(name, folder, read_bench_log(spec, AMPLITUDE_BENCH, folder, amplitude_names()))
+              for name, folder in TRANSIENT_CONDITIONS]
+    settles = [(name, folder, read_bench_log(spec, SETTLE_BENCH, folder, SETTLE_FIGURES))
+               for name, folder in TRANSIENT_CONDITIONS]
+    sleep_values = read_values(os.path.join(spec, "values.csv"), ("dmc_sleep_",))
+
+    lines += [
+        "Transient figures",
+        "-----------------",
+        "",
+        "Delays run from the input's crossing of VREF to Y's crossing of VDD/2, into 10 fF. Each edge starts from the DC "
+        "operating point at its starting level, 300 mV below VREF for a rising Y and 300 mV above for a falling one, and "
+        "the input steps in 50 ps to VREF plus or minus the amplitude (the drive of the paper's Fig. 2). The offset-loaded "
+        "rows put 35 mV, the total-offset limit, against a 50 mV step. Wake-up runs from SLEEP falling to Y rising, after "
+        "10 ns of sleep, with A 100 mV above VREF. Each row is the worst over VREF = VDD/2 - 0.1 V, VDD/2 and "
+        "VDD/2 + 0.1 V and over both edges.",
+        "",
+    ]
+    lines += table(["Row", "Worst at", "Value", "Limit", "State"], transient_rows) + [""]
+    lines += [
+        "Delay against amplitude",
+        "~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "From the ``%s`` bench at VREF = VDD/2, in ns, rising / falling Y. The 300 mV figure is for the datasheet only: "
+        "the Liberty arc is characterised at VREF +- 100 mV." % AMPLITUDE_BENCH,
+        "",
+    ]
+    rows = [["%d mV" % amplitude] + ["%.3f / %.3f" % (figures["rise%d_ns" % amplitude], figures["fall%d_ns" % amplitude])
+                                     for _, _, figures in delays] for amplitude in AMPLITUDES_MV]
+    lines += table(["Amplitude"] + [name for name, _, _ in delays], rows) + [""]
+    if plots:
+        os.makedirs(folder, exist_ok=True)
+    for name, condition_folder, figures in delays:
+        png = "%s_%s.png" % (AMPLITUDE_BENCH, condition_folder.replace(".", "p"))
+        if plots:
+            plot_amplitude(name, figures, os.path.join(folder, png), run)
+        lines += [".. figure:: %s/%s" % (PLOTS, png), "", "   %s, VREF = VDD/2, from %s." % (name, run), ""]
+
+    lines += [
+        "Settling after SLEEP rises",
+        "~~~~~~~~~~~~~~~~~~~~~~~~~~",
+        "",
+        "From the ``%s`` bench at VREF = VDD/2, a gear transient with A at the sleep bench's worst input (found by the "
+        "same sweep in the deck): the time from SLEEP's rise to the last crossing of twice the DC sleep current at that input, and the supply "
+        "current 20 ms after SLEEP rises. N1 and TAIL charge through subthreshold current, so the time grows steeply as "
+        "the temperature falls. The last column is the sleep row's figure at the same condition (the greatest over A "
+        "from VREF - 300 mV to VREF + 300 mV), against which the end value is the second method." % SETTLE_BENCH,
+        "",
+    ]
+    rows = []
+    for name, condition_folder, figures in settles:
+        sleep = sleep_value(sleep_values, name)
+        rows.append([name, "%+.0f mV" % figures["worst_input_mv"], "%.4g nA" % figures["sleep_dc_na"], "%.4g us" % figures["settle_us"],
+                     "%.4g nA" % figures["settle_end_na"], "%.4g nA (%+.1f %%)" % (sleep, 100 * (figures["settle_end_na"] / sleep - 1))])
+    lines += table(["Condition", "A - VREF", "DC sleep current there", "Settling time", "Current at 20 ms",
+                    "Sleep row (end value against it)"], rows) + [""]
+
     lines += ["Rows missed", "-----------", ""]
     if missed:
         lines.append("These rows miss at the condition named and stay on signoff/pending with their figures.")
         lines.append("")
         lines += ["- %s: %.4g %s at %s (%s)" % (name, value.value, value.unit, value.where, limit_text(limits[name])) for name, value in missed]
     else:
-        lines.append("Every DC row is met.")
+        lines.append("Every DC, delay and wake-up row is met.")
     lines.append("")
 
     lines += ["Transfer curves", "---------------", "",
               "Each plot shows N2 and Y against the input for the nominal case and the two common-mode cases, at one condition.", ""]
-    if plots:
-        os.makedirs(folder, exist_ok=True)
     for condition in conditions:
         curves = read_curves(os.path.join(spec, BENCH, condition.folder, "transfer.csv"))
         name = "rx_dmc_offset_%s.png" % condition.folder.replace(".", "p")

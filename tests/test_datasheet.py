@@ -77,3 +77,51 @@ def test_misses_just_past_each_limit():
 def test_missing_condition_folder(tmp_path):
     with pytest.raises(DatasheetError, match="cannot read .*typ_dvref_-0.1/command.log"):
         datasheet.read_conditions(str(tmp_path))
+
+
+# the transient part
+
+def bench_folder(tmp_path, bench, folder, name):
+    path = tmp_path / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(case(name))
+    return str(tmp_path)
+
+
+def test_amplitude_log_read(tmp_path):
+    spec = bench_folder(tmp_path, "rx_dmc_amplitude", "typ_dvref_0", "amplitude_typ.out")
+    figures = datasheet.read_bench_log(spec, "rx_dmc_amplitude", "typ_dvref_0", datasheet.amplitude_names())
+    assert figures["rise25_ns"] == pytest.approx(1.032161)
+    assert figures["fall300_ns"] == pytest.approx(0.4549502)
+    assert len(figures) == 10
+
+
+@pytest.mark.parametrize("bench, name, names, message", [
+    ("rx_dmc_amplitude", "amplitude_no_fall300.out", None, "rx_dmc_amplitude at slow_dvref_0_temp_-40 printed no fall300_ns"),
+    ("rx_dmc_settle", "settle_not_settled.out", datasheet.SETTLE_FIGURES, "rx_dmc_settle at slow_dvref_0_temp_-40 printed no settle_us, settle_end_na"),
+    ("rx_dmc_settle", "settle_error.out", datasheet.SETTLE_FIGURES, "ngspice reported: Error: no such vector"),
+    ("rx_dmc_settle", "settle_truncated.out", datasheet.SETTLE_FIGURES, "stops before 'rx_dmc_settle finished'"),
+])
+def test_bench_log_bad(tmp_path, bench, name, names, message):
+    spec = bench_folder(tmp_path, bench, "slow_dvref_0_temp_-40", name)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_bench_log(spec, bench, "slow_dvref_0_temp_-40", names or datasheet.amplitude_names())
+
+
+def test_missing_bench_log(tmp_path):
+    with pytest.raises(DatasheetError, match="rx_dmc_settle at typ_dvref_0: cannot read"):
+        datasheet.read_bench_log(str(tmp_path), "rx_dmc_settle", "typ_dvref_0", datasheet.SETTLE_FIGURES)
+
+
+def test_values_keep_transient_rows():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"), datasheet.TRANSIENT_ROWS)
+    assert [value.row for value in values] == ["dmc_delay100_typ"]
+
+
+def test_sleep_value_needs_exactly_one():
+    one = [Value("dmc_sleep_typ", "typ dvref=0", 0.064, "nA"), Value("dmc_sleep_typ", "typ dvref=0.1", 0.066, "nA")]
+    assert datasheet.sleep_value(one, "typ") == 0.064
+    with pytest.raises(DatasheetError, match="0 sleep values at slow dvref=0 temp=125"):
+        datasheet.sleep_value(one, "slow 125 C")
+    with pytest.raises(DatasheetError, match="2 sleep values at typ dvref=0"):
+        datasheet.sleep_value(one + one[:1], "typ")

@@ -58,3 +58,30 @@ def test_offset_runs_drive_against_the_edge(tmp_path):
     assert figures["fall50_offset_ns"] > 1.2 * figures["fall50_ns"]
     assert figures["rise100_ns"] < figures["rise50_ns"]
     assert figures["fall100_ns"] < figures["fall50_ns"]
+
+
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "rx_dmc_sl_1.spice")
+SETTLE = os.path.join(ROOT, "benches", "rx_dmc_settle.sp")
+
+
+@pytest.mark.parametrize("process, vdd, temp", [("tt", 1.2, 25), ("ss", 1.08, 125), ("ss", 1.08, -40)])
+def test_settle_end_against_sleep_bench(tmp_path, process, vdd, temp):
+    # the end of the gear transient against the sleep bench's DC figure, within 10 %, on the extracted netlist
+    assert os.path.exists(EXTRACTED), "make build/extracted/rx_dmc_sl_1.spice first"
+    settle = run_deck("rx_dmc_settle", SETTLE, 0, str(tmp_path / "settle"), header(process, vdd, temp), EXTRACTED)
+    sleep = run_deck("rx_dmc_sleep", os.path.join(ROOT, "benches", "rx_dmc_sleep.sp"), 0,
+                     str(tmp_path / "sleep"), header(process, vdd, temp), EXTRACTED)
+    assert settle.figures["settle_us"][0] > 0
+    assert settle.figures["settle_end_na"][0] == pytest.approx(sleep.figures["sleep_na"][0], rel=0.10)
+
+
+def test_unsettled_run_prints_no_settling_time(tmp_path):
+    # stopped 200 us after SLEEP rises, the cold cell is still at about four times its DC sleep current
+    with open(SETTLE) as handle:
+        text = handle.read()
+    assert text.count("tran 100n 20m 0 20u") == 1 and text.count("at=20m") == 1
+    short = tmp_path / "short.sp"
+    short.write_text(text.replace("tran 100n 20m 0 20u", "tran 100n 200u 0 20u").replace("at=20m", "at=200u"))
+    result = run_deck("rx_dmc_settle", str(short), 0, str(tmp_path / "run"), header("ss", 1.08, -40), EXTRACTED)
+    assert "settle_us" not in result.figures
+    assert result.figures["sleep_dc_na"][0] > 0
