@@ -76,17 +76,17 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - At ss, -40 C and VREF = 0.44 V the NMOS pair draws 1 uA and falls in 16 ns at 100 mV, and wider pairs do not bring it under 12 ns.
      - critical
      - QCS headroom is reported, not required. The sizing study reports the lowest VREF at which every row holds and tries a parallel PMOS pair. The VREF range row stays.
-     - Rows ``dmc_vref_range_*`` and the low-VREF study in doc/receivers.rst. With a pair 0.5 um long every row with a bench holds on the schematic down to 0.37 V at slow, -40 C. The PMOS-pair variant did worse. On the extracted netlist the delay rows miss already at VDD/2 at typ, so there is no typ window, and the window at slow, 125 C is 10 mV; at slow, -40 C every row holds over the whole search (VDD/2 +- 120 mV). Open.
+     - Rows ``dmc_vref_range_*`` and the low-VREF study in doc/receivers.rst. With a pair 0.5 um long every row with a bench holds on the schematic down to 0.37 V at slow, -40 C. The PMOS-pair variant did worse. On the extracted netlist of the cell re-sized on extracted netlists (QCS and the mirror 3 um, the pair 0.45 um long), every row with a deck holds over the whole search, VDD/2 +- 120 mV, at typ, slow 125 C and slow -40 C, in the signoff run of ``bash .ci/run`` at 5c769d3. The offset rows are not part of that search, and capture8 states its window. Open until capture8.
    * - R14
      - At mos_ff, 1.32 V, 125 C the planning cell leaks 35 to 38 nA asleep, while every typ and slow row passes.
      - serious
      - A hot fast condition with 30 nA at the worst input, and sleep devices sized against it.
-     - Row ``dmc_sleep_hotfast`` on the hotfast corner of signoff/flipcapture.limits.toml, met on the sized schematic (19.8 nA) and on the extracted netlist (19.7 nA). Closed.
+     - Row ``dmc_sleep_hotfast`` on the hotfast corner of signoff/flipcapture.limits.toml, met on the sized schematic (19.8 nA), on its extracted netlist (19.7 nA) and on the re-sized cell's extracted netlist (18.6 nA, run at 5c769d3). Closed.
    * - R15
      - At slow, -40 C a 50 mV input against 35 mV of offset leaves 15 mV of drive, and the planning cell needs 4.1 ns, or 22.5 ns at the low VREF end, while STA assumes the 100 mV arc.
      - serious
      - A delay row at 50 mV with the total offset against the input, and capture8's SDC adds its excess over the arc.
-     - Rows ``dmc_delay50_offset_*``, met on the sized schematic (3.19 ns at slow, -40 C and VREF = 0.44 V), and capture8's SDC check. Open.
+     - Rows ``dmc_delay50_offset_*``, met on the extracted netlist of the re-sized cell (1.41 ns at typ, 2.85 ns at slow, 125 C and 3.86 ns at slow, -40 C, each at VREF = VDD/2 - 0.1 V, in the run at 5c769d3), and capture8's SDC check. Open until capture8.
    * - R16
      - Seven receivers switching together put about 2.3 fC into VREF, 12 mV on 200 fF, close to the 15 mV margin of an eighth input at 50 mV.
      - serious
@@ -96,7 +96,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - At hot fast with A = VREF the planning cell draws 133 to 137 uA, against the fast limit of 120 uA.
      - serious
      - The supply row is judged at hot fast with the fast limit from the first receiver bench.
-     - Row ``dmc_supply_hotfast``, met on the sized schematic and on the extracted netlist (83.2 uA). Closed.
+     - Row ``dmc_supply_hotfast``, met on the extracted netlist of the re-sized cell (116.4 uA at VDD/2 + 0.1 V in the run at 5c769d3; 83.2 uA before the re-sizing, which raised the stage current to meet the delay rows). Closed.
    * - R18
      - One row with at = {temp = [-40, 125]} has one limit, so either the cold item fails its own column or the 125 C row is eased by a factor of two.
      - serious
@@ -117,13 +117,13 @@ Four cases of the second reading were run on the planning schematic, one short s
      - Rule, rows and state
    * - 1. Sleep current where leakage is worst (R14)
      - Asleep at mos_ff, 1.32 V, 125 C it draws 37.7 nA at the worst input (A = VREF + 300 mV). The output inverter takes 16.6 nA, the sleep inverter 8.5 nA and QSL 12.3 nA, with 0.88 V across QSL. At ss, 125 C it draws 1.00 nA and at typ 0.137 nA.
-     - The receiver's sleep current is judged at hot fast with the specification's 30 nA at the worst input, and the sleep devices and both inverters are sized against it from the first cell. Row ``dmc_sleep_hotfast`` on the hotfast corner. The sized schematic draws 19.8 nA there and the extracted netlist 19.7 nA. Held.
+     - The receiver's sleep current is judged at hot fast with the specification's 30 nA at the worst input, and the sleep devices and both inverters are sized against it from the first cell. Row ``dmc_sleep_hotfast`` on the hotfast corner. The sized schematic drew 19.8 nA there and its extracted netlist 19.7 nA; the re-sized cell's extracted netlist draws 18.6 nA (run at 5c769d3). Held.
    * - 2. A legal 50 mV input with the full offset is slower than the Liberty arc (R15)
      - At ss, 1.08 V, -40 C with 15 mV of net drive it rises in 3.80 ns and falls in 4.10 ns at VREF = 0.54 V, against 1.14 and 2.18 ns at 100 mV. At VREF = 0.44 V it needs 17.3 and 22.5 ns.
-     - The offset-loaded delay is a row at each column, and capture8's SDC adds its excess over the arc at the edge of the stated VREF window to each rx_in's input delay. Rows ``dmc_delay50_offset_*``, which miss on the extracted netlist at typ (1.66 ns) and at slow, 125 C (3.46 ns) and hold at slow, -40 C (4.24 ns). Open, and the SDC comes with capture8.
+     - The offset-loaded delay is a row at each column, and capture8's SDC adds its excess over the arc at the edge of the stated VREF window to each rx_in's input delay. Rows ``dmc_delay50_offset_*``, which hold on the extracted netlist of the re-sized cell at typ (1.41 ns), slow, 125 C (2.85 ns) and slow, -40 C (3.86 ns), each at VDD/2 - 0.1 V. Open, because the SDC comes with capture8.
    * - 3. The NMOS pair has no headroom at the low VREF end when cold (R13)
      - At ss, 1.08 V, -40 C and VREF = 0.44 V it draws 1.19 uA with 2.2 mV across QCS and falls in 16.7 ns at 100 mV. A pair of 16 or 32 fingers falls in 13.7 or 12.3 ns.
-     - Before layout, the sizing issue shows a schematic against every row at slow, -40 C and VDD/2 - 0.1 V, or lists each missed row with its three best attempts, and tries a PMOS pair in parallel. Rows ``dmc_delay100_slow_cold`` and ``dmc_vref_range_slow``. The sized schematic, with its pair 0.5 um long, draws 6.9 uA there and its slower 100 mV edge takes 1.19 ns, and every row with a bench holds down to 0.37 V. On the extracted netlist the slower 100 mV edge takes 1.99 ns at slow, -40 C and VDD/2 - 0.1 V, and every row holds over the whole search there, down to 0.42 V. Open, because the typ window is empty after extraction.
+     - Before layout, the sizing issue shows a schematic against every row at slow, -40 C and VDD/2 - 0.1 V, or lists each missed row with its three best attempts, and tries a PMOS pair in parallel. Rows ``dmc_delay100_slow_cold`` and ``dmc_vref_range_slow``. The sized schematic, with its pair 0.5 um long, draws 6.9 uA there and its slower 100 mV edge takes 1.19 ns, and every row with a bench holds down to 0.37 V. On the extracted netlist of the re-sized cell the slower 100 mV edge takes 1.82 ns at slow, -40 C and VDD/2 - 0.1 V, and every row with a deck holds over the whole search at all three conditions (VDD/2 +- 120 mV). Open until capture8 states its window.
    * - 4. The receivers' own kick into VREF (R16)
      - Seven receivers stepping together put a net 2.35 fC into a 200 fF VREF at typ (1.01 fC at ss, -40 C). Through 1 kOhm and 10 kOhm the peak excursion is 14 to 19 mV, at or above the 15 mV margin. The eighth output, held at 15 mV against the step, moved by at most 50 mV and never switched.
      - capture8's reference gets a transient on its extracted netlist with seven inputs stepping and the eighth at 50 mV less the total offset, in both directions, through the datasheet's source impedance, and the eighth output must stay correct. Open, with capture8.

@@ -217,7 +217,7 @@ def plot(condition, curves, path, run):
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.4)
     upper.set_title("rx_dmc_sl_1, %s, %s" % (condition.name, vref_text(condition.dvref)), fontsize=9)
-    figure.text(0.01, 0.005, run, fontsize=6)
+    figure.text(0.01, 0.005, run.replace("``", ""), fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(path, dpi=72)
     pyplot.close(figure)
@@ -229,16 +229,16 @@ def plot_amplitude(name, delays, path, run):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(6.0, 3.6))
-    for edge, color, style in (("rise", "tab:red", "-"), ("fall", "tab:blue", "--")):
+    for edge, label, color, style in (("rise", "Y rising", "tab:red", "-"), ("fall", "Y falling", "tab:blue", "--")):
         axes.plot(AMPLITUDES_MV, [delays["%s%d_ns" % (edge, a)] for a in AMPLITUDES_MV], color=color, linestyle=style,
-                  marker="o", label="Y %sing" % edge)
+                  marker="o", label=label)
     axes.set_xlabel("amplitude about VREF (mV)")
     axes.set_ylabel("delay into 10 fF (ns)")
     axes.set_ylim(bottom=0)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7)
     axes.set_title("rx_dmc_sl_1 delay against amplitude, %s, VREF = VDD/2" % name, fontsize=9)
-    figure.text(0.01, 0.005, run, fontsize=6)
+    figure.text(0.01, 0.005, run.replace("``", ""), fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(path, dpi=72)
     pyplot.close(figure)

@@ -11,6 +11,7 @@ offset_mv) and N2's wiring capacitance.
 import argparse
 import csv
 import os
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -44,6 +45,38 @@ def parse_scales(text):
         if not scales[role] > 0:
             raise StudyError("the factor of %s must be positive, not %s" % (role, factor))
     return scales
+
+
+def parse_lengths(text):
+    """'QCS=0.17' as {role: length in um}."""
+    lengths = {}
+    for part in filter(None, (p.strip() for p in (text or "").split(","))):
+        role, _, value = part.partition("=")
+        if role not in offset_split.ROLES:
+            raise StudyError("unknown device role %r (known: %s)" % (role, ", ".join(offset_split.ROLES)))
+        try:
+            lengths[role] = float(value)
+        except ValueError:
+            raise StudyError("cannot read the length of %s in %r" % (role, part))
+        if not 0.13 <= lengths[role] <= 10:
+            raise StudyError("the length of %s must lie between the kit's 0.13 um and 10 um, not %s" % (role, value))
+    return lengths
+
+
+def with_lengths(text, lengths):
+    """The netlist with every finger of each role in lengths drawn at that length (um); the rest as it is."""
+    if not lengths:
+        return text
+    try:
+        netlist = offset_split.read_netlist(text)
+    except offset_split.SplitError as error:
+        raise StudyError(str(error))
+    lines = list(netlist.body)
+    for role, length in lengths.items():
+        for finger in netlist.fingers[role]:
+            words = re.sub(r"\s*=\s*", "=", lines[finger.line]).split()
+            lines[finger.line] = " ".join("l=%gu" % length if word.lower().startswith("l=") else word for word in words)
+    return "\n".join([".subckt %s %s" % (CELL, " ".join(netlist.ports))] + lines + [".ends %s" % CELL]) + "\n"
 
 
 def wiring_ff(text, net="n2", cell=CELL):
@@ -132,24 +165,30 @@ def main(argv=None):
     parser.add_argument("--candidate", required=True, help="the candidate's name in the study table")
     parser.add_argument("--netlist", required=True, help="an extracted netlist of rx_dmc_sl_1")
     parser.add_argument("--scale", default="", help="widths scaled in a copy, as ROLE=FACTOR,...")
+    parser.add_argument("--length", default="", help="lengths set in a copy, as ROLE=UM,...")
     parser.add_argument("--out", required=True, help="the candidate's run folder")
+    parser.add_argument("--schematic", action="store_true",
+                        help="the netlist is a schematic with no wiring, so N2's wiring is reported as none")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
     try:
         scales = parse_scales(args.scale)
+        lengths = parse_lengths(args.length)
         with open(args.netlist) as handle:
             text = handle.read()
-        n2_ff = wiring_ff(text)
+        n2_ff = None if args.schematic else wiring_ff(text)
+        text = with_lengths(text, lengths)
         os.makedirs(args.out, exist_ok=True)
         netlist = os.path.abspath(os.path.join(args.out, CELL + ".spice"))
-        if scales:
+        if scales or lengths:
             try:
                 scaled = offset_split.varied(offset_split.read_netlist(text), scales=scales)
             except offset_split.SplitError as error:
                 raise StudyError(str(error))
             with open(netlist, "w") as handle:
-                handle.write("* %s: %s with widths scaled by flipcapture.study (%s)\n" % (CELL, args.netlist, args.scale) + scaled)
+                handle.write("* %s: %s with widths scaled (%s) and lengths set (%s) by flipcapture.study\n"
+                             % (CELL, args.netlist, args.scale or "none", args.length or "none") + scaled)
         else:
             with open(netlist, "w") as handle:
                 handle.write(text)
@@ -169,12 +208,13 @@ def main(argv=None):
     with open(os.path.join(args.out, "figures.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(FIELDS)
-        writer.writerow([args.candidate, "", "", "", "n2_wiring_ff", "%.4g" % n2_ff, "", "reported"])
+        writer.writerow([args.candidate, "", "", "", "n2_wiring_ff", "none (schematic)" if n2_ff is None else "%.4g" % n2_ff, "", "reported"])
         for corner, temp, dvref, name, value, limit, status in lines:
             shown = "%.6g" % value if isinstance(value, float) else value
             writer.writerow([args.candidate, corner, "%g" % temp, dvref, name, shown, limit, status])
     misses = [line for line in lines if line[6] not in ("holds", "reported")]
-    print("%s: N2 wiring %.3g fF, %d row values, %d miss" % (args.candidate, n2_ff, len(lines), len(misses)))
+    wiring = "none (schematic)" if n2_ff is None else "%.3g fF" % n2_ff
+    print("%s: N2 wiring %s, %d row values, %d miss" % (args.candidate, wiring, len(lines), len(misses)))
     for corner, temp, dvref, name, value, limit, status in misses:
         print("  %s at %s %g C dvref %d mV: %s %s (limit %s)" % (name, corner, temp, dvref, status, value, limit))
     return 0

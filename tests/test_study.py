@@ -100,3 +100,34 @@ def test_trip_point_is_read():
 def test_missing_trip_point_fails(figures):
     with pytest.raises(StudyError, match="offset_mv"):
         study.trip_mv({"rx_dmc_dc": Result(figures)})
+
+
+# lengths set in a copy
+
+ROLES = os.path.join(os.path.dirname(__file__), "cases", "offset_split", "roles.spice")
+
+
+def test_lengths_are_read():
+    assert study.parse_lengths("QCS=0.17,Q1=0.45") == {"QCS": 0.17, "Q1": 0.45}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("QX=0.2", "unknown device role"),
+    ("QCS=short", "cannot read the length"),
+    ("QCS=0.12", "must lie between"),
+    ("QCS=10.01", "must lie between"),
+])
+def test_bad_lengths_fail(text, words):
+    with pytest.raises(StudyError, match=words):
+        study.parse_lengths(text)
+
+
+def test_length_set_on_one_role_only():
+    with open(ROLES) as handle:
+        text = handle.read()
+    changed = study.with_lengths(text, {"QCS": 0.17})
+    before = [line for line in text.splitlines() if line.lower().startswith("x")]
+    after = [line for line in changed.splitlines() if line.lower().startswith("x")]
+    assert len(before) == len(after)
+    differ = [(b, a) for b, a in zip(before, after) if b.split() != a.split()]
+    assert differ and all(" n1 " in b.lower() and "cs" in b.lower() and "l=0.17u" in a for b, a in differ)

@@ -2,7 +2,7 @@
 
 flipcapture is a small standard-cell library for IHP SG13G2 that receives single-ended, small-swing lines against one shared reference and registers them at 1.2 V CMOS levels. Its receivers are the compensated circuits of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), re-sized for the kit's low-voltage devices, and every receiver has a sleep pin that leaves it drawing only leakage. They share one row template with inverters, a buffer, a tie cell, taps, fillers and flip-flops, so that a block of receivers and a scan chain can be placed and routed by OpenROAD.
 
-Today the library holds tap_1 and the receiver rx_dmc_sl_1, drawn from its sized schematic. signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them, and doc/datasheet.rst gives its DC figures. The cells still to come, and every figure not met yet, are listed in signoff/pending.
+Today the library holds tap_1 and the receiver rx_dmc_sl_1, sized and floorplanned on extracted netlists (doc/receivers.rst, Sizing and floorplan study). signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them, and doc/datasheet.rst gives its DC and transient figures. The cells still to come, and every figure not met yet, are listed in signoff/pending.
 
 ## Building and checking
 
@@ -31,7 +31,7 @@ Cells build in parallel under `make -j`. Everything made goes under build/, whic
 | KLayout 0.30 | layout macros, run as `klayout -zz -r` |
 | Magic, Netgen, ngspice | called by signoff |
 | GNU make, patch | the build and the planted faults |
-| Python 3.11 with pytest, klayout and matplotlib (PyPI) | the LEF writer, the geometry test, the receiver's VREF window, offset budget, offset split and output-sense test, and the tests |
+| Python 3.11 with pytest, klayout and matplotlib (PyPI) | the LEF writer, the geometry test, the receiver's VREF window, offset budget, offset split, output-sense test and sizing study, and the tests |
 
 matplotlib draws the datasheet's plots. The characteriser will add numpy and liberty-parser when it comes.
 
@@ -42,7 +42,7 @@ matplotlib draws the datasheet's plots. The characteriser will add numpy and lib
 | cells/CELL/ | layout macro, schematic, LEF and Verilog of one cell |
 | layout/template.rb | the row template's numbers and the helpers every macro uses |
 | lef/ | flipcapture_site.lef |
-| flipcapture/ | the Python package (LEF writer, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test) |
+| flipcapture/ | the Python package (LEF writer, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer) |
 | benches/ | the receiver testbenches that signoff's [[bench]] entries name |
 | benches/study/ | the PMOS-pair variant of the low-VREF study, not a product cell |
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
