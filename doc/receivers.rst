@@ -153,6 +153,8 @@ The study judges every candidate with the same decks that signoff runs for the r
 - drawn: a macro built and extracted by ``signoff extract``;
 - scaled: a copy of a drawn candidate's extracted netlist with some devices' widths multiplied (``--scale``) or lengths set (``--length``), with its wiring and junction areas left as drawn. These figures leave out the wiring that the wider devices would add, which for the chosen sizes was 0.41 fF more on N2 (D1 against A).
 
+A candidate whose netlist cannot be read, or whose bench stops with an ngspice error, stops the runner with the cell, the candidate and the condition named, and no ``figures.csv`` is written; a delay that finds no crossing is written as a miss with no value, never as zero.
+
 Three candidates were drawn: A, the cell at 4f809f0 (the floorplan described in What extraction costs); D1, the chosen floorplan with the output inverter at 0.4 um NMOS and 1.5 um PMOS, drawn in the working tree before f68c860 and never committed (its macro differed from f68c860's in those two sizes and in the output NMOS's Activ, from y = 1.42 um); and D2, the chosen cell, committed at f68c860. A and D2 are different floorplans: D2 moves the mirror right and doubles its length, gives QCS a third finger, feeds the mirror's gates from QCS's contact and runs N2 under the mirror.
 
 Delays are the slower edge at the worst VREF of the condition, and the hot fast supply current is the greatest over the three VREF values; a figure in bold misses its row (0.6, 1.2 and 2.5 ns for delay100; 0.9, 1.8 and 3.5 ns for delay50; 1.5, 3.0 and 6.0 ns with the offset; 120 uA; a gain of at least 15). Every candidate is 43 sites wide, because the NMOS band is full in both floorplans.

@@ -144,7 +144,7 @@ def run_condition(candidate, corner, temp, dvref_mv, netlist, out, limits, confi
                                     vref_window.find_corner(limits, corner)["vdd"], temp)
     benches = sorted({row.bench for row in rows} | ({TRIP[0]} if TRIP[0] in decks else set()))
     results = {}
-    where = "%s, %s, %g C, dvref %d mV" % (candidate, corner, temp, dvref_mv)
+    where = "%s candidate %s at %s, %g C, dvref %d mV" % (CELL, candidate, corner, temp, dvref_mv)
     for bench in benches:
         folder = os.path.join(out, "%s_%g_dvref_%d" % (corner, temp, dvref_mv), bench)
         try:

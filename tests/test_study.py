@@ -131,3 +131,12 @@ def test_length_set_on_one_role_only():
     assert len(before) == len(after)
     differ = [(b, a) for b, a in zip(before, after) if b.split() != a.split()]
     assert differ and all(" n1 " in b.lower() and "cs" in b.lower() and "l=0.17u" in a for b, a in differ)
+
+
+def test_failing_bench_names_cell_candidate_and_condition(tmp_path, capsys):
+    netlist = os.path.join(CASES, "unknown_model.spice")
+    status = study.main(["--candidate", "broken", "--netlist", netlist, "--out", str(tmp_path), "--jobs", "2"])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert "rx_dmc_sl_1 candidate broken at " in message and " C, dvref " in message
+    assert not (tmp_path / "figures.csv").exists()
