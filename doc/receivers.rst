@@ -170,7 +170,7 @@ What the study shows:
 - A stronger output NMOS (C, E, Q, D1) raises the inverter's threshold less than it lowers it: it pulls the trip point towards VREF and speeds the offset-loaded falling edge, but at A = VREF the inverter then sits nearer its switching point and draws more crowbar current, which the supply row counts. D1 missed the hot fast supply row by 0.45 uA (120.45 uA at VDD/2 + 0.1 V).
 - D1c, the scaled copy of D1 with the output inverter at 0.3 um NMOS and 1.2 um PMOS, met every row, and D2 draws exactly that. The drawn D2 agrees with D1c to 0.03 fF of N2 wiring and within 1 % on every delay, because only the output PMOS's Activ changed between them.
 
-D2 is the chosen cell. N2 carries 4.81 fF of wiring on it against 4.40 fF on A, because the low part of the N2 line now runs under a mirror twice as long. A floorplan that shortens N2 was not drawn. Three things set N2's length in this template: QPK sits at the left end because its gate is SLEEP_B, which rises on GatPoly from QSL's bar; the output inverter sits at the right end beyond the pair; and Q2's four drains are spread over the interleaved pair, 10 um from the first to the last. Moving QPK to the right end needs SLEEP_B across the cell, and the only free layer for that is Metal2 running along the cell, which would block the router's vertical Metal2 tracks. The cell cannot be narrowed either, because the NMOS band holds devices from 0.24 um to 20.14 um of its 20.64 um.
+D2 is the chosen cell. N2 carries 4.81 fF of wiring on it against 4.40 fF on A, because the low part of the N2 line now runs under a mirror twice as long. Three things set N2's length in this template: QPK sits at the left end because its gate is SLEEP_B, which rises on GatPoly from QSL's bar; the output inverter sits at the right end beyond the pair; and Q2's four drains are spread over the interleaved pair, 10 um from the first to the last. Moving QPK to the right end needs SLEEP_B across the cell, and the only free layer for that is Metal2 running along the cell, which would block the router's vertical Metal2 tracks. A fourth drawn candidate, E (``benches/study/rx_dmc_floorplan_e.patch``, against the macro of 8fa5ba3), tried to cut N2 to the span from Q2's first drain to the output inverter: QPK stands above Q2's first drain and takes SLEEP_B from a Metal1 line below the PMOS band, where N2's low line ran before, and the mirror moves right of QPK. Its mirror then needs its own GatPoly contact on the N1 line above the pair, and ``signoff extract`` stopped on E: "the layout does not match the schematic: 10 nets in the layout, 11 in the schematic; ... unmatched nets of the schematic: n1". The contact's GatPoly pad ends 0.135 um above the pair's Activ, inside the 0.18 um by which the PCell's gate fingers run past it, so where the pad meets a finger of Q2 it joins N1 to A, which is the merge that the extraction reports. The pair's gates stand 0.38 um apart, and a contact pad needs 0.66 um between gate ends, so no place on the N1 line over the pair serves; the mirror's contact has to sit left of the pair, as in D2, and the mirror with it. E has no figures in the table. The cell cannot be narrowed either, because the NMOS band holds devices from 0.24 um to 20.14 um of its 20.64 um.
 
 The nominal trip point of each candidate, in mV (Y's crossing of VDD/2 less VREF), at each condition's VREF - VDD/2. S0 and S are the schematics of A and D2, run with ``--schematic``:
 
