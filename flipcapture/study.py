@@ -31,36 +31,30 @@ class StudyError(Exception):
     pass
 
 
-def parse_scales(text):
-    """'QCS=1.5,Q1L=1.5' as {role: factor}; every role must be one of the offset split's."""
-    scales = {}
-    for part in filter(None, (p.strip() for p in (text or "").split(","))):
-        role, _, factor = part.partition("=")
-        if role not in offset_split.ROLES:
-            raise StudyError("unknown device role %r (known: %s)" % (role, ", ".join(offset_split.ROLES)))
-        try:
-            scales[role] = float(factor)
-        except ValueError:
-            raise StudyError("cannot read the factor of %s in %r" % (role, part))
-        if not scales[role] > 0:
-            raise StudyError("the factor of %s must be positive, not %s" % (role, factor))
-    return scales
-
-
-def parse_lengths(text):
-    """'QCS=0.17' as {role: length in um}."""
-    lengths = {}
+def parse_roles(text, what, allowed, bounds):
+    """'QCS=1.5,Q1L=1.5' as {role: number}; every role must be one of the offset split's."""
+    numbers = {}
     for part in filter(None, (p.strip() for p in (text or "").split(","))):
         role, _, value = part.partition("=")
         if role not in offset_split.ROLES:
             raise StudyError("unknown device role %r (known: %s)" % (role, ", ".join(offset_split.ROLES)))
         try:
-            lengths[role] = float(value)
+            numbers[role] = float(value)
         except ValueError:
-            raise StudyError("cannot read the length of %s in %r" % (role, part))
-        if not 0.13 <= lengths[role] <= 10:
-            raise StudyError("the length of %s must lie between the kit's 0.13 um and 10 um, not %s" % (role, value))
-    return lengths
+            raise StudyError("cannot read the %s of %s in %r" % (what, role, part))
+        if not allowed(numbers[role]):
+            raise StudyError("the %s of %s must %s, not %s" % (what, role, bounds, value))
+    return numbers
+
+
+def parse_scales(text):
+    """Width factors, as 'QCS=1.5,Q1L=1.5'."""
+    return parse_roles(text, "factor", lambda factor: factor > 0, "be positive")
+
+
+def parse_lengths(text):
+    """Lengths in um, as 'QCS=0.17'."""
+    return parse_roles(text, "length", lambda length: 0.13 <= length <= 10, "lie between the kit's 0.13 um and 10 um")
 
 
 def with_lengths(text, lengths):

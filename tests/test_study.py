@@ -21,15 +21,19 @@ def test_scales_are_read():
     assert study.parse_scales("") == {}
 
 
-@pytest.mark.parametrize("text, words", [
-    ("QX=1.5", "unknown device role"),
-    ("QCS=one", "cannot read the factor"),
-    ("QCS=0", "must be positive"),
-    ("QCS=-1", "must be positive"),
+@pytest.mark.parametrize("parse, text, words", [
+    (study.parse_scales, "QX=1.5", "unknown device role"),
+    (study.parse_scales, "QCS=one", "cannot read the factor"),
+    (study.parse_scales, "QCS=0", "must be positive"),
+    (study.parse_scales, "QCS=-1", "must be positive"),
+    (study.parse_lengths, "QX=0.2", "unknown device role"),
+    (study.parse_lengths, "QCS=short", "cannot read the length"),
+    (study.parse_lengths, "QCS=0.12", "must lie between"),
+    (study.parse_lengths, "QCS=10.01", "must lie between"),
 ])
-def test_bad_scales_fail(text, words):
+def test_bad_scales_and_lengths_fail(parse, text, words):
     with pytest.raises(StudyError, match=words):
-        study.parse_scales(text)
+        parse(text)
 
 
 # N2's wiring
@@ -109,17 +113,6 @@ ROLES = os.path.join(os.path.dirname(__file__), "cases", "offset_split", "roles.
 
 def test_lengths_are_read():
     assert study.parse_lengths("QCS=0.17,Q1=0.45") == {"QCS": 0.17, "Q1": 0.45}
-
-
-@pytest.mark.parametrize("text, words", [
-    ("QX=0.2", "unknown device role"),
-    ("QCS=short", "cannot read the length"),
-    ("QCS=0.12", "must lie between"),
-    ("QCS=10.01", "must lie between"),
-])
-def test_bad_lengths_fail(text, words):
-    with pytest.raises(StudyError, match=words):
-        study.parse_lengths(text)
 
 
 def test_length_set_on_one_role_only():
