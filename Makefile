@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views gds lef extract lef-commit signoff datasheet test pytest kit clean
+.PHONY: all views gds lef extract lef-commit signoff datasheet datasheet-check test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -57,11 +57,16 @@ datasheet:
 	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
 	$(PYTHON) -m flipcapture.datasheet --run "$(RUN)"
 
+# After a signoff run: every datasheet figure must be there, since signoff only notes a stretch row with no value
+datasheet-check:
+	$(PYTHON) -m flipcapture.datasheet --run "the check after make test" --no-plots -o build/datasheet-check.rst
+
 pytest: views
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
 	$(MAKE) signoff
+	$(MAKE) datasheet-check
 
 clean:
 	rm -rf build

@@ -787,6 +787,8 @@ Three figures are checked against a second method in ``tests/test_receiver_cross
 
 Gear's error control needed tightening for the settling run: with the default tolerances the settling time at typ read 4.4 us with a 2 us largest step and 9.7 us with a 1 ns step. With ``trtol=1 reltol=1e-4 abstol=1e-15 chgtol=1e-18`` it reads 9.63 us with a 2 us or a 20 us largest step, against 9.63 and 9.70 us with 20 ns and 1 ns steps at the default tolerances (runs of the bench's deck at typ on the extracted netlist of f68c860).
 
+The two datasheet benches have stretch rows in ``signoff/flipcapture.toml``, so that signoff runs them, and signoff only notes a stretch row whose run gave no value. ``make test`` therefore ends with ``make datasheet-check``, which reads every datasheet figure of the run and fails with the bench and condition named where one is missing. Run on a copy whose amplitude deck stopped 1.15 ns after the edge and whose settling run stopped after 200 us, signoff noted both rows as not measured and the check failed with "rx_dmc_amplitude at slow_dvref_0_temp_125: ngspice reported: Error: measure rise25 trig(TARG) : out of interval".
+
 The delay-against-amplitude bench (``benches/rx_dmc_amplitude.sp``) gives the same 50 and 100 mV delays as ``rx_dmc_delay`` at VREF = VDD/2 to every printed digit, because both decks use the same drive; that is a check of the deck's wiring, not a second method. At slow -40 C its falling delay grows again above 100 mV (1.33 ns at 100 mV, 1.47 ns at 300 mV), while the rising delay keeps falling. We have not traced the cause; the datasheet shows the figures as simulated.
 
 Offset split and sensitivity

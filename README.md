@@ -7,7 +7,7 @@ Today the library holds tap_1 and the receiver rx_dmc_sl_1, sized and floorplann
 ## Building and checking
 
     make          # every view, then signoff run
-    make test     # pytest, then signoff run
+    make test     # pytest, then signoff run, then the datasheet check
 
 Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
@@ -19,6 +19,7 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make lef` | build/lef/CELL.lef from the GDS |
 | `make extract` | build/extracted/CELL.spice through `signoff extract` |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
+| `make datasheet-check` | reads every datasheet figure of the last signoff run and fails, naming the bench and condition, where one is missing; signoff only notes a stretch row with no value |
 | `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run; PYTHON must have matplotlib, as the venv that .ci/run builds does |
 
 Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`.
