@@ -365,7 +365,43 @@ The nominal trip point of each candidate, in mV (Y's crossing of VDD/2 less VREF
      - 16.5
      - none
 
-The trip point does not come from extraction: each schematic gives the same figure as its extracted netlist, because DC does not see the wiring. It is the output inverter's switching point against N2's level at balance. At A = VREF the stage is balanced, so N2 sits at N1, one PMOS source-gate voltage below VDD. On D2's extracted netlist at typ and VDD/2 that is 0.549 V, while an inverter of XN and XP's sizes switches at 0.645 V (both from an ngspice operating point and DC sweep at commit f68c860). N2 must therefore rise by 96 mV before Y crosses VDD/2, and with a stage gain of 18.2 that takes an input 5.3 mV below VREF; the sweep gives 5.4 mV. At slow 125 C with VREF = VDD/2 + 0.1 V the same numbers are 0.493 V against 0.593 V, 100 mV at a gain of 13.0, so 7.7 mV, against 8.0 mV measured. The planning schematic had a trip point of 1.7 mV because its output inverter was about the kit's inv_1 and its loads were 0.26 um long, which puts N1 higher. Bringing the switching point down to N2's level needs an output NMOS about three times stronger, and at A = VREF that inverter would sit at its switching point and draw its full crowbar current, which candidates C and D already show to cost 12 uA at hot fast. The trip point adds to every common-mode case, so it stays in the common-mode offset, which misses at slow 125 C and VDD/2 + 0.1 V (20.5 mV against 10 mV, of which 8.0 mV is the trip point and the rest the fs case at 0.972 V with VREF held at 0.64 V).
+The trip point does not come from extraction: each schematic gives the same figure as its extracted netlist, because DC does not see the wiring. It is the output inverter's switching point against N2's level at balance. At A = VREF the stage is balanced, so N2 sits at N1, one PMOS source-gate voltage below VDD. On D2's extracted netlist at typ and VDD/2 that is 0.549 V, while an inverter of XN and XP's sizes switches at 0.645 V (both from an ngspice operating point and DC sweep at commit f68c860). N2 must therefore rise by 96 mV before Y crosses VDD/2, and with a stage gain of 18.2 that takes an input 5.3 mV below VREF; the sweep gives 5.4 mV. At slow 125 C with VREF = VDD/2 + 0.1 V the same numbers are 0.493 V against 0.593 V, 100 mV at a gain of 13.0, so 7.7 mV, against 8.0 mV measured. The planning schematic's trip point of 1.7 mV has the same cause on a smaller scale: its N1 sits at 0.585 V at typ and VDD/2, and its output inverter (0.74 um NMOS, 1.12 um PMOS, both 0.13 um long) switches at 0.606 V, 21 mV higher (the same operating point and sweep on ``benches/planning/rx_dmc_planning.sp``). The narrow output NMOS chosen during the schematic sizing to raise the gain (How the sizes were reached) raised the switching point: the output inverter of the cell at 4f809f0 (0.3 um NMOS, 1.5 um by 0.18 um PMOS) switches at 0.656 V at typ, against N1 at 0.542 V, by the same kind of run. Bringing the switching point down to N2's level needs a stronger output NMOS or a weaker output PMOS, and at A = VREF that inverter then sits nearer its switching point and draws more crowbar current, which the hot fast supply row counts. Four scaled copies of D2 show the trade (``python3 -m flipcapture.study --netlist build/extracted/rx_dmc_sl_1.spice --scale ...`` at 06320ed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of D2
+     - Trip point, typ at VDD/2 (mV)
+     - Trip point, slow 125 C at VDD/2 + 0.1 V (mV)
+     - Hot fast supply (uA, at most 120)
+     - Rows missed
+   * - D2 as drawn (XN 0.3 um, XP 1.2 um)
+     - -5.4
+     - -8.0
+     - 116.4
+     - none
+   * - XN x1.5, XP x1 (0.45 um, 1.2 um)
+     - -4.3
+     - -6.4
+     - 122.5
+     - dmc_supply_hotfast
+   * - XN x1.5, XP x0.8 (0.45 um, 0.96 um)
+     - -3.7
+     - -5.6
+     - 122.3
+     - dmc_supply_hotfast
+   * - XN x2, XP x0.8 (0.6 um, 0.96 um)
+     - -2.7
+     - -4.3
+     - 128.9
+     - dmc_supply_hotfast, dmc_delay50_offset_typ
+   * - XN x2, XP x0.67 (0.6 um, 0.8 um)
+     - -2.2
+     - -3.6
+     - 128.2
+     - dmc_supply_hotfast, dmc_delay100_typ, dmc_delay50_offset_typ
+
+Every step towards a centred trip point costs more hot fast supply current than the 3.6 uA that D2 has left, so the chosen cell keeps its trip point. The trip point adds to every common-mode case, so it stays in the common-mode offset, which misses at slow 125 C and VDD/2 + 0.1 V (20.5 mV against 10 mV, of which 8.0 mV is the trip point and the rest the fs case at 0.972 V with VREF held at 0.64 V).
 
 The offset split of A, B, D1 and D2 at that condition (``python3 -m flipcapture.offset_split --corner slow --process ss --vdd 1.08 --temp 125 --dvref 0.1``), in mV:
 
