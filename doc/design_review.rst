@@ -66,7 +66,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Three planned checks could not fail: a Kirchhoff sum, a recompute that walked the Liberty under test, and a settling time with no crossing.
      - serious
      - Sleep current against signoff's leakage and a gear transient, states listed from each cell's function, and a settling run that fails without a crossing.
-     - The leakage recompute tests and faults, and the settling test, with the characteriser. Open.
+     - The settling run is ``benches/rx_dmc_settle.sp`` with method=gear, whose end value agrees with the sleep bench within 10 % at typ and slow at both temperatures (``tests/test_receiver_cross.py``), and which prints no settling time when the current has not settled, which ``make datasheet-check`` then fails on (a test stops the cold run at 200 us). The comparison with signoff's leakage figure and the leakage recompute with its faults come with the characteriser. Open.
    * - R12
      - With the sleep gate contact removed, signoff's extraction refuses the layout, so the sleep row would crash rather than catch it.
      - minor
