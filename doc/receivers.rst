@@ -675,7 +675,7 @@ Every row with a deck bench is met after extraction by the re-sized cell. The ex
 
 The rows of the offset split have no schematic figure here: the study runner runs only deck benches, and the offset split was not run on the re-sized schematic. After extraction, in mV at VDD/2 - 0.1 V, VDD/2 and VDD/2 + 0.1 V: sensitivity 23, 24 and 26 at typ, 19, 21 and 22 at slow -40 C and 27, 30 and 43 at slow 125 C (at most 50); common-mode offset 4.6, 5.4 and 6.7 at typ, 2.6, 3.4 and 4.2 at slow -40 C and 6.5, 8.5 and **20.5** at slow 125 C (at most 10); total offset 21.5, 22.6 and 24.1 at typ, 18.3, 19.4 and 20.5 at slow -40 C and 25.0, 27.3 and **39.6** at slow 125 C (at most 35). The two misses stay in ``signoff/pending``.
 
-The window rows search only 120 mV either way in CI to keep the run short, so a figure of 120 is the search's limit. After extraction every row with a deck holds over the whole search at typ, slow 125 C and slow -40 C, so each window row reads 120 mV against its 100 mV. The offset rows are not part of that search, because their bench is a command and not a deck. The DC bench also reports, with no limit, the current at A = VREF +- 100 mV and the voltage across QCS; the figures of the following subsections up to Offset split and sensitivity were made on the schematic before the re-sizing, at the commits they name.
+The window rows search only 120 mV either way in CI to keep the run short, so a figure of 120 is the search's limit. After extraction every row with a deck holds over the whole search at typ, slow 125 C and slow -40 C, so each window row reads 120 mV against its 100 mV. The offset rows are not part of that search, because their bench is a command and not a deck. The DC bench also reports, with no limit, the current at A = VREF +- 100 mV and the voltage across QCS; the figures of the following subsections up to Offset split and sensitivity were made on the schematic before the re-sizing, at the commits they name, except the offset budget, which was run again on the re-sized schematic.
 
 Low end of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -754,7 +754,7 @@ The limit is 30 nA. The devices' drain currents add up to 0.28 nA less than the 
 Offset budget
 ~~~~~~~~~~~~~
 
-The offset budget is a hand calculation from the kit's mismatch model, made by ``python3 -m flipcapture.offset_budget --corner typ`` (and ``slow_hot``, ``slow_cold``) at commit 22e70fd. The kit draws each device's mismatch on its own (``sg13g2_moslv_mod_mismatch.lib``), so a matched pair's difference has the square root of 2 times one device's sigma, and we take 3 sigma of that difference. The parameters are those of ``sg13g2_moslv_mismatch.lib``:
+The offset budget is a hand calculation from the kit's mismatch model, made by ``python3 -m flipcapture.offset_budget --corner typ`` (and ``slow_hot``, ``slow_cold``) at commit 6840c32, on the re-sized schematic. The kit draws each device's mismatch on its own (``sg13g2_moslv_mod_mismatch.lib``), so a matched pair's difference has the square root of 2 times one device's sigma, and we take 3 sigma of that difference. The parameters are those of ``sg13g2_moslv_mismatch.lib``:
 
 .. list-table::
    :header-rows: 1
@@ -780,7 +780,7 @@ The offset budget is a hand calculation from the kit's mismatch model, made by `
      - 2 nm
      - dl_mm / L, relative
 
-For the pair (8 um by 0.5 um) one device's threshold sigma is 3.9 / sqrt(4) = 1.95 mV, so 3 sigma of the difference is 3 x 1.414 x 1.95 = 8.27 mV. For the loads (2 um by 0.5 um) it is 3 x 1.414 x 2.2 = 9.33 mV at the load, which reaches the input scaled by gm(load) / gm(pair). The conductance terms (mobility, width and length by root sum square, 0.47 % for one pair device and 0.56 % for one load) become a current mismatch, which reaches the input multiplied by Id / gm of the pair. The gm and Id values come from an ngspice operating point at A = VREF = VDD/2. Each term is taken in the sense that adds.
+For the pair (8 um by 0.45 um) one device's threshold sigma is 3.9 / sqrt(3.6) = 2.055 mV, so 3 sigma of the difference is 3 x 1.414 x 2.055 = 8.72 mV. For the loads (3 um by 0.5 um) it is 3 x 1.414 x 2.2 / sqrt(1.5) = 7.62 mV at the load, which reaches the input scaled by gm(load) / gm(pair). The conductance terms (mobility, width and length by root sum square, 0.52 % for one pair device and 0.50 % for one load) become a current mismatch, which reaches the input multiplied by Id / gm of the pair. The gm and Id values come from an ngspice operating point at A = VREF = VDD/2. Each term is taken in the sense that adds.
 
 .. list-table::
    :header-rows: 1
@@ -790,25 +790,27 @@ For the pair (8 um by 0.5 um) one device's threshold sigma is 3.9 / sqrt(4) = 1.
      - slow, 125 C
      - slow, -40 C
    * - Pair threshold
-     - 8.27
-     - 8.27
-     - 8.27
+     - 8.72
+     - 8.72
+     - 8.72
    * - Load threshold
-     - 3.44 (x 0.368)
-     - 4.20 (x 0.450)
-     - 4.16 (x 0.446)
+     - 3.16 (x 0.415)
+     - 3.78 (x 0.496)
+     - 3.72 (x 0.488)
    * - Pair conductance
-     - 1.16
-     - 1.25
-     - 0.66
+     - 1.39
+     - 1.48
+     - 0.78
    * - Load conductance
-     - 1.35
-     - 1.47
-     - 0.77
+     - 1.34
+     - 1.43
+     - 0.75
    * - Threshold and conductance
-     - 14.2
-     - 15.2
-     - 13.9
+     - 14.6
+     - 15.4
+     - 14.0
+
+Before the re-sizing (pair 0.5 um long, loads 2 um) the same sums were 14.2, 15.2 and 13.9 mV.
 
 The total-offset row allows 35 mV for this sum plus the common-mode offset, which has its own limit of 10 mV, so the budget leaves about 10 mV for the output inverter's mismatch against the stage and for anything the split finds beyond the calculation. The script leaves the inverter out. As a rough bound, XN alone (0.3 um by 0.13 um) has 3.9 / sqrt(0.039) = 19.7 mV of threshold sigma, so 3 sigma of a difference is about 84 mV at N2, or about 5 mV at the input after a stage gain of 16. The offset split on the extracted netlist replaces all of this with simulated figures, described below.
 
@@ -819,7 +821,7 @@ Three figures are checked against a second method in ``tests/test_receiver_cross
 
 - Gain. The DC slope dV(N2)/dA at the trip point is compared with an .ac run biased at that trip point (``benches/rx_dmc_gain_ac.sp``), within 10 %. At typ and VREF = VDD/2 the two give 18.620 and 18.625.
 - Sleep current. At hot fast with A = VREF + 300 mV, the total from VDD is compared with the sum of the devices' drain currents from the same operating point (within 10 %, 19.48 against 19.76 nA), and with the worst point of the sleep bench's sweep (within 2 %). The first comparison only catches a device or an operating point that is missing from the split, because the two sides obey the same current law.
-- Sleep settling. ``benches/rx_dmc_settle.sp`` finds the sleep bench's worst input with the same sweep, holds A there, lets the awake cell fall asleep in a gear transient and reports the time for the supply current to come within twice its DC sleep value and the current 20 ms after SLEEP rises. That end value is compared with ``rx_dmc_sleep``'s figure at the same condition, on the extracted netlist at typ, slow 125 C and slow -40 C with VREF = VDD/2, within 10 %. In the signoff run at 5c769d3 the end values are 0.06387, 0.7674 and 0.001225 nA against 0.06386, 0.7674 and 0.001201 nA. A second test stops the cold run after 200 us, when the current is still about four times its DC value, and checks that the deck then prints no settling time, so that its row fails rather than reading a crossing on the way down.
+- Sleep settling. ``benches/rx_dmc_settle.sp`` finds the sleep bench's worst input with the same sweep, holds A there, lets the awake cell fall asleep in a gear transient and reports the time for the supply current to come within twice its DC sleep value and the current 20 ms after SLEEP rises. That end value is compared with ``rx_dmc_sleep``'s figure at the same condition, on the extracted netlist at typ, slow 125 C and slow -40 C with VREF = VDD/2, within 10 %. In the signoff run at 5c769d3 the end values are 0.06387, 0.7674 and 0.001225 nA against 0.06386, 0.7674 and 0.001201 nA. A second test stops the cold run after 200 us, when the current is still about four times its DC value, and checks that the deck then prints no settling time, so that ``make datasheet-check`` fails rather than reading a crossing on the way down.
 
 Gear's error control needed tightening for the settling run: with the default tolerances the settling time at typ read 4.4 us with a 2 us largest step and 9.7 us with a 1 ns step. With ``trtol=1 reltol=1e-4 abstol=1e-15 chgtol=1e-18`` it reads 9.63 us with a 2 us or a 20 us largest step, against 9.63 and 9.70 us with 20 ns and 1 ns steps at the default tolerances (runs of the bench's deck at typ on the extracted netlist of f68c860).
 
