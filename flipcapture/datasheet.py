@@ -196,6 +196,16 @@ def limit_text(limit):
 
 # plots
 
+def save(figure, path, run):
+    """Writes a plot with the run that made its figures in its footer."""
+    from matplotlib import pyplot
+
+    figure.text(0.01, 0.005, run.replace("``", ""), fontsize=6)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path, dpi=72)
+    pyplot.close(figure)
+
+
 def plot(condition, curves, path, run):
     import matplotlib
     matplotlib.use("Agg")
@@ -217,10 +227,7 @@ def plot(condition, curves, path, run):
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.4)
     upper.set_title("rx_dmc_sl_1, %s, %s" % (condition.name, vref_text(condition.dvref)), fontsize=9)
-    figure.text(0.01, 0.005, run.replace("``", ""), fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=72)
-    pyplot.close(figure)
+    save(figure, path, run)
 
 
 def plot_amplitude(name, delays, path, run):
@@ -238,10 +245,7 @@ def plot_amplitude(name, delays, path, run):
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7)
     axes.set_title("rx_dmc_sl_1 delay against amplitude, %s, VREF = VDD/2" % name, fontsize=9)
-    figure.text(0.01, 0.005, run.replace("``", ""), fontsize=6)
-    figure.tight_layout(rect=(0, 0.02, 1, 1))
-    figure.savefig(path, dpi=72)
-    pyplot.close(figure)
+    save(figure, path, run)
 
 
 def sleep_where(name):
@@ -285,7 +289,8 @@ def table(header, rows):
 
 def write(spec, limits_path, output, run, plots=True):
     conditions = read_conditions(spec)
-    values = read_values(os.path.join(spec, "values.csv"))
+    every_value = read_values(os.path.join(spec, "values.csv"), DC_ROWS + TRANSIENT_ROWS)
+    values = [value for value in every_value if value.row.startswith(DC_ROWS)]
     limits = read_limits(limits_path)
     folder = os.path.join(os.path.dirname(output), PLOTS)
 
@@ -347,7 +352,7 @@ def write(spec, limits_path, output, run, plots=True):
     lines += table(["Condition", "VREF - VDD/2 (V)", "Nominal Vos / gain", "Stick-high Vos / gain", "Stick-low Vos / gain",
                     "Common-mode", "Threshold", "Conductance", "Total", "Sensitivity (rise / fall)", "Net signal"], rows) + [""]
 
-    transient_values = read_values(os.path.join(spec, "values.csv"), TRANSIENT_ROWS)
+    transient_values = [value for value in every_value if value.row.startswith(TRANSIENT_ROWS)]
     transient_rows, transient_missed = row_table(transient_values, limits, limits_path, TRANSIENT_ROWS)
     if not transient_rows:
         raise DatasheetError("values.csv holds none of the delay and wake-up rows")
@@ -356,7 +361,7 @@ def write(spec, limits_path, output, run, plots=True):
               for name, folder in TRANSIENT_CONDITIONS]
     settles = [(name, folder, read_bench_log(spec, SETTLE_BENCH, folder, SETTLE_FIGURES))
                for name, folder in TRANSIENT_CONDITIONS]
-    sleep_values = read_values(os.path.join(spec, "values.csv"), ("dmc_sleep_",))
+    sleep_values = [value for value in values if value.row.startswith("dmc_sleep_")]
 
     lines += [
         "Transient figures",

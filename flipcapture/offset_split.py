@@ -130,10 +130,10 @@ def format_value(value):
     return "%.6g" % value
 
 
-def varied(netlist, shifts=None, scales=None):
-    """Netlist text with a source in series with the gate of each role in shifts (V) and the
-    width of each role in scales multiplied by that factor."""
-    shifts, scales = shifts or {}, scales or {}
+def varied(netlist, shifts=None, scales=None, lengths=None):
+    """Netlist text with a source in series with the gate of each role in shifts (V), the width of
+    each role in scales multiplied by that factor, and each role in lengths drawn at that length (um)."""
+    shifts, scales, lengths = shifts or {}, scales or {}, lengths or {}
     lines = list(netlist.body)
     sources = []
     for role, shift in shifts.items():
@@ -152,6 +152,11 @@ def varied(netlist, shifts=None, scales=None):
             words = re.sub(r"\s*=\s*", "=", lines[finger.line]).split()
             words = ["w=%su" % format_value(finger.w * factor * 1e6) if word.lower().startswith("w=") else word
                      for word in words]
+            lines[finger.line] = " ".join(words)
+    for role, length in lengths.items():
+        for finger in netlist.fingers[role]:
+            words = re.sub(r"\s*=\s*", "=", lines[finger.line]).split()
+            words = ["l=%su" % format_value(length) if word.lower().startswith("l=") else word for word in words]
             lines[finger.line] = " ".join(words)
     text = [".subckt %s %s" % (CELL, " ".join(netlist.ports))] + lines + sources + [".ends %s" % CELL]
     return "\n".join(text) + "\n"

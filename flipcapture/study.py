@@ -11,12 +11,11 @@ offset_mv) and N2's wiring capacitance.
 import argparse
 import csv
 import os
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from flipcapture import ngspice, offset_split, spice, vref_window
+from flipcapture import offset_split, spice, vref_window
 
 ROOT = vref_window.ROOT
 CELL = "rx_dmc_sl_1"
@@ -57,22 +56,6 @@ def parse_lengths(text):
     return parse_roles(text, "length", lambda length: 0.13 <= length <= 10, "lie between the kit's 0.13 um and 10 um")
 
 
-def with_lengths(text, lengths):
-    """The netlist with every finger of each role in lengths drawn at that length (um); the rest as it is."""
-    if not lengths:
-        return text
-    try:
-        netlist = offset_split.read_netlist(text)
-    except offset_split.SplitError as error:
-        raise StudyError(str(error))
-    lines = list(netlist.body)
-    for role, length in lengths.items():
-        for finger in netlist.fingers[role]:
-            words = re.sub(r"\s*=\s*", "=", lines[finger.line]).split()
-            lines[finger.line] = " ".join("l=%gu" % length if word.lower().startswith("l=") else word for word in words)
-    return "\n".join([".subckt %s %s" % (CELL, " ".join(netlist.ports))] + lines + [".ends %s" % CELL]) + "\n"
-
-
 def wiring_ff(text, net="n2", cell=CELL):
     """Sum of the capacitors on one net of the cell's extracted subcircuit, in fF."""
     try:
@@ -88,17 +71,13 @@ def wiring_ff(text, net="n2", cell=CELL):
             raise StudyError("capacitor line %r has no value" % line)
         if net in (offset_split.net_base(words[1]), offset_split.net_base(words[2])):
             try:
-                total += spice_value(words[3])
+                total += offset_split.offset_budget.spice_value(words[3])
             except ValueError:
                 raise StudyError("cannot read the value of capacitor line %r" % line)
             count += 1
     if count == 0:
         raise StudyError("%s has no capacitor on %s; a netlist without wiring is no extracted candidate" % (cell, net))
     return total * 1e15
-
-
-def spice_value(word):
-    return offset_split.offset_budget.spice_value(word)
 
 
 def worst(row, values):
@@ -134,8 +113,8 @@ def trip_mv(results):
 
 def run_condition(candidate, corner, temp, dvref_mv, netlist, out, limits, config):
     rows, _, decks = vref_window.select_rows(limits, config, corner, temp)
-    head = vref_window.header_lines(vref_window.find_corner(limits, corner)["process"],
-                                    vref_window.find_corner(limits, corner)["vdd"], temp)
+    found = vref_window.find_corner(limits, corner)
+    head = vref_window.header_lines(found["process"], found["vdd"], temp)
     benches = sorted({row.bench for row in rows} | ({TRIP[0]} if TRIP[0] in decks else set()))
     results = {}
     where = "%s candidate %s at %s, %g C, dvref %d mV" % (CELL, candidate, corner, temp, dvref_mv)
@@ -172,12 +151,11 @@ def main(argv=None):
         with open(args.netlist) as handle:
             text = handle.read()
         n2_ff = None if args.schematic else wiring_ff(text)
-        text = with_lengths(text, lengths)
         os.makedirs(args.out, exist_ok=True)
         netlist = os.path.abspath(os.path.join(args.out, CELL + ".spice"))
         if scales or lengths:
             try:
-                scaled = offset_split.varied(offset_split.read_netlist(text), scales=scales)
+                scaled = offset_split.varied(offset_split.read_netlist(text), scales=scales, lengths=lengths)
             except offset_split.SplitError as error:
                 raise StudyError(str(error))
             with open(netlist, "w") as handle:

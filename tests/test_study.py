@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from flipcapture import study
+from flipcapture import offset_split, study
 from flipcapture.study import StudyError
 from flipcapture.vref_window import Result, Row
 
@@ -118,7 +118,7 @@ def test_lengths_are_read():
 def test_length_set_on_one_role_only():
     with open(ROLES) as handle:
         text = handle.read()
-    changed = study.with_lengths(text, {"QCS": 0.17})
+    changed = offset_split.varied(offset_split.read_netlist(text), lengths={"QCS": 0.17})
     before = [line for line in text.splitlines() if line.lower().startswith("x")]
     after = [line for line in changed.splitlines() if line.lower().startswith("x")]
     assert len(before) == len(after)

@@ -157,9 +157,8 @@ Flipcapture.build("rx_dmc_sl_1", 43, __FILE__) do |cell|
   poly.call(drop_x - 100, BAR[1], drop_x + 100, MIRROR_BAR[0])
   vdd_columns = q1l[:columns].values_at(0, 2, 4) + q2l[:columns].values_at(2, 4)
   vdd_columns.each { |x| to_vdd.call(x, q1l) }
-  n1_line_left = n1_contact_x - half - t::M1_ENDCAP
   q1l[:columns].values_at(1, 3).each do |x|
-    if x - 145 < n1_contact_x + half + t::M1_ENDCAP + 180 || x < n1_line_left
+    if x - 145 < n1_contact_x + half + t::M1_ENDCAP + 180
       cell.fail_build("Q1L's N1 column at x = #{x} nm has no room on the N1 line")
     end
     cell.bridge(x, line_y, 3700, true, false)
