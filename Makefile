@@ -12,19 +12,25 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/flipcapture_typ_1p20V_25C.lib build/lib/flipcapture_slow_1p08V_125C.lib
+TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
 
-.PHONY: all views gds lef extract lef-commit signoff datasheet datasheet-check test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check signoff datasheet datasheet-check test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views
 	$(MAKE) signoff
 
-views: gds lef extract
+views: gds lef extract lib verilog
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+lib: $(LIBS)
+verilog: $(VERILOG)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
@@ -46,8 +52,24 @@ build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/$$*/$$*.spice) $(CONF
 	signoff extract $(CONFIG) $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 
+# One run writes both corners and spreads its simulations over every core it may use.
+$(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CHARACTERISER) signoff/flipcapture.limits.toml
+	$(PYTHON) -m flipcapture.characterise --out build/lib --work build/characterise
+
+build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py
+	$(PYTHON) -m flipcapture.verilog $(TYP_LIB) --cell $* -o $@
+
 lef-commit: $(LEF)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+lib-commit: $(LIBS) $(VERILOG)
+	mkdir -p lib && cp $(LIBS) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
+# Every leakage entry of the committed Liberty against its own DC run, states taken from the cells' functions
+leakage-check:
+	$(PYTHON) -m flipcapture.leakage lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/leakage/typ
+	$(PYTHON) -m flipcapture.leakage lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/leakage/slow
 
 signoff: | kit
 	signoff run $(CONFIG)
@@ -65,6 +87,7 @@ pytest: views
 	$(PYTHON) -m pytest -q tests
 
 test: pytest
+	$(MAKE) leakage-check
 	$(MAKE) signoff
 	$(MAKE) datasheet-check
 

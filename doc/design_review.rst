@@ -36,7 +36,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - The delay cross-check compared signoff's VREF +- 100 mV arc with the paper's 300 mV step, which differ by 22 to 37 % on the rising edge.
      - serious
      - The Liberty arc is compared with a bench at the Liberty drive within 5 %, and the 300 mV delay is a datasheet figure only.
-     - The delay cross-check test of the characteriser. Open.
+     - ``tests/test_characterise_cross.py`` runs the delay bench from VREF +- 100 mV with its 50 ps step (a 30 ps slew) into 10 fF on the extracted netlist, and holds it to the typ Liberty's A to Y entry at 0.03 ns and 0.01 pF within 5 %. Run on the first committed Liberty, it gave 0.5102 ns rising and 0.5546 ns falling against 0.5102 and 0.5547 ns in the Liberty. Closed.
    * - R6
      - OpenROAD's tapcell staggers taps in alternate rows, so there are no tap columns and LU.b breaks near row starts.
      - serious
@@ -66,7 +66,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Three planned checks could not fail: a Kirchhoff sum, a recompute that walked the Liberty under test, and a settling time with no crossing.
      - serious
      - Sleep current against signoff's leakage and a gear transient, states listed from each cell's function, and a settling run that fails without a crossing.
-     - The settling run is ``benches/rx_dmc_settle.sp`` with method=gear, whose end value agrees with the sleep bench within 10 % at typ and slow at both temperatures (``tests/test_receiver_cross.py``), and which prints no settling time when the current has not settled, which ``make datasheet-check`` then fails on (a test stops the cold run at 200 us). The comparison with signoff's leakage figure and the leakage recompute with its faults come with the characteriser. Open.
+     - The settling run is ``benches/rx_dmc_settle.sp`` with method=gear, whose end value agrees with the sleep bench within 10 % at typ and slow at both temperatures (``tests/test_receiver_cross.py``), and which prints no settling time when the current has not settled, which ``make datasheet-check`` then fails on (a test stops the cold run at 200 us). The leakage recompute (``make leakage-check``) lists the states from each cell's function, and its two planted faults, a halved value and a deleted state, both fail it. The typ Liberty's greatest SLEEP state, which signoff's arcs check re-simulates, is held to the sleep bench within 10 % (63.5 against 63.9 pA). Closed.
    * - R12
      - With the sleep gate contact removed, signoff's extraction refuses the layout, so the sleep row would crash rather than catch it.
      - minor

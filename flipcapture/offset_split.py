@@ -89,8 +89,6 @@ def read_netlist(text, cell=CELL):
         ports, body = spice.subcircuit(text, cell)
     except spice.SpiceError as error:
         raise SplitError(str(error))
-    if any(line.split()[0].lower() == ".subckt" for line in body):
-        raise SplitError("a .subckt is nested inside %s" % cell)
 
     netlist = Netlist(ports, body)
     for number, line in enumerate(body):

@@ -30,6 +30,9 @@ def subcircuit(text, cell):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise SpiceError(".subckt line with no name")
+            # a definition inside the cell's own would be read as part of its body, and its .ends as the cell's
+            if inside:
+                raise SpiceError("subcircuit %s holds a nested .subckt %s" % (cell, words[1]))
             if words[1].lower() == cell.lower():
                 if ports is not None:
                     raise SpiceError("subcircuit %s is defined twice" % cell)

@@ -214,7 +214,7 @@ def test_roles_found():
 
 @pytest.mark.parametrize("name, message", [
     ("no_qcs.spice", r"has no QCS \(sg13_lv_nmos, gate N1, between CS and TAIL\)"),
-    ("nested.spice", "a .subckt is nested inside rx_dmc_sl_1"),
+    ("nested.spice", r"subcircuit rx_dmc_sl_1 holds a nested \.subckt"),
     ("garbled_width.spice", r"X2 \(Q2\) gives no readable w and l"),
 ])
 def test_bad_netlist(name, message):

@@ -1,8 +1,13 @@
 """Tests of the shared subcircuit reader."""
 
+import os
+
 import pytest
 
 from flipcapture import spice
+from conftest import ROOT
+
+NESTED = os.path.join(ROOT, "tests", "cases", "spice", "nested.spice")
 
 TEXT = """* a comment
 .SUBCKT Cell_A a b
@@ -28,6 +33,7 @@ def test_reads_one_subcircuit():
     (TEXT.split(".ends")[0], "subcircuit cell_a has no .ends"),
     (".subckt\n", ".subckt line with no name"),
     (TEXT, "no subcircuit cell_b"),
+    (open(NESTED).read(), "subcircuit cell_a holds a nested .subckt inner"),
 ])
 def test_bad_text(text, says):
     cell = "cell_b" if says.endswith("cell_b") else "cell_a"

@@ -1,0 +1,580 @@
+"""The characteriser: Liberty timing tables, pin capacitance and leakage from ngspice on the extracted netlists."""
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy
+
+from flipcapture import library, logic, ngspice, spice
+
+LIMITS = "signoff/flipcapture.limits.toml"
+EXTRACTED = "build/extracted/{cell}.spice"
+LEF = "cells/{cell}/{cell}.lef"
+CORNERS = ("typ", "slow")
+
+SLEWS_NS = (0.01, 0.03, 0.1, 0.3, 1.0)
+LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.04)
+MIDDLE = (2, 2)
+INPUT_PCT = 50
+OUTPUT_PCT = 50
+SLEW_PCT = (20, 80)
+MAX_CAPACITANCE_PF = LOADS_PF[-1]
+
+EDGE_NS = 0.2
+HOLD_START_NS = 1.0
+WINDOW_NS = 12.0
+SETTLE_NS = 2.0
+OPTIONS = ".option method=gear reltol=1e-4"
+END_MARK = "characterise finished"
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library_name(self):
+        volts = ("%.2f" % self.vdd).replace(".", "p")
+        temp = ("m%d" % -self.temp) if self.temp < 0 else "%d" % self.temp
+        return f"flipcapture_{self.name}_{volts}V_{temp}C"
+
+
+@dataclass
+class Point:
+    """One table point of one arc edge: the names that an error message gives."""
+    cell: str
+    corner: str
+    arc: str
+    edge: str
+    slew_ns: float = None
+    load_pf: float = None
+
+    def __str__(self):
+        where = f"{self.cell} {self.arc} {self.edge} at {self.corner}"
+        if self.slew_ns is not None:
+            where += f", slew {self.slew_ns} ns"
+        if self.load_pf is not None:
+            where += f", load {self.load_pf} pF"
+        return where
+
+
+@dataclass
+class CellResult:
+    cell: str
+    area: float
+    pins: dict = field(default_factory=dict)
+    # (input, output) -> {"sense": ..., "cell_rise": table, ...}
+    arcs: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+
+def corners(limits_path=LIMITS):
+    with open(limits_path, "rb") as file:
+        limits = tomllib.load(file)
+    found = {}
+    for entry in limits.get("corner", []):
+        if entry.get("name") in CORNERS:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise CharacteriseError("%s has no corner %s" % (limits_path, ", ".join(missing)))
+    return found
+
+
+def level(expression, vdd):
+    try:
+        return float(eval(expression, {"__builtins__": {}}, {"vdd": vdd}))
+    except Exception as error:
+        raise CharacteriseError("cannot read the level '%s': %s" % (expression, error))
+
+
+def levels(cell, pin, vdd):
+    low, high = library.CELLS[cell].levels.get(pin, ("0", "vdd"))
+    return level(low, vdd), level(high, vdd)
+
+
+def area(cell, lef_path=None):
+    path = lef_path or LEF.format(cell=cell)
+    try:
+        with open(path) as file:
+            text = file.read()
+    except OSError as error:
+        raise CharacteriseError("%s: cannot read its LEF %s (%s)" % (cell, path, error.strerror))
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if size is None:
+        raise CharacteriseError("%s: %s has no SIZE" % (cell, path))
+    return round(float(size.group(1)) * float(size.group(2)), 4)
+
+
+def read_netlist(cell, path):
+    try:
+        with open(path) as file:
+            text = file.read()
+    except OSError:
+        raise CharacteriseError("%s: no extracted netlist %s (make extract writes it)" % (cell, path))
+    try:
+        ports, _ = spice.subcircuit(text, cell)
+    except spice.SpiceError as error:
+        raise CharacteriseError("%s: %s: %s" % (cell, path, error))
+    return ports
+
+
+def read_values(text, names, point, end_mark=END_MARK):
+    """The values printed as 'name = number', every one of names; an error line, a cut log or a garbled number fails."""
+    try:
+        ngspice.printed(text, end_mark)
+    except ngspice.OutputError as error:
+        raise CharacteriseError("%s: %s" % (point, error))
+    values = {}
+    for line in text.splitlines():
+        name, equals, number = line.strip().partition("=")
+        name = name.strip().lower()
+        if not equals or name not in names:
+            continue
+        number = number.strip()
+        if not NUMBER.match(number):
+            raise CharacteriseError("%s: cannot read %s = '%s'" % (point, name, number))
+        values[name] = float(number)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError("%s: no value for %s (no crossing, or a measure that failed)" % (point, ", ".join(missing)))
+    return values
+
+
+def header(title, corner, netlist):
+    return [
+        title,
+        f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".include {os.path.abspath(netlist)}",
+        OPTIONS,
+    ]
+
+
+def sources(cell, ports, corner, fixed):
+    """One source for every port: rails, biased analog pins and fixed inputs; outputs stay free."""
+    lines = []
+    info = library.CELLS[cell]
+    for port in ports:
+        use = info.pins.get(port, (None, None))[1]
+        if port == "VDD":
+            lines.append(f"vVDD VDD 0 {corner.vdd:g}")
+        elif port == "VSS":
+            lines.append("vVSS VSS 0 0")
+        elif use == "ANALOG":
+            lines.append(f"v{port} {port} 0 {level(library.BIAS[port], corner.vdd):g}")
+        elif port in fixed:
+            lines.append(f"v{port} {port} 0 {fixed[port]}")
+    lines.append("xdut %s %s" % (" ".join(ports), cell))
+    return lines
+
+
+def run(folder, deck_lines, names, point):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as file:
+        file.write("\n".join(deck_lines) + "\n")
+    status, log = ngspice.run(folder, "run.sp")
+    with open(os.path.join(folder, "run.log"), "w") as file:
+        file.write(log)
+    if status != 0:
+        raise CharacteriseError("%s: ngspice exited with %d (%s)" % (point, status, os.path.join(folder, "run.log")))
+    return read_values(log, names, point)
+
+
+def edge_wave(cell, pin, rising, slew_ns, corner):
+    """PWL text of the switching input and the time its edge starts, after the pin's hold where it has one."""
+    low, high = levels(cell, pin, corner.vdd)
+    ramp = slew_ns / ((SLEW_PCT[1] - SLEW_PCT[0]) / 100.0)
+    start_level, end_level = (low, high) if rising else (high, low)
+    held = library.CELLS[cell].held.get(pin)
+    points = [(0.0, start_level)]
+    if held is not None and held[0] == (0 if rising else 1):
+        # from the DC point at the edge's end level, over to the held level, which it keeps
+        points = [(0.0, end_level), (HOLD_START_NS, end_level), (HOLD_START_NS + ramp, start_level)]
+        edge = HOLD_START_NS + ramp + held[1]
+    else:
+        edge = EDGE_NS
+    points += [(edge, start_level), (edge + ramp, end_level)]
+    text = " ".join("%.6gn %.6g" % point for point in points)
+    return f"pwl({text})", edge, ramp
+
+
+def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew_index, folder):
+    """Delay and output transition of one input edge at one slew, for every load."""
+    slew = SLEWS_NS[slew_index]
+    edge_name = "rise" if rising else "fall"
+    out_rises = logic.evaluate(library.CELLS[cell].function[output], dict(side, **{pin: int(rising)}))
+    point = Point(cell, corner.name, f"{pin}->{output}", f"{pin} {edge_name}", slew)
+    wave, edge, ramp = edge_wave(cell, pin, rising, slew, corner)
+    low, high = levels(cell, pin, corner.vdd)
+    fixed = {name: "%g" % levels(cell, name, corner.vdd)[bit] for name, bit in side.items()}
+    fixed[pin] = wave
+    lines = header(f"{cell} {pin} {edge_name} to {output} at {corner.name}, slew {slew} ns", corner, netlist)
+    lines += sources(cell, ports, corner, fixed)
+    lines.append(f"cload {output} 0 {LOADS_PF[0]}p")
+    in_mark = low + (high - low) * INPUT_PCT / 100.0
+    out_mark = corner.vdd * OUTPUT_PCT / 100.0
+    slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
+    out_edge = "rise" if out_rises else "fall"
+    start_rail = 0.0 if out_rises else corner.vdd
+    tstop = edge + ramp + WINDOW_NS
+    step = max(min(ramp / 10.0, 0.01), 0.001)
+    lines += [".control", "set noaskquit"]
+    names = []
+    for index, load in enumerate(LOADS_PF):
+        lines += [
+            f"alter cload {load}p",
+            f"tran {step:g}n {tstop:g}n 0 {step:g}n",
+            f"meas tran m_before{index} find v({output}) at={edge:g}n",
+            f"meas tran m_delay{index} trig v({pin}) val={in_mark:g} {edge_name}=1 td={edge:g}n "
+            f"targ v({output}) val={out_mark:g} {out_edge}=1 td={edge:g}n",
+            f"meas tran m_low{index} when v({output})={slew_low:g} {out_edge}=1 td={edge:g}n",
+            f"meas tran m_high{index} when v({output})={slew_high:g} {out_edge}=1 td={edge:g}n",
+            # meas echoes its own line with more words, so the figures are printed under other names
+            f"let before{index} = m_before{index}",
+            f"let delay{index} = m_delay{index}",
+            f"let low{index} = m_low{index}",
+            f"let high{index} = m_high{index}",
+            f"print before{index} delay{index} low{index} high{index}",
+        ]
+        names += [f"before{index}", f"delay{index}", f"low{index}", f"high{index}"]
+    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = run(folder, lines, names, point)
+    delays, transitions = [], []
+    for index, load in enumerate(LOADS_PF):
+        where = Point(cell, corner.name, point.arc, point.edge, slew, load)
+        if abs(values[f"before{index}"] - start_rail) > 0.1 * corner.vdd:
+            raise CharacteriseError("%s: %s is at %.3g V before the edge, not at its starting rail"
+                                    % (where, output, values[f"before{index}"]))
+        delay = values[f"delay{index}"] * 1e9
+        transition = abs(values[f"high{index}"] - values[f"low{index}"]) * 1e9
+        if delay <= 0 or transition <= 0:
+            raise CharacteriseError("%s: delay %.4g ns and transition %.4g ns are not both positive"
+                                    % (where, delay, transition))
+        delays.append(delay)
+        transitions.append(transition)
+    return {"delay": delays, "transition": transitions, "output_rises": bool(out_rises)}
+
+
+def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
+    """Charge into the pin over its swing, for one edge at the middle slew and load."""
+    slew, load = SLEWS_NS[MIDDLE[0]], LOADS_PF[MIDDLE[1]]
+    edge_name = "rise" if rising else "fall"
+    point = Point(cell, corner.name, f"{pin} capacitance", edge_name, slew, load)
+    wave, edge, ramp = edge_wave(cell, pin, rising, slew, corner)
+    low, high = levels(cell, pin, corner.vdd)
+    fixed = {name: "%g" % levels(cell, name, corner.vdd)[bit] for name, bit in side.items()}
+    fixed[pin] = wave
+    lines = header(f"{cell} {pin} charge, {edge_name}, at {corner.name}", corner, netlist)
+    lines += sources(cell, ports, corner, fixed)
+    for output in library.signal_outputs(library.CELLS[cell]):
+        lines.append(f"cload_{output} {output} 0 {load}p")
+    stop = edge + ramp + SETTLE_NS
+    step = max(min(ramp / 10.0, 0.01), 0.001)
+    lines += [
+        ".control", "set noaskquit",
+        f"tran {step:g}n {stop + 0.1:g}n 0 {step:g}n",
+        f"meas tran m_charge integ i(v{pin}) from={edge:g}n to={stop:g}n",
+        "let charge = m_charge",
+        "print charge",
+        f"echo \"{END_MARK}\"", ".endc", ".end",
+    ]
+    charge = run(folder, lines, ["charge"], point)["charge"]
+    # a source's current is positive into its + node, so a rising edge draws a negative current
+    farads = -charge / (high - low) if rising else charge / (high - low)
+    if farads <= 0:
+        raise CharacteriseError("%s: charge over swing is %.4g fF, not positive" % (point, farads * 1e15))
+    return farads * 1e12
+
+
+def leakage_job(cell, corner, netlist, ports, state, folder):
+    """Power drawn from every source at the DC point of one input state, in pW."""
+    info = library.CELLS[cell]
+    point = Point(cell, corner.name, "leakage", logic.state_name(state) or "no inputs")
+    fixed = {name: "%g" % levels(cell, name, corner.vdd)[bit] for name, bit in state.items()}
+    lines = header(f"{cell} leakage, {point.edge}, at {corner.name}", corner, netlist)
+    lines += sources(cell, ports, corner, fixed)
+    volts = {}
+    for port in ports:
+        use = info.pins.get(port, (None, None))[1]
+        if port == "VDD":
+            volts[port] = corner.vdd
+        elif port == "VSS":
+            volts[port] = 0.0
+        elif use == "ANALOG":
+            volts[port] = level(library.BIAS[port], corner.vdd)
+        elif port in fixed:
+            volts[port] = float(fixed[port])
+    names = [f"i_{port.lower()}" for port in volts]
+    lines += [".control", "set noaskquit", "op"]
+    lines += [f"let i_{port.lower()} = i(v{port})" for port in volts]
+    lines += ["print " + " ".join(names), f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = run(folder, lines, names, point)
+    watts = -sum(volts[port] * values[f"i_{port.lower()}"] for port in volts)
+    return watts * 1e12
+
+
+def slowest(results):
+    """The side state whose edge is slowest, by the delay at every point summed; the first wins a tie."""
+    if not results:
+        raise CharacteriseError("no side state to choose from")
+    best = None
+    for side, result in results:
+        total = sum(result["delay"])
+        if best is None or total > best[0]:
+            best = (total, side, result)
+    return best[1], best[2]
+
+
+def greatest(values):
+    if not values:
+        raise CharacteriseError("no value to choose from")
+    return max(values)
+
+
+def characterise(cell, corner, netlist, work, jobs):
+    info = library.CELLS[cell]
+    result = CellResult(cell, area(cell))
+    inputs = library.signal_inputs(info)
+    if not info.function:
+        return result
+    ports = read_netlist(cell, netlist)
+
+    # one job per input edge, slew and side state, in a fixed order
+    tasks = []
+    for output, function in info.function.items():
+        for pin, sense, sides in logic.arcs(function, inputs):
+            for rising in (True, False):
+                for side in sides:
+                    for slew_index in range(len(SLEWS_NS)):
+                        folder = os.path.join(work, cell, f"{pin}_{output}_{'rise' if rising else 'fall'}"
+                                              f"_{logic.state_name(side) or 'none'}_{slew_index}".replace("!", "n").replace("&", "_"))
+                        tasks.append(("timing", (pin, output, sense, rising, tuple(side.items()), slew_index),
+                                      (timing_job, (cell, corner, netlist, ports, pin, output, side, rising, slew_index, folder))))
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for side in logic.assignments(others):
+            for rising in (True, False):
+                folder = os.path.join(work, cell, f"cap_{pin}_{'rise' if rising else 'fall'}_"
+                                      f"{logic.state_name(side) or 'none'}".replace("!", "n").replace("&", "_"))
+                tasks.append(("capacitance", (pin, rising, tuple(side.items())),
+                              (capacitance_job, (cell, corner, netlist, ports, pin, side, rising, folder))))
+    for state in logic.assignments(inputs):
+        folder = os.path.join(work, cell, "leak_" + (logic.state_name(state) or "none").replace("!", "n").replace("&", "_"))
+        tasks.append(("leakage", tuple(state.items()), (leakage_job, (cell, corner, netlist, ports, state, folder))))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(kind, key, pool.submit(function, *arguments)) for kind, key, (function, arguments) in tasks]
+        outcomes = [(kind, key, future.result()) for kind, key, future in futures]
+
+    timing, capacitance = {}, {}
+    for kind, key, outcome in outcomes:
+        if kind == "timing":
+            pin, output, sense, rising, side, slew_index = key
+            timing.setdefault((pin, output, sense, rising), {}).setdefault(side, {})[slew_index] = outcome
+        elif kind == "capacitance":
+            pin, rising, side = key
+            capacitance.setdefault(pin, {}).setdefault(rising, []).append(outcome)
+        else:
+            result.leakage[logic.state_name(dict(key))] = outcome
+
+    for (pin, output, sense, rising), by_side in timing.items():
+        merged = []
+        for side, by_slew in by_side.items():
+            rows = [by_slew[index] for index in range(len(SLEWS_NS))]
+            merged.append((side, {"delay": [value for row in rows for value in row["delay"]],
+                                  "rows": rows, "output_rises": rows[0]["output_rises"]}))
+        side, chosen = slowest(merged)
+        arc = result.arcs.setdefault((pin, output), {"sense": sense})
+        edge = "rise" if chosen["output_rises"] else "fall"
+        arc["cell_" + edge] = [row["delay"] for row in chosen["rows"]]
+        arc[edge + "_transition"] = [row["transition"] for row in chosen["rows"]]
+        arc[edge + "_side"] = dict(side)
+    for pin, by_edge in capacitance.items():
+        result.capacitance[pin] = {
+            "rise": greatest(by_edge[True]),
+            "fall": greatest(by_edge[False]),
+            "both": greatest(by_edge[True] + by_edge[False]),
+        }
+    return result
+
+
+def number(value):
+    return "%.6g" % value
+
+
+def table(name, rows):
+    values = ", \\\n".join('            "%s"' % ", ".join(number(value) for value in row) for row in rows)
+    return [
+        f"        {name} (delay_template_5x5) {{",
+        '          index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
+        '          index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
+        "          values ( \\",
+        values + " \\",
+        "          );",
+        "        }",
+    ]
+
+
+def liberty_text(corner, results):
+    slew_low, slew_high = SLEW_PCT
+    lines = [
+        f"/* Generated by flipcapture.characterise from the extracted netlists (make lib); not to be edited. */",
+        f"library ({corner.library_name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1, pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        f"  voltage_map (VDD, {number(corner.vdd)});",
+        "  voltage_map (VSS, 0);",
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        f"  default_max_capacitance : {number(MAX_CAPACITANCE_PF)};",
+        f"  default_max_transition : {number(SLEWS_NS[-1])};",
+        f"  input_threshold_pct_fall : {INPUT_PCT};",
+        f"  input_threshold_pct_rise : {INPUT_PCT};",
+        f"  output_threshold_pct_fall : {OUTPUT_PCT};",
+        f"  output_threshold_pct_rise : {OUTPUT_PCT};",
+        "  slew_derate_from_library : 1;",
+        f"  slew_lower_threshold_pct_fall : {slew_low};",
+        f"  slew_lower_threshold_pct_rise : {slew_low};",
+        f"  slew_upper_threshold_pct_fall : {slew_high};",
+        f"  slew_upper_threshold_pct_rise : {slew_high};",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  operating_conditions ({corner.library_name}) {{",
+        "    process : 1;",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {corner.library_name};",
+        "  lu_table_template (delay_template_5x5) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
+        '    index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
+        "  }",
+    ]
+    for result in results:
+        info = library.CELLS[result.cell]
+        lines += ["", f"  cell ({result.cell}) {{", f"    area : {result.area:.4f};"]
+        if result.leakage:
+            lines.append(f"    cell_leakage_power : {number(numpy.mean(list(result.leakage.values())))};")
+        lines += [
+            "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+            "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
+        ]
+        for state, value in result.leakage.items():
+            lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {number(value)};", "    }"]
+        for pin, (direction, use) in info.pins.items():
+            if use in ("POWER", "GROUND"):
+                continue
+            lines.append(f"    pin ({pin}) {{")
+            if use == "ANALOG":
+                lines += [f"      direction : {direction.lower()};", "    }"]
+                continue
+            lines += [f"      direction : {direction.lower()};",
+                      "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+            if direction == "INPUT":
+                capacitance = result.capacitance[pin]
+                lines += [f"      capacitance : {number(capacitance['both'])};",
+                          f"      rise_capacitance : {number(capacitance['rise'])};",
+                          f"      fall_capacitance : {number(capacitance['fall'])};"]
+            else:
+                lines += [f'      function : "{info.function[pin]}";',
+                          f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};"]
+                for (related, output), arc in result.arcs.items():
+                    if output != pin:
+                        continue
+                    lines += ["      timing () {", f'        related_pin : "{related}";',
+                              f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                        if name in arc:
+                            lines += table(name, arc[name])
+                    lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def read_back(text, corner, cells):
+    """Reads the written text with liberty-parser and checks that every cell and table is there."""
+    from liberty.parser import parse_liberty
+    try:
+        parsed = parse_liberty(text)
+    except Exception as error:
+        raise CharacteriseError("%s: liberty-parser cannot read the written Liberty: %s" % (corner.name, error))
+    found = [group.args[0] for group in parsed.get_groups("cell")]
+    if [str(name) for name in found] != list(cells):
+        raise CharacteriseError("%s: the written Liberty holds cells %s, not %s" % (corner.name, found, list(cells)))
+    return parsed
+
+
+def write_library(corner, cells, out_folder, work, jobs, netlists=EXTRACTED):
+    results = [characterise(cell, corner, netlists.format(cell=cell), os.path.join(work, corner.name), jobs)
+               for cell in cells]
+    text = liberty_text(corner, results)
+    read_back(text, corner, cells)
+    os.makedirs(out_folder, exist_ok=True)
+    path = os.path.join(out_folder, corner.library_name + ".lib")
+    # a failed run leaves the last complete file as it was
+    partial = path + ".partial"
+    with open(partial, "w") as file:
+        file.write(text)
+    os.replace(partial, path)
+    return path, results
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="default: every corner")
+    parser.add_argument("--cell", action="append", help="default: every cell of flipcapture/library.py, in its order")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--netlist", default=EXTRACTED, help="netlist path with {cell}")
+    parser.add_argument("--jobs", type=int, default=cores())
+    args = parser.parse_args(argv)
+    cells = args.cell or list(library.CELLS)
+    try:
+        unknown = [cell for cell in cells if cell not in library.CELLS]
+        if unknown:
+            raise CharacteriseError("not a cell of flipcapture/library.py: %s" % ", ".join(unknown))
+        known = corners()
+        for name in args.corner or CORNERS:
+            path, _ = write_library(known[name], cells, args.out, args.work, args.jobs, args.netlist)
+            print("wrote", path)
+    except (CharacteriseError, logic.LogicError, OSError) as error:
+        print("error:", error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+"""Leakage recompute: every leakage entry of a Liberty file against a DC run of its own."""
+
+import argparse
+import os
+import sys
+
+from flipcapture import characterise, library, logic, ngspice, spice
+
+TOLERANCE = 0.10
+END_MARK = "leakage finished"
+
+
+class LeakageError(Exception):
+    pass
+
+
+def states(cell):
+    """Every input combination of the cell's function, named as a when-string; none for a cell with no logic."""
+    info = library.CELLS[cell]
+    if not info.function:
+        return []
+    return [logic.state_name(state) for state in logic.assignments(library.signal_inputs(info))]
+
+
+def liberty_entries(path):
+    """cell -> [(when or None, value)] from every leakage_power group, read with liberty-parser."""
+    from liberty.parser import parse_liberty
+    try:
+        with open(path) as file:
+            parsed = parse_liberty(file.read())
+    except OSError as error:
+        raise LeakageError("cannot read %s (%s)" % (path, error.strerror))
+    except Exception as error:
+        raise LeakageError("liberty-parser cannot read %s: %s" % (path, error))
+    entries = {}
+    for group in parsed.get_groups("cell"):
+        found = []
+        for leakage in group.get_groups("leakage_power"):
+            when = leakage.get("when")
+            try:
+                value = float(leakage["value"])
+            except (KeyError, TypeError, ValueError):
+                raise LeakageError("%s: a leakage_power of %s has no number as its value" % (path, group.args[0]))
+            found.append((None if when is None else str(when).strip('"'), value))
+        entries[str(group.args[0])] = found
+    return entries
+
+
+def compare(cell, entries, own, inputs):
+    """Problems found: an entry more than 10 % from its own value, a missing, extra or repeated when-state."""
+    problems, seen, lines = [], set(), []
+    for when, value in entries:
+        if when is None:
+            problems.append("%s: a leakage entry has no when-state" % cell)
+            continue
+        try:
+            covered = logic.matching(when, inputs)
+        except logic.LogicError as error:
+            problems.append("%s: cannot read when '%s' (%s)" % (cell, when, error))
+            continue
+        if len(covered) != 1:
+            problems.append("%s: extra when-state '%s', which covers %d input combinations, not one"
+                            % (cell, when, len(covered)))
+            continue
+        state = logic.state_name(covered[0])
+        if state not in own:
+            problems.append("%s: extra when-state '%s'" % (cell, when))
+            continue
+        if state in seen:
+            problems.append("%s: when-state '%s' is given twice" % (cell, when))
+            continue
+        seen.add(state)
+        reference = own[state]
+        error = (value - reference) / reference if reference else float("inf") if value else 0.0
+        lines.append("%s %s: Liberty %.6g pW, recomputed %.6g pW (%+.1f %%)" % (cell, when, value, reference, 100 * error))
+        if abs(error) > TOLERANCE:
+            problems.append("%s when %s: Liberty gives %.6g pW, more than 10 %% from the recomputed %.6g pW (%+.1f %%)"
+                            % (cell, when, value, reference, 100 * error))
+    for state in own:
+        if state not in seen:
+            problems.append("%s: missing when-state %s" % (cell, state))
+    return problems, lines
+
+
+def greatest_state(entries, pin, level):
+    """(when, value) of the greatest leakage entry among the states with pin at level."""
+    chosen = None
+    for when, value in entries:
+        if when is None:
+            continue
+        assignment = logic.matching(when, sorted(logic.names(logic.parse(when)) | {pin}))
+        if len(assignment) == 1 and assignment[0][pin] == level and (chosen is None or value > chosen[1]):
+            chosen = (when, value)
+    if chosen is None:
+        raise LeakageError("no leakage entry with %s at %d" % (pin, level))
+    return chosen
+
+
+def recompute(cell, corner, netlist, folder):
+    """Power from every source for each input state, all states as copies in one DC run, in pW."""
+    info = library.CELLS[cell]
+    inputs = library.signal_inputs(info)
+    try:
+        with open(netlist) as file:
+            ports, _ = spice.subcircuit(file.read(), cell)
+    except OSError:
+        raise LeakageError("%s: no extracted netlist %s" % (cell, netlist))
+    except spice.SpiceError as error:
+        raise LeakageError("%s: %s" % (cell, error))
+    lines = [f"{cell} leakage recompute at {corner.name}",
+             f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
+             f".temp {corner.temp:g}", f".include {os.path.abspath(netlist)}"]
+    sums = []
+    for number, state in enumerate(logic.assignments(inputs)):
+        volts = {"VDD": corner.vdd, "VSS": 0.0}
+        for pin in library.analog_pins(info):
+            volts[pin] = characterise.level(library.BIAS[pin], corner.vdd)
+        for pin, bit in state.items():
+            volts[pin] = characterise.levels(cell, pin, corner.vdd)[bit]
+        missing = [port for port in ports if port not in volts and port not in library.signal_outputs(info)]
+        if missing:
+            raise LeakageError("%s: no level for port %s" % (cell, ", ".join(missing)))
+        prefix = f"s{number}_"
+        lines += [f"v{prefix}{port} {prefix}{port} 0 {volts[port]:g}" for port in ports if port in volts]
+        lines.append(f"x{number} " + " ".join(prefix + port for port in ports) + f" {cell}")
+        terms = " + ".join(f"{volts[port]:g}*i(v{prefix}{port})" for port in ports if port in volts)
+        sums.append((logic.state_name(state), f"p{number}", f"let p{number} = -1e12*({terms})"))
+    lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums]
+    lines += ["print " + " ".join(name for _, name, _ in sums), f'echo "{END_MARK}"', ".endc", ".end"]
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as file:
+        file.write("\n".join(lines) + "\n")
+    status, log = ngspice.run(folder, "run.sp")
+    with open(os.path.join(folder, "run.log"), "w") as file:
+        file.write(log)
+    if status != 0:
+        raise LeakageError("%s at %s: ngspice exited with %d" % (cell, corner.name, status))
+    point = characterise.Point(cell, corner.name, "leakage recompute", "all states")
+    try:
+        values = characterise.read_values(log, [name for _, name, _ in sums], point, END_MARK)
+    except characterise.CharacteriseError as error:
+        raise LeakageError(str(error))
+    return {state: values[name] for state, name, _ in sums}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("liberty")
+    parser.add_argument("--corner", required=True, choices=characterise.CORNERS)
+    parser.add_argument("--netlist", default=characterise.EXTRACTED, help="netlist path with {cell}")
+    parser.add_argument("--work", default="build/leakage")
+    args = parser.parse_args(argv)
+    try:
+        corner = characterise.corners()[args.corner]
+        entries = liberty_entries(args.liberty)
+        problems, checked = [], 0
+        for cell in library.CELLS:
+            if cell not in entries:
+                problems.append("%s: not in %s" % (cell, args.liberty))
+                continue
+            own_states = states(cell)
+            own = {}
+            if own_states:
+                own = recompute(cell, corner, args.netlist.format(cell=cell), os.path.join(args.work, cell))
+            found, lines = compare(cell, entries[cell], own, library.signal_inputs(library.CELLS[cell]))
+            for line in lines:
+                print(line)
+            problems += found
+            checked += len(entries[cell])
+        for cell in entries:
+            if cell not in library.CELLS:
+                problems.append("%s: in %s but not a cell of flipcapture/library.py" % (cell, args.liberty))
+    except (LeakageError, characterise.CharacteriseError, logic.LogicError, OSError) as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
+    for problem in problems:
+        print("FAIL", problem)
+    print("leakage recompute of %s: %d entries, %d problems" % (args.liberty, checked, len(problems)))
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,12 +2,12 @@
 
 flipcapture is a small standard-cell library for IHP SG13G2 that receives single-ended, small-swing lines against one shared reference and registers them at 1.2 V CMOS levels. Its receivers are the compensated circuits of "Fast CMOS ECL Receivers With 100-mV Worst-Case Sensitivity" (Section III), re-sized for the kit's low-voltage devices, and every receiver has a sleep pin that leaves it drawing only leakage. They share one row template with inverters, a buffer, a tie cell, taps, fillers and flip-flops, so that a block of receivers and a scan chain can be placed and routed by OpenROAD.
 
-Today the library holds tap_1 and the receiver rx_dmc_sl_1, sized and floorplanned on extracted netlists (doc/receivers.rst, Sizing and floorplan study). signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them, and doc/datasheet.rst gives its DC and transient figures. The cells still to come, and every figure not met yet, are listed in signoff/pending.
+Today the library holds tap_1 and the receiver rx_dmc_sl_1, with Liberty at typ and slow and Verilog models, sized and floorplanned on extracted netlists (doc/receivers.rst, Sizing and floorplan study). signoff judges its specification rows on the netlist that `signoff extract` writes from the layout, the offset split and sensitivity among them, and doc/datasheet.rst gives its DC and transient figures. The cells still to come, and every figure not met yet, are listed in signoff/pending.
 
 ## Building and checking
 
     make          # every view, then signoff run
-    make test     # pytest, then signoff run, then the datasheet check
+    make test     # pytest, the leakage recompute, signoff run and the datasheet check
 
 Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
@@ -18,11 +18,15 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make gds` | build/gds/CELL.gds from cells/CELL/CELL.rb |
 | `make lef` | build/lef/CELL.lef from the GDS |
 | `make extract` | build/extracted/CELL.spice through `signoff extract` |
+| `make lib` | build/lib/flipcapture_typ_1p20V_25C.lib and flipcapture_slow_1p08V_125C.lib, characterised from the extracted netlists |
+| `make verilog` | build/verilog/CELL.v, the function with specify delays from the typ Liberty |
+| `make lib-commit` | copies the built Liberty into lib/ and the built Verilog into cells/CELL/ |
+| `make leakage-check` | recomputes every leakage entry of lib/*.lib in a DC run of its own, with the states taken from each cell's function |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
 | `make datasheet-check` | reads every datasheet figure of the last signoff run and fails, naming the bench and condition, where one is missing; signoff only notes a stretch row with no value |
 | `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run; PYTHON must have matplotlib, as the venv that .ci/run builds does |
 
-Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`.
+Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`, which runs pytest, the leakage recompute, signoff and the datasheet check.
 
 ## Tools
 
@@ -32,9 +36,9 @@ Cells build in parallel under `make -j`. Everything made goes under build/, whic
 | KLayout 0.30 | layout macros, run as `klayout -zz -r` |
 | Magic, Netgen, ngspice | called by signoff |
 | GNU make, patch | the build and the planted faults |
-| Python 3.11 with pytest, klayout and matplotlib (PyPI) | the LEF writer, the geometry test, the receiver's VREF window, offset budget, offset split, output-sense test and sizing study, and the tests |
+| Python 3.11 with pytest, klayout, matplotlib, numpy and liberty-parser (PyPI) | the LEF writer, the characteriser, the Verilog writer, the leakage recompute, the geometry test, the receiver's VREF window, offset budget, offset split, output-sense test and sizing study, and the tests |
 
-matplotlib draws the datasheet's plots. The characteriser will add numpy and liberty-parser when it comes.
+matplotlib draws the datasheet's plots, and liberty-parser reads every Liberty file that the project writes or checks.
 
 ## Layout of the repository
 
@@ -43,7 +47,8 @@ matplotlib draws the datasheet's plots. The characteriser will add numpy and lib
 | cells/CELL/ | layout macro, schematic, LEF and Verilog of one cell |
 | layout/template.rb | the row template's numbers and the helpers every macro uses |
 | lef/ | flipcapture_site.lef |
-| flipcapture/ | the Python package (LEF writer, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer) |
+| lib/ | the Liberty files at typ and slow, generated |
+| flipcapture/ | the Python package (LEF writer, characteriser, Verilog writer, leakage recompute, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer) |
 | benches/ | the receiver testbenches that signoff's [[bench]] entries name |
 | benches/study/ | the PMOS-pair variant of the low-VREF study, not a product cell |
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
