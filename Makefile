@@ -83,13 +83,16 @@ datasheet:
 datasheet-check:
 	$(PYTHON) -m flipcapture.datasheet --run "the check after make test" --no-plots -o build/datasheet-check.rst
 
+# Each step prints its wall time for doc/ci_budget.rst, and keeps its exit status.
+timed = start=$$(date +%s); $(1); status=$$?; echo "== time $(2): $$(( $$(date +%s) - start )) s"; exit $$status
+
 pytest: views
-	$(PYTHON) -m pytest -q tests
+	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
 
 test: pytest
-	$(MAKE) leakage-check
-	$(MAKE) signoff
-	$(MAKE) datasheet-check
+	@$(call timed,$(MAKE) --no-print-directory leakage-check,leakage recompute)
+	@$(call timed,$(MAKE) --no-print-directory signoff,signoff run)
+	@$(call timed,$(MAKE) --no-print-directory datasheet-check,datasheet check)
 
 clean:
 	rm -rf build
