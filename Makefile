@@ -17,7 +17,7 @@ TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check signoff datasheet datasheet-check test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -71,6 +71,10 @@ leakage-check:
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/leakage/typ
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/leakage/slow
 
+# The committed tables against ngspice at every midpoint between their grid points
+between:
+	$(PYTHON) -m flipcapture.between --work build/between -o build/between/between.csv
+
 signoff: | kit
 	signoff run $(CONFIG)
 
@@ -91,6 +95,7 @@ pytest: views
 
 test: pytest
 	@$(call timed,$(MAKE) --no-print-directory leakage-check,leakage recompute)
+	@$(call timed,$(MAKE) --no-print-directory between,between points)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff run)
 	@$(call timed,$(MAKE) --no-print-directory datasheet-check,datasheet check)
 

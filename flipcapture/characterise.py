@@ -29,6 +29,7 @@ EDGE_NS = 0.2
 HOLD_START_NS = 1.0
 WINDOW_NS = 12.0
 SETTLE_NS = 2.0
+MAX_STEP_NS = 0.01
 OPTIONS = ".option method=gear reltol=1e-4"
 END_MARK = "characterise finished"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -214,9 +215,8 @@ def edge_wave(cell, pin, rising, slew_ns, corner):
     return f"pwl({text})", edge, ramp
 
 
-def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew_index, folder):
-    """Delay and output transition of one input edge at one slew, for every load."""
-    slew = SLEWS_NS[slew_index]
+def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, loads, folder):
+    """Delay and output transition of one input edge at one slew, for each load."""
     edge_name = "rise" if rising else "fall"
     out_rises = logic.evaluate(library.CELLS[cell].function[output], dict(side, **{pin: int(rising)}))
     point = Point(cell, corner.name, f"{pin}->{output}", f"{pin} {edge_name}", slew)
@@ -226,17 +226,18 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew_ind
     fixed[pin] = wave
     lines = header(f"{cell} {pin} {edge_name} to {output} at {corner.name}, slew {slew} ns", corner, netlist)
     lines += sources(cell, ports, corner, fixed)
-    lines.append(f"cload {output} 0 {LOADS_PF[0]}p")
+    lines.append(f"cload {output} 0 {loads[0]}p")
     in_mark = low + (high - low) * INPUT_PCT / 100.0
     out_mark = corner.vdd * OUTPUT_PCT / 100.0
     slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
     out_edge = "rise" if out_rises else "fall"
     start_rail = 0.0 if out_rises else corner.vdd
     tstop = edge + ramp + WINDOW_NS
-    step = max(min(ramp / 10.0, 0.01), 0.001)
+    # the source's corners are breakpoints, so a 10 ps step limit resolves even the shortest ramp
+    step = MAX_STEP_NS
     lines += [".control", "set noaskquit"]
     names = []
-    for index, load in enumerate(LOADS_PF):
+    for index, load in enumerate(loads):
         lines += [
             f"alter cload {load}p",
             f"tran {step:g}n {tstop:g}n 0 {step:g}n",
@@ -256,7 +257,7 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew_ind
     lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
     values = run(folder, lines, names, point)
     delays, transitions = [], []
-    for index, load in enumerate(LOADS_PF):
+    for index, load in enumerate(loads):
         where = Point(cell, corner.name, point.arc, point.edge, slew, load)
         if abs(values[f"before{index}"] - start_rail) > 0.1 * corner.vdd:
             raise CharacteriseError("%s: %s is at %.3g V before the edge, not at its starting rail"
@@ -285,7 +286,7 @@ def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
     for output in library.signal_outputs(library.CELLS[cell]):
         lines.append(f"cload_{output} {output} 0 {load}p")
     stop = edge + ramp + SETTLE_NS
-    step = max(min(ramp / 10.0, 0.01), 0.001)
+    step = MAX_STEP_NS
     lines += [
         ".control", "set noaskquit",
         f"tran {step:g}n {stop + 0.1:g}n 0 {step:g}n",
@@ -365,7 +366,8 @@ def characterise(cell, corner, netlist, work, jobs):
                         folder = os.path.join(work, cell, f"{pin}_{output}_{'rise' if rising else 'fall'}"
                                               f"_{logic.state_name(side) or 'none'}_{slew_index}".replace("!", "n").replace("&", "_"))
                         tasks.append(("timing", (pin, output, sense, rising, tuple(side.items()), slew_index),
-                                      (timing_job, (cell, corner, netlist, ports, pin, output, side, rising, slew_index, folder))))
+                                      (timing_job, (cell, corner, netlist, ports, pin, output, side, rising, SLEWS_NS[slew_index], LOADS_PF,
+                                                   folder))))
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         for side in logic.assignments(others):

@@ -129,11 +129,25 @@ def test_ngspice_error_names_the_point(tmp_path):
     netlist = os.path.join(CASES, "unknown_model.spice")
     ports = characterise.read_netlist("rx_dmc_sl_1", netlist)
     with pytest.raises(characterise.CharacteriseError) as caught:
-        characterise.timing_job("rx_dmc_sl_1", corner, netlist, ports, "A", "Y", {"SLEEP": 0}, True, 2,
-                                str(tmp_path / "run"))
+        characterise.timing_job("rx_dmc_sl_1", corner, netlist, ports, "A", "Y", {"SLEEP": 0}, True, 0.1,
+                                characterise.LOADS_PF, str(tmp_path / "run"))
     assert "rx_dmc_sl_1 A->Y A rise at typ, slew 0.1 ns" in str(caught.value)
 
 
 def test_unknown_level_expression():
     with pytest.raises(characterise.CharacteriseError, match="cannot read the level"):
         characterise.level("vdd/2 + vref", 1.2)
+
+
+@pytest.mark.parametrize("stub, says", [
+    ("raised_low", "Y is at 0.2 V before the edge, not at its starting rail"),
+    ("stuck_low", "ngspice reported"),
+])
+def test_point_that_cannot_be_measured(tmp_path, stub, says):
+    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    netlist = os.path.join(CASES, stub + ".spice")
+    ports = characterise.read_netlist("rx_dmc_sl_1", netlist)
+    with pytest.raises(characterise.CharacteriseError, match=says) as caught:
+        characterise.timing_job("rx_dmc_sl_1", corner, netlist, ports, "A", "Y", {"SLEEP": 0}, True, 0.1,
+                                [0.001, 0.01], str(tmp_path / "run"))
+    assert "rx_dmc_sl_1 A->Y A rise at typ, slew 0.1 ns" in str(caught.value)

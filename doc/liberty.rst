@@ -1,0 +1,160 @@
+Liberty and Verilog views
+=========================
+
+The library's timing and power views are written by ``flipcapture.characterise`` from the netlists that ``signoff extract`` writes, so that the Liberty describes the same netlist that signoff simulates again. ``make lib`` writes both corners in one run, spread over every core that the process may use, with one ngspice thread and one run folder per job under ``build/characterise``. The jobs and their order are fixed, so every machine writes the same file. ``make lib-commit`` copies the result into ``lib/``, and signoff's rebuilt check holds the committed copy to a fresh build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Process
+     - VDD
+     - Temperature
+   * - ``lib/flipcapture_typ_1p20V_25C.lib``
+     - tt
+     - 1.20 V
+     - 25 C
+   * - ``lib/flipcapture_slow_1p08V_125C.lib``
+     - ss
+     - 1.08 V
+     - 125 C
+
+The corners come from ``signoff/flipcapture.limits.toml``. The hot fast corner serves the receiver benches only and has no Liberty, and the cold corner comes after capture8.
+
+How a table point is measured
+-----------------------------
+
+Every arc comes from the cell's function in ``flipcapture/library.py``. For each input that the function depends on, the side states are the assignments of the other inputs under which that input moves the output. Each table point is simulated in every side state, and the slowest one is written, as signoff expects. For rx_dmc_sl_1 this gives A to Y with SLEEP low (positive unate) and SLEEP to Y with A high (negative unate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Input and output delay thresholds
+     - 50 % of the pin's swing
+   * - Slew thresholds
+     - 20 % and 80 %, so a straight ramp lasts the slew divided by 0.6
+   * - Input slews (index_1)
+     - 0.01, 0.03, 0.1, 0.3 and 1 ns
+   * - Output loads (index_2)
+     - 1, 4, 10, 20 and 40 fF, and max_capacitance is 40 fF
+   * - A's levels
+     - VDD/2 - 100 mV and VDD/2 + 100 mV, with VREF biased at VDD/2, as signoff drives it
+   * - Other inputs
+     - rail to rail
+   * - Start of an edge
+     - 0.2 ns after the DC point at the input's starting level
+   * - Simulation
+     - gear, reltol = 1e-4, a time step of at most 10 ps, 12 ns after the edge
+
+The SLEEP to Y rising arc (wake-up) is the exception. The cell starts awake at its DC point with A high, SLEEP rises at 1 ns, stays high for 10 ns, which is the shortest sleep of the datasheet, and then falls with the table's slew. The arc is never taken from the DC sleep point, because N1 creeps towards VDD for microseconds and the wake-up depends on where it starts. signoff re-simulates this arc from its own DC sleep points, and at the point it chose it found 753.8 to 761.5 ps at typ against the table's 755.7 ps, and 1144 to 1171 ps at slow against 1163 ps. At both corners the table's figure after a 10 ns sleep lies inside signoff's range from the DC sleep points.
+
+Before each edge the output must sit within 10 % of VDD of the rail it starts from, and every measure must find its crossing. A run that stops with an error, a measure with no crossing or a printed figure that cannot be read stops the characteriser with the cell, arc, corner and table point named. The Liberty text is read back with liberty-parser, and only a complete file replaces the previous one.
+
+Pin capacitance is the charge drawn through the pin's source over its swing, from the start of the edge to 2 ns after it ends, at the middle slew (0.1 ns) and load (10 fF). It is taken in every side state and on both edges, and the greatest is written. For A that is the awake state, where the pair's drain swings with a gain of about 18 and multiplies its gate-drain capacitance: 50.0 fF at typ against 13.8 fF asleep. A timer should see the larger value, because A is only timed while the receiver is awake.
+
+Leakage is the power drawn from every source (VDD, VREF and the inputs) at the DC point of each input combination, in pW. The awake states of the receiver carry its bias current, so their figures are tens of microwatts. tap_1 has area and power pins only, because it holds no device.
+
+Results
+-------
+
+Middle table point (0.1 ns slew, 10 fF), from the Liberty committed with this document, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Corner
+     - Delay, Y rising
+     - Delay, Y falling
+     - Transition, rising
+     - Transition, falling
+   * - A to Y
+     - typ
+     - 0.512
+     - 0.561
+     - 0.142
+     - 0.181
+   * - A to Y
+     - slow
+     - 0.871
+     - 1.001
+     - 0.246
+     - 0.326
+   * - SLEEP to Y
+     - typ
+     - 0.749
+     - 0.415
+     - 0.110
+     - 0.125
+   * - SLEEP to Y
+     - slow
+     - 1.236
+     - 0.656
+     - 0.182
+     - 0.210
+
+Leakage per state of rx_dmc_sl_1, in pW:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - typ
+     - slow
+   * - !A&!SLEEP
+     - 4.173e7
+     - 2.004e7
+   * - !A&SLEEP
+     - 73.41
+     - 764.9
+   * - A&!SLEEP
+     - 5.522e7
+     - 2.569e7
+   * - A&SLEEP
+     - 76.24
+     - 787.4
+
+Input capacitance is 50.0 fF on A and 3.88 fF on SLEEP at typ, and 43.0 fF and 3.65 fF at slow.
+
+Between the table points
+------------------------
+
+signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the 16 midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. On the Liberty committed with this document none of the 256 midpoints misses. The worst errors were +4.7 % on the typ A to Y rising transition and +3.8 % on its falling transition, both at 0.65 ns slew and 7 fF, in the widest slew step of the table. Every delay table was within 3 %. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``.
+
+Second methods
+--------------
+
+``tests/test_characterise_cross.py`` holds two figures to an independent bench on the extracted netlist at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second method
+     - Liberty
+     - Bench
+     - Bound
+   * - A to Y at 0.03 ns and 10 fF, rising and falling
+     - the delay bench, stepping A over 50 ps from VREF - 100 mV to VREF + 100 mV and back
+     - 0.5102 / 0.5547 ns
+     - 0.5102 / 0.5546 ns
+     - 5 %
+   * - Greatest SLEEP-state leakage over VDD
+     - the sleep bench's supply current at the worst input within VREF +- 300 mV
+     - 63.5 pA
+     - 63.9 pA
+     - 10 %
+
+Both methods run the same ngspice on the same netlist, so they agree closely. What they catch is a table written for the wrong edge or sense, a factor of two in a unit, or a leakage figure taken from the wrong state.
+
+The leakage recompute
+---------------------
+
+``make leakage-check`` runs ``flipcapture.leakage`` on both committed Liberty files. It lists the states from each cell's function in ``flipcapture/library.py``, never from the Liberty under test. It solves all of a cell's states as copies in one DC run, and fails on any entry more than 10 % from its own figure, on a missing, extra or repeated when-state, and on a when that covers more than one input combination. Two planted faults, each a patch to a copy of the committed typ Liberty, must fail it: ``tests/faults/leakage_halved.patch`` halves the A&SLEEP value, and ``tests/faults/leakage_state_deleted.patch`` deletes the !A&SLEEP state.
+
+Verilog
+-------
+
+``make verilog`` writes ``cells/CELL/CELL.v`` from the typ Liberty through ``flipcapture.verilog``. Each model holds the function as a continuous assignment and, for a cell with arcs, a specify block whose rise and fall delays are the middle table point of each arc (0.1 ns slew, 10 fF). The power pins and VREF are ports only under ``USE_POWER_PINS``.

@@ -1,0 +1,159 @@
+"""Liberty tables between their points: ngspice at the midpoints against the table's bilinear interpolation."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy
+
+from flipcapture import characterise, library, logic
+
+# signoff's arcs check holds a table to ngspice within 5 % or 2 ps, whichever is looser
+RELATIVE = 0.05
+ABSOLUTE_NS = 0.002
+
+
+class BetweenError(Exception):
+    pass
+
+
+def midpoints(index):
+    return [(low + high) / 2.0 for low, high in zip(index[:-1], index[1:])]
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear interpolation inside the table, as a timer reads it."""
+    slews, loads, values = numpy.asarray(slews), numpy.asarray(loads), numpy.asarray(values)
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise BetweenError("slew %g ns and load %g pF lie outside the table" % (slew, load))
+    row = min(int(numpy.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
+    column = min(int(numpy.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
+    along_slew = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    along_load = (load - loads[column]) / (loads[column + 1] - loads[column])
+    low = values[row][column] * (1 - along_load) + values[row][column + 1] * along_load
+    high = values[row + 1][column] * (1 - along_load) + values[row + 1][column + 1] * along_load
+    return float(low * (1 - along_slew) + high * along_slew)
+
+
+def misses(table, measured):
+    """True where the table misses ngspice by more than 5 % and more than 2 ps."""
+    error = abs(table - measured)
+    return error > RELATIVE * abs(measured) and error > ABSOLUTE_NS
+
+
+def worst(errors):
+    """(relative error, where) of greatest magnitude."""
+    if not errors:
+        raise BetweenError("no point to compare")
+    chosen = errors[0]
+    for error in errors[1:]:
+        if abs(error[0]) > abs(chosen[0]):
+            chosen = error
+    return chosen
+
+
+def read_tables(path):
+    """(cell, related pin, output, table name) -> (slews, loads, values) from a Liberty file."""
+    from liberty.parser import parse_liberty
+    try:
+        with open(path) as file:
+            parsed = parse_liberty(file.read())
+    except OSError as error:
+        raise BetweenError("cannot read %s (%s)" % (path, error.strerror))
+    tables = {}
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    for group in timing.get_groups(name):
+                        slews = [float(value) for value in group.get_array("index_1")[0]]
+                        loads = [float(value) for value in group.get_array("index_2")[0]]
+                        values = [[float(value) for value in row] for row in group.get_array("values")]
+                        tables[(str(cell.args[0]), related, str(pin.args[0]), name)] = (slews, loads, values)
+    return tables
+
+
+def compare(cell, corner, tables, netlist, work, jobs):
+    info = library.CELLS[cell]
+    ports = characterise.read_netlist(cell, netlist)
+    inputs = library.signal_inputs(info)
+    tasks = []
+    for output, function in info.function.items():
+        for pin, _, sides in logic.arcs(function, inputs):
+            slews, loads, _ = tables[(cell, pin, output, "cell_rise")]
+            for rising in (True, False):
+                for number, side in enumerate(sides):
+                    for slew in midpoints(slews):
+                        folder = os.path.join(work, cell, f"{pin}_{output}_{int(rising)}_{number}_{slew:g}")
+                        tasks.append(((pin, output, rising, slew, number),
+                                      (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(key, pool.submit(characterise.timing_job, *arguments)) for key, arguments in tasks]
+        measured = [(key, future.result()) for key, future in futures]
+
+    # the slowest side state at each point, as the characteriser takes it
+    slowest = {}
+    for (pin, output, rising, slew, number), result in measured:
+        key = (pin, output, rising, slew)
+        for index, delay in enumerate(result["delay"]):
+            point = key + (index,)
+            if point not in slowest or delay > slowest[point][0]:
+                slowest[point] = (delay, result["transition"][index], result["output_rises"])
+
+    rows = []
+    for (pin, output, rising, slew, index), (delay, transition, output_rises) in sorted(slowest.items()):
+        edge = "rise" if output_rises else "fall"
+        slews, loads, _ = tables[(cell, pin, output, "cell_" + edge)]
+        load = midpoints(loads)[index]
+        for name, value in (("cell_" + edge, delay), (edge + "_transition", transition)):
+            table = interpolate(*tables[(cell, pin, output, name)], slew, load)
+            rows.append((cell, corner.name, f"{pin}->{output}", name, slew, load, table, value,
+                         (table - value) / value, misses(table, value)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=characterise.CORNERS)
+    parser.add_argument("--lib", default="lib/{library}.lib")
+    parser.add_argument("--netlist", default=characterise.EXTRACTED)
+    parser.add_argument("--work", default="build/between")
+    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("-o", "--out", default="build/between/between.csv")
+    args = parser.parse_args(argv)
+    rows = []
+    try:
+        known = characterise.corners()
+        for name in args.corner or characterise.CORNERS:
+            corner = known[name]
+            tables = read_tables(args.lib.format(library=corner.library_name))
+            for cell, info in library.CELLS.items():
+                if info.function:
+                    rows += compare(cell, corner, tables, args.netlist.format(cell=cell),
+                                    os.path.join(args.work, name), args.jobs)
+    except (BetweenError, characterise.CharacteriseError, KeyError) as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    with open(args.out, "w") as file:
+        file.write("cell,corner,arc,table,slew_ns,load_pf,table_ns,ngspice_ns,error,misses\n")
+        for row in rows:
+            file.write("%s,%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.4f,%s\n" % row)
+    groups = {}
+    for row in rows:
+        groups.setdefault(row[:4], []).append((row[8], row))
+    failed = 0
+    for key, errors in groups.items():
+        error, row = worst(errors)
+        count = sum(1 for _, each in errors if each[9])
+        failed += count
+        print("%s %s %s %s: worst %+.1f %% at slew %g ns, load %g pF (%.4g against %.4g ns); %d of %d points miss"
+              % (*key, 100 * error, row[4], row[5], row[6], row[7], count, len(errors)))
+    print("%d of %d midpoints miss by more than 5 %% and 2 ps" % (failed, len(rows)))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

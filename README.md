@@ -7,7 +7,7 @@ Today the library holds tap_1 and the receiver rx_dmc_sl_1, with Liberty at typ 
 ## Building and checking
 
     make          # every view, then signoff run
-    make test     # pytest, the leakage recompute, signoff run and the datasheet check
+    make test     # pytest, the leakage recompute, the between-points check, signoff run and the datasheet check
 
 Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
@@ -21,12 +21,13 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make lib` | build/lib/flipcapture_typ_1p20V_25C.lib and flipcapture_slow_1p08V_125C.lib, characterised from the extracted netlists |
 | `make verilog` | build/verilog/CELL.v, the function with specify delays from the typ Liberty |
 | `make lib-commit` | copies the built Liberty into lib/ and the built Verilog into cells/CELL/ |
+| `make between` | compares the committed tables with ngspice at every midpoint between their grid points, within 5 % or 2 ps |
 | `make leakage-check` | recomputes every leakage entry of lib/*.lib in a DC run of its own, with the states taken from each cell's function |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
 | `make datasheet-check` | reads every datasheet figure of the last signoff run and fails, naming the bench and condition, where one is missing; signoff only notes a stretch row with no value |
 | `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run; PYTHON must have matplotlib, as the venv that .ci/run builds does |
 
-Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`, which runs pytest, the leakage recompute, signoff and the datasheet check.
+Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`, which runs pytest, the leakage recompute, the between-points comparison, signoff and the datasheet check.
 
 ## Tools
 
@@ -48,10 +49,10 @@ matplotlib draws the datasheet's plots, and liberty-parser reads every Liberty f
 | layout/template.rb | the row template's numbers and the helpers every macro uses |
 | lef/ | flipcapture_site.lef |
 | lib/ | the Liberty files at typ and slow, generated |
-| flipcapture/ | the Python package (LEF writer, characteriser, Verilog writer, leakage recompute, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer) |
+| flipcapture/ | the Python package (LEF writer, characteriser, Verilog writer, leakage recompute, between-points comparison, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer) |
 | benches/ | the receiver testbenches that signoff's [[bench]] entries name |
 | benches/study/ | the PMOS-pair variant of the low-VREF study, not a product cell |
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
 | signoff/ | flipcapture.toml, flipcapture.limits.toml and pending |
 | tests/ | pytest tests, with our own inputs in cases/, files from elsewhere in fixtures/ and the planted faults' patches in faults/ |
-| doc/ | template.rst, receivers.rst, datasheet.rst (generated, with its plots in datasheet/) and design_review.rst |
+| doc/ | template.rst, receivers.rst, liberty.rst, datasheet.rst (generated, with its plots in datasheet/) and design_review.rst |
