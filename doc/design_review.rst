@@ -16,7 +16,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Constraint tables of 5 x 5 for four flip-flops at two corners need about 19,000 transient runs, some 68 min on 8 cores for constraints alone.
      - critical
      - Constraint tables of 3 x 3, each bisection bracketed from its neighbour, several staggered flop copies per deck. CI held to 60 min on 8 cores and 110 min on 2.
-     - The timed runs in doc/ci_budget.rst, which come with the characteriser. Open.
+     - doc/ci_budget.rst holds the timed runs of f6066f8, 3 min 5 s on 8 cores and 8 min 19 s on 2, and a projection to 13 cells and capture8 of about 35 min and 108 min. The projection puts characterisation over its 12-minute share on 8 cores because of the flip-flops' constraint tables, which are estimated and not measured yet. Open until the flip-flops are timed.
    * - R2
      - With the planning sizes the stage gain at the trip point is 12.4 at typ and 11.3 at slow, against at least 15 and 10.
      - serious
@@ -36,7 +36,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - The delay cross-check compared signoff's VREF +- 100 mV arc with the paper's 300 mV step, which differ by 22 to 37 % on the rising edge.
      - serious
      - The Liberty arc is compared with a bench at the Liberty drive within 5 %, and the 300 mV delay is a datasheet figure only.
-     - ``tests/test_characterise_cross.py`` runs the delay bench from VREF +- 100 mV with its 50 ps step (a 30 ps slew) into 10 fF on the extracted netlist, and holds it to the typ Liberty's A to Y entry at 0.03 ns and 0.01 pF within 5 %. Run on the first committed Liberty, it gave 0.5102 ns rising and 0.5546 ns falling against 0.5102 and 0.5547 ns in the Liberty. Closed.
+     - ``tests/test_characterise_cross.py`` runs the delay bench from VREF +- 100 mV with its 50 ps step (a 30 ps slew) into 10 fF on the extracted netlist, and holds it to the typ Liberty's A to Y entry at 0.03 ns and 0.01 pF within 5 %. On the Liberty of f6066f8 the bench gave 0.5102 ns rising and 0.5546 ns falling, and the Liberty the same to four places. Closed.
    * - R6
      - OpenROAD's tapcell staggers taps in alternate rows, so there are no tap columns and LU.b breaks near row starts.
      - serious

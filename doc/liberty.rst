@@ -59,7 +59,7 @@ Leakage is the power drawn from every source (VDD, VREF and the inputs) at the D
 Results
 -------
 
-Middle table point (0.1 ns slew, 10 fF), from the Liberty committed with this document, in ns:
+Middle table point (0.1 ns slew, 10 fF), from the Liberty committed at f6066f8, in ns:
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +121,12 @@ Input capacitance is 50.0 fF on A and 3.88 fF on SLEEP at typ, and 43.0 fF and 3
 Between the table points
 ------------------------
 
-signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the 16 midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. On the Liberty committed with this document none of the 256 midpoints misses. The worst errors were +4.7 % on the typ A to Y rising transition and +3.8 % on its falling transition, both at 0.65 ns slew and 7 fF, in the widest slew step of the table. Every delay table was within 3 %. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``.
+signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the 16 midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. On the Liberty committed at f6066f8 none of the 256 midpoints misses. The worst errors were +4.7 % on the typ A to Y rising transition and +3.8 % on its falling transition, both at 0.65 ns slew and 7 fF, in the widest slew step of the table. Every delay table was within 3 %. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``.
 
 Second methods
 --------------
 
-``tests/test_characterise_cross.py`` holds two figures to an independent bench on the extracted netlist at typ.
+``tests/test_characterise_cross.py`` holds two figures to an independent bench on the extracted netlist at typ. The figures below are of the Liberty at f6066f8.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ Second methods
      - Bound
    * - A to Y at 0.03 ns and 10 fF, rising and falling
      - the delay bench, stepping A over 50 ps from VREF - 100 mV to VREF + 100 mV and back
-     - 0.5102 / 0.5547 ns
+     - 0.5102 / 0.5546 ns
      - 0.5102 / 0.5546 ns
      - 5 %
    * - Greatest SLEEP-state leakage over VDD

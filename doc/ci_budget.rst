@@ -1,0 +1,96 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on 8 cores and within 110 minutes on 2 cores, which a later machine may have. Each step of ``bash .ci/run`` prints its wall time as a line starting with ``== time``, and signoff prints the time of each of its checks, so a run's log is enough to fill the tables below. The runs are repeated whenever a cell is added.
+
+Timed runs
+----------
+
+Both runs are of commit f6066f8, on a clean clone with an empty HOME, on an 8-core AMD EPYC machine with nothing else running. The 2-core run was pinned with ``taskset -c 0,1 bash .ci/run``. The library then held tap_1 and rx_dmc_sl_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+     - Share on 8 cores
+   * - Python packages into the venv
+     - 21 s
+     - 20 s
+     -
+   * - Layout, LEF and extraction
+     - 3 s
+     - 3 s
+     - 3 min
+   * - Liberty characterisation, both corners
+     - 21 s
+     - 64 s
+     - 12 min
+   * - pytest (311 tests)
+     - 31 s
+     - 32 s
+     - 2 min
+   * - Leakage recompute
+     - 2 s
+     - 2 s
+     -
+   * - Tables between their points
+     - 13 s
+     - 43 s
+     -
+   * - signoff run, faults included
+     - 94 s
+     - 336 s
+     - 25 min
+   * - Whole run
+     - 3 min 5 s
+     - 8 min 19 s
+     - 60 min
+
+The receiver benches run inside signoff's spec check, which took 84 s of the signoff run on 8 cores and 321 s on 2. The other checks run beside it: arcs 14 s, logic 9 s, abutment 7 s, drc 6 s and faults 10 s on 8 cores, and 33, 36, 33, 24 and 13 s on 2. capture8 does not exist yet, so its OpenROAD step (5 min share) is missing from both runs. Every measured step is within its share.
+
+The characteriser ran 64 ngspice decks, 32 per corner, all of them for rx_dmc_sl_1. On 2 cores that is 2.0 core-seconds a deck. Before the time step was limited to 10 ps (commit edcd182) the same step took 68 s on 8 cores and 123 s on 2.
+
+Projection to the whole library
+-------------------------------
+
+The figures below are estimates for 13 cells and capture8, not measurements. They scale today's runs by the work that each step will have, and take the flip-flops' run time from design review R1 (one 5 ns run of a 46-device flop in 1.7 s on one core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Basis
+     - 8 cores
+     - 2 cores
+   * - Layout, LEF and extraction
+     - 13 cells at today's cost a cell
+     - 0.5 min
+     - 1 min
+   * - Delay, capacitance and leakage
+     - about 270 decks a corner (rx_dd_sl_1 as rx_dmc_sl_1, 14 for each inverter and the buffer, about 40 for each flip-flop), flip-flop decks 1.6 times as slow, about 1500 core-seconds
+     - 3 min
+     - 13 min
+   * - Constraint tables
+     - 36 tables of 3 x 3 at two corners, about 6 runs a point after bracketing from the neighbour, 1.7 s a run, about 6600 core-seconds
+     - 14 min
+     - 55 min
+   * - capture8 through OpenROAD
+     - the architecture's share
+     - 5 min
+     - 8 min
+   * - pytest, leakage recompute, tables between their points
+     - three times today
+     - 2.5 min
+     - 6 min
+   * - signoff run, faults included
+     - the receiver benches doubled for rx_dd_sl_1, the per-cell checks for 13 cells, DRC and LVS of capture8
+     - 10 min
+     - 25 min
+   * - Whole run
+     -
+     - about 35 min
+     - about 108 min
+
+On 8 cores the projection holds the 60-minute bound, but characterisation as a whole (about 17 min) is over its 12-minute share, because of the constraint tables. On 2 cores the projected run reaches the 110-minute bound. The constraint tables are where the estimate is weakest and the cost is greatest, so the flip-flop issue must time one constraint table before it writes the others, and cut the bisection steps or share runs between tables if the measured cost is higher than the estimate. This projection is listed in ``signoff/pending`` under ``review:R1`` until the flip-flops have been characterised and timed.
