@@ -75,8 +75,9 @@ leakage-check:
 between:
 	$(PYTHON) -m flipcapture.between --work build/between -o build/between/between.csv
 
+# signoff's bench and fault commands call python3, so the one that PYTHON names comes first on PATH
 signoff: | kit
-	signoff run $(CONFIG)
+	PATH="$$(dirname "$$(command -v $(PYTHON))"):$$PATH" signoff run $(CONFIG)
 
 # After a signoff run: make datasheet RUN="the run that made the figures"
 datasheet:

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from flipcapture import characterise, library, logic
+from flipcapture import characterise, libfile, library, logic
 
 # signoff's arcs check holds a table to ngspice within 5 % or 2 ps, whichever is looser
 RELATIVE = 0.05
@@ -55,12 +55,10 @@ def worst(errors):
 
 def read_tables(path):
     """(cell, related pin, output, table name) -> (slews, loads, values) from a Liberty file."""
-    from liberty.parser import parse_liberty
     try:
-        with open(path) as file:
-            parsed = parse_liberty(file.read())
-    except OSError as error:
-        raise BetweenError("cannot read %s (%s)" % (path, error.strerror))
+        parsed = libfile.parse(path)
+    except libfile.LibertyFileError as error:
+        raise BetweenError(str(error))
     tables = {}
     for cell in parsed.get_groups("cell"):
         for pin in cell.get_groups("pin"):

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from flipcapture import characterise, library, logic, ngspice, spice
+from flipcapture import characterise, libfile, library, logic, ngspice, spice
 
 TOLERANCE = 0.10
 END_MARK = "leakage finished"
@@ -24,14 +24,10 @@ def states(cell):
 
 def liberty_entries(path):
     """cell -> [(when or None, value)] from every leakage_power group, read with liberty-parser."""
-    from liberty.parser import parse_liberty
     try:
-        with open(path) as file:
-            parsed = parse_liberty(file.read())
-    except OSError as error:
-        raise LeakageError("cannot read %s (%s)" % (path, error.strerror))
-    except Exception as error:
-        raise LeakageError("liberty-parser cannot read %s: %s" % (path, error))
+        parsed = libfile.parse(path)
+    except libfile.LibertyFileError as error:
+        raise LeakageError(str(error))
     entries = {}
     for group in parsed.get_groups("cell"):
         found = []
@@ -127,17 +123,9 @@ def recompute(cell, corner, netlist, folder):
         sums.append((logic.state_name(state), f"p{number}", f"let p{number} = -1e12*({terms})"))
     lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums]
     lines += ["print " + " ".join(name for _, name, _ in sums), f'echo "{END_MARK}"', ".endc", ".end"]
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as file:
-        file.write("\n".join(lines) + "\n")
-    status, log = ngspice.run(folder, "run.sp")
-    with open(os.path.join(folder, "run.log"), "w") as file:
-        file.write(log)
-    if status != 0:
-        raise LeakageError("%s at %s: ngspice exited with %d" % (cell, corner.name, status))
     point = characterise.Point(cell, corner.name, "leakage recompute", "all states")
     try:
-        values = characterise.read_values(log, [name for _, name, _ in sums], point, END_MARK)
+        values = characterise.run(folder, lines, [name for _, name, _ in sums], point, END_MARK)
     except characterise.CharacteriseError as error:
         raise LeakageError(str(error))
     return {state: values[name] for state, name, _ in sums}

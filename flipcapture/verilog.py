@@ -5,7 +5,7 @@ import os
 import sys
 import textwrap
 
-from flipcapture import library, logic
+from flipcapture import libfile, library, logic
 from flipcapture.characterise import MIDDLE
 
 TYP_LIBERTY = "build/lib/flipcapture_typ_1p20V_25C.lib"
@@ -33,14 +33,10 @@ def verilog_function(text):
 
 
 def read_cells(path):
-    from liberty.parser import parse_liberty
     try:
-        with open(path) as file:
-            parsed = parse_liberty(file.read())
-    except OSError as error:
-        raise VerilogError("cannot read %s (%s)" % (path, error.strerror))
-    except Exception as error:
-        raise VerilogError("liberty-parser cannot read %s: %s" % (path, error))
+        parsed = libfile.parse(path)
+    except libfile.LibertyFileError as error:
+        raise VerilogError(str(error))
     return {str(group.args[0]): group for group in parsed.get_groups("cell")}
 
 
