@@ -333,22 +333,25 @@ def leakage_job(cell, corner, netlist, ports, state, folder):
     return watts * 1e12
 
 
-def slowest(results):
-    """The side state whose edge is slowest, by the delay at every point summed; the first wins a tie."""
-    if not results:
+def slowest(candidates):
+    """The (side, delay, transition) with the greatest delay at one table point; the first wins a tie."""
+    if not candidates:
         raise CharacteriseError("no side state to choose from")
-    best = None
-    for side, result in results:
-        total = sum(result["delay"])
-        if best is None or total > best[0]:
-            best = (total, side, result)
-    return best[1], best[2]
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[1] > best[1]:
+            best = candidate
+    return best
 
 
 def greatest(values):
     if not values:
         raise CharacteriseError("no value to choose from")
     return max(values)
+
+
+def folder_name(text):
+    return text.rstrip("_").replace("!", "n").replace("&", "_")
 
 
 def characterise(cell, corner, netlist, work, jobs):
@@ -359,57 +362,55 @@ def characterise(cell, corner, netlist, work, jobs):
         return result
     ports = read_netlist(cell, netlist)
 
-    # one job per input edge, slew and side state, in a fixed order
+    # one job per input edge, side state and slew, in a fixed order
     tasks = []
     for output, function in info.function.items():
         for pin, sense, sides in logic.arcs(function, inputs):
             for rising in (True, False):
                 for side in sides:
-                    for slew_index in range(len(SLEWS_NS)):
-                        folder = os.path.join(work, cell, f"{pin}_{output}_{'rise' if rising else 'fall'}"
-                                              f"_{logic.state_name(side) or 'none'}_{slew_index}".replace("!", "n").replace("&", "_"))
-                        tasks.append(("timing", (pin, output, sense, rising, tuple(side.items()), slew_index),
-                                      (timing_job, (cell, corner, netlist, ports, pin, output, side, rising, SLEWS_NS[slew_index], LOADS_PF,
-                                                   folder))))
+                    name = folder_name(f"{pin}_{output}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
+                    for slew_index, slew in enumerate(SLEWS_NS):
+                        arguments = (cell, corner, netlist, ports, pin, output, side, rising, slew, LOADS_PF,
+                                     os.path.join(work, cell, f"{name}_{slew_index}"))
+                        tasks.append(("timing", (pin, output, sense, tuple(side.items()), rising, slew_index),
+                                      timing_job, arguments))
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         for side in logic.assignments(others):
             for rising in (True, False):
-                folder = os.path.join(work, cell, f"cap_{pin}_{'rise' if rising else 'fall'}_"
-                                      f"{logic.state_name(side) or 'none'}".replace("!", "n").replace("&", "_"))
-                tasks.append(("capacitance", (pin, rising, tuple(side.items())),
-                              (capacitance_job, (cell, corner, netlist, ports, pin, side, rising, folder))))
+                name = folder_name(f"cap_{pin}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
+                tasks.append(("capacitance", (pin, rising), capacitance_job,
+                              (cell, corner, netlist, ports, pin, side, rising, os.path.join(work, cell, name))))
     for state in logic.assignments(inputs):
-        folder = os.path.join(work, cell, "leak_" + (logic.state_name(state) or "none").replace("!", "n").replace("&", "_"))
-        tasks.append(("leakage", tuple(state.items()), (leakage_job, (cell, corner, netlist, ports, state, folder))))
+        name = folder_name("leak_" + logic.state_name(state))
+        tasks.append(("leakage", tuple(state.items()), leakage_job,
+                      (cell, corner, netlist, ports, state, os.path.join(work, cell, name))))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(kind, key, pool.submit(function, *arguments)) for kind, key, (function, arguments) in tasks]
+        futures = [(kind, key, pool.submit(function, *arguments)) for kind, key, function, arguments in tasks]
         outcomes = [(kind, key, future.result()) for kind, key, future in futures]
 
-    timing, capacitance = {}, {}
+    # every side state and input edge that moves the output one way, at each table point
+    candidates, capacitance = {}, {}
     for kind, key, outcome in outcomes:
         if kind == "timing":
-            pin, output, sense, rising, side, slew_index = key
-            timing.setdefault((pin, output, sense, rising), {}).setdefault(side, {})[slew_index] = outcome
+            pin, output, sense, side, rising, slew_index = key
+            edge = "rise" if outcome["output_rises"] else "fall"
+            for load_index, delay in enumerate(outcome["delay"]):
+                point = candidates.setdefault((pin, output, sense, edge), {}).setdefault((slew_index, load_index), [])
+                point.append((dict(side), delay, outcome["transition"][load_index]))
         elif kind == "capacitance":
-            pin, rising, side = key
-            capacitance.setdefault(pin, {}).setdefault(rising, []).append(outcome)
+            capacitance.setdefault(key[0], {}).setdefault(key[1], []).append(outcome)
         else:
             result.leakage[logic.state_name(dict(key))] = outcome
 
-    for (pin, output, sense, rising), by_side in timing.items():
-        merged = []
-        for side, by_slew in by_side.items():
-            rows = [by_slew[index] for index in range(len(SLEWS_NS))]
-            merged.append((side, {"delay": [value for row in rows for value in row["delay"]],
-                                  "rows": rows, "output_rises": rows[0]["output_rises"]}))
-        side, chosen = slowest(merged)
+    for (pin, output, sense, edge), points in candidates.items():
         arc = result.arcs.setdefault((pin, output), {"sense": sense})
-        edge = "rise" if chosen["output_rises"] else "fall"
-        arc["cell_" + edge] = [row["delay"] for row in chosen["rows"]]
-        arc[edge + "_transition"] = [row["transition"] for row in chosen["rows"]]
-        arc[edge + "_side"] = dict(side)
+        chosen = {index: slowest(found) for index, found in points.items()}
+        rows = range(len(SLEWS_NS))
+        columns = range(len(LOADS_PF))
+        arc["cell_" + edge] = [[chosen[(row, column)][1] for column in columns] for row in rows]
+        arc[edge + "_transition"] = [[chosen[(row, column)][2] for column in columns] for row in rows]
     for pin, by_edge in capacitance.items():
         result.capacitance[pin] = {
             "rise": greatest(by_edge[True]),

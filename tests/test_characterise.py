@@ -41,17 +41,16 @@ def test_no_crossing_fails():
         characterise.read_values(text, NAMES, POINT)
 
 
-def side(total):
-    return {"delay": [total / 2, total / 2]}
-
-
 @pytest.mark.parametrize("order", [0, 1])
 def test_slowest_side_state(order):
-    results = [({"B": 0}, side(1.0)), ({"B": 1}, side(1.2))]
+    candidates = [({"B": 0}, 0.50, 0.10), ({"B": 1}, 0.62, 0.08)]
     if order:
-        results.reverse()
-    chosen, result = characterise.slowest(results)
-    assert chosen == {"B": 1} and sum(result["delay"]) == 1.2
+        candidates.reverse()
+    assert characterise.slowest(candidates) == ({"B": 1}, 0.62, 0.08)
+
+
+def test_slowest_tie_keeps_the_first():
+    assert characterise.slowest([({"B": 0}, 0.5, 0.1), ({"B": 1}, 0.5, 0.2)])[0] == {"B": 0}
 
 
 @pytest.mark.parametrize("values", [[0.013, 0.05], [0.05, 0.013]])
