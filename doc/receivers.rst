@@ -849,4 +849,4 @@ Output sense
 
 ``flipcapture/sense.py`` drives A to VREF - 100 mV and VREF + 100 mV on the extracted netlist at typ and at slow at both temperatures, and fails unless Y is within 10 % of VSS and of VDD. Its planted fault ``tests/faults/signal_vref_swapped.patch`` gives Q1's fingers A and Q2's fingers VREF in the layout macro and the schematic together. lvs still passes on that copy, and the sense test fails.
 
-The second method for the offset is a 10 mV source in series with Q2's gate, which moves the extracted netlist's trip point by -10.00 mV at typ and VDD/2 (a sweep of ``flipcapture.offset_split`` at a4dee1b; the test holds it within 20 %). Because A drives only Q2, the source is an exact shift of the input, so the check proves the source's placement and sign rather than any gain. The sleep current's second method, against signoff's leakage figure for the SLEEP state, waits for the Liberty view, because the arcs check gives that figure only then. It stays in ``signoff/pending``.
+The second method for the offset is a 10 mV source in series with Q2's gate, which moves the extracted netlist's trip point by -10.00 mV at typ and VDD/2 (a sweep of ``flipcapture.offset_split`` at a4dee1b; the test holds it within 20 %). Because A drives only Q2, the source is an exact shift of the input, so the check proves the source's placement and sign rather than any gain. The sleep current's second method compares the sleep bench with the greatest SLEEP-state leakage of the typ Liberty, which signoff's arcs check re-simulates (63.5 against 63.9 pA at f6066f8, held within 10 % by ``tests/test_characterise_cross.py``; doc/liberty.rst, Second methods).
