@@ -55,7 +55,7 @@ The characteriser ran 64 ngspice decks, 32 per corner, all of them for rx_dmc_sl
 Projection to the whole library
 -------------------------------
 
-The figures below are estimates for 13 cells and capture8, not measurements. They scale today's runs by the work that each step will have, and take the flip-flops' run time from design review R1 (one 5 ns run of a 46-device flop in 1.7 s on one core).
+The figures below are estimates for 13 cells and capture8, not measurements. They scale today's runs by the work that each step will have. The flip-flops' run time was measured on the kit's sg13g2_dfrbp_1 netlist with ``benches/study/flop_run_cost.sp`` (run on one core through ``flipcapture.ngspice``, in the commit that added the deck): one 5 ns transient with a data edge 200 ps before the clock took 1.61 s of analysis with ngspice's default step limit, which is the 1 ps print step, as in design review R1. With the step limited to 10 ps, as the characteriser runs, it took 0.19 s, and loading the models adds about 0.25 s to each run. Both runs gave the same clock to Q delay within 0.1 ps (195.2 ps). That one edge says nothing yet about how finely a 10 ps step resolves a setup time, which the flip-flop issue must check before it relies on it.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +72,10 @@ The figures below are estimates for 13 cells and capture8, not measurements. The
      - about 270 decks a corner (rx_dd_sl_1 as rx_dmc_sl_1, 14 for each inverter and the buffer, about 40 for each flip-flop), flip-flop decks 1.6 times as slow, about 1500 core-seconds
      - 3 min
      - 13 min
-   * - Constraint tables
-     - 36 tables of 3 x 3 at two corners, about 6 runs a point after bracketing from the neighbour, 1.7 s a run, about 6600 core-seconds
-     - 14 min
-     - 55 min
+   * - Constraint tables, 10 ps step
+     - 36 tables of 3 x 3 at two corners, about 6 runs a point after bracketing from the neighbour, 0.45 s a run with loading, about 1750 core-seconds
+     - 4 min
+     - 15 min
    * - capture8 through OpenROAD
      - the architecture's share
      - 5 min
@@ -90,7 +90,7 @@ The figures below are estimates for 13 cells and capture8, not measurements. The
      - 25 min
    * - Whole run
      -
-     - about 35 min
-     - about 108 min
+     - about 25 min
+     - about 68 min
 
-On 8 cores the projection holds the 60-minute bound, but characterisation as a whole (about 17 min) is over its 12-minute share, because of the constraint tables. On 2 cores the projected run reaches the 110-minute bound. The constraint tables are where the estimate is weakest and the cost is greatest, so the flip-flop issue must time one constraint table before it writes the others, and cut the bisection steps or share runs between tables if the measured cost is higher than the estimate. This projection is listed in ``signoff/pending`` under ``review:R1`` until the flip-flops have been characterised and timed.
+With the 10 ps step the projection holds both bounds, and characterisation (about 7 min) stays within its 12-minute share. If the constraint runs need the 1 ps step, they cost about 6600 core-seconds (14 min on 8 cores, 55 min on 2), characterisation grows to about 17 min on 8 cores, over its share, and the whole run to about 35 and 108 min, at the 110-minute bound on 2 cores. The flip-flop issue must therefore time one constraint table, and check its step limit against a finer one, before it writes the others. This projection is listed in ``signoff/pending`` under ``review:R1`` until the flip-flops have been characterised and timed.

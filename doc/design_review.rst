@@ -16,7 +16,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Constraint tables of 5 x 5 for four flip-flops at two corners need about 19,000 transient runs, some 68 min on 8 cores for constraints alone.
      - critical
      - Constraint tables of 3 x 3, each bisection bracketed from its neighbour, several staggered flop copies per deck. CI held to 60 min on 8 cores and 110 min on 2.
-     - doc/ci_budget.rst holds the timed runs of f6066f8, 3 min 5 s on 8 cores and 8 min 19 s on 2, and a projection to 13 cells and capture8 of about 35 min and 108 min. The projection puts characterisation over its 12-minute share on 8 cores because of the flip-flops' constraint tables, which are estimated and not measured yet. Open until the flip-flops are timed.
+     - doc/ci_budget.rst holds the timed runs of f6066f8, 3 min 5 s on 8 cores and 8 min 19 s on 2, and a projection to 13 cells and capture8 of about 25 min and 68 min. The kit's flip-flop netlist runs a 5 ns transient in 0.19 s with a 10 ps step limit against 1.61 s with the 1 ps step that R1 used. With the 1 ps step the projection grows to about 35 and 108 min, and characterisation goes over its 12-minute share on 8 cores. Open until the flip-flops are characterised and timed.
    * - R2
      - With the planning sizes the stage gain at the trip point is 12.4 at typ and 11.3 at slow, against at least 15 and 10.
      - serious
