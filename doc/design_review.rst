@@ -26,7 +26,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - The offset budget used one device's sigma. A pair difference has the square root of 2 times that, and the kit's dl term adds 4.5 to 12.7 mV, so the total reaches 35 to 43 mV.
      - serious
      - Threshold shift of 3 sigma of the difference, and a conductance change from factuo, dw and dl combined. The 35 mV row stays.
-     - The offset split bench ``rx_dmc_offset`` on the extracted netlist, whose single-device runs agree with the hand calculation of doc/receivers.rst within 15 %. The total offset is 18.5 to 28.8 mV at typ, slow -40 C and slow 125 C up to VDD/2, and 48.3 mV at slow 125 C with VREF = VDD/2 + 0.1 V, where the common-mode part misses. The Monte Carlo study comes with the next release. Open.
+     - The offset split bench ``rx_dmc_offset`` on the extracted netlist, whose single-device runs agree with the hand calculation of doc/receivers.rst within 15 %. On the re-sized cell (the signoff run at 5c769d3) the total offset is 18.3 to 27.3 mV at typ, slow -40 C and slow 125 C up to VDD/2, and 39.6 mV at slow 125 C with VREF = VDD/2 + 0.1 V, where the common-mode part (20.5 mV) misses. The Monte Carlo study comes with the next release. Open.
    * - R4
      - The supply current is 78.7 uA at tt, 1.32 V and 107 uA at ff, 1.32 V, -40 C, against one 60 uA row.
      - serious
