@@ -76,7 +76,6 @@ class Point:
 class CellResult:
     cell: str
     area: float
-    pins: dict = field(default_factory=dict)
     # (input, output) -> {"sense": ..., "cell_rise": table, ...}
     arcs: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
@@ -137,11 +136,11 @@ def read_netlist(cell, path):
 def read_values(text, names, point, end_mark=END_MARK):
     """The values printed as 'name = number', every one of names; an error line, a cut log or a garbled number fails."""
     try:
-        ngspice.printed(text, end_mark)
+        lines = ngspice.check(text, end_mark)
     except ngspice.OutputError as error:
         raise CharacteriseError("%s: %s" % (point, error))
     values = {}
-    for line in text.splitlines():
+    for line in lines:
         name, equals, number = line.strip().partition("=")
         name = name.strip().lower()
         if not equals or name not in names:
@@ -167,20 +166,30 @@ def header(title, corner, netlist):
     ]
 
 
-def sources(cell, ports, corner, fixed):
-    """One source for every port: rails, biased analog pins and fixed inputs; outputs stay free."""
-    lines = []
+def port_volts(cell, ports, corner, state):
+    """Volts on every port but the outputs: rails, biased analog pins and the inputs of one state."""
     info = library.CELLS[cell]
+    outputs = library.signal_outputs(info)
+    volts = {}
     for port in ports:
-        use = info.pins.get(port, (None, None))[1]
         if port == "VDD":
-            lines.append(f"vVDD VDD 0 {corner.vdd:g}")
+            volts[port] = corner.vdd
         elif port == "VSS":
-            lines.append("vVSS VSS 0 0")
-        elif use == "ANALOG":
-            lines.append(f"v{port} {port} 0 {level(library.BIAS[port], corner.vdd):g}")
-        elif port in fixed:
-            lines.append(f"v{port} {port} 0 {fixed[port]}")
+            volts[port] = 0.0
+        elif port in library.analog_pins(info):
+            volts[port] = level(library.BIAS[port], corner.vdd)
+        elif port in state:
+            volts[port] = levels(cell, port, corner.vdd)[state[port]]
+        elif port not in outputs:
+            raise CharacteriseError("%s: no level for port %s" % (cell, port))
+    return volts
+
+
+def sources(cell, ports, corner, state, waves=None):
+    """One source for every port but the outputs, a PWL wave where one is given."""
+    waves = waves or {}
+    volts = port_volts(cell, ports, corner, dict(state, **{pin: 0 for pin in waves}))
+    lines = [f"v{port} {port} 0 {waves.get(port, '%g' % value)}" for port, value in volts.items()]
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     return lines
 
@@ -218,9 +227,7 @@ def edge_wave(cell, pin, rising, slew_ns, corner):
 def edge_deck(title, cell, corner, netlist, ports, pin, side, rising, slew):
     """Deck lines up to the load: the cell, its side inputs held and the switching pin's source."""
     wave, edge, ramp = edge_wave(cell, pin, rising, slew, corner)
-    fixed = {name: "%g" % levels(cell, name, corner.vdd)[bit] for name, bit in side.items()}
-    fixed[pin] = wave
-    lines = header(title, corner, netlist) + sources(cell, ports, corner, fixed)
+    lines = header(title, corner, netlist) + sources(cell, ports, corner, side, {pin: wave})
     return lines, edge, ramp
 
 
@@ -308,22 +315,10 @@ def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
 
 def leakage_job(cell, corner, netlist, ports, state, folder):
     """Power drawn from every source at the DC point of one input state, in pW."""
-    info = library.CELLS[cell]
     point = Point(cell, corner.name, "leakage", logic.state_name(state) or "no inputs")
-    fixed = {name: "%g" % levels(cell, name, corner.vdd)[bit] for name, bit in state.items()}
     lines = header(f"{cell} leakage, {point.edge}, at {corner.name}", corner, netlist)
-    lines += sources(cell, ports, corner, fixed)
-    volts = {}
-    for port in ports:
-        use = info.pins.get(port, (None, None))[1]
-        if port == "VDD":
-            volts[port] = corner.vdd
-        elif port == "VSS":
-            volts[port] = 0.0
-        elif use == "ANALOG":
-            volts[port] = level(library.BIAS[port], corner.vdd)
-        elif port in fixed:
-            volts[port] = float(fixed[port])
+    lines += sources(cell, ports, corner, state)
+    volts = port_volts(cell, ports, corner, state)
     names = [f"i_{port.lower()}" for port in volts]
     lines += [".control", "set noaskquit", "op"]
     lines += [f"let i_{port.lower()} = i(v{port})" for port in volts]

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from flipcapture import characterise, libfile, library, logic, ngspice, spice
+from flipcapture import characterise, libfile, library, logic, ngspice
 
 TOLERANCE = 0.10
 END_MARK = "leakage finished"
@@ -94,32 +94,24 @@ def greatest_state(entries, pin, level):
 
 def recompute(cell, corner, netlist, folder):
     """Power from every source for each input state, all states as copies in one DC run, in pW."""
-    info = library.CELLS[cell]
-    inputs = library.signal_inputs(info)
+    inputs = library.signal_inputs(library.CELLS[cell])
     try:
-        with open(netlist) as file:
-            ports, _ = spice.subcircuit(file.read(), cell)
-    except OSError:
-        raise LeakageError("%s: no extracted netlist %s" % (cell, netlist))
-    except spice.SpiceError as error:
-        raise LeakageError("%s: %s" % (cell, error))
+        ports = characterise.read_netlist(cell, netlist)
+    except characterise.CharacteriseError as error:
+        raise LeakageError(str(error))
     lines = [f"{cell} leakage recompute at {corner.name}",
              f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
              f".temp {corner.temp:g}", f".include {os.path.abspath(netlist)}"]
     sums = []
     for number, state in enumerate(logic.assignments(inputs)):
-        volts = {"VDD": corner.vdd, "VSS": 0.0}
-        for pin in library.analog_pins(info):
-            volts[pin] = characterise.level(library.BIAS[pin], corner.vdd)
-        for pin, bit in state.items():
-            volts[pin] = characterise.levels(cell, pin, corner.vdd)[bit]
-        missing = [port for port in ports if port not in volts and port not in library.signal_outputs(info)]
-        if missing:
-            raise LeakageError("%s: no level for port %s" % (cell, ", ".join(missing)))
+        try:
+            volts = characterise.port_volts(cell, ports, corner, state)
+        except characterise.CharacteriseError as error:
+            raise LeakageError(str(error))
         prefix = f"s{number}_"
-        lines += [f"v{prefix}{port} {prefix}{port} 0 {volts[port]:g}" for port in ports if port in volts]
+        lines += [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
         lines.append(f"x{number} " + " ".join(prefix + port for port in ports) + f" {cell}")
-        terms = " + ".join(f"{volts[port]:g}*i(v{prefix}{port})" for port in ports if port in volts)
+        terms = " + ".join(f"{value:g}*i(v{prefix}{port})" for port, value in volts.items())
         sums.append((logic.state_name(state), f"p{number}", f"let p{number} = -1e12*({terms})"))
     lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums]
     lines += ["print " + " ".join(name for _, name, _ in sums), f'echo "{END_MARK}"', ".endc", ".end"]

@@ -42,8 +42,8 @@ def run(folder, deck):
     return done.returncode, done.stdout
 
 
-def printed(text, end_mark):
-    """Values printed as 'name = number', names in lower case, from output with no error line that reaches end_mark."""
+def check(text, end_mark):
+    """Output lines, once they hold no error line and reach end_mark."""
     lines = text.splitlines()
     errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
     if errors:
@@ -51,6 +51,12 @@ def printed(text, end_mark):
     # a log cut inside the last number still reads as a value, so each deck echoes a line after them
     if end_mark not in [line.strip() for line in lines]:
         raise OutputError("the ngspice output stops before '%s'" % end_mark)
+    return lines
+
+
+def printed(text, end_mark):
+    """Values printed as 'name = number', names in lower case, from output with no error line that reaches end_mark."""
+    lines = check(text, end_mark)
     values = {}
     for line in lines:
         found = PRINTED.match(line)

@@ -150,3 +150,12 @@ def test_point_that_cannot_be_measured(tmp_path, stub, says):
         characterise.timing_job("rx_dmc_sl_1", corner, netlist, ports, "A", "Y", {"SLEEP": 0}, True, 0.1,
                                 [0.001, 0.01], str(tmp_path / "run"))
     assert "rx_dmc_sl_1 A->Y A rise at typ, slew 0.1 ns" in str(caught.value)
+
+
+def test_port_without_a_level_fails():
+    corner = characterise.Corner("typ", "tt", 1.2, 25)
+    ports = ["A", "VREF", "SLEEP", "Y", "VDD", "VSS"]
+    assert characterise.port_volts("rx_dmc_sl_1", ports, corner, {"A": 1, "SLEEP": 0}) == pytest.approx(
+        {"A": 0.7, "VREF": 0.6, "SLEEP": 0.0, "VDD": 1.2, "VSS": 0.0})
+    with pytest.raises(characterise.CharacteriseError, match="rx_dmc_sl_1: no level for port SLEEP"):
+        characterise.port_volts("rx_dmc_sl_1", ports, corner, {"A": 1})
