@@ -1,6 +1,6 @@
 # flipcapture: layout, abstracts, extraction and sign-off
 
-CELLS := tap_1 rx_dmc_sl_1
+CELLS := tap_1 rx_dmc_sl_1 inv_1 inv_4 buf_2 tiehilo fill_1 fill_4
 CONFIG := signoff/flipcapture.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
@@ -17,7 +17,7 @@ TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check kit-compare test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -56,7 +56,7 @@ build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/$$*/$$*.spice) $(CONF
 $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CHARACTERISER) signoff/flipcapture.limits.toml
 	$(PYTHON) -m flipcapture.characterise --out build/lib --work build/characterise
 
-build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py
+build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py flipcapture/characterise.py
 	$(PYTHON) -m flipcapture.verilog $(TYP_LIB) --cell $* -o $@
 
 lef-commit: $(LEF)
@@ -83,6 +83,11 @@ signoff: | kit
 datasheet:
 	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
 	$(PYTHON) -m flipcapture.datasheet --run "$(RUN)"
+
+# The logic cells against the kit's: make kit-compare RUN="the commit and date of the netlists"
+kit-compare:
+	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
+	$(PYTHON) -m flipcapture.kitcompare --doc --run "$(RUN)"
 
 # After a signoff run: every datasheet figure must be there, since signoff only notes a stretch row with no value
 datasheet-check:

@@ -24,7 +24,7 @@ The corners come from ``signoff/flipcapture.limits.toml``. The hot fast corner s
 How a table point is measured
 -----------------------------
 
-Every arc comes from the cell's function in ``flipcapture/library.py``. For each input that the function depends on, the side states are the assignments of the other inputs under which that input moves the output. Each table point is simulated in every side state, and the slowest one is written, as signoff expects. For rx_dmc_sl_1 this gives A to Y with SLEEP low (positive unate) and SLEEP to Y with A high (negative unate).
+Every arc comes from the cell's function in ``flipcapture/library.py``. For each input that the function depends on, the side states are the assignments of the other inputs under which that input moves the output. Each table point is simulated in every side state, and the slowest one is written, as signoff expects. For rx_dmc_sl_1 this gives A to Y with SLEEP low (positive unate) and SLEEP to Y with A high (negative unate). The inverters have one negative unate arc from A to Y and buf_2 one positive unate arc from A to X, each with no side state. The characteriser stops on a signal output with no function and on an input that moves no output, because either would leave an arc out.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Every arc comes from the cell's function in ``flipcapture/library.py``. For each
    * - Slew thresholds
      - 20 % and 80 %, so a straight ramp lasts the slew divided by 0.6
    * - Input slews (index_1)
-     - 0.01, 0.03, 0.1, 0.3 and 1 ns
+     - 0.01, 0.03, 0.06, 0.1, 0.2, 0.4 and 1 ns
    * - Output loads (index_2)
      - 1, 4, 10, 20 and 40 fF, and max_capacitance is 40 fF
    * - A's levels
@@ -46,15 +46,15 @@ Every arc comes from the cell's function in ``flipcapture/library.py``. For each
    * - Start of an edge
      - 0.2 ns after the DC point at the input's starting level
    * - Simulation
-     - gear, reltol = 1e-4, a time step of at most 10 ps, 12 ns after the edge
+     - gear, reltol = 1e-4, a time step of at most 2 ps and 3 ns after the edge for the logic cells, 10 ps and 12 ns for rx_dmc_sl_1
 
 The SLEEP to Y rising arc (wake-up) is the exception. The cell starts awake at its DC point with A high, SLEEP rises at 1 ns, stays high for 10 ns, which is the shortest sleep of the datasheet, and then falls with the table's slew. The arc is never taken from the DC sleep point, because N1 creeps towards VDD for microseconds and the wake-up depends on where it starts. signoff re-simulates this arc from its own DC sleep points, and at the point it chose it found 753.8 to 761.5 ps at typ against the table's 755.7 ps, and 1144 to 1171 ps at slow against 1163 ps. At both corners the table's figure after a 10 ns sleep lies inside signoff's range from the DC sleep points.
 
-Before each edge the output must sit within 10 % of VDD of the rail it starts from, and every measure must find its crossing. A run that stops with an error, a measure with no crossing or a printed figure that cannot be read stops the characteriser with the cell, arc, corner and table point named. The Liberty text is read back with liberty-parser, and only a complete file replaces the previous one.
+Before each edge the output must sit within 10 % of VDD of the rail it starts from, and every measure must find its crossing. A run that stops with an error, a measure with no crossing or a printed figure that cannot be read stops the characteriser with the cell, arc, corner and table point named. The Liberty text is read back with liberty-parser. It must hold every arc of each function with its four tables, and no other arc, and only a complete file replaces the previous one.
 
 Pin capacitance is the charge drawn through the pin's source over its swing, from the start of the edge to 2 ns after it ends, at the middle slew (0.1 ns) and load (10 fF). It is taken in every side state and on both edges, and the greatest is written. For A that is the awake state, where the pair's drain swings with a gain of about 18 and multiplies its gate-drain capacitance: 50.0 fF at typ against 13.8 fF asleep. A timer should see the larger value, because A is only timed while the receiver is awake.
 
-Leakage is the power drawn from every source (VDD, VREF and the inputs) at the DC point of each input combination, in pW. The awake states of the receiver carry its bias current, so their figures are tens of microwatts. tap_1 has area and power pins only, because it holds no device.
+Leakage is the power drawn from every source (VDD, VREF and the inputs) at the DC point of each input combination, in pW. The awake states of the receiver carry its bias current, so their figures are tens of microwatts. tiehilo has no inputs, so its one state is written as ``cell_leakage_power`` alone, with no ``leakage_power`` group, as in the kit's tie cells. Its outputs have the functions "1" and "0" and no timing. tap_1 and the fillers have area and power pins only, because they hold no device. The characteriser fails if the netlist of a cell with no function holds a transistor, diode or bipolar, or a resistor between two of its ports. The resistors that the extractor adds from a filler's untied substrate and well to ground are no device.
 
 Results
 -------
@@ -121,7 +121,11 @@ Input capacitance is 50.0 fF on A and 3.88 fF on SLEEP at typ, and 43.0 fF and 3
 Between the table points
 ------------------------
 
-signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the 16 midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. On the Liberty committed at f6066f8 none of the 256 midpoints misses. The worst errors were +4.7 % on the typ A to Y rising transition and +3.8 % on its falling transition, both at 0.65 ns slew and 7 fF, in the widest slew step of the table. Every delay table was within 3 %. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``.
+signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``. A cell whose function gives no arc (tiehilo, tap_1 and the fillers) is printed by name, and a Liberty that lacks an arc of a function, or holds one that no function gives, stops the comparison.
+
+The tables were 5 x 5 until the logic cells came. The receiver's delays are nearly linear in the input slew, but an inverter's bend between its fast-input and slow-input regimes, and on the 5 x 5 grid 51 of 640 midpoints missed, the inverters' delays by up to 6.6 % at 0.65 ns. Two other five-point slew grids (0.01, 0.05, 0.2, 0.5, 1 and 0.01, 0.04, 0.15, 0.45, 1 ns) still missed 31 and 43 midpoints. With the seven slews above none of the 960 midpoints misses. The worst delay error is -4.7 % on the slow inv_1 A to Y rising delay at 0.7 ns and 7 fF, and the worst transition errors (+8 % at 0.02 ns and 2.5 fF on inv_4) are under 1 ps. The loads stayed as they were.
+
+The logic cells also need a finer time step than the receiver. With a 10 ps step the inv_4 rising transition at 60 ps and 1 fF came out at 23.3 ps, where a run with a 0.5 ps step gives 20.9 ps and signoff's arcs check 21.1 ps, so their runs are limited to 2 ps. The receiver's edges are slower, and against a 2 ps step its tables moved by at most 1.7 ps (its SLEEP to Y rising transition at typ), so it keeps 10 ps.
 
 Second methods
 --------------
@@ -152,9 +156,9 @@ Both methods run the same ngspice on the same netlist, so they agree closely. Wh
 The leakage recompute
 ---------------------
 
-``make leakage-check`` runs ``flipcapture.leakage`` on both committed Liberty files. It lists the states from each cell's function in ``flipcapture/library.py``, never from the Liberty under test. It solves all of a cell's states as copies in one DC run, and fails on any entry more than 10 % from its own figure, on a missing, extra or repeated when-state, and on a when that covers more than one input combination. Two planted faults, each a patch to a copy of the committed typ Liberty, must fail it: ``tests/faults/leakage_halved.patch`` halves the A&SLEEP value, and ``tests/faults/leakage_state_deleted.patch`` deletes the !A&SLEEP state.
+``make leakage-check`` runs ``flipcapture.leakage`` on both committed Liberty files. It lists the states from each cell's function in ``flipcapture/library.py``, never from the Liberty under test. It solves all of a cell's states as copies in one DC run, and fails on any entry more than 10 % from its own figure, on a missing, extra or repeated when-state, and on a when that covers more than one input combination. For tiehilo the one state is compared with its ``cell_leakage_power``. A cell with no function (tap_1, fill_1, fill_4) has no state to recompute, and it is printed by name as such. It fails if its netlist holds anything but capacitors or its Liberty gives it a leakage figure other than zero. Two planted faults, each a patch to a copy of the committed typ Liberty, must fail it: ``tests/faults/leakage_halved.patch`` halves the A&SLEEP value, and ``tests/faults/leakage_state_deleted.patch`` deletes the !A&SLEEP state.
 
 Verilog
 -------
 
-``make verilog`` writes ``cells/CELL/CELL.v`` from the typ Liberty through ``flipcapture.verilog``. Each model holds the function as a continuous assignment and, for a cell with arcs, a specify block whose rise and fall delays are the middle table point of each arc (0.1 ns slew, 10 fF). The power pins and VREF are ports only under ``USE_POWER_PINS``.
+``make verilog`` writes ``cells/CELL/CELL.v`` from the typ Liberty through ``flipcapture.verilog``. Each model holds the function as a continuous assignment and, for a cell with arcs, a specify block whose rise and fall delays are the middle table point of each arc (0.1 ns slew, 10 fF). The power pins and VREF are ports only under ``USE_POWER_PINS``. The tie cell's model assigns constants (``assign HI = 1'b1;``), and a filler's model has its power pins only. The writer fails when the Liberty lacks an arc of the cell's function or holds an arc that the function does not give.

@@ -42,7 +42,7 @@ Template as drawn
    * - Side keep-out
      - Activ 0.105 um, GatPoly and Metal1 (rails aside) 0.09 um, Metal2 0.105 um from the left and right edges
    * - tap_1
-     - 6 sites (2.88 um), ntap1 0.52 x 0.52 um with its nBuLay 0.75 um inside the cell top, ptap1 1.2 x 0.3 um at y = 0.11 on the VSS rail
+     - 6 sites (2.88 um), ntap1 0.52 x 0.52 um with its nBuLay 0.75 um inside the cell top, ptap1 1.2 x 0.3 um at y = 0.19, its Metal1 merged with the VSS rail
    * - Tap columns
      - tap_1 at both ends of every row and every 60 sites (28.80 um) between, aligned in all rows
 
@@ -64,8 +64,8 @@ Changes made for DRC and abutment
      - Drawn
      - Reason
    * - pSD under the ptap1 of tap_1
-     - the PCell's own pSD, which ends 0.03 um outside its Activ (y = 0.08)
-     - carried down to the cell edge (y = 0), 0.03 um past the Activ on both sides
-     - in a flipped row the two taps' pSD would otherwise stand 0.16 um apart, under the 0.31 um of pSD.b, and carried to the edge they merge
+     - the PCell's own pSD, with the ptap1's Activ at y = 0.11
+     - the ptap1's Activ at y = 0.19, so its pSD (0.03 um past the Activ) ends 0.16 um above the cell edge
+     - two taps in neighbouring flipped rows meet at whatever offset the rows give them. With the pSD carried down to the edge, as first drawn, an offset of two sites left a 0.30 um neck (pSD.a), and with it 0.08 um above the edge they stood 0.16 um apart (pSD.b). At 0.16 um above the edge any two ties are at least 0.32 um apart
 
-Every other number is as planned. tap_1 passes signoff's drc and abutment (with itself in every flip) with these numbers, in the run of ``make test`` at the commit that adds this page.
+Every other number is as planned. The pSD.a neck was found by signoff's abutment check once the logic cells joined the library, because its sample of neighbouring rows then put two taps two sites apart.

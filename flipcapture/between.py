@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from flipcapture import characterise, libfile, library, logic
+from flipcapture import characterise, libfile, library
 
 # signoff's arcs check holds a table to ngspice within 5 % or 2 ps, whichever is looser
 RELATIVE = 0.05
@@ -54,13 +54,14 @@ def worst(errors):
 
 
 def read_tables(path):
-    """(cell, related pin, output, table name) -> (slews, loads, values) from a Liberty file."""
+    """cell -> its parsed group, and (cell, related pin, output, table name) -> (slews, loads, values), from a Liberty file."""
     try:
         parsed = libfile.parse(path)
     except libfile.LibertyFileError as error:
         raise BetweenError(str(error))
-    tables = {}
+    cells, tables = {}, {}
     for cell in parsed.get_groups("cell"):
+        cells[str(cell.args[0])] = cell
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
@@ -70,23 +71,30 @@ def read_tables(path):
                         loads = [float(value) for value in group.get_array("index_2")[0]]
                         values = [[float(value) for value in row] for row in group.get_array("values")]
                         tables[(str(cell.args[0]), related, str(pin.args[0]), name)] = (slews, loads, values)
-    return tables
+    return cells, tables
+
+
+def arcs_to_compare(cell, cells, path):
+    """The cell's arcs, once the Liberty holds the cell with every arc of its function and no other."""
+    if cell not in cells:
+        raise BetweenError("%s has no cell %s" % (path, cell))
+    problems = characterise.arc_problems(cell, cells[cell])
+    if problems:
+        raise BetweenError("%s in %s: %s" % (cell, path, "; ".join(problems)))
+    return characterise.arcs(cell)
 
 
 def compare(cell, corner, tables, netlist, work, jobs):
-    info = library.CELLS[cell]
     ports = characterise.read_netlist(cell, netlist)
-    inputs = library.signal_inputs(info)
     tasks = []
-    for output, function in info.function.items():
-        for pin, _, sides in logic.arcs(function, inputs):
-            slews, loads, _ = tables[(cell, pin, output, "cell_rise")]
-            for rising in (True, False):
-                for number, side in enumerate(sides):
-                    for slew in midpoints(slews):
-                        folder = os.path.join(work, cell, f"{pin}_{output}_{int(rising)}_{number}_{slew:g}")
-                        tasks.append(((pin, output, rising, slew, number),
-                                      (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder)))
+    for pin, output, _, sides in characterise.arcs(cell):
+        slews, loads, _ = tables[(cell, pin, output, "cell_rise")]
+        for rising in (True, False):
+            for number, side in enumerate(sides):
+                for slew in midpoints(slews):
+                    folder = os.path.join(work, cell, f"{pin}_{output}_{int(rising)}_{number}_{slew:g}")
+                    tasks.append(((pin, output, rising, slew, number),
+                                  (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(key, pool.submit(characterise.timing_job, *arguments)) for key, arguments in tasks]
         measured = [(key, future.result()) for key, future in futures]
@@ -126,11 +134,19 @@ def main(argv=None):
         known = characterise.corners()
         for name in args.corner or characterise.CORNERS:
             corner = known[name]
-            tables = read_tables(args.lib.format(library=corner.library_name))
-            for cell, info in library.CELLS.items():
-                if info.function:
-                    rows += compare(cell, corner, tables, args.netlist.format(cell=cell),
-                                    os.path.join(args.work, name), args.jobs)
+            path = args.lib.format(library=corner.library_name)
+            cells, tables = read_tables(path)
+            strangers = [cell for cell in cells if cell not in library.CELLS]
+            if strangers:
+                raise BetweenError("%s holds %s, which flipcapture/library.py does not list" % (path, ", ".join(strangers)))
+            for cell in library.CELLS:
+                if not arcs_to_compare(cell, cells, path):
+                    print("%s at %s: its function gives no arc, so there is no midpoint to compare" % (cell, name))
+                    continue
+                rows += compare(cell, corner, tables, args.netlist.format(cell=cell),
+                                os.path.join(args.work, name), args.jobs)
+        if not rows:
+            raise BetweenError("no midpoint was compared")
     except (BetweenError, characterise.CharacteriseError, KeyError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1

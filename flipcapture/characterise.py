@@ -17,19 +17,19 @@ EXTRACTED = "build/extracted/{cell}.spice"
 LEF = "cells/{cell}/{cell}.lef"
 CORNERS = ("typ", "slow")
 
-SLEWS_NS = (0.01, 0.03, 0.1, 0.3, 1.0)
+SLEWS_NS = (0.01, 0.03, 0.06, 0.1, 0.2, 0.4, 1.0)
 LOADS_PF = (0.001, 0.004, 0.01, 0.02, 0.04)
-MIDDLE = (2, 2)
+MIDDLE = (3, 2)
+TEMPLATE = "delay_template_%dx%d" % (len(SLEWS_NS), len(LOADS_PF))
 INPUT_PCT = 50
 OUTPUT_PCT = 50
 SLEW_PCT = (20, 80)
 MAX_CAPACITANCE_PF = LOADS_PF[-1]
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 EDGE_NS = 0.2
 HOLD_START_NS = 1.0
-WINDOW_NS = 12.0
 SETTLE_NS = 2.0
-MAX_STEP_NS = 0.01
 OPTIONS = ".option method=gear reltol=1e-4"
 END_MARK = "characterise finished"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
@@ -120,17 +120,74 @@ def area(cell, lef_path=None):
     return round(float(size.group(1)) * float(size.group(2)), 4)
 
 
-def read_netlist(cell, path):
+def read_subcircuit(cell, path):
     try:
         with open(path) as file:
             text = file.read()
     except OSError:
         raise CharacteriseError("%s: no extracted netlist %s (make extract writes it)" % (cell, path))
     try:
-        ports, _ = spice.subcircuit(text, cell)
+        return spice.subcircuit(text, cell)
     except spice.SpiceError as error:
         raise CharacteriseError("%s: %s: %s" % (cell, path, error))
-    return ports
+
+
+def read_netlist(cell, path):
+    return read_subcircuit(cell, path)[0]
+
+
+def devices(cell, path):
+    """Names of the elements of the cell's netlist that can draw current at DC: transistors, diodes and
+    bipolars, and resistors between two of its ports."""
+    ports, body = read_subcircuit(cell, path)
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("."):
+            continue
+        kind = words[0][0].lower()
+        if kind in "xmdq":
+            found.append(words[0])
+        elif kind == "r" and len(words) > 2 and words[1] != words[2] and {words[1], words[2]} <= set(ports):
+            found.append(words[0])
+    return found
+
+
+def without_devices(cell, path):
+    """Fails unless the netlist of a cell with no function holds no device, since it gets no leakage figure.
+    The extractor's resistors from an untied substrate or well to ground are no device."""
+    found = devices(cell, path)
+    if found:
+        raise CharacteriseError("%s: %s holds %s, and a cell with no function in flipcapture/library.py has no leakage "
+                                "state to characterise" % (cell, path, ", ".join(found)))
+
+
+def arcs(cell):
+    """(input, output, sense, side states) for every arc that the cell's functions imply, in the library's order."""
+    info = library.CELLS[cell]
+    inputs = library.signal_inputs(info)
+    found = []
+    for output, function in info.function.items():
+        try:
+            for pin, sense, sides in logic.arcs(function, inputs):
+                found.append((pin, output, sense, sides))
+        except logic.LogicError as error:
+            raise CharacteriseError("%s: the function of %s, '%s': %s" % (cell, output, function, error))
+    return found
+
+
+def check_functions(cell):
+    """Every signal output has a function, and every signal input moves an output."""
+    info = library.CELLS[cell]
+    outputs = library.signal_outputs(info)
+    problems = ["%s has no function" % pin for pin in outputs if pin not in info.function]
+    problems += ["%s has a function but is no signal output" % pin for pin in info.function if pin not in outputs]
+    if problems:
+        raise CharacteriseError("%s: %s" % (cell, ", ".join(problems)))
+    moving = {pin for pin, _, _, _ in arcs(cell)}
+    idle = [pin for pin in library.signal_inputs(info) if pin not in moving]
+    if idle:
+        raise CharacteriseError("%s: the input %s moves no output, so it would have no arc" % (cell, ", ".join(idle)))
 
 
 def read_values(text, names, point, end_mark=END_MARK):
@@ -245,9 +302,8 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
     slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
     out_edge = "rise" if out_rises else "fall"
     start_rail = 0.0 if out_rises else corner.vdd
-    tstop = edge + ramp + WINDOW_NS
-    # the source's corners are breakpoints, so a 10 ps step limit resolves even the shortest ramp
-    step = MAX_STEP_NS
+    tstop = edge + ramp + library.CELLS[cell].window_ns
+    step = library.CELLS[cell].step_ns
     lines += [".control", "set noaskquit"]
     names = []
     for index, load in enumerate(loads):
@@ -296,7 +352,7 @@ def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
     for output in library.signal_outputs(library.CELLS[cell]):
         lines.append(f"cload_{output} {output} 0 {load}p")
     stop = edge + ramp + SETTLE_NS
-    step = MAX_STEP_NS
+    step = library.CELLS[cell].step_ns
     lines += [
         ".control", "set noaskquit",
         f"tran {step:g}n {stop + 0.1:g}n 0 {step:g}n",
@@ -349,26 +405,27 @@ def folder_name(text):
     return text.rstrip("_").replace("!", "n").replace("&", "_")
 
 
-def characterise(cell, corner, netlist, work, jobs):
+def characterise(cell, corner, netlist, work, jobs, lef=LEF):
     info = library.CELLS[cell]
-    result = CellResult(cell, area(cell))
+    result = CellResult(cell, area(cell, lef.format(cell=cell)))
     inputs = library.signal_inputs(info)
+    check_functions(cell)
     if not info.function:
+        without_devices(cell, netlist)
         return result
     ports = read_netlist(cell, netlist)
 
     # one job per input edge, side state and slew, in a fixed order
     tasks = []
-    for output, function in info.function.items():
-        for pin, sense, sides in logic.arcs(function, inputs):
-            for rising in (True, False):
-                for side in sides:
-                    name = folder_name(f"{pin}_{output}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
-                    for slew_index, slew in enumerate(SLEWS_NS):
-                        arguments = (cell, corner, netlist, ports, pin, output, side, rising, slew, LOADS_PF,
-                                     os.path.join(work, cell, f"{name}_{slew_index}"))
-                        tasks.append(("timing", (pin, output, sense, tuple(side.items()), rising, slew_index),
-                                      timing_job, arguments))
+    for pin, output, sense, sides in arcs(cell):
+        for rising in (True, False):
+            for side in sides:
+                name = folder_name(f"{pin}_{output}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
+                for slew_index, slew in enumerate(SLEWS_NS):
+                    arguments = (cell, corner, netlist, ports, pin, output, side, rising, slew, LOADS_PF,
+                                 os.path.join(work, cell, f"{name}_{slew_index}"))
+                    tasks.append(("timing", (pin, output, sense, tuple(side.items()), rising, slew_index),
+                                  timing_job, arguments))
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         for side in logic.assignments(others):
@@ -422,7 +479,7 @@ def number(value):
 def table(name, rows):
     values = ", \\\n".join('            "%s"' % ", ".join(number(value) for value in row) for row in rows)
     return [
-        f"        {name} (delay_template_5x5) {{",
+        f"        {name} ({TEMPLATE}) {{",
         '          index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
         '          index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
         "          values ( \\",
@@ -468,7 +525,7 @@ def liberty_text(corner, results):
         f"    voltage : {number(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {corner.library_name};",
-        "  lu_table_template (delay_template_5x5) {",
+        f"  lu_table_template ({TEMPLATE}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         '    index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
@@ -484,8 +541,10 @@ def liberty_text(corner, results):
             "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
             "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
         ]
+        # A cell with no inputs has one state, which cell_leakage_power gives alone, as in the kit's tie cells.
         for state, value in result.leakage.items():
-            lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {number(value)};", "    }"]
+            if state:
+                lines += ["    leakage_power () {", f'      when : "{state}";', f"      value : {number(value)};", "    }"]
         for pin, (direction, use) in info.pins.items():
             if use in ("POWER", "GROUND"):
                 continue
@@ -518,8 +577,38 @@ def liberty_text(corner, results):
     return "\n".join(lines)
 
 
+def timing_groups(cell_group):
+    """(related pin, output) -> the timing groups of that arc, from a parsed cell."""
+    found = {}
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = timing.get("related_pin")
+            if related is None:
+                raise CharacteriseError("%s: a timing group of pin %s has no related_pin" % (cell_group.args[0], pin.args[0]))
+            found.setdefault((str(related).strip('"'), str(pin.args[0])), []).append(timing)
+    return found
+
+
+def arc_problems(cell, cell_group, tables=TABLES):
+    """Arcs of the function that the parsed cell lacks or gives twice, tables that they lack, and arcs that it adds."""
+    expected = [(pin, output) for pin, output, _, _ in arcs(cell)]
+    found = timing_groups(cell_group)
+    problems = ["no arc %s->%s" % arc for arc in expected if arc not in found]
+    problems += ["an arc %s->%s that the function does not give" % arc for arc in found if arc not in expected]
+    for related, output in expected:
+        groups = found.get((related, output), [])
+        if len(groups) > 1:
+            problems.append("%d timing groups for %s->%s" % (len(groups), related, output))
+        elif groups:
+            for name in tables:
+                count = len(groups[0].get_groups(name))
+                if count != 1:
+                    problems.append("%s->%s has %d %s tables, not one" % (related, output, count, name))
+    return problems
+
+
 def read_back(text, corner, cells):
-    """Reads the written text with liberty-parser and checks that every cell and table is there."""
+    """Reads the written text with liberty-parser and checks that every cell, arc and table is there."""
     from liberty.parser import parse_liberty
     try:
         parsed = parse_liberty(text)
@@ -528,11 +617,15 @@ def read_back(text, corner, cells):
     found = [group.args[0] for group in parsed.get_groups("cell")]
     if [str(name) for name in found] != list(cells):
         raise CharacteriseError("%s: the written Liberty holds cells %s, not %s" % (corner.name, found, list(cells)))
+    for group in parsed.get_groups("cell"):
+        problems = arc_problems(str(group.args[0]), group)
+        if problems:
+            raise CharacteriseError("%s: the written Liberty of %s has %s" % (corner.name, group.args[0], "; ".join(problems)))
     return parsed
 
 
-def write_library(corner, cells, out_folder, work, jobs, netlists=EXTRACTED):
-    results = [characterise(cell, corner, netlists.format(cell=cell), os.path.join(work, corner.name), jobs)
+def write_library(corner, cells, out_folder, work, jobs, netlists=EXTRACTED, lef=LEF):
+    results = [characterise(cell, corner, netlists.format(cell=cell), os.path.join(work, corner.name), jobs, lef)
                for cell in cells]
     text = liberty_text(corner, results)
     read_back(text, corner, cells)

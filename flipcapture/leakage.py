@@ -8,6 +8,7 @@ from flipcapture import characterise, libfile, library, logic, ngspice
 
 TOLERANCE = 0.10
 END_MARK = "leakage finished"
+NO_INPUTS = "(no inputs)"
 
 
 class LeakageError(Exception):
@@ -15,49 +16,67 @@ class LeakageError(Exception):
 
 
 def states(cell):
-    """Every input combination of the cell's function, named as a when-string; none for a cell with no logic."""
+    """Every input combination of the cell's function, named as a when-string; one empty name for a cell with
+    no inputs, and none for a cell with no function."""
     info = library.CELLS[cell]
     if not info.function:
         return []
     return [logic.state_name(state) for state in logic.assignments(library.signal_inputs(info))]
 
 
-def liberty_entries(path):
-    """cell -> [(when or None, value)] from every leakage_power group, read with liberty-parser."""
+def read_liberty(path):
+    """cell -> [(when or None, value)] from every leakage_power group, and cell -> cell_leakage_power or None,
+    read with liberty-parser."""
     try:
         parsed = libfile.parse(path)
     except libfile.LibertyFileError as error:
         raise LeakageError(str(error))
-    entries = {}
+    entries, figures = {}, {}
     for group in parsed.get_groups("cell"):
+        cell = str(group.args[0])
         found = []
         for leakage in group.get_groups("leakage_power"):
             when = leakage.get("when")
             try:
                 value = float(leakage["value"])
             except (KeyError, TypeError, ValueError):
-                raise LeakageError("%s: a leakage_power of %s has no number as its value" % (path, group.args[0]))
+                raise LeakageError("%s: a leakage_power of %s has no number as its value" % (path, cell))
             found.append((None if when is None else str(when).strip('"'), value))
-        entries[str(group.args[0])] = found
-    return entries
+        entries[cell] = found
+        figure = group.get("cell_leakage_power")
+        try:
+            figures[cell] = None if figure is None else float(figure)
+        except (TypeError, ValueError):
+            raise LeakageError("%s: the cell_leakage_power of %s is no number" % (path, cell))
+    return entries, figures
+
+
+def liberty_entries(path):
+    """cell -> [(when or None, value)] from every leakage_power group."""
+    return read_liberty(path)[0]
 
 
 def compare(cell, entries, own, inputs):
-    """Problems found: an entry more than 10 % from its own value, a missing, extra or repeated when-state."""
+    """Problems found: an entry more than 10 % from its own value, a missing, extra or repeated when-state.
+    For a cell with no inputs, an entry with no when (its cell_leakage_power) is its one state."""
     problems, seen, lines = [], set(), []
     for when, value in entries:
-        if when is None:
+        if when is None and inputs:
             problems.append("%s: a leakage entry has no when-state" % cell)
             continue
-        try:
-            covered = logic.matching(when, inputs)
-        except logic.LogicError as error:
-            problems.append("%s: cannot read when '%s' (%s)" % (cell, when, error))
-            continue
+        if when is None:
+            covered = [{}]
+        else:
+            try:
+                covered = logic.matching(when, inputs)
+            except logic.LogicError as error:
+                problems.append("%s: cannot read when '%s' (%s)" % (cell, when, error))
+                continue
         if len(covered) != 1:
             problems.append("%s: extra when-state '%s', which covers %d input combinations, not one"
                             % (cell, when, len(covered)))
             continue
+        when = NO_INPUTS if when is None else when
         state = logic.state_name(covered[0])
         if state not in own:
             problems.append("%s: extra when-state '%s'" % (cell, when))
@@ -74,8 +93,42 @@ def compare(cell, entries, own, inputs):
                             % (cell, when, value, reference, 100 * error))
     for state in own:
         if state not in seen:
-            problems.append("%s: missing when-state %s" % (cell, state))
+            problems.append("%s: missing when-state %s" % (cell, state or NO_INPUTS))
     return problems, lines
+
+
+def without_logic(cell, entries, figure, netlist):
+    """Problems and report lines of a cell with no function, which has no state to recompute: its netlist must
+    hold no device, and its Liberty no leakage figure but zero."""
+    try:
+        found = characterise.devices(cell, netlist)
+    except characterise.CharacteriseError as error:
+        raise LeakageError(str(error))
+    problems = []
+    if found:
+        problems.append("%s: %s holds %s, but the cell has no function, so it has no leakage state to recompute"
+                        % (cell, netlist, ", ".join(found)))
+    if entries:
+        problems.append("%s: %d leakage_power groups for a cell with no function" % (cell, len(entries)))
+    if figure:
+        problems.append("%s: cell_leakage_power %.6g pW for a cell with no device" % (cell, figure))
+    if problems:
+        return problems, []
+    return [], ["%s: no function and no device, so no leakage state is recomputed" % cell]
+
+
+def check_cell(cell, corner, entries, figure, netlist, folder):
+    """(problems, report lines, entries compared) of one cell against its own DC run."""
+    info = library.CELLS[cell]
+    inputs = library.signal_inputs(info)
+    if not states(cell):
+        problems, lines = without_logic(cell, entries, figure, netlist)
+        return problems, lines, len(entries) + (figure is not None)
+    if not inputs and figure is not None:
+        entries = entries + [(None, figure)]
+    own = recompute(cell, corner, netlist, folder)
+    problems, lines = compare(cell, entries, own, inputs)
+    return problems, lines, len(entries)
 
 
 def greatest_state(entries, pin, level):
@@ -132,21 +185,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = characterise.corners()[args.corner]
-        entries = liberty_entries(args.liberty)
+        entries, figures = read_liberty(args.liberty)
         problems, checked = [], 0
         for cell in library.CELLS:
             if cell not in entries:
                 problems.append("%s: not in %s" % (cell, args.liberty))
                 continue
-            own_states = states(cell)
-            own = {}
-            if own_states:
-                own = recompute(cell, corner, args.netlist.format(cell=cell), os.path.join(args.work, cell))
-            found, lines = compare(cell, entries[cell], own, library.signal_inputs(library.CELLS[cell]))
+            found, lines, count = check_cell(cell, corner, entries[cell], figures[cell],
+                                             args.netlist.format(cell=cell), os.path.join(args.work, cell))
             for line in lines:
                 print(line)
             problems += found
-            checked += len(entries[cell])
+            checked += count
         for cell in entries:
             if cell not in library.CELLS:
                 problems.append("%s: in %s but not a cell of flipcapture/library.py" % (cell, args.liberty))

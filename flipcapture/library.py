@@ -19,7 +19,20 @@ class Cell:
     # input pin -> (level, ns): before an edge to the other level the pin sits at this level for this long,
     # starting from the DC point at the other level
     held: dict = field(default_factory=dict)
+    # time simulated after an input edge ends; a timing run fails if the output has not crossed by then
+    window_ns: float = 3.0
+    # largest time step of a timing run. A 20 ps output edge at 1 fF needs 2 ps, because a 10 ps step
+    # put an inv_4 transition 10 % high; the source's corners are breakpoints, so the input ramp is resolved.
+    step_ns: float = 0.002
     summary: str = ""
+
+
+# VREF runs through every cell as a rail and carries no signal in the logic cells and fillers
+RAIL_PINS = {
+    "VDD": ("INOUT", "POWER"),
+    "VSS": ("INOUT", "GROUND"),
+    "VREF": ("INOUT", "ANALOG"),
+}
 
 
 CELLS = {
@@ -37,6 +50,10 @@ CELLS = {
         levels={"A": ("vdd/2 - 0.1", "vdd/2 + 0.1")},
         # The wake arc starts after the shortest sleep of the datasheet, never from the DC sleep point.
         held={"SLEEP": (1, 10.0)},
+        # at slow, -40 C the stage's nodes take several nanoseconds to move
+        window_ns=12.0,
+        # against a 2 ps step its tables moved by at most 1.7 ps (the SLEEP to Y rising transition at typ)
+        step_ns=0.01,
         summary="double-mirror-compensated receiver with sleep. Y follows A against VREF while SLEEP is low, "
                 "and is held low in sleep; in this functional model A is a logic level",
     ),
@@ -48,6 +65,41 @@ CELLS = {
             "VREF": ("INOUT", "ANALOG"),
         },
         summary="well and substrate ties, with no logic",
+    ),
+    "inv_1": Cell(
+        lef_class="CORE",
+        pins=dict(A=("INPUT", "SIGNAL"), Y=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"Y": "!A"},
+        summary="inverter, one finger on each side",
+    ),
+    "inv_4": Cell(
+        lef_class="CORE",
+        pins=dict(A=("INPUT", "SIGNAL"), Y=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"Y": "!A"},
+        summary="inverter, two fingers on each side for the heavier loads",
+    ),
+    "buf_2": Cell(
+        lef_class="CORE",
+        pins=dict(A=("INPUT", "SIGNAL"), X=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"X": "A"},
+        summary="buffer of two inverters in series",
+    ),
+    # Plain CORE, as in the kit's own tie cells, because TIEHIGH or TIELOW would name only one of the two outputs.
+    "tiehilo": Cell(
+        lef_class="CORE",
+        pins=dict(HI=("OUTPUT", "SIGNAL"), LO=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"HI": "1", "LO": "0"},
+        summary="tie cell with HI held at VDD and LO at VSS, so that no input gate sits on a rail",
+    ),
+    "fill_1": Cell(
+        lef_class="CORE SPACER",
+        pins=dict(RAIL_PINS),
+        summary="filler with rails and wells only, and no device",
+    ),
+    "fill_4": Cell(
+        lef_class="CORE SPACER",
+        pins=dict(RAIL_PINS),
+        summary="filler with rails and wells only, and no device",
     ),
 }
 

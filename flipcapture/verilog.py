@@ -5,8 +5,8 @@ import os
 import sys
 import textwrap
 
-from flipcapture import libfile, library, logic
-from flipcapture.characterise import MIDDLE
+from flipcapture import characterise, libfile, library, logic
+from flipcapture.characterise import LOADS_PF, MIDDLE, SLEWS_NS
 
 TYP_LIBERTY = "build/lib/flipcapture_typ_1p20V_25C.lib"
 
@@ -41,18 +41,32 @@ def read_cells(path):
 
 
 def middle_value(group, name, where):
+    """The table's value at the characteriser's middle slew and load, found by index value."""
     tables = group.get_groups(name)
     if len(tables) != 1:
         raise VerilogError("%s: %d %s tables, not one" % (where, len(tables), name))
-    rows = tables[0].get_array("values")
+    table = tables[0]
+    slew, load = SLEWS_NS[MIDDLE[0]], LOADS_PF[MIDDLE[1]]
     try:
-        return float(rows[MIDDLE[0]][MIDDLE[1]])
-    except (IndexError, ValueError) as error:
-        raise VerilogError("%s: %s has no value at index %s (%s)" % (where, name, MIDDLE, error))
+        slews = [float(value) for value in table.get_array("index_1")[0]]
+        loads = [float(value) for value in table.get_array("index_2")[0]]
+        row = next(index for index, value in enumerate(slews) if abs(value - slew) < 1e-9)
+        column = next(index for index, value in enumerate(loads) if abs(value - load) < 1e-12)
+        return float(table.get_array("values")[row][column])
+    except (IndexError, ValueError, KeyError, StopIteration) as error:
+        raise VerilogError("%s: %s has no value at slew %g ns and load %g pF (%s)" % (where, name, slew, load,
+                                                                                    type(error).__name__))
 
 
 def delays(cell_group, cell):
-    """(related pin, output, rise ns, fall ns) for every arc, in the order of the Liberty."""
+    """(related pin, output, rise ns, fall ns) for every arc, in the order of the Liberty; an arc of the function
+    that the Liberty lacks fails, and so does one that it adds."""
+    try:
+        problems = characterise.arc_problems(cell, cell_group, tables=())
+    except characterise.CharacteriseError as error:
+        raise VerilogError(str(error))
+    if problems:
+        raise VerilogError("%s: %s" % (cell, "; ".join(problems)))
     found = []
     for pin in cell_group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -86,7 +100,7 @@ def module_text(cell, cell_group, liberty_path):
         lines = [line for line in lines if line != ""]
     for output, function in info.function.items():
         lines.append("  assign %s = %s;" % (output, verilog_function(function)))
-    arcs = delays(cell_group, cell) if info.function else []
+    arcs = delays(cell_group, cell)
     if arcs:
         lines += ["", "  specify"]
         for related, output, rise, fall in arcs:

@@ -186,6 +186,23 @@ module Flipcapture
       box("Metal1", x - CONT / 2, y1, x + CONT / 2, y2)
     end
 
+    # Source columns of an NMOS down to VSS, or of a PMOS up to VDD
+    def to_vss(x, device)
+      column(x, VSS_RAIL[1] - 20, device[:bottom])
+    end
+
+    def to_vdd(x, device)
+      column(x, device[:top], VDD_RAIL[0] + 20)
+    end
+
+    # Gates of an NMOS and the PMOS above it joined on GatPoly across the VREF rail
+    def join_gates(nmos, pmos)
+      nmos[:gates].zip(pmos[:gates]).each do |(left, right), (p_left, p_right)|
+        fail_build("gates at x = #{left} and #{p_left} nm do not line up") if left != p_left || right != p_right
+        box("GatPoly", left, nmos[:top], right, pmos[:bottom])
+      end
+    end
+
     # Contact on poly centred at (x, y) whose Metal1 pad has horizontal endcaps
     def poly_contact_wide(x, y)
       poly_contact(x, y, false)

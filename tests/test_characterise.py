@@ -1,10 +1,12 @@
 """Tests of the characteriser's parser, its picks and what it does with bad input."""
 
+import dataclasses
 import os
+import re
 
 import pytest
 
-from flipcapture import characterise, logic
+from flipcapture import characterise, library, logic
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "characterise")
@@ -159,3 +161,107 @@ def test_port_without_a_level_fails():
         {"A": 0.7, "VREF": 0.6, "SLEEP": 0.0, "VDD": 1.2, "VSS": 0.0})
     with pytest.raises(characterise.CharacteriseError, match="rx_dmc_sl_1: no level for port SLEEP"):
         characterise.port_volts("rx_dmc_sl_1", ports, corner, {"A": 1})
+
+
+# logic cells, tie cell and fillers, on their schematics as stand-in netlists
+LEF = os.path.join(CASES, "lef", "{cell}.lef")
+
+
+def schematic(cell):
+    return os.path.join(ROOT, "cells", cell, cell + ".spice")
+
+
+def typ():
+    return characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+
+
+def parsed_cell(text, cell):
+    from liberty.parser import parse_liberty
+    return next(group for group in parse_liberty(text).get_groups("cell") if group.args[0] == cell)
+
+
+def test_inverter_arc_is_negative_unate(tmp_path):
+    corner = typ()
+    result = characterise.characterise("inv_1", corner, schematic("inv_1"), str(tmp_path), 2, LEF)
+    assert result.area == pytest.approx(1.44 * 5.04, abs=1e-4)
+    assert list(result.arcs) == [("A", "Y")] and result.arcs[("A", "Y")]["sense"] == "negative_unate"
+    for name in characterise.TABLES:
+        assert all(value > 0 for row in result.arcs[("A", "Y")][name] for value in row)
+    assert sorted(result.leakage) == ["!A", "A"] and result.capacitance["A"]["both"] > 0
+    text = characterise.liberty_text(corner, [result])
+    characterise.read_back(text, corner, ["inv_1"])
+    timing = parsed_cell(text, "inv_1").get_groups("pin")[1].get_groups("timing")[0]
+    assert str(timing["timing_sense"]) == "negative_unate"
+
+
+# A rising input makes the inverter's output fall from VDD
+def test_inverter_output_falls_on_a_rising_input(tmp_path):
+    corner = typ()
+    netlist = schematic("inv_1")
+    ports = characterise.read_netlist("inv_1", netlist)
+    outcome = characterise.timing_job("inv_1", corner, netlist, ports, "A", "Y", {}, True, 0.1, [0.001, 0.01],
+                                      str(tmp_path / "run"))
+    assert outcome["output_rises"] is False and outcome["delay"][0] < outcome["delay"][1]
+
+
+def test_tie_cell_liberty(tmp_path):
+    corner = typ()
+    result = characterise.characterise("tiehilo", corner, schematic("tiehilo"), str(tmp_path), 1, LEF)
+    assert result.arcs == {} and result.capacitance == {}
+    assert list(result.leakage) == [""] and result.leakage[""] > 0
+    text = characterise.liberty_text(corner, [result])
+    characterise.read_back(text, corner, ["tiehilo"])
+    cell = parsed_cell(text, "tiehilo")
+    assert float(cell["cell_leakage_power"]) == pytest.approx(result.leakage[""], rel=1e-5)
+    assert cell.get_groups("leakage_power") == [] and "when" not in text
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert [str(pins[name]["function"]).strip('"') for name in ("HI", "LO")] == ["1", "0"]
+    assert all(pin.get_groups("timing") == [] for pin in pins.values())
+
+
+def test_filler_has_area_only(tmp_path):
+    corner = typ()
+    result = characterise.characterise("fill_1", corner, schematic("fill_1"), str(tmp_path), 1, LEF)
+    assert (result.area, result.arcs, result.leakage, result.capacitance) == (pytest.approx(2.4192), {}, {}, {})
+    text = characterise.liberty_text(corner, [result])
+    characterise.read_back(text, corner, ["fill_1"])
+    assert "leakage" not in text.split("cell (fill_1)")[1]
+    assert characterise.devices("fill_1", os.path.join(CASES, "fill_extracted.spice")) == []
+
+
+@pytest.mark.parametrize("netlist, element", [("fill_with_device.spice", "X0"), ("fill_with_resistor.spice", "R0")])
+def test_filler_with_a_device_fails(tmp_path, netlist, element):
+    with pytest.raises(characterise.CharacteriseError, match="fill_1: .* holds %s, and a cell with no function" % element):
+        characterise.characterise("fill_1", typ(), os.path.join(CASES, netlist), str(tmp_path), 1, LEF)
+
+
+def test_missing_arc_in_the_written_liberty_fails():
+    corner = typ()
+    result = characterise.CellResult("inv_1", 7.2576, capacitance={"A": {"rise": 0.003, "fall": 0.004, "both": 0.004}})
+    with pytest.raises(characterise.CharacteriseError, match="inv_1 has no arc A->Y"):
+        characterise.read_back(characterise.liberty_text(corner, [result]), corner, ["inv_1"])
+    rows = [[0.1] * len(characterise.LOADS_PF)] * len(characterise.SLEWS_NS)
+    result.arcs[("A", "Y")] = {"sense": "negative_unate", "cell_rise": rows, "rise_transition": rows, "cell_fall": rows}
+    with pytest.raises(characterise.CharacteriseError, match="A->Y has 0 fall_transition tables, not one"):
+        characterise.read_back(characterise.liberty_text(corner, [result]), corner, ["inv_1"])
+
+
+def test_tie_cell_with_an_arc_fails():
+    corner = typ()
+    rows = [[0.1] * len(characterise.LOADS_PF)] * len(characterise.SLEWS_NS)
+    arc = {"sense": "positive_unate", **{name: rows for name in characterise.TABLES}}
+    result = characterise.CellResult("tiehilo", 9.6768, arcs={("A", "HI"): arc}, leakage={"": 36.0})
+    with pytest.raises(characterise.CharacteriseError, match="an arc A->HI that the function does not give"):
+        characterise.read_back(characterise.liberty_text(corner, [result]), corner, ["tiehilo"])
+
+
+@pytest.mark.parametrize("function, says", [
+    ({}, "inv_1: Y has no function"),
+    ({"Y": "1"}, "inv_1: the input A moves no output"),
+    ({"Y": "!B"}, "the function of Y, '!B': no value for B"),
+    ({"Y": "!A", "Z": "A"}, "Z has a function but is no signal output"),
+])
+def test_function_that_leaves_an_arc_out_fails(monkeypatch, function, says):
+    monkeypatch.setitem(library.CELLS, "inv_1", dataclasses.replace(library.CELLS["inv_1"], function=function))
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(says)):
+        characterise.check_functions("inv_1")

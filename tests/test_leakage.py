@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import leakage
+from flipcapture import characterise, leakage
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "leakage")
@@ -89,3 +89,78 @@ def test_greatest_sleep_state(order):
 def test_no_state_at_the_level_fails():
     with pytest.raises(leakage.LeakageError, match="no leakage entry with SLEEP at 1"):
         leakage.greatest_state([("A&!SLEEP", 5.5e7)], "SLEEP", 1)
+
+
+# a cell with no inputs, and cells with no function
+NETLISTS = os.path.join(ROOT, "tests", "cases", "characterise")
+
+
+def schematic(cell):
+    return os.path.join(ROOT, "cells", cell, cell + ".spice")
+
+
+def test_states_of_cells_without_inputs():
+    assert leakage.states("tiehilo") == [""]
+    assert leakage.states("inv_1") == ["!A", "A"]
+    assert leakage.states("fill_1") == []
+
+
+def test_reads_cell_figures():
+    entries, figures = leakage.read_liberty(os.path.join(CASES, "logic_cells.lib"))
+    assert entries == {"tiehilo": [], "inv_1": [("!A", 40.0), ("A", 80.0)], "fill_1": []}
+    assert figures == {"tiehilo": 36.7, "inv_1": 60.0, "fill_1": None}
+    with pytest.raises(leakage.LeakageError, match="the cell_leakage_power of tiehilo is no number"):
+        leakage.read_liberty(os.path.join(CASES, "garbled_cell_figure.lib"))
+
+
+@pytest.mark.parametrize("value, fails", [(44.0 - 0.04, False), (44.0 + 0.04, True),
+                                          (36.0 + 0.04, False), (36.0 - 0.04, True)])
+def test_tie_cell_ten_percent_either_side(value, fails):
+    problems, lines = leakage.compare("tiehilo", [(None, value)], {"": 40.0}, [])
+    assert bool(problems) == fails
+    assert lines[0].startswith("tiehilo (no inputs): Liberty")
+
+
+@pytest.mark.parametrize("entries, says", [
+    ([], "tiehilo: missing when-state (no inputs)"),
+    ([(None, 40.0), ("1", 40.0)], "when-state '1' is given twice"),
+    ([(None, 40.0), ("A", 40.0)], "cannot read when 'A'"),
+    ([(None, 40.0), ("0", 40.0)], "covers 0 input combinations"),
+])
+def test_tie_cell_missing_or_extra_figure_fails(entries, says):
+    problems, _ = leakage.compare("tiehilo", entries, {"": 40.0}, [])
+    assert len(problems) == 1 and says in problems[0]
+
+
+def test_tie_cell_against_its_own_run(tmp_path):
+    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    own = leakage.recompute("tiehilo", corner, schematic("tiehilo"), str(tmp_path / "own"))
+    assert list(own) == [""] and own[""] > 0
+    problems, lines, count = leakage.check_cell("tiehilo", corner, [], own[""] * 1.05, schematic("tiehilo"),
+                                                str(tmp_path / "check"))
+    assert (problems, len(lines), count) == ([], 1, 1)
+    problems, _, _ = leakage.check_cell("tiehilo", corner, [], None, schematic("tiehilo"), str(tmp_path / "none"))
+    assert problems == ["tiehilo: missing when-state (no inputs)"]
+
+
+# A cell with no function is reported by name, never passed over
+def test_filler_is_reported():
+    for netlist in (schematic("fill_1"), os.path.join(NETLISTS, "fill_extracted.spice")):
+        for figure in (None, 0.0):
+            assert leakage.without_logic("fill_1", [], figure, netlist) == (
+                [], ["fill_1: no function and no device, so no leakage state is recomputed"])
+
+
+@pytest.mark.parametrize("netlist, entries, figure, says", [
+    ("fill_with_device.spice", [], None, "holds X0, but the cell has no function"),
+    ("fill_extracted.spice", [("A", 1.0)], None, "1 leakage_power groups for a cell with no function"),
+    ("fill_extracted.spice", [], 0.5, "cell_leakage_power 0.5 pW for a cell with no device"),
+])
+def test_filler_with_leakage_fails(netlist, entries, figure, says):
+    problems, lines = leakage.without_logic("fill_1", entries, figure, os.path.join(NETLISTS, netlist))
+    assert len(problems) == 1 and says in problems[0] and lines == []
+
+
+def test_filler_without_a_netlist_fails(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="fill_1: no extracted netlist"):
+        leakage.without_logic("fill_1", [], None, str(tmp_path / "fill_1.spice"))

@@ -195,8 +195,8 @@ def covered(shapes, x, y):
     return False
 
 
-# tap_1's ptap1 draws Metal1 from 0.13 to 0.39 um, partly above the VSS rail. A LEF with the
-# rail alone left that metal under no PIN or OBS, and signoff's lef check failed on it.
+# A ptap1 on the VSS rail draws Metal1 partly above the rail. A LEF with the rail alone left that
+# metal under no PIN or OBS, and signoff's lef check failed on it.
 def test_tie_metal_in_rail_pin(tmp_path):
     drawing = Drawing(name="tap_1", sites=6)
     drawing.rails()

@@ -39,6 +39,54 @@ def test_missing_table_fails():
         verilog.module_text("rx_dmc_sl_1", cells["rx_dmc_sl_1"], "no_fall.lib")
 
 
+def test_table_without_the_middle_point_fails():
+    cells = verilog.read_cells(os.path.join(CASES, "no_middle_slew.lib"))
+    with pytest.raises(verilog.VerilogError, match="rx_dmc_sl_1 A->Y: cell_rise has no value at slew 0.1 ns"):
+        verilog.module_text("rx_dmc_sl_1", cells["rx_dmc_sl_1"], "no_middle_slew.lib")
+
+
 def test_missing_cell_fails(tmp_path):
     status = verilog.main([os.path.join(CASES, "no_fall.lib"), "--cell", "tap_1", "-o", str(tmp_path / "tap_1.v")])
     assert status == 1 and not (tmp_path / "tap_1.v").exists()
+
+
+def logic_cell(cell):
+    cells = verilog.read_cells(os.path.join(CASES, "logic_cells.lib"))
+    return verilog.module_text(cell, cells[cell], "logic_cells.lib")
+
+
+def test_inverter_model():
+    text = logic_cell("inv_1")
+    assert "module inv_1 (\n  input A,\n  output Y\n`ifdef USE_POWER_PINS\n" in text
+    assert "  assign Y = ~A;" in text and "    (A => Y) = (0.080, 0.070);" in text
+
+
+def test_tie_cell_model():
+    text = logic_cell("tiehilo")
+    assert "module tiehilo (\n  output HI,\n  output LO\n`ifdef USE_POWER_PINS\n  ,\n  inout VDD," in text
+    assert "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n" in text
+    assert "specify" not in text and "  input" not in text
+
+
+def test_filler_model():
+    text = logic_cell("fill_1")
+    assert text.splitlines()[1] == "// fill_1: filler with rails and wells only, and no device"
+    assert text.endswith("module fill_1 (\n`ifdef USE_POWER_PINS\n  inout VDD,\n  inout VSS,\n  inout VREF\n`endif\n);\n"
+                         "endmodule\n")
+
+
+def test_missing_arc_fails():
+    with pytest.raises(verilog.VerilogError, match="inv_4: no arc A->Y"):
+        logic_cell("inv_4")
+
+
+def test_tie_cell_with_an_arc_fails():
+    cells = verilog.read_cells(os.path.join(CASES, "tie_with_arc.lib"))
+    with pytest.raises(verilog.VerilogError, match="tiehilo: an arc LO->HI that the function does not give"):
+        verilog.module_text("tiehilo", cells["tiehilo"], "tie_with_arc.lib")
+
+
+def test_timing_without_a_related_pin_fails():
+    cells = verilog.read_cells(os.path.join(CASES, "no_related_pin.lib"))
+    with pytest.raises(verilog.VerilogError, match="inv_1: a timing group of pin Y has no related_pin"):
+        verilog.module_text("inv_1", cells["inv_1"], "no_related_pin.lib")

@@ -9,11 +9,11 @@ Flipcapture.build("tap_1", 6, __FILE__) do |cell|
   cell.wells(3250)
 
   # substrate tie, its Metal1 merged with the VSS rail
-  # Its pSD is carried down to the cell edge, so that it merges with the flipped row's tie (pSD.b).
+  # Its pSD (0.03 um past the Activ) stays 0.16 um above the cell edge, so a tie in the flipped row at any
+  # offset is at least the 0.31 um of pSD.b away.
   ptap_x = (width - 1200) / 2
-  ptap_y = 110
+  ptap_y = 190
   cell.device("ptap1", { "w" => "1.2u", "l" => "0.3u" }, ptap_x, ptap_y)
-  cell.box("pSD", ptap_x - 30, 0, ptap_x + 1230, ptap_y)
 
   # well tie; the PCell's nBuLay (0.24 um around the tie) ends 0.75 um inside the cell top
   ntap_x = (width - 520) / 2

@@ -1,0 +1,5 @@
+* inv_1: inverter, one finger each
+.subckt inv_1 A Y VDD VSS VREF
+XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends inv_1
