@@ -695,7 +695,8 @@ def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
         "",
         "inv_1, inv_4, buf_2, tiehilo, fill_1 and fill_4 sit on our row template beside the receivers. Each has a "
         "counterpart in the kit's sg13g2_stdcell library, and this page holds them side by side at typ and slow. Every "
-        "figure comes from the run named here: %s." % run,
+        "figure comes from the run named here: %s. Their layouts, and what sets the width of each, are in "
+        "doc/logic_layout.rst." % run,
         "",
         "Each figure is given three ways. The first is the kit's own Liberty. The second is our testbench on the kit "
         "cell's netlist from the kit's SPICE library, and the third is the same testbench on our netlist (``%s``). "
