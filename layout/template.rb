@@ -121,6 +121,9 @@ module Flipcapture
     # Metal1 pin on a pin track, from x1 to x2, 0.16 um wide unless told
     def track_pin(name, track, x1, x2, half = 80)
       fail_build("pin #{name} on track #{track}, which is no pin track") unless PIN_TRACKS.include?(track)
+      # the router reaches a Metal1 pin through a Via1 where a Metal2 track crosses it
+      crossing = (1...@sites).map { |j| Flipcapture.m2_track_x(j) }.find { |x| x1 <= x && x <= x2 }
+      fail_build("pin #{name} from x = #{x1} to #{x2} nm covers no Metal2 track") unless crossing
       y = Flipcapture.track_y(track)
       box("Metal1", x1, y - half, x2, y + half)
       pin(name, x1, y - half, x2, y + half)

@@ -68,6 +68,7 @@ def test_empty_pcell(tmp_path):
     ("out_of_band", "N1: Activ from y = 1300 to 2300 nm does not fit the nmos band 600 to 2210"),
     ("off_track_pin", "pin A on track 6, which is no pin track"),
     ("odd_finger", "P1: finger width 455 nm is not on the 10 nm grid"),
+    ("pin_off_crossing", "pin A from x = 490 to 950 nm covers no Metal2 track"),
 ])
 def test_macro_stops(tmp_path, name, says):
     macro = os.path.join(ROOT, "tests", "cases", "build", name + ".rb")

@@ -1,8 +1,10 @@
-# Low-VREF study: a PMOS pair beside the NMOS pair
+# Study variants
+
+## Low-VREF study: a PMOS pair beside the NMOS pair
 
 rx_dmc_pmos_pair.spice is a bench-only variant of rx_dmc_sl_1 that adds a PMOS input pair in parallel with the NMOS pair. The idea is to keep the stage fast when VREF sits low and the NMOS pair runs short of gate-source voltage (mos_ss, 1.08 V, -40 C). The file keeps the subcircuit name and the ports A VREF SLEEP Y VDD VSS, so every receiver bench runs on it unchanged. It is not the product cell.
 
-## The variant
+### The variant
 
 Every device of cells/rx_dmc_sl_1/rx_dmc_sl_1.spice is kept as it is, and three are added:
 
@@ -18,7 +20,7 @@ XQPT is the PMOS tail and its sleep switch in one. It has SLEEP on its gate, so 
 
 Before settling on this version we ran two others on the delay bench, and neither did better. With the PMOS drains folded through NMOS mirrors into N1 and N2, the typical delay100 was already 0.81 ns at VDD/2 - 0.1 V, because a mirror diode collapses while its PMOS is off. A wider XQPT (1 or 2 um at 0.5 um) made the falling edge faster, but the offset-loaded rise at slow, -40 C then missed its 6 ns (7.0 ns at VDD/2 - 0.12 V with 1 um, 8.7 ns at VDD/2 - 0.1 V with 2 um). A narrower one (0.3 / 1 um) slowed the typical falling edge to 0.73 ns at VDD/2 - 0.08 V.
 
-## Lowest VREF
+### Lowest VREF
 
 The lowest VREF is VDD/2 plus the most negative step of the VREF window search at which every row holds, with every step between it and VDD/2 holding as well. The rows searched are those of the dc, delay, sleep and wake benches. The mismatch rows (sensitivity, common-mode and total offset) have no deck and were not searched.
 
@@ -30,7 +32,7 @@ The lowest VREF is VDD/2 plus the most negative step of the VREF window search a
 
 The variant reaches less far down than the product at every condition.
 
-## DC, sleep and delay figures
+### DC, sleep and delay figures
 
 | Condition | VREF | Gain, product / variant (V/V) | Supply, product / variant (uA) | Trip offset, product / variant (mV) |
 | --- | --- | --- | --- | --- |
@@ -57,7 +59,7 @@ Two more figures show where the variant loses margin, both at typ, 25 C:
 | Sleep current | 0.600 V | 0.069 nA | 0.323 nA | 0.5 nA |
 | Sleep current | 0.500 V | 0.067 nA | 0.466 nA | 0.5 nA |
 
-## What the variant spoils
+### What the variant spoils
 
 The variant spoils dmc_delay100_typ, which it misses at VDD/2 - 0.1 V (0.625 ns against 0.6 ns), and with it dmc_vref_range_typ, whose window shrinks from 180 mV to 70 mV against a minimum of 100 mV. The typical falling edge is the slow one, because XQ1P takes its current out of the mirror and the PMOS drains load N1 and N2. At slow, -40 C the low end is set by the offset-loaded rise, which slows down as XQ1L starves.
 
@@ -65,7 +67,7 @@ Gain and the DC trip offset get better at every condition. Supply current grows 
 
 At slow, -40 C and VREF = VDD/2 - 0.1 V (0.44 V) the variant meets every searched row: gain 43 V/V, supply 12.7 uA, delay100 1.22 ns, delay50 1.50 ns, offset-loaded delay50 2.49 ns, wake 1.20 ns and sleep 0.074 nA. The mismatch rows were not checked. The offset budget (flipcapture/offset_budget.py) reads the product schematic and knows only the NMOS pair and its load, so the PMOS pair's mismatch is in no figure here.
 
-## How the runs were made
+### How the runs were made
 
 Every command runs from the repository root with PDK_ROOT set, and every ngspice run uses one thread.
 
@@ -113,3 +115,7 @@ signoff sim cannot be pointed at another netlist, so the variant's DC, delay and
     done
 
 The product's delays in the tables above are read from its window search at dvref 0 and -100 mV.
+
+## inv_1 in two sites
+
+inv_1_two_sites.patch is a trial of inv_1 two sites wide, applied to a copy of the project and never built by make. It keeps the schematic's sizes, bridges Y over the rail on Metal2 because the GatPoly run no longer fits, and switches off the template's side keep-out check in the copy. The cell then passed signoff's drc and lvs on its own and failed abutment on Act.b, with 0.15 um between the Activ of two neighbours against 0.21 um. doc/logic_layout.rst gives the rules that set each logic cell's width.
