@@ -31,6 +31,7 @@ module Flipcapture
   CONT_SPACE = 180
   POLY_ENCLOSURE = 70
   CONT_TO_GATE = 110
+  POLY_CONT_TO_ACTIV = 140
   SD_WIDTH = 300
   GATE_OFFSET = SD_WIDTH / 2 + CONT / 2 + CONT_TO_GATE   # a PCell's first gate from its Activ's left edge
   M1_ENDCAP = 50
@@ -196,6 +197,32 @@ module Flipcapture
 
     def to_vdd(x, device)
       column(x, device[:top], VDD_RAIL[0] + 20)
+    end
+
+    # An NMOS at the bottom of its band and a PMOS at the top of its own, from the same x, their gates
+    # joined across the rail; sizes are [finger width, length, fingers]
+    def device_pair(nmos, pmos, left)
+      n = mos("NMOS", "nmos", *nmos, left, NMOS_BAND[0])
+      p = mos("PMOS", "pmos", *pmos, left, PMOS_BAND[1] - pmos[0])
+      join_gates(n, p)
+      [n, p]
+    end
+
+    # An output that joins the drain column at x of n and p through a GatPoly run right of the devices,
+    # contacted on a pin track below the rail and on one above it; the line below is the pin
+    def drain_run(name, x, n, p, low_track, high_track)
+      half = CONT / 2
+      reach = half + M1_ENDCAP
+      run_x = n[:right] + POLY_CONT_TO_ACTIV + half
+      low_y = Flipcapture.track_y(low_track)
+      high_y = Flipcapture.track_y(high_track)
+      fail_build("#{name}: the line on track #{high_track} is not inside the PMOS") unless high_y.between?(p[:bottom], p[:top])
+      column(x, n[:top], low_y + half) if n[:top] < low_y + half
+      poly_contact_wide(run_x, low_y)
+      poly_contact_wide(run_x, high_y)
+      box("GatPoly", run_x - 80, low_y, run_x + 80, high_y)
+      box("Metal1", x - half, high_y - half, run_x + reach, high_y + half)
+      track_pin(name, low_track, x - half, run_x + reach)
     end
 
     # Gates of an NMOS and the PMOS above it joined on GatPoly across the VREF rail

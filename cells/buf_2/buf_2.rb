@@ -24,9 +24,7 @@ Flipcapture.build("buf_2", 4, __FILE__) do |cell|
   cell.rails
   cell.wells
 
-  n = cell.mos("NMOS", "nmos", *NMOS, ACTIV_LEFT, t::NMOS_BAND[0])
-  p = cell.mos("PMOS", "pmos", *PMOS, ACTIV_LEFT, t::PMOS_BAND[1] - PMOS[0])
-  cell.join_gates(n, p)
+  n, p = cell.device_pair(NMOS, PMOS, ACTIV_LEFT)
   cell.to_vss(n[:columns][1], n)
   cell.to_vdd(p[:columns][1], p)
 
@@ -44,14 +42,6 @@ Flipcapture.build("buf_2", 4, __FILE__) do |cell|
   cell.box("Metal1", n1_x - half, n1_y - half, gate_x + reach, n1_y + half)
   cell.bridge(n1_x, n[:top] - 250, p[:bottom] + 250)
 
-  # X: drains to a GatPoly run right of the devices, contacted level with each drain line
-  run_x = n[:right] + 140 + half
-  low_y = t.track_y(X_TRACK)
-  high_y = t.track_y(X_HIGH_TRACK)
-  drain = n[:columns][2]
-  cell.poly_contact_wide(run_x, low_y)
-  cell.poly_contact_wide(run_x, high_y)
-  cell.box("GatPoly", run_x - 80, low_y, run_x + 80, high_y)
-  cell.box("Metal1", drain - half, high_y - half, run_x + reach, high_y + half)
-  cell.track_pin("X", X_TRACK, drain - half, run_x + reach)
+  # X: drains to a GatPoly run right of the devices
+  cell.drain_run("X", n[:columns][2], n, p, X_TRACK, X_HIGH_TRACK)
 end

@@ -16,14 +16,11 @@ Y_HIGH_TRACK = 9
 
 Flipcapture.build("inv_1", 3, __FILE__) do |cell|
   t = Flipcapture
-  half = t::CONT / 2
 
   cell.rails
   cell.wells
 
-  n = cell.mos("NMOS", "nmos", *NMOS, ACTIV_LEFT, t::NMOS_BAND[0])
-  p = cell.mos("PMOS", "pmos", *PMOS, ACTIV_LEFT, t::PMOS_BAND[1] - PMOS[0])
-  cell.join_gates(n, p)
+  n, p = cell.device_pair(NMOS, PMOS, ACTIV_LEFT)
   cell.to_vss(n[:columns][0], n)
   cell.to_vdd(p[:columns][0], p)
 
@@ -34,15 +31,6 @@ Flipcapture.build("inv_1", 3, __FILE__) do |cell|
   cell.poly_contact_wide(a_x, a_y)
   cell.track_pin("A", A_TRACK, 190, 780)
 
-  # Y: drains to a GatPoly run right of the devices, contacted level with each drain line
-  run_x = n[:right] + 140 + half
-  low_y = t.track_y(Y_TRACK)
-  high_y = t.track_y(Y_HIGH_TRACK)
-  drain = n[:columns][1]
-  cell.column(drain, n[:top], low_y + half)
-  cell.poly_contact_wide(run_x, low_y)
-  cell.poly_contact_wide(run_x, high_y)
-  cell.box("GatPoly", run_x - 80, low_y, run_x + 80, high_y)
-  cell.box("Metal1", drain - half, high_y - half, run_x + half + t::M1_ENDCAP, high_y + half)
-  cell.track_pin("Y", Y_TRACK, drain - half, run_x + half + t::M1_ENDCAP)
+  # Y: drains to a GatPoly run right of the devices
+  cell.drain_run("Y", n[:columns][1], n, p, Y_TRACK, Y_HIGH_TRACK)
 end

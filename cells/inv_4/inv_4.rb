@@ -20,9 +20,7 @@ Flipcapture.build("inv_4", 4, __FILE__) do |cell|
   cell.rails
   cell.wells
 
-  n = cell.mos("NMOS", "nmos", *NMOS, ACTIV_LEFT, t::NMOS_BAND[0])
-  p = cell.mos("PMOS", "pmos", *PMOS, ACTIV_LEFT, t::PMOS_BAND[1] - PMOS[0])
-  cell.join_gates(n, p)
+  n, p = cell.device_pair(NMOS, PMOS, ACTIV_LEFT)
   [0, 2].each do |k|
     cell.to_vss(n[:columns][k], n)
     cell.to_vdd(p[:columns][k], p)

@@ -22,9 +22,7 @@ Flipcapture.build("tiehilo", 4, __FILE__) do |cell|
   cell.wells
 
   # NMOS: GL | GL gate | VSS | GH gate | LO; PMOS: HI | GL gate | VDD | GH gate | GH
-  n = cell.mos("NMOS", "nmos", *NMOS, ACTIV_LEFT, t::NMOS_BAND[0])
-  p = cell.mos("PMOS", "pmos", *PMOS, ACTIV_LEFT, t::PMOS_BAND[1] - PMOS[0])
-  cell.join_gates(n, p)
+  n, p = cell.device_pair(NMOS, PMOS, ACTIV_LEFT)
   cell.to_vss(n[:columns][1], n)
   cell.to_vdd(p[:columns][1], p)
 
