@@ -52,6 +52,53 @@ The receiver benches run inside signoff's spec check, which took 84 s of the sig
 
 The characteriser ran 64 ngspice decks, 32 per corner, all of them for rx_dmc_sl_1. On 2 cores that is 2.0 core-seconds a deck. Before the time step was limited to 10 ps (commit edcd182) the same step took 68 s on 8 cores and 123 s on 2.
 
+With the logic cells
+--------------------
+
+The logic cells added six cells, 7 x 5 tables in place of 5 x 5 and a 2 ps time step for the logic cells' timing runs (doc/liberty.rst, Between the table points). The 8-core run is of commit e99eb9b and the 2-core run of a86274c, which adds only documents and a paragraph of the comparison's text, both on clean clones with an empty HOME. During the 2-core run other work ran on the remaining cores, and a layout rebuild on all eight for about 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+     - Share on 8 cores
+   * - Python packages into the venv
+     - 19 s
+     - 19 s
+     -
+   * - Layout, LEF and extraction
+     - 3 s
+     - 11 s
+     - 3 min
+   * - Liberty characterisation, both corners
+     - 32 s
+     - 131 s
+     - 12 min
+   * - pytest (430 tests)
+     - 35 s
+     - 38 s
+     - 2 min
+   * - Leakage recompute
+     - 2 s
+     - 2 s
+     -
+   * - Tables between their points
+     - 18 s
+     - 89 s
+     -
+   * - signoff run, faults included
+     - 83 s
+     - 345 s
+     - 25 min
+   * - Whole run
+     - 3 min 12 s (the steps' sum)
+     - 10 min 35 s
+     - 60 min
+
+Inside signoff the spec check took 73 s on 8 cores and 328 s on 2, arcs 10 and 67 s, logic 9 and 67 s, abutment 9 and 34 s, drc 5 and 20 s and faults 9 and 16 s. Every step is within its share. Characterisation on 2 cores doubled (64 to 131 s), mostly from the seven slews and the logic cells' finer step, and the between-points check grew in the same way (43 to 89 s).
+
 Projection to the whole library
 -------------------------------
 
