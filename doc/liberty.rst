@@ -123,9 +123,9 @@ Between the table points
 
 signoff's arcs check compares a table with ngspice at one grid point and at any sharp bend, within 5 % or 2 ps. ``python3 -m flipcapture.between`` measures every arc at the midpoints between the grid points, in every side state, and compares the slowest with the bilinear interpolation that a timer reads. ``make between`` reruns the comparison, fails on any midpoint that misses, and runs in ``make test``. A cell whose function gives no arc (tiehilo, tap_1 and the fillers) is printed by name, and a Liberty that lacks an arc of a function, or holds one that no function gives, stops the comparison.
 
-The tables were 5 x 5 until the logic cells came. The receiver's delays are nearly linear in the input slew, but an inverter's bend between its fast-input and slow-input regimes, and on the 5 x 5 grid 51 of 640 midpoints missed, the inverters' delays by up to 6.6 % at 0.65 ns. Two other five-point slew grids (0.01, 0.05, 0.2, 0.5, 1 and 0.01, 0.04, 0.15, 0.45, 1 ns) still missed 31 and 43 midpoints. With the seven slews above none of the 960 midpoints misses. The worst delay error is -4.7 % on the slow inv_1 A to Y rising delay at 0.7 ns and 7 fF, and the worst transition errors (+8 % at 0.02 ns and 2.5 fF on inv_4) are under 1 ps. The loads stayed as they were.
+The tables were 5 x 5 until the logic cells came. The receiver's delays are nearly linear in the input slew, but an inverter's delay bends between its fast-input and slow-input regimes. In runs of ``make between`` on the netlists of commit e99eb9b, before its tables were changed, on the 5 x 5 grid 51 of 640 midpoints missed, the inverters' delays by up to 6.6 % at 0.65 ns. Two other five-point slew grids (0.01, 0.05, 0.2, 0.5, 1 and 0.01, 0.04, 0.15, 0.45, 1 ns) still missed 31 and 43 midpoints. With the seven slews above none of the 960 midpoints misses, in the ``make between`` of the clean-clone CI run at e99eb9b. The worst delay error is -4.7 % on the slow inv_1 A to Y rising delay at 0.7 ns and 7 fF, and the worst transition errors (+8 % at 0.02 ns and 2.5 fF on inv_4) are under 1 ps. The loads stayed as they were.
 
-The logic cells also need a finer time step than the receiver. With a 10 ps step the inv_4 rising transition at 60 ps and 1 fF came out at 23.3 ps, where a run with a 0.5 ps step gives 20.9 ps and signoff's arcs check 21.1 ps, so their runs are limited to 2 ps. The receiver's edges are slower, and against a 2 ps step its tables moved by at most 1.7 ps (its SLEEP to Y rising transition at typ), so it keeps 10 ps.
+The logic cells also need a finer time step than the receiver. With a 10 ps step the inv_4 rising transition at 60 ps and 1 fF came out at 23.3 ps at slow, where a deck of its own on the same netlist with a 0.5 ps step gives 20.9 ps and signoff's arcs check 21.1 ps, so their runs are limited to 2 ps. The receiver's edges are slower, and against a 2 ps step its tables moved by at most 1.7 ps (its SLEEP to Y rising transition at typ), so it keeps 10 ps.
 
 Second methods
 --------------
