@@ -67,10 +67,11 @@ def read_tables(path):
                 related = str(timing["related_pin"]).strip('"')
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     for group in timing.get_groups(name):
-                        slews = [float(value) for value in group.get_array("index_1")[0]]
-                        loads = [float(value) for value in group.get_array("index_2")[0]]
-                        values = [[float(value) for value in row] for row in group.get_array("values")]
-                        tables[(str(cell.args[0]), related, str(pin.args[0]), name)] = (slews, loads, values)
+                        key = (str(cell.args[0]), related, str(pin.args[0]), name)
+                        try:
+                            tables[key] = libfile.table_arrays(group)
+                        except libfile.LibertyFileError as error:
+                            raise BetweenError("%s: %s %s->%s %s: %s" % (path, key[0], related, key[2], name, error))
     return cells, tables
 
 

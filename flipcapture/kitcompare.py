@@ -204,14 +204,9 @@ def middle(values, where):
 
 def table_arrays(table, where):
     try:
-        slews = [float(value) for value in table.get_array("index_1")[0]]
-        loads = [float(value) for value in table.get_array("index_2")[0]]
-        values = [[float(value) for value in row] for row in table.get_array("values")]
-    except Exception as error:
-        raise KitCompareError("%s: cannot read the table (%s)" % (where, error))
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise KitCompareError("%s: the values are not %d by %d" % (where, len(slews), len(loads)))
-    return slews, loads, values
+        return libfile.table_arrays(table)
+    except libfile.LibertyFileError as error:
+        raise KitCompareError("%s: %s" % (where, error))
 
 
 def check_template(liberty, table, where):

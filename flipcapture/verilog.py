@@ -48,14 +48,14 @@ def middle_value(group, name, where):
     table = tables[0]
     slew, load = SLEWS_NS[MIDDLE[0]], LOADS_PF[MIDDLE[1]]
     try:
-        slews = [float(value) for value in table.get_array("index_1")[0]]
-        loads = [float(value) for value in table.get_array("index_2")[0]]
-        row = next(index for index, value in enumerate(slews) if abs(value - slew) < 1e-9)
-        column = next(index for index, value in enumerate(loads) if abs(value - load) < 1e-12)
-        return float(table.get_array("values")[row][column])
-    except (IndexError, ValueError, KeyError, StopIteration) as error:
-        raise VerilogError("%s: %s has no value at slew %g ns and load %g pF (%s)" % (where, name, slew, load,
-                                                                                    type(error).__name__))
+        slews, loads, values = libfile.table_arrays(table)
+    except libfile.LibertyFileError as error:
+        raise VerilogError("%s: %s: %s" % (where, name, error))
+    row = next((index for index, value in enumerate(slews) if abs(value - slew) < 1e-9), None)
+    column = next((index for index, value in enumerate(loads) if abs(value - load) < 1e-12), None)
+    if row is None or column is None:
+        raise VerilogError("%s: %s has no value at slew %g ns and load %g pF" % (where, name, slew, load))
+    return values[row][column]
 
 
 def delays(cell_group, cell):
