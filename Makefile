@@ -1,6 +1,6 @@
 # flipcapture: layout, abstracts, extraction and sign-off
 
-CELLS := tap_1 rx_dmc_sl_1 inv_1 inv_4 buf_2 tiehilo fill_1 fill_4
+CELLS := tap_1 rx_dmc_sl_1 inv_1 inv_4 buf_2 tiehilo fill_1 fill_4 dfrbp_1
 CONFIG := signoff/flipcapture.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
@@ -15,9 +15,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/flipcapture_typ_1p20V_25C.lib build/lib/flipcapture_slow_1p08V_125C.lib
 TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
+CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py \
+	flipcapture/sequential.py flipcapture/constraints.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check kit-compare test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -36,7 +37,7 @@ kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$(KIT)/libs.tech/klayout" || { echo "error: the kit ihp-sg13g2 is missing from PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
-build/gds/%.gds: $$(wildcard cells/$$*/$$*.rb) layout/template.rb | kit
+build/gds/%.gds: $$(wildcard cells/$$*/$$*.rb) layout/template.rb layout/flop.rb | kit
 	@test -r cells/$*/$*.rb || { echo "error: $*: no readable layout macro cells/$*/$*.rb"; exit 1; }
 	@mkdir -p $(@D)
 	@# The kit's PCell library writes its preprocessed modules under the temporary folder and deletes
@@ -56,7 +57,8 @@ build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/$$*/$$*.spice) $(CONF
 $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CHARACTERISER) signoff/flipcapture.limits.toml
 	$(PYTHON) -m flipcapture.characterise --out build/lib --work build/characterise
 
-build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py flipcapture/characterise.py
+build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py flipcapture/characterise.py \
+		flipcapture/sequential.py
 	$(PYTHON) -m flipcapture.verilog $(TYP_LIB) --cell $* -o $@
 
 lef-commit: $(LEF)
@@ -88,6 +90,11 @@ datasheet:
 kit-compare:
 	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
 	$(PYTHON) -m flipcapture.kitcompare --doc --run "$(RUN)"
+
+# dfrbp_1 against the kit's flip-flop: make flop-compare RUN="the commit and date of the netlists"
+flop-compare:
+	@test -n "$(RUN)" || { echo "error: name the run that made the figures, as RUN=..."; exit 1; }
+	$(PYTHON) -m flipcapture.flopcompare --doc --run "$(RUN)"
 
 # After a signoff run: every datasheet figure must be there, since signoff only notes a stretch row with no value
 datasheet-check:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readers went through the plan before any design work and found R1 to R12, and a second reading added R13 to R18. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
+Three readers went through the plan before any design work and found R1 to R12, a second reading added R13 to R18, and a third reading, of the plan with flip-flops and switching energy, added R19 to R23. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,31 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - serious
      - A figure whose limit differs between the two slow temperatures is two rows.
      - signoff/flipcapture.limits.toml, where every delay and wake-up figure has a ``_slow_hot`` and a ``_slow_cold`` row. Done.
+   * - R19
+     - On the kit's sg13g2_dfrbp_1 at typ (18.6 ps clock edge, 1 fF) VDD delivers 22.4 fC from the clock edge until the cell settles, but only 4.8 fC inside Q's own 10 to 90 % edge, so an energy table taken over the output edge is about 5 times low.
+     - serious
+     - Energy is integrated from the start of the input edge until the supply current is back within 1 % of its final value, less the final state's standing current, with equal windows for both edges.
+     - signoff's energy items on dfrbp_1 and a whole-run integral on buf_2, both with the energy tables of the scan flip-flop issue. Open.
+   * - R20
+     - The planned inv_1 hand check counted the input gate, which VDD does not charge: drains plus gate give 6.7 fJ against 3.03 fJ simulated.
+     - serious
+     - The hand figure is the drain junctions plus twice the gate-drain overlap on Y, within 30 % at the fastest slew and the lightest load.
+     - The energy second method of the scan flip-flop issue. Open.
+   * - R21
+     - A fixed 64 ps bracket centred on the neighbour's setup fails at every trial where the setup moves 206 ps between grid points, and returns the bracket's end, 174 ps optimistic.
+     - serious
+     - Both ends of a starting bracket are simulated first and the bracket is doubled until the outcome changes. A point that 2 ns either way does not bracket fails with its cell, arc, corner and point.
+     - ``tests/test_constraints.py``: a point 300 ps from its neighbour, a threshold just inside and just past the bracket, and a point with no crossing, which fails with its name. The constraint check at one point of each table other than signoff's comes with dfrbp_1's Liberty. Open until that check runs in CI.
+   * - R22
+     - With four Liberty corners a bisection from a wide bracket needs about 11 runs a point, and CI on 2 cores reaches about 124 min against 110.
+     - serious
+     - Regula falsi on the clock-to-Q against data-time curve once the bracket is proved, with a limit on the number of runs. Staggered copies save nothing, so each deck holds one flip-flop.
+     - dfrbp_1's constraint tables timed at typ and slow on 8 and 2 cores in doc/ci_budget.rst, with the projection to four corners. Open until those runs are recorded.
+   * - R23
+     - The kit's flip-flop energy tables climb 0.72 fJ/fF with load (half of C VDD^2 at 1.2 V), while its inverter tables are flat, so a comparison at 40 fF favours our cells two to one by bookkeeping alone.
+     - serious
+     - Energy is compared with the kit at the lightest load, and the document says which kit tables carry the load's share.
+     - The energy rows of doc/logic_cells.rst and doc/flip_flops.rst, with the scan flip-flop issue. Open.
 
 Cases from the second reading, run on the planning schematic
 ------------------------------------------------------------

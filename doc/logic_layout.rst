@@ -85,6 +85,29 @@ tiehilo
 fill_1 and fill_4
   Rails, NWell and pSD only, so that a filled row carries VDD, VSS and VREF and its wells without a break.
 
+dfrbp_1
+-------
+
+The flip-flop is 22 sites wide (10.56 x 5.04 um, 53.22 um2), 1.01 times sg13g2_dfrbp_1 (52.62 um2), against an aim of 21 sites. Its 30 devices sit in one row per band, in five strips from the left: the clock inverters, the master's input transmission gate, the latch core (the master's inverter, NOR and feedback gate, the slave's input gate), the reset inverter with the slave's inverter, NAND and feedback gate, and the two output inverters. Every device is 0.42 um wide except the clock PMOS (0.64 um) and the output inverters (0.74 / 1.12 um). The pieces live in layout/flop.rb (``clock_buffer`` and ``reset_latches``), so that the scan flip-flop can reuse the latches. CN, the inverted clock, runs on GatPoly lines under the VSS and VDD rails to every transmission gate that takes it.
+
+Crossings of the VREF rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - On
+     - Nets
+   * - Gates, on GatPoly
+     - CLK, CN, RESET_B, M, MB, R, S, SB
+   * - Drain runs, on GatPoly
+     - CP, MF, SF, Q_N
+   * - Metal2 bridges
+     - D, M, MB, S, R, SB, Q (7)
+
+The seven bridges each take a vertical Metal2 track above the cell, which is the cost of the narrow floorplan.
+
+21 sites was tried and dropped. The same floorplan built at 21 sites ends the output Activ at x = 10.095 um against the 9.975 um that the Activ keep-out allows (0.105 um, half of Act.b), even with Q_N moved onto a bridge. The two diffusion chains cannot be made continuous with fewer than five strips, which costs four gaps of 0.21 um (Act.b), and the left edge of the first strip must be 0.18 um in, not 0.105, because the 0.64 um clock PMOS's pSD would otherwise stand 0.25 um from tap_1's (pSD.b asks 0.31). Three stacked floorplans were worked on paper and not drawn. The reset inverter stacked on the NAND's RESET_B gate puts P3's VDD tie across SF's PMOS line (M1.b, 0.18 um). The slave's inverter stacked on the Q driver fits the NMOS band (0.74 + 0.21 + 0.42 = 1.37 um of 1.61) but not the PMOS band (1.12 + 0.21 + 0.42 = 1.75 um). The slave's transmission gate stacked on the master's leaves all twelve source and drain columns of the two rows wanting the same gaps. The missed aim is the row logic:dfrbp_1:area_um2 of signoff/pending.
+
 Against the kit
 ---------------
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from flipcapture import characterise, libfile, library
+from flipcapture import characterise, libfile, library, sequential
 
 # signoff's arcs check holds a table to ngspice within 5 % or 2 ps, whichever is looser
 RELATIVE = 0.05
@@ -82,11 +82,35 @@ def arcs_to_compare(cell, cells, path):
     problems = characterise.arc_problems(cell, cells[cell])
     if problems:
         raise BetweenError("%s in %s: %s" % (cell, path, "; ".join(problems)))
+    if library.CELLS[cell].flop is not None:
+        return sequential.timing_cases(cell)
     return characterise.arcs(cell)
+
+
+def flop_tasks(cell, corner, tables, netlist, ports, work):
+    """Runs at every midpoint of a flip-flop's arcs, keyed as compare() keys them."""
+    tasks = []
+    for number, (timed, rising, side, stored, output, _, _) in enumerate(sequential.timing_cases(cell)):
+        # the clock's rising edge moves an output either way, so the key holds the output's edge
+        after = side[sequential.flop(cell).next_state] if timed == sequential.flop(cell).clocked_on else 0
+        edge = "rise" if sequential.expected_output(cell, output, after) else "fall"
+        slews, loads, _ = tables[(cell, timed, output, "cell_" + edge)]
+        for slew in midpoints(slews):
+            folder = os.path.join(work, cell, f"arc{number}_{slew:g}")
+            tasks.append(((timed, output, edge, slew, number), sequential.timing_job,
+                          (cell, corner, netlist, ports, timed, rising, side, stored, output, slew, midpoints(loads),
+                           folder)))
+    return tasks
 
 
 def compare(cell, corner, tables, netlist, work, jobs):
     ports = characterise.read_netlist(cell, netlist)
+    if library.CELLS[cell].flop is not None:
+        tasks = flop_tasks(cell, corner, tables, netlist, ports, work)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [(key, pool.submit(function, *arguments)) for key, function, arguments in tasks]
+            measured = [(key, future.result()) for key, future in futures]
+        return rows_of(cell, corner, tables, measured)
     tasks = []
     for pin, output, _, sides in characterise.arcs(cell):
         slews, loads, _ = tables[(cell, pin, output, "cell_rise")]
@@ -99,8 +123,11 @@ def compare(cell, corner, tables, netlist, work, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(key, pool.submit(characterise.timing_job, *arguments)) for key, arguments in tasks]
         measured = [(key, future.result()) for key, future in futures]
+    return rows_of(cell, corner, tables, measured)
 
-    # the slowest side state at each point, as the characteriser takes it
+
+def rows_of(cell, corner, tables, measured):
+    """Table against ngspice at each midpoint, the slowest side state taken as the characteriser takes it."""
     slowest = {}
     for (pin, output, rising, slew, number), result in measured:
         key = (pin, output, rising, slew)

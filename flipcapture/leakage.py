@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from flipcapture import characterise, libfile, library, logic, ngspice
+from flipcapture import characterise, libfile, library, logic, ngspice, sequential
 
 TOLERANCE = 0.10
 END_MARK = "leakage finished"
@@ -21,7 +21,16 @@ def states(cell):
     info = library.CELLS[cell]
     if not info.function:
         return []
+    if info.flop is not None:
+        return [sequential.state_name(assignment, stored) for assignment, stored in sequential.states(cell)]
     return [logic.state_name(state) for state in logic.assignments(library.signal_inputs(info))]
+
+
+def state_pins(cell):
+    """The pins that a when-state names: the inputs, and Q for a flip-flop's stored value."""
+    info = library.CELLS[cell]
+    pins = library.signal_inputs(info)
+    return pins + [sequential.STATE_PIN] if info.flop is not None else pins
 
 
 def read_liberty(path):
@@ -119,8 +128,7 @@ def without_logic(cell, entries, figure, netlist):
 
 def check_cell(cell, corner, entries, figure, netlist, folder):
     """(problems, report lines, entries compared) of one cell against its own DC run."""
-    info = library.CELLS[cell]
-    inputs = library.signal_inputs(info)
+    inputs = state_pins(cell)
     if not states(cell):
         problems, lines = without_logic(cell, entries, figure, netlist)
         return problems, lines, len(entries) + (figure is not None)
@@ -146,8 +154,9 @@ def greatest_state(entries, pin, level):
 
 
 def recompute(cell, corner, netlist, folder):
-    """Power from every source for each input state, all states as copies in one DC run, in pW."""
-    inputs = library.signal_inputs(library.CELLS[cell])
+    """Power from every source for each state, all states as copies in one DC run, in pW. A flip-flop's
+    stored value is set by a nodeset on its storage nodes, and each copy's Q must hold it."""
+    info = library.CELLS[cell]
     try:
         ports = characterise.read_netlist(cell, netlist)
     except characterise.CharacteriseError as error:
@@ -155,24 +164,39 @@ def recompute(cell, corner, netlist, folder):
     lines = [f"{cell} leakage recompute at {corner.name}",
              f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
              f".temp {corner.temp:g}", f".include {os.path.abspath(netlist)}"]
-    sums = []
-    for number, state in enumerate(logic.assignments(inputs)):
+    if info.flop is not None:
+        cases = sequential.states(cell)
+    else:
+        cases = [(state, None) for state in logic.assignments(library.signal_inputs(info))]
+    sums, held = [], []
+    for number, (state, stored) in enumerate(cases):
+        prefix = f"s{number}_"
         try:
-            volts = characterise.port_volts(cell, ports, corner, state)
+            if stored is None:
+                volts = characterise.port_volts(cell, ports, corner, state)
+                lines += [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
+                lines.append(f"x{number} " + " ".join(prefix + port for port in ports) + f" {cell}")
+                name = logic.state_name(state)
+            else:
+                deck, volts = sequential.leakage_deck(cell, corner, netlist, ports, state, stored, prefix, f"x{number}")
+                lines += deck
+                name = sequential.state_name(state, stored)
+                held.append((name, f"q{number}", f"let q{number} = v({prefix}{sequential.STATE_PIN})", stored))
         except characterise.CharacteriseError as error:
             raise LeakageError(str(error))
-        prefix = f"s{number}_"
-        lines += [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
-        lines.append(f"x{number} " + " ".join(prefix + port for port in ports) + f" {cell}")
         terms = " + ".join(f"{value:g}*i(v{prefix}{port})" for port, value in volts.items())
-        sums.append((logic.state_name(state), f"p{number}", f"let p{number} = -1e12*({terms})"))
-    lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums]
-    lines += ["print " + " ".join(name for _, name, _ in sums), f'echo "{END_MARK}"', ".endc", ".end"]
+        sums.append((name, f"p{number}", f"let p{number} = -1e12*({terms})"))
+    names = [name for _, name, _ in sums] + [name for _, name, _, _ in held]
+    lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums] + [let for _, _, let, _ in held]
+    lines += ["print " + " ".join(names), f'echo "{END_MARK}"', ".endc", ".end"]
     point = characterise.Point(cell, corner.name, "leakage recompute", "all states")
     try:
-        values = characterise.run(folder, lines, [name for _, name, _ in sums], point, END_MARK)
+        values = characterise.run(folder, lines, names, point, END_MARK)
     except characterise.CharacteriseError as error:
         raise LeakageError(str(error))
+    for state, name, _, stored in held:
+        if abs(values[name] - stored * corner.vdd) > 0.1 * corner.vdd:
+            raise LeakageError("%s at %s: the DC point of %s holds Q at %.3g V" % (cell, corner.name, state, values[name]))
     return {state: values[name] for state, name, _ in sums}
 
 

@@ -9,6 +9,16 @@ RAILS = ("VDD", "VSS", "VREF")
 
 
 @dataclass(frozen=True)
+class Flop:
+    """A Liberty ff group, and each storage node of the schematic as an expression of the inputs and Q,
+    which sets the DC point of a stored state."""
+    clocked_on: str
+    next_state: str
+    clear: str
+    storage: dict
+
+
+@dataclass(frozen=True)
 class Cell:
     lef_class: str
     pins: dict
@@ -25,6 +35,7 @@ class Cell:
     # put an inv_4 transition 10 % high; the source's corners are breakpoints, so the input ramp is resolved.
     step_ns: float = 0.002
     summary: str = ""
+    flop: Flop = None
 
 
 # VREF runs through every cell as a rail and carries no signal in the logic cells and fillers
@@ -90,6 +101,18 @@ CELLS = {
         pins=dict(HI=("OUTPUT", "SIGNAL"), LO=("OUTPUT", "SIGNAL"), **RAIL_PINS),
         function={"HI": "1", "LO": "0"},
         summary="tie cell with HI held at VDD and LO at VSS, so that no input gate sits on a rail",
+    ),
+    "dfrbp_1": Cell(
+        lef_class="CORE",
+        pins=dict(D=("INPUT", "SIGNAL"), CLK=("INPUT", "SIGNAL"), RESET_B=("INPUT", "SIGNAL"),
+                  Q=("OUTPUT", "SIGNAL"), Q_N=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"Q": "IQ", "Q_N": "IQN"},
+        flop=Flop(
+            clocked_on="CLK", next_state="D", clear="!RESET_B",
+            # the master follows D while CLK is low and feeds the slave while it is high
+            storage={"M": "CLK&Q | !CLK&D", "MB": "!(CLK&Q | !CLK&D)", "S": "!Q", "SB": "Q"},
+        ),
+        summary="rising-edge flip-flop with asynchronous active-low reset, transmission-gate master and slave",
     ),
     "fill_1": Cell(
         lef_class="CORE SPACER",

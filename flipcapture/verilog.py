@@ -77,6 +77,76 @@ def delays(cell_group, cell):
     return found
 
 
+def constraint_middle(group, name, where):
+    """A constraint table's value at the middle of its index, or of both indexes."""
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise VerilogError("%s: %d %s tables, not one" % (where, len(tables), name))
+    try:
+        index = [float(value) for value in tables[0].get_array("index_1")[0]]
+        values = [[float(value) for value in row] for row in tables[0].get_array("values")]
+    except Exception as error:
+        raise VerilogError("%s: cannot read the %s table (%s)" % (where, name, error))
+    middle = len(index) // 2
+    if len(index) % 2 == 0 or len(values) not in (1, len(index)) or any(len(row) != len(index) for row in values):
+        raise VerilogError("%s: the %s table has no middle point" % (where, name))
+    return values[0][middle] if len(values) == 1 else values[middle][middle]
+
+
+def flop_groups(cell_group, cell):
+    """(related pin, pin, timing type) -> the one timing group, once the cell has every group of its flip-flop."""
+    from flipcapture import sequential
+    problems = sequential.arc_problems(cell, cell_group)
+    if problems:
+        raise VerilogError("%s: %s" % (cell, "; ".join(problems)))
+    found = {}
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            found[(str(timing["related_pin"]).strip('"'), str(pin.args[0]), str(timing["timing_type"]))] = timing
+    return found
+
+
+def flop_lines(cell, cell_group):
+    """An always block for the ff group, and specify paths and timing checks from the Liberty."""
+    from flipcapture import sequential
+    flop = library.CELLS[cell].flop
+    clock, data = flop.clocked_on, flop.next_state
+    clear, _ = sequential.clear_pin(cell)
+    groups = flop_groups(cell_group, cell)
+    lines = ["  reg IQ;", "  reg notifier;", "",
+             "  always @(posedge %s or negedge %s)" % (clock, clear),
+             "    if (!%s)" % clear, "      IQ <= 1'b0;", "    else", "      IQ <= %s;" % data, ""]
+    for output, direct in sequential.outputs(cell):
+        lines.append("  assign %s = %sIQ;" % (output, "" if direct else "~"))
+    lines += ["", "  specify"]
+    for output, direct in sequential.outputs(cell):
+        where = "%s %s->%s" % (cell, clock, output)
+        timing = groups[(clock, output, "rising_edge")]
+        rise, fall = middle_value(timing, "cell_rise", where), middle_value(timing, "cell_fall", where)
+        lines.append("    (posedge %s => (%s %s: %s)) = (%.3f, %.3f);" % (clock, output, "+" if direct else "-", data, rise, fall))
+    for output, direct in sequential.outputs(cell):
+        where = "%s %s->%s" % (cell, clear, output)
+        kind, table = ("clear", "cell_fall") if direct else ("preset", "cell_rise")
+        delay = middle_value(groups[(clear, output, kind)], table, where)
+        lines.append("    (negedge %s => (%s %s: 1'b%d)) = (%.3f, %.3f);" % (clear, output, "+" if direct else "-", 0 if direct else 1, delay, delay))
+    setup, hold = groups[(clock, data, "setup_rising")], groups[(clock, data, "hold_rising")]
+    for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        where = "%s %s %s" % (cell, data, edge)
+        lines.append("    $setuphold(posedge %s, %s %s, %.3f, %.3f, notifier);"
+                     % (clock, edge, data, constraint_middle(setup, name, where), constraint_middle(hold, name, where)))
+    where = "%s %s" % (cell, clear)
+    lines.append("    $recrem(posedge %s, posedge %s, %.3f, %.3f, notifier);"
+                 % (clear, clock, constraint_middle(groups[(clock, clear, "recovery_rising")], "rise_constraint", where),
+                    constraint_middle(groups[(clock, clear, "removal_rising")], "rise_constraint", where)))
+    pulse = groups[(clock, clock, "min_pulse_width")]
+    lines.append("    $width(posedge %s, %.3f, 0, notifier);" % (clock, constraint_middle(pulse, "rise_constraint", clock)))
+    lines.append("    $width(negedge %s, %.3f, 0, notifier);" % (clock, constraint_middle(pulse, "fall_constraint", clock)))
+    pulse = groups[(clear, clear, "min_pulse_width")]
+    lines.append("    $width(negedge %s, %.3f, 0, notifier);" % (clear, constraint_middle(pulse, "fall_constraint", clear)))
+    lines += ["  endspecify"]
+    return lines
+
+
 def module_text(cell, cell_group, liberty_path):
     info = library.CELLS[cell]
     signals = [(pin, direction) for pin, (direction, use) in info.pins.items() if use == "SIGNAL"]
@@ -98,6 +168,10 @@ def module_text(cell, cell_group, liberty_path):
     lines += ["`endif", ");"]
     if not ports:
         lines = [line for line in lines if line != ""]
+    if info.flop is not None:
+        lines += flop_lines(cell, cell_group)
+        lines += ["endmodule", ""]
+        return "\n".join(lines)
     for output, function in info.function.items():
         lines.append("  assign %s = %s;" % (output, verilog_function(function)))
     arcs = delays(cell_group, cell)

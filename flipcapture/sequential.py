@@ -1,0 +1,522 @@
+"""Flip-flops: clock-to-output and reset arcs, pin capacitance and the leakage of every stored state."""
+
+import os
+
+from flipcapture import characterise, library, logic
+from flipcapture.characterise import (CharacteriseError, INPUT_PCT, LOADS_PF, MIDDLE, OUTPUT_PCT, Point, SLEWS_NS,
+                                      SLEW_PCT, END_MARK)
+
+STATE_PIN = "Q"
+
+PREPARE_RAMP_NS = 0.02
+# Set-up edges before the one that is timed. The kit's flip-flop at slow needs more than 0.15 ns of recovery
+# before the capture pulse, so each step has 0.2 ns or more.
+RELEASE_NS = 0.1
+CAPTURE_NS = (0.6, 1.1)
+CLOCK_SIDE_NS = 1.3
+DATA_SIDE_NS = 1.5
+EDGE_NS = 2.3
+
+
+def flop(cell):
+    found = library.CELLS[cell].flop
+    if found is None:
+        raise CharacteriseError("%s has no flip-flop in flipcapture/library.py" % cell)
+    return found
+
+
+def outputs(cell):
+    """(output pin, True where it is the stored state, False where it is its complement)."""
+    info = library.CELLS[cell]
+    found = []
+    for pin in library.signal_outputs(info):
+        function = info.function.get(pin, "").replace(" ", "")
+        if function == "IQ":
+            found.append((pin, True))
+        elif function == "IQN":
+            found.append((pin, False))
+        else:
+            raise CharacteriseError("%s: output %s has the function '%s', not IQ or IQN" % (cell, pin, function))
+    return found
+
+
+def clear_pin(cell):
+    """The asynchronous pin and the level that clears: '!RESET_B' gives (RESET_B, 0)."""
+    tree = logic.parse(flop(cell).clear)
+    if tree[0] == "not" and tree[1][0] == "name":
+        return tree[1][1], 0
+    if tree[0] == "name":
+        return tree[1], 1
+    raise CharacteriseError("%s: the clear '%s' is not one pin" % (cell, flop(cell).clear))
+
+
+def states(cell):
+    """(input assignment, stored Q) of every leakage state: each input combination with both stored values,
+    and only the cleared value while the clear is asserted."""
+    info = library.CELLS[cell]
+    found = []
+    for assignment in logic.assignments(library.signal_inputs(info)):
+        cleared = logic.evaluate(flop(cell).clear, assignment)
+        for stored in ((0,) if cleared else (0, 1)):
+            found.append((assignment, stored))
+    return found
+
+
+def state_name(assignment, stored):
+    return logic.state_name(dict(assignment, **{STATE_PIN: stored}))
+
+
+def storage_levels(cell, assignment, stored, vdd):
+    """Volts on each storage node of the schematic in one state, for the DC point's nodeset."""
+    levels = {}
+    for node, expression in flop(cell).storage.items():
+        levels[node] = vdd if logic.evaluate(expression, dict(assignment, **{STATE_PIN: stored})) else 0.0
+    return levels
+
+
+def pwl(steps, ramp_ns, vdd):
+    """PWL text of a pin that starts at steps[0]'s level and ramps to each later level at its time."""
+    first_time, level = steps[0]
+    points = [(0.0, level * vdd)]
+    for time, new_level, ramp in steps[1:]:
+        ramp = ramp_ns if ramp is None else ramp
+        if time <= points[-1][0]:
+            raise CharacteriseError("a wave's edge at %g ns comes before its last point" % time)
+        points += [(time, level * vdd), (time + ramp, new_level * vdd)]
+        level = new_level
+    return "pwl(%s)" % " ".join("%.6gn %.6g" % point for point in points)
+
+
+def scenario(cell, timed, rising, side, stored_before):
+    """Steps of every signal input: reset released, stored_before taken on a clock pulse, the side levels
+    applied, and the timed pin's edge at EDGE_NS (its ramp is None, for the slew). Step: (ns, level, ramp)."""
+    info = flop(cell)
+    clock, data = info.clocked_on, info.next_state
+    clear, clear_level = clear_pin(cell)
+    inputs = library.signal_inputs(library.CELLS[cell])
+    if set(inputs) != {clock, data, clear}:
+        raise CharacteriseError("%s: inputs %s are not the clock, data and clear pins" % (cell, ", ".join(inputs)))
+    ramp = PREPARE_RAMP_NS
+    timed_start = 0 if rising else 1
+    steps = {clear: [(0.0, clear_level)], clock: [(0.0, 0)], data: [(0.0, stored_before)]}
+    if timed == clear and timed_start == clear_level:
+        pass
+    else:
+        steps[clear].append((RELEASE_NS, 1 - clear_level, ramp))
+    if stored_before:
+        steps[clock] += [(CAPTURE_NS[0], 1, ramp), (CAPTURE_NS[1], 0, ramp)]
+
+    # the side levels, and the timed pin's starting level, before the edge; the clock moves first, so that
+    # a data change never races it
+    wanted = dict(side, **{timed: timed_start})
+    for pin, level in wanted.items():
+        if steps[pin][-1][1] != level:
+            steps[pin].append((CLOCK_SIDE_NS if pin == clock else DATA_SIDE_NS, level, ramp))
+    if steps[timed][-1][1] != timed_start:
+        raise CharacteriseError("%s: %s cannot start its edge at %d" % (cell, timed, timed_start))
+    steps[timed].append((EDGE_NS, 1 - timed_start, None))
+    return steps
+
+
+def deck_start(title, cell, corner, netlist, ports, steps, slew):
+    ramp = slew / ((SLEW_PCT[1] - SLEW_PCT[0]) / 100.0)
+    lines = characterise.header(title, corner, netlist)
+    volts = characterise.port_volts(cell, ports, corner, {pin: 0 for pin in steps})
+    for port in volts:
+        if port in steps:
+            lines.append(f"v{port} {port} 0 {pwl(steps[port], ramp, corner.vdd)}")
+        else:
+            lines.append(f"v{port} {port} 0 {volts[port]:g}")
+    lines.append("xdut %s %s" % (" ".join(ports), cell))
+    return lines, ramp
+
+
+def expected_output(cell, output, stored):
+    for pin, direct in outputs(cell):
+        if pin == output:
+            return stored if direct else 1 - stored
+    raise CharacteriseError("%s has no output %s" % (cell, output))
+
+
+def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, loads, folder):
+    """Delay and transition of output after the timed pin's edge, for each load."""
+    clock = flop(cell).clocked_on
+    edge_name = "rise" if rising else "fall"
+    if timed == clock:
+        stored_after = side[flop(cell).next_state]
+    else:
+        stored_after = 0
+    before = expected_output(cell, output, stored_before)
+    after = expected_output(cell, output, stored_after)
+    if before == after:
+        raise CharacteriseError("%s: %s %s leaves %s at %d" % (cell, timed, edge_name, output, before))
+    out_edge = "rise" if after else "fall"
+    point = Point(cell, corner.name, f"{timed}->{output}", f"{timed} {edge_name}, {logic.state_name(side)}", slew)
+    steps = scenario(cell, timed, rising, side, stored_before)
+    lines, ramp = deck_start(f"{cell} {timed} {edge_name} to {output} at {corner.name}, slew {slew} ns",
+                             cell, corner, netlist, ports, steps, slew)
+    lines.append(f"cload {output} 0 {loads[0]}p")
+    in_mark = corner.vdd * INPUT_PCT / 100.0
+    out_mark = corner.vdd * OUTPUT_PCT / 100.0
+    slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
+    tstop = EDGE_NS + ramp + library.CELLS[cell].window_ns
+    step = library.CELLS[cell].step_ns
+    lines += [".control", "set noaskquit"]
+    names = []
+    for index, load in enumerate(loads):
+        lines += [
+            f"alter cload {load}p",
+            f"tran {step:g}n {tstop:g}n 0 {step:g}n",
+            f"meas tran m_before{index} find v({output}) at={EDGE_NS:g}n",
+            f"meas tran m_delay{index} trig v({timed}) val={in_mark:g} {edge_name}=1 td={EDGE_NS:g}n "
+            f"targ v({output}) val={out_mark:g} {out_edge}=1 td={EDGE_NS:g}n",
+            f"meas tran m_low{index} when v({output})={slew_low:g} {out_edge}=1 td={EDGE_NS:g}n",
+            f"meas tran m_high{index} when v({output})={slew_high:g} {out_edge}=1 td={EDGE_NS:g}n",
+            f"let before{index} = m_before{index}",
+            f"let delay{index} = m_delay{index}",
+            f"let low{index} = m_low{index}",
+            f"let high{index} = m_high{index}",
+            f"print before{index} delay{index} low{index} high{index}",
+        ]
+        names += [f"before{index}", f"delay{index}", f"low{index}", f"high{index}"]
+    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = characterise.run(folder, lines, names, point)
+    delays, transitions = [], []
+    for index, load in enumerate(loads):
+        where = Point(cell, corner.name, point.arc, point.edge, slew, load)
+        if abs(values[f"before{index}"] - before * corner.vdd) > 0.1 * corner.vdd:
+            raise CharacteriseError("%s: %s is at %.3g V before the edge, not at its starting rail"
+                                    % (where, output, values[f"before{index}"]))
+        delay = values[f"delay{index}"] * 1e9
+        transition = abs(values[f"high{index}"] - values[f"low{index}"]) * 1e9
+        if delay <= 0 or transition <= 0:
+            raise CharacteriseError("%s: delay %.4g ns and transition %.4g ns are not both positive"
+                                    % (where, delay, transition))
+        delays.append(delay)
+        transitions.append(transition)
+    return {"delay": delays, "transition": transitions, "output_rises": bool(after)}
+
+
+def timing_cases(cell):
+    """(timed pin, edge rises, side, stored before, output, Liberty timing type, sense) of every arc edge:
+    the clock's rising edge taking each value, and the clear from each side state with the other value stored."""
+    info = flop(cell)
+    clock, data = info.clocked_on, info.next_state
+    clear, clear_level = clear_pin(cell)
+    cases = []
+    for output, direct in outputs(cell):
+        for stored_after in (1, 0):
+            side = {data: stored_after, clear: 1 - clear_level}
+            cases.append((clock, True, side, 1 - stored_after, output, "rising_edge", "non_unate"))
+        for side in logic.assignments([clock, data]):
+            side = dict(side)
+            kind, sense = ("clear", "positive_unate") if direct else ("preset", "negative_unate")
+            if clear_level:
+                sense = "negative_unate" if direct else "positive_unate"
+            cases.append((clear, bool(clear_level), side, 1, output, kind, sense))
+    return cases
+
+
+def capacitance_cases(cell):
+    """(pin, edge rises, side) of every charge run: each input from the cleared state, under each level of the
+    other pins that leaves Q where it is."""
+    info = flop(cell)
+    clock, data = info.clocked_on, info.next_state
+    clear, clear_level = clear_pin(cell)
+    cases = []
+    for rising in (True, False):
+        for level in (0, 1):
+            cases.append((data, rising, {clock: level, clear: 1 - clear_level}))
+        cases.append((clock, rising, {data: 0, clear: 1 - clear_level}))
+        cases.append((clear, rising, {clock: 0, data: 0}))
+    return cases
+
+
+def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder):
+    """Charge into the pin over its swing at the middle slew and load, with Q low throughout."""
+    slew, load = SLEWS_NS[MIDDLE[0]], LOADS_PF[MIDDLE[1]]
+    edge_name = "rise" if rising else "fall"
+    point = Point(cell, corner.name, f"{pin} capacitance", f"{edge_name}, {logic.state_name(side)}", slew, load)
+    steps = scenario(cell, pin, rising, side, 0)
+    lines, ramp = deck_start(f"{cell} {pin} charge, {edge_name}, at {corner.name}", cell, corner, netlist, ports,
+                             steps, slew)
+    for output, _ in outputs(cell):
+        lines.append(f"cload_{output} {output} 0 {load}p")
+    stop = EDGE_NS + ramp + characterise.SETTLE_NS
+    step = library.CELLS[cell].step_ns
+    lines += [
+        ".control", "set noaskquit",
+        f"tran {step:g}n {stop + 0.1:g}n 0 {step:g}n",
+        f"meas tran m_charge integ i(v{pin}) from={EDGE_NS:g}n to={stop:g}n",
+        f"meas tran m_q find v({STATE_PIN}) at={stop:g}n",
+        "let charge = m_charge",
+        "let q_end = m_q",
+        "print charge q_end",
+        f"echo \"{END_MARK}\"", ".endc", ".end",
+    ]
+    values = characterise.run(folder, lines, ["charge", "q_end"], point)
+    if values["q_end"] > 0.1 * corner.vdd:
+        raise CharacteriseError("%s: Q ends at %.3g V, so the edge moved an output" % (point, values["q_end"]))
+    charge = values["charge"]
+    farads = -charge / corner.vdd if rising else charge / corner.vdd
+    if farads <= 0:
+        raise CharacteriseError("%s: charge over swing is %.4g fF, not positive" % (point, farads * 1e15))
+    return farads * 1e12
+
+
+def leakage_deck(cell, corner, netlist, ports, assignment, stored, prefix="", instance="xdut"):
+    """Sources, the cell and the nodeset of one state; ports get the prefix so that states can share a deck."""
+    volts = characterise.port_volts(cell, ports, corner, assignment)
+    lines = [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
+    lines.append(f"{instance} " + " ".join(prefix + port for port in ports) + f" {cell}")
+    for node, level in storage_levels(cell, assignment, stored, corner.vdd).items():
+        lines.append(f".nodeset v({instance}.{node})={level:g}")
+    return lines, volts
+
+
+def leakage_job(cell, corner, netlist, ports, assignment, stored, folder):
+    """Power from every source at the DC point of one input state and stored value, in pW; the DC point must
+    hold the stored value."""
+    name = state_name(assignment, stored)
+    point = Point(cell, corner.name, "leakage", name)
+    lines = characterise.header(f"{cell} leakage, {name}, at {corner.name}", corner, netlist)
+    deck, volts = leakage_deck(cell, corner, netlist, ports, assignment, stored)
+    lines += deck
+    names = [f"i_{port.lower()}" for port in volts]
+    lines += [".control", "set noaskquit", "op"]
+    lines += [f"let i_{port.lower()} = i(v{port})" for port in volts]
+    lines += [f"let q_dc = v({STATE_PIN})"]
+    lines += ["print " + " ".join(names + ["q_dc"]), f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = characterise.run(folder, lines, names + ["q_dc"], point)
+    if abs(values["q_dc"] - stored * corner.vdd) > 0.1 * corner.vdd:
+        raise CharacteriseError("%s: the DC point holds Q at %.3g V, not the stored %d" % (point, values["q_dc"], stored))
+    watts = -sum(volts[port] * values[f"i_{port.lower()}"] for port in volts)
+    return watts * 1e12
+
+
+def tasks(cell, corner, netlist, ports, work):
+    """(kind, key, function, arguments) of every run of the cell at one corner, in a fixed order."""
+    found = []
+    for number, case in enumerate(timing_cases(cell)):
+        timed, rising, side, stored_before, output, _, _ = case
+        for slew_index, slew in enumerate(SLEWS_NS):
+            folder = os.path.join(work, cell, f"arc{number}_{slew_index}")
+            found.append(("timing", (number, slew_index), timing_job,
+                          (cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, LOADS_PF,
+                           folder)))
+    for number, (pin, rising, side) in enumerate(capacitance_cases(cell)):
+        found.append(("capacitance", (pin, rising), capacitance_job,
+                      (cell, corner, netlist, ports, pin, rising, side, os.path.join(work, cell, f"cap{number}"))))
+    for number, (assignment, stored) in enumerate(states(cell)):
+        found.append(("leakage", state_name(assignment, stored), leakage_job,
+                      (cell, corner, netlist, ports, assignment, stored, os.path.join(work, cell, f"leak{number}"))))
+    return found
+
+
+def collect(cell, outcomes, result):
+    """Fills the CellResult from the outcomes of tasks(): the slowest side state at each table point."""
+    cases = timing_cases(cell)
+    candidates, capacitance = {}, {}
+    for kind, key, outcome in outcomes:
+        if kind == "timing":
+            number, slew_index = key
+            timed, _, side, _, output, timing_type, sense = cases[number]
+            edge = "rise" if outcome["output_rises"] else "fall"
+            arc = candidates.setdefault((timed, output, timing_type, sense), {}).setdefault(edge, {})
+            for load_index, delay in enumerate(outcome["delay"]):
+                arc.setdefault((slew_index, load_index), []).append(
+                    (side, delay, outcome["transition"][load_index]))
+        elif kind == "capacitance":
+            capacitance.setdefault(key[0], {}).setdefault(key[1], []).append(outcome)
+        else:
+            result.leakage[key] = outcome
+    rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
+    for (timed, output, timing_type, sense), edges in candidates.items():
+        arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})
+        for edge, points in edges.items():
+            missing = [(row, column) for row in rows for column in columns if (row, column) not in points]
+            if missing:
+                raise CharacteriseError("%s %s->%s %s: no run at %d table points" % (cell, timed, output, edge, len(missing)))
+            chosen = {index: characterise.slowest(found) for index, found in points.items()}
+            arc["cell_" + edge] = [[chosen[(row, column)][1] for column in columns] for row in rows]
+            arc[edge + "_transition"] = [[chosen[(row, column)][2] for column in columns] for row in rows]
+    for pin, by_edge in capacitance.items():
+        result.capacitance[pin] = {
+            "rise": characterise.greatest(by_edge[True]),
+            "fall": characterise.greatest(by_edge[False]),
+            "both": characterise.greatest(by_edge[True] + by_edge[False]),
+        }
+    return result
+
+
+def characterise_flop(cell, corner, netlist, work, jobs, lef, constraint_tables):
+    """The CellResult of a flip-flop: arcs, capacitance and leakage from its own runs, and the constraint
+    tables that constraint_tables(cell, corner, netlist, work, jobs) gives."""
+    from concurrent.futures import ThreadPoolExecutor
+    outputs(cell)
+    result = characterise.CellResult(cell, characterise.area(cell, lef.format(cell=cell)))
+    ports = characterise.read_netlist(cell, netlist)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(kind, key, pool.submit(function, *arguments))
+                   for kind, key, function, arguments in tasks(cell, corner, netlist, ports, work)]
+        outcomes = [(kind, key, future.result()) for kind, key, future in futures]
+    collect(cell, outcomes, result)
+    result.constraints = constraint_tables(cell, corner, netlist, os.path.join(work, cell, "constraints"), jobs)
+    return result
+
+
+# Liberty
+
+CONSTRAINT_TEMPLATE = "constraint_template_3x3"
+PULSE_TEMPLATE = "pulse_template_3"
+
+# timing type -> (constrained pin role, related pin role, its tables)
+CONSTRAINTS = {
+    "setup_rising": ("data", "clock", ("rise", "fall")),
+    "hold_rising": ("data", "clock", ("rise", "fall")),
+    "recovery_rising": ("clear", "clock", ("rise",)),
+    "removal_rising": ("clear", "clock", ("rise",)),
+}
+# pulsed pin role -> its tables: a clock's high and low pulses, the clear's asserted pulse
+PULSES = {"clock": ("rise", "fall"), "clear": ("fall",)}
+
+
+def roles(cell):
+    info = flop(cell)
+    clear, clear_level = clear_pin(cell)
+    if clear_level:
+        raise CharacteriseError("%s: an active-high clear has no constraint definition here" % cell)
+    return {"clock": info.clocked_on, "data": info.next_state, "clear": clear}
+
+
+def template_lines(slews):
+    index = ", ".join(characterise.number(value) for value in slews)
+    return [
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1 ("{index}");',
+        f'    index_2 ("{index}");',
+        "  }",
+        f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+        "    variable_1 : related_pin_transition;",
+        f'    index_1 ("{index}");',
+        "  }",
+    ]
+
+
+def constraint_table(name, template, slews, values):
+    index = ", ".join(characterise.number(value) for value in slews)
+    lines = [f"        {name} ({template}) {{", f'          index_1 ("{index}");']
+    if values and isinstance(values[0], list):
+        lines.append(f'          index_2 ("{index}");')
+        rows = values
+    else:
+        rows = [values]
+    body = ", \\\n".join('            "%s"' % ", ".join(characterise.number(value) for value in row) for row in rows)
+    lines += ["          values ( \\", body + " \\", "          );", "        }"]
+    return lines
+
+
+def check_constraints(cell, constraints, slews):
+    """Every table that the Liberty needs, of the right shape and all numbers; nothing is written as zero."""
+    problems = []
+    size = len(slews)
+    for timing_type, (_, _, edges) in CONSTRAINTS.items():
+        for edge in edges:
+            table = constraints.get(timing_type, {}).get(edge)
+            if table is None:
+                problems.append("no %s %s table" % (timing_type, edge))
+            elif len(table) != size or any(len(row) != size for row in table):
+                problems.append("the %s %s table is not %d by %d" % (timing_type, edge, size, size))
+    pin_roles = roles(cell)
+    for role, edges in PULSES.items():
+        for edge in edges:
+            table = constraints.get("min_pulse_width", {}).get(pin_roles[role], {}).get(edge)
+            if table is None:
+                problems.append("no min_pulse_width %s table of %s" % (edge, pin_roles[role]))
+            elif len(table) != size:
+                problems.append("the min_pulse_width %s table of %s has not %d values" % (edge, pin_roles[role], size))
+    if problems:
+        raise CharacteriseError("%s: %s" % (cell, "; ".join(problems)))
+
+
+def input_timing_lines(cell, pin, constraints, slews):
+    """The constraint groups that the Liberty puts under an input pin."""
+    pin_roles = roles(cell)
+    lines = []
+    for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
+        if pin_roles[constrained] != pin:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{pin_roles[related]}";',
+                  f"        timing_type : {timing_type};"]
+        for edge in edges:
+            lines += constraint_table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews, constraints[timing_type][edge])
+        lines.append("      }")
+    for role, edges in PULSES.items():
+        if pin_roles[role] != pin:
+            continue
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        for edge in edges:
+            lines += constraint_table(f"{edge}_constraint", PULSE_TEMPLATE, slews,
+                                      constraints["min_pulse_width"][pin][edge])
+        lines.append("      }")
+    return lines
+
+
+def ff_lines(cell):
+    info = flop(cell)
+    return ["    ff (IQ, IQN) {", f'      clocked_on : "{info.clocked_on}";', f'      next_state : "{info.next_state}";',
+            f'      clear : "{info.clear}";', "    }"]
+
+
+def expected_groups(cell):
+    """(related pin, pin, timing type) -> the tables that the group must hold, for every group of a flip-flop."""
+    pin_roles = roles(cell)
+    found = {}
+    for timed, _, _, _, output, timing_type, _ in timing_cases(cell):
+        edges = found.setdefault((timed, output, timing_type), set())
+    for timed, rising, side, stored_before, output, timing_type, _ in timing_cases(cell):
+        after = side[flop(cell).next_state] if timed == flop(cell).clocked_on else 0
+        edge = "rise" if expected_output(cell, output, after) else "fall"
+        found[(timed, output, timing_type)] |= {"cell_" + edge, edge + "_transition"}
+    for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
+        found[(pin_roles[related], pin_roles[constrained], timing_type)] = {edge + "_constraint" for edge in edges}
+    for role, edges in PULSES.items():
+        found[(pin_roles[role], pin_roles[role], "min_pulse_width")] = {edge + "_constraint" for edge in edges}
+    return found
+
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+
+
+def arc_problems(cell, cell_group):
+    """Timing groups of the flip-flop that the parsed cell lacks, gives twice or adds, tables that a group lacks
+    or adds, and a missing ff group."""
+    expected = expected_groups(cell)
+    found = {}
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = timing.get("related_pin")
+            kind = timing.get("timing_type")
+            if related is None or kind is None:
+                return ["a timing group of pin %s has no related_pin or timing_type" % pin.args[0]]
+            key = (str(related).strip('"'), str(pin.args[0]), str(kind))
+            found.setdefault(key, []).append(timing)
+    problems = ["no %s group %s->%s" % (kind, related, pin) for related, pin, kind in expected
+                if (related, pin, kind) not in found]
+    problems += ["a %s group %s->%s that the flip-flop does not give" % (kind, related, pin)
+                 for related, pin, kind in found if (related, pin, kind) not in expected]
+    for key, tables in expected.items():
+        groups = found.get(key, [])
+        if len(groups) > 1:
+            problems.append("%d %s groups for %s->%s" % (len(groups), key[2], key[0], key[1]))
+        elif groups:
+            present = {name for name in TABLE_NAMES if groups[0].get_groups(name)}
+            for name in sorted(tables - present):
+                problems.append("%s->%s %s has no %s table" % (key[0], key[1], key[2], name))
+            for name in sorted(present - tables):
+                problems.append("%s->%s %s has a %s table that it should not" % (key[0], key[1], key[2], name))
+    if len(cell_group.get_groups("ff")) != 1:
+        problems.append("%d ff groups, not one" % len(cell_group.get_groups("ff")))
+    return problems
