@@ -18,7 +18,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py \
 	flipcapture/sequential.py flipcapture/constraints.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -73,6 +73,14 @@ leakage-check:
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/leakage/typ
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/leakage/slow
 
+# dfrbp_1 at its written constraints and 10 ps short of them, at a point that signoff does not simulate, in
+# decks of their own; and its setup found again by a 5 ps sweep
+constraint-check:
+	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/constraint_check/typ
+	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/constraint_check/slow
+	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/constraint_check/typ_sweep --sweep
+	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/constraint_check/slow_sweep --sweep
+
 # The committed tables against ngspice at every midpoint between their grid points
 between:
 	$(PYTHON) -m flipcapture.between --work build/between -o build/between/between.csv
@@ -109,6 +117,7 @@ pytest: views
 test: pytest
 	@$(call timed,$(MAKE) --no-print-directory leakage-check,leakage recompute)
 	@$(call timed,$(MAKE) --no-print-directory between,between points)
+	@$(call timed,$(MAKE) --no-print-directory constraint-check,constraint check)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff run)
 	@$(call timed,$(MAKE) --no-print-directory datasheet-check,datasheet check)
 

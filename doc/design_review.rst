@@ -116,7 +116,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - A fixed 64 ps bracket centred on the neighbour's setup fails at every trial where the setup moves 206 ps between grid points, and returns the bracket's end, 174 ps optimistic.
      - serious
      - Both ends of a starting bracket are simulated first and the bracket is doubled until the outcome changes. A point that 2 ns either way does not bracket fails with its cell, arc, corner and point.
-     - ``tests/test_constraints.py``: a point 300 ps from its neighbour, a threshold just inside and just past the bracket, and a point with no crossing, which fails with its name. The constraint check at one point of each table other than signoff's comes with dfrbp_1's Liberty. Open until that check runs in CI.
+     - ``tests/test_constraints.py``: a point 300 ps from its neighbour, a threshold just inside and just past the bracket, and a point with no crossing, which fails with its name. ``make constraint-check`` in CI runs dfrbp_1 at its written constraint and 10 ps short of it at the slowest slews (1 ns on both pins), which signoff does not simulate, in decks of its own, at typ and slow, and finds the setup again by a 5 ps sweep. At 420cda1 every table held, and the sweep agreed with the Liberty within 3.9 ps at typ and 2.4 ps at slow. Closed.
    * - R22
      - With four Liberty corners a bisection from a wide bracket needs about 11 runs a point, and CI on 2 cores reaches about 124 min against 110.
      - serious
