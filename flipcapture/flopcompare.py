@@ -333,6 +333,32 @@ def document(figures, liberties, run, netlists, corners):
     corner_rows = [[corner.name, "mos_%s" % corner.process, "%.2f V" % corner.vdd, "%g C" % corner.temp,
                     os.path.basename(liberties[corner.name].path)] for corner in corners]
     lines += kitcompare.list_table(["Corner", "Models", "VDD", "Temperature", "Kit Liberty"], corner_rows)
+    lines += [
+        "Reading the figures",
+        "-------------------",
+        "",
+        "Most of the differences follow from the two circuits. The kit's D passes through a NAND with RESET_B "
+        "before the master's gate, so its D pin loads one gate pair, its setup includes that gate's delay and its "
+        "hold is negative. Our D drives the master's transmission gate directly. While CLK is low it sees the "
+        "master's storage node through the open gate, which makes its capacitance larger, its setup shorter and "
+        "its hold positive. A positive hold must be covered by the clock-to-Q of the flop that drives D. In the "
+        "Liberty tables a chain of these cells covers it where the clock and data slews are alike, but not a slow "
+        "D edge against a fast clock, nor a clock skew larger than the difference.",
+        "",
+        "Our reset acts only on the two feedback gates, so a release shortly after the clock edge still lets the "
+        "edge take D. Recovery is therefore negative and removal positive, the other way round from the kit's, "
+        "whose reset also holds its D gate.",
+        "",
+        "Q_N is one inverter further from the slave's storage node than Q, because it is driven from the slave's "
+        "own inverter, so its delay is longer than Q's. A trial on the schematic with that inverter at the output "
+        "sizes (0.74 / 1.12 um) made Q slower and left Q_N's rise as it was, so it was not kept.",
+        "",
+        "The kit's minimum pulse widths grow as 1.65 times the pin's slew above its first index point, which reads "
+        "as the time for a pulse of that slew to reach its full swing rather than a measured least width. How the "
+        "kit made them is not known here. Our bench on the kit's netlist finds the narrowest pulse after which the "
+        "cell still stores or clears by the 10 % definition, so those two columns are not the same figure.",
+        "",
+    ]
     for corner in corners:
         rows = sorted([figure for figure in figures if figure.corner == corner.name], key=order)
         if not rows:
