@@ -162,3 +162,36 @@ Verilog
 -------
 
 ``make verilog`` writes ``cells/CELL/CELL.v`` from the typ Liberty through ``flipcapture.verilog``. Each model holds the function as a continuous assignment and, for a cell with arcs, a specify block whose rise and fall delays are the middle table point of each arc (0.1 ns slew, 10 fF). The power pins and VREF are ports only under ``USE_POWER_PINS``. The tie cell's model assigns constants (``assign HI = 1'b1;``), and a filler's model has its power pins only. The writer fails when the Liberty lacks an arc of the cell's function or holds an arc that the function does not give.
+
+A flip-flop's model is an always block on the clock's rising edge and the clear's falling edge, written from the ff group, with ``Q`` and ``Q_N`` assigned from the stored value. Its specify block holds the clock and reset paths at the middle table point, and ``$setuphold``, ``$recrem`` and ``$width`` checks with the middle of each 3 x 3 constraint table (0.2 ns on both pins) and of each pulse-width row. Hold, recovery and removal keep their sign.
+
+Flip-flops
+----------
+
+dfrbp_1 is characterised by ``flipcapture/sequential.py`` and ``flipcapture/constraints.py`` from the same extracted netlist. Its Liberty cell holds an ``ff (IQ, IQN)`` group with ``clocked_on : "CLK"``, ``next_state : "D"`` and ``clear : "!RESET_B"``, and Q and Q_N have the functions IQ and IQN.
+
+Every run starts from a defined state. RESET_B is low from t = 0 and released at 0.1 ns. Where the arc needs a stored 1, a clock pulse from 0.6 to 1.1 ns takes D = 1. The side levels follow, the clock at 1.3 ns and D at 1.5 ns, so that a change of D never races a clock edge, and the timed edge starts at 2.3 ns. The preparing edges take 20 ps. These steps are each 0.2 ns or more apart because the kit's flip-flop at slow needs more than 0.15 ns of recovery before its first clock pulse, and our bench runs that netlist too (doc/flip_flops.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Timing type
+     - Edges and side states
+   * - CLK to Q and Q_N
+     - rising_edge, non_unate
+     - CLK rising with D = 1 after a reset, and with D = 0 after a stored 1
+   * - RESET_B to Q
+     - clear, positive_unate
+     - RESET_B falling with a stored 1, at each level of CLK and D; the slowest is written
+   * - RESET_B to Q_N
+     - preset, negative_unate
+     - as RESET_B to Q
+
+Delay and slew tables use the grid of the other cells (7 slews by 5 loads). Pin capacitance is taken with Q low throughout, at each level of the pins that leave it there, and the greatest is written. Leakage is written for every input combination and both stored values, except that only Q = 0 exists while RESET_B is low, which gives twelve states named with Q (``D&!CLK&RESET_B&Q``). The stored value is set by a ``.nodeset`` on the storage nodes M, MB, S and SB, as the cell's entry in ``flipcapture/library.py`` gives them from the inputs and Q, and the run fails unless Q holds that value at the DC point. The leakage recompute takes its states from the same entry, not from the Liberty.
+
+Setup, hold, recovery, removal and the three minimum pulse widths follow the definitions at the head of ``flipcapture/constraints.py``, which are the architecture's 10 % definitions. Their tables are 3 x 3 (``constraint_template_3x3``), index_1 the clock's slew and index_2 the constrained pin's, both 0.03, 0.2 and 1.0 ns, with 10 fF on Q and Q_N. The pulse widths are one row by the pulsed pin's slew. Each table is a chain of searches in a fixed order, row by row and every other row backwards, so that each point starts from its neighbour's value. A search simulates both ends of a 62.5 ps bracket about that start, doubles the side that has not changed up to 2 ns either way, and fails with the cell, arc, corner and point named where that brings no change. Once the bracket holds a change, Illinois regula falsi on the logarithm of the delay's excess over its reference narrows it to 1 ps, with at most 24 runs, and bisects while one end gives no change of Q at all. The value written is the passing end. Hold, recovery and removal are written with their sign.
+
+The constraint runs are limited to a 2 ps step. At the middle grid point at typ on the schematic, a 10 ps step moved hold by 2.0 to 2.5 ps against a 1 ps step, a 5 ps step by about 0.6 ps and a 2 ps step by less than 0.1 ps. Setup moved by less than 0.2 ps at all three, as design review R22 had found on the kit's flip-flop.
+
+signoff's arcs check runs each constraint at one of the first two slews of each pin, and each pulse width at the first slew, and holds the cell to working at the written value and being disturbed 30 % short of it. ``make constraint-check`` (``flipcapture/constraint_check.py``) runs the cell at the slowest slews, 1 ns on both pins, which signoff does not simulate. It writes its own decks and does not use the search code, runs each table's written value and 10 ps less, and fails where the first is disturbed or the second is not. It also finds the setup of D rising at that point again by a plain sweep in 5 ps steps, which must agree with the Liberty within 5 ps. On the Liberty of 420cda1 every table held at both corners, with the setup sweep 3.9 ps above the written value at typ and 2.4 ps at slow. The written value is the least passing time within 1 ps, so several tables passed at it with less than 0.2 ps of delay to spare.
