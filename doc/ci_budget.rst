@@ -99,10 +99,63 @@ The logic cells added six cells, 7 x 5 tables in place of 5 x 5 and a 2 ps time 
 
 Inside signoff the spec check took 73 s on 8 cores and 328 s on 2, arcs 10 and 67 s, logic 9 and 67 s, abutment 9 and 34 s, drc 5 and 20 s and faults 9 and 16 s. Every step is within its share. Characterisation on 2 cores doubled (64 to 131 s), mostly from the seven slews and the logic cells' finer step, and the between-points check grew in the same way (43 to 89 s).
 
+With dfrbp_1
+------------
+
+dfrbp_1 added a sequential cell with seven arcs' worth of delay tables, twelve leakage states and nine constraint tables at each corner. The 8-core run is of commit c836dd3 and the 2-core run of 5a3e7ea, which adds only a document, both on clean clones with an empty HOME and nothing else running. The 2-core run was pinned with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+     - Share on 8 cores
+   * - Python packages into the venv
+     - 21 s
+     - 27 s
+     -
+   * - Layout, LEF and extraction
+     - 5 s
+     - 15 s
+     - 3 min
+   * - Liberty characterisation, both corners
+     - 331 s
+     - 1369 s
+     - 16 min
+   * - pytest (585 tests)
+     - 56 s
+     - 72 s
+     - 2 min
+   * - Leakage recompute
+     - 5 s
+     - 4 s
+     -
+   * - Tables between their points
+     - 110 s
+     - 430 s
+     -
+   * - Constraint check
+     - 40 s
+     - 78 s
+     -
+   * - signoff run, faults included
+     - 103 s
+     - 401 s
+     - 25 min
+   * - Whole run
+     - 11 min 11 s
+     - 39 min 56 s
+     - 60 min
+
+Inside signoff the spec check took 88 s on 8 cores and 382 s on 2, arcs 21 and 87 s, logic 18 and 77 s, abutment 19 and 54 s, drc 7 and 19 s and faults 14 and 18 s. Every measured step is within its share. The characterisation share is the architecture's 16 minutes for four corners, of which two are run today.
+
+dfrbp_1's constraint tables were also timed alone on the extracted netlist of 420cda1, through ``flipcapture.constraints.constraint_tables`` with one job a core. They took 641 runs at typ and 667 at slow, 119 s and 133 s on 8 cores and 316 s and 338 s on 2. That is about 1.0 core-second a run on 2 cores and 1.5 on 8, where the cores share their caches. A table point took 8.3 to 8.7 runs on average, a pulse width about 21 for its two variants, and R22 had assumed 4 to 5 runs at 0.45 s. The rest of dfrbp_1's characterisation, the delay and slew tables, capacitance and leakage, costs about as much again, because every run first resets the cell and, for half the arcs, stores a 1 before the timed edge. Against the run with the logic cells, dfrbp_1 added 299 s to characterisation on 8 cores and 1238 s on 2, and 341 s on 2 cores to the tables between their points.
+
 Projection to the whole library
 -------------------------------
 
-The figures below are estimates for 13 cells and capture8, not measurements. They scale today's runs by the work that each step will have. The flip-flops' run time was measured on the kit's sg13g2_dfrbp_1 netlist with ``benches/study/flop_run_cost.sp`` (run on one core through ``flipcapture.ngspice``, in the commit that added the deck): one 5 ns transient with a data edge 200 ps before the clock took 1.61 s of analysis with ngspice's default step limit, which is the 1 ps print step, as in design review R1. With the step limited to 10 ps, as the characteriser runs, it took 0.19 s, and loading the models adds about 0.25 s to each run. Both runs gave the same clock to Q delay within 0.1 ps (195.2 ps). That one edge says nothing yet about how finely a 10 ps step resolves a setup time, which the flip-flop issue must check before it relies on it.
+The figures below are estimates for the architecture's 13 cells at four Liberty corners (typ, slow, cold and fast) and capture8, not measurements. They scale the 2-core run above by the work that each step will have, and the 8-core column divides by the speed-up that each step showed between the two runs (4.1 for characterisation, 3.9 for the tables between their points). Per corner, dfrbp_1 costs about 650 core-seconds of constraint runs (C) and 590 of the rest (A). sdfrbp_1 has 20 constraint chains against dfrbp_1's 12 (setup and hold of D, SI and SE) and about twice the side states, so we count it as 1.67 C and 2 A. dfsbp_1 counts as C and A, and edfrbp_1, with the setup and hold of DE, as 1.33 C and 1.5 A. The four flip-flops therefore cost 5 C + 5.5 A a corner. The other cells cost 131 core-seconds a corner today, and rx_dd_sl_1 adds about the 64 of rx_dmc_sl_1. The energy tables of the scan flip-flop issue are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -113,31 +166,35 @@ The figures below are estimates for 13 cells and capture8, not measurements. The
      - 2 cores
    * - Layout, LEF and extraction
      - 13 cells at today's cost a cell
+     - 0.2 min
      - 0.5 min
-     - 1 min
-   * - Delay, capacitance and leakage
-     - about 270 decks a corner (rx_dd_sl_1 as rx_dmc_sl_1, 14 for each inverter and the buffer, about 40 for each flip-flop), flip-flop decks 1.6 times as slow, about 1500 core-seconds
-     - 3 min
+   * - Liberty characterisation, four corners
+     - 4 x (5 x 650 + 5.5 x 590 + 195) core-seconds, about 26,700
+     - 54 min
+     - 223 min
+   * - Tables between their points
+     - dfrbp_1's 170 s a corner on 2 cores times 5.5, and the other cells' 60 s, at four corners
+     - 17 min
+     - 66 min
+   * - Constraint check
+     - 39 s a flip-flop and corner on 2 cores, times 5 flip-flop equivalents and four corners
+     - 7 min
      - 13 min
-   * - Constraint tables, 10 ps step
-     - 36 tables of 3 x 3 at two corners, about 6 runs a point after bracketing from the neighbour, 0.45 s a run with loading, about 1750 core-seconds
-     - 4 min
-     - 15 min
    * - capture8 through OpenROAD
      - the architecture's share
      - 5 min
-     - 8 min
-   * - pytest, leakage recompute, tables between their points
-     - three times today
-     - 2.5 min
-     - 6 min
-   * - signoff run, faults included
-     - the receiver benches doubled for rx_dd_sl_1, the per-cell checks for 13 cells, DRC and LVS of capture8
      - 10 min
-     - 25 min
+   * - pytest and leakage recompute
+     - today's, somewhat grown
+     - 1.5 min
+     - 2 min
+   * - signoff run, faults included
+     - the receiver benches doubled for rx_dd_sl_1, arcs and logic for four flip-flops at four corners, abutment of 13 cells, DRC and LVS of capture8
+     - 5 min
+     - 28 min
    * - Whole run
      -
-     - about 25 min
-     - about 68 min
+     - about 90 min
+     - about 343 min
 
-With the 10 ps step the projection holds both bounds, and characterisation (about 7 min) stays within its 12-minute share. If the constraint runs need the 1 ps step, they cost about 6600 core-seconds (14 min on 8 cores, 55 min on 2), characterisation grows to about 17 min on 8 cores, over its share, and the whole run to about 35 and 108 min, at the 110-minute bound on 2 cores. The flip-flop issue must therefore time one constraint table, and check its step limit against a finer one, before it writes the others. This projection is listed in ``signoff/pending`` under ``review:R1`` until the flip-flops have been characterised and timed.
+The projection misses both bounds, 60 minutes on 8 cores and 110 on 2, and characterisation alone is more than three times its 16-minute share. Regula falsi does what R22 asked of it, but each constraint run costs about twice the 0.45 s that R22 assumed, a point takes about twice its runs, and the flip-flops' delay tables cost as much as their constraints. The step limit is not the way out: a 10 ps step moved hold by 2.5 ps, and the 5 ps step, which moved it by 0.6 ps, was checked at one point only and would save about half of C. The larger savings are in the runs themselves (a shorter reset and preparation before each timed edge, a shorter window after it, and better starting brackets) and in running the corners side by side. Until a run shows the projection within its bounds, ``review:R1``, ``review:R22`` and ``budget:projection`` stay in ``signoff/pending``.

@@ -408,9 +408,12 @@ def folder_name(text):
 
 
 def constraint_tables(cell, corner, netlist, work, jobs):
+    import time
     from flipcapture import constraints
+    start = time.monotonic()
     tables, runs = constraints.constraint_tables(cell, corner, netlist, work, jobs)
-    print("%s at %s: %d constraint runs" % (cell, corner.name, sum(constraints.counts(runs))))
+    print("%s at %s: %d constraint runs in %.0f s" % (cell, corner.name, sum(constraints.counts(runs)),
+                                                     time.monotonic() - start))
     return tables
 
 

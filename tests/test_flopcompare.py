@@ -93,3 +93,14 @@ def test_our_bench_on_the_kit_netlist_against_its_liberty(output, tmp_path):
             kit = point.figures["cell_rise" if rises else "cell_fall"]
             assert found["output_rises"] == bool(rises)
             assert found["delay"][0] == pytest.approx(kit, rel=0.15)
+
+
+def test_the_greater_capacitance_wins_in_both_orders():
+    def charge(value):
+        return value
+    for first, second in ((0.002, 0.003), (0.003, 0.002)):
+        tasks = [("D capacitance, rise", "greatest", charge, (first,)),
+                 ("D capacitance, rise", "greatest", charge, (second,)),
+                 ("setup, D rise", "value", charge, (0.05,))]
+        found = flopcompare.bench_figures(tasks, 1)
+        assert found == {"D capacitance, rise": pytest.approx(3.0), "setup, D rise": 0.05}
