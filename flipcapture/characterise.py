@@ -290,21 +290,14 @@ def edge_deck(title, cell, corner, netlist, ports, pin, side, rising, slew):
     return lines, edge, ramp
 
 
-def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, loads, folder):
-    """Delay and output transition of one input edge at one slew, for each load."""
-    edge_name = "rise" if rising else "fall"
-    out_rises = logic.evaluate(library.CELLS[cell].function[output], dict(side, **{pin: int(rising)}))
-    point = Point(cell, corner.name, f"{pin}->{output}", f"{pin} {edge_name}", slew)
-    lines, edge, ramp = edge_deck(f"{cell} {pin} {edge_name} to {output} at {corner.name}, slew {slew} ns",
-                                  cell, corner, netlist, ports, pin, side, rising, slew)
-    low, high = levels(cell, pin, corner.vdd)
-    lines.append(f"cload {output} 0 {loads[0]}p")
-    in_mark = low + (high - low) * INPUT_PCT / 100.0
+def load_runs(cell, corner, lines, pin, in_mark, edge_name, output, out_rises, start_rail, edge, tstop, loads,
+              folder, point):
+    """Delays and output transitions after the edge of pin at time edge, one transient a load, on a deck that
+    holds everything but the load."""
+    lines = lines + [f"cload {output} 0 {loads[0]}p"]
     out_mark = corner.vdd * OUTPUT_PCT / 100.0
     slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
     out_edge = "rise" if out_rises else "fall"
-    start_rail = 0.0 if out_rises else corner.vdd
-    tstop = edge + ramp + library.CELLS[cell].window_ns
     step = library.CELLS[cell].step_ns
     lines += [".control", "set noaskquit"]
     names = []
@@ -329,7 +322,7 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
     values = run(folder, lines, names, point)
     delays, transitions = [], []
     for index, load in enumerate(loads):
-        where = Point(cell, corner.name, point.arc, point.edge, slew, load)
+        where = Point(cell, corner.name, point.arc, point.edge, point.slew_ns, load)
         if abs(values[f"before{index}"] - start_rail) > 0.1 * corner.vdd:
             raise CharacteriseError("%s: %s is at %.3g V before the edge, not at its starting rail"
                                     % (where, output, values[f"before{index}"]))
@@ -340,6 +333,22 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
                                     % (where, delay, transition))
         delays.append(delay)
         transitions.append(transition)
+    return delays, transitions
+
+
+def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, loads, folder):
+    """Delay and output transition of one input edge at one slew, for each load."""
+    edge_name = "rise" if rising else "fall"
+    out_rises = logic.evaluate(library.CELLS[cell].function[output], dict(side, **{pin: int(rising)}))
+    point = Point(cell, corner.name, f"{pin}->{output}", f"{pin} {edge_name}", slew)
+    lines, edge, ramp = edge_deck(f"{cell} {pin} {edge_name} to {output} at {corner.name}, slew {slew} ns",
+                                  cell, corner, netlist, ports, pin, side, rising, slew)
+    low, high = levels(cell, pin, corner.vdd)
+    in_mark = low + (high - low) * INPUT_PCT / 100.0
+    start_rail = 0.0 if out_rises else corner.vdd
+    tstop = edge + ramp + library.CELLS[cell].window_ns
+    delays, transitions = load_runs(cell, corner, lines, pin, in_mark, edge_name, output, bool(out_rises),
+                                    start_rail, edge, tstop, loads, folder, point)
     return {"delay": delays, "transition": transitions, "output_rises": bool(out_rises)}
 
 

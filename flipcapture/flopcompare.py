@@ -330,9 +330,7 @@ def document(figures, liberties, run, netlists, corners):
         "netlist within 15 % of the kit's Liberty at typ in CI.",
         "",
     ]
-    corner_rows = [[corner.name, "mos_%s" % corner.process, "%.2f V" % corner.vdd, "%g C" % corner.temp,
-                    os.path.basename(liberties[corner.name].path)] for corner in corners]
-    lines += kitcompare.list_table(["Corner", "Models", "VDD", "Temperature", "Kit Liberty"], corner_rows)
+    lines += kitcompare.corner_table(corners, liberties)
     lines += [
         "Reading the figures",
         "-------------------",

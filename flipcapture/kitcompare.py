@@ -677,6 +677,12 @@ def ours_sentence(netlists):
     return "Ours are stand-ins for the extracted netlists and leave out the wiring as well."
 
 
+def corner_table(corners, liberties):
+    rows = [[corner.name, "mos_%s" % corner.process, "%.2f V" % corner.vdd, "%g C" % corner.temp,
+             os.path.basename(liberties[corner.name].path)] for corner in corners]
+    return list_table(["Corner", "Models", "VDD", "Temperature", "Kit Liberty"], rows)
+
+
 def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
     for figure in figures:
         figure.numbers()
@@ -723,9 +729,7 @@ def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
         "inv_1 at typ must come within 15 % of the kit's delay, rise and fall, with the two edges in the same order.",
         "",
     ]
-    corner_rows = [[corner.name, "mos_%s" % corner.process, "%.2f V" % corner.vdd, "%g C" % corner.temp,
-                    os.path.basename(liberties[corner.name].path)] for corner in corners]
-    lines += list_table(["Corner", "Models", "VDD", "Temperature", "Kit Liberty"], corner_rows)
+    lines += corner_table(corners, liberties)
 
     for pair in pairs:
         title = "%s against %s" % (pair.ours.name, pair.kit_name)

@@ -3,7 +3,7 @@
 import os
 
 from flipcapture import characterise, library, logic
-from flipcapture.characterise import (CharacteriseError, INPUT_PCT, LOADS_PF, MIDDLE, OUTPUT_PCT, Point, SLEWS_NS,
+from flipcapture.characterise import (CharacteriseError, INPUT_PCT, LOADS_PF, MIDDLE, Point, SLEWS_NS,
                                       SLEW_PCT, END_MARK)
 
 STATE_PIN = "Q"
@@ -150,50 +150,14 @@ def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before,
     after = expected_output(cell, output, stored_after)
     if before == after:
         raise CharacteriseError("%s: %s %s leaves %s at %d" % (cell, timed, edge_name, output, before))
-    out_edge = "rise" if after else "fall"
     point = Point(cell, corner.name, f"{timed}->{output}", f"{timed} {edge_name}, {logic.state_name(side)}", slew)
     steps = scenario(cell, timed, rising, side, stored_before)
     lines, ramp = deck_start(f"{cell} {timed} {edge_name} to {output} at {corner.name}, slew {slew} ns",
                              cell, corner, netlist, ports, steps, slew)
-    lines.append(f"cload {output} 0 {loads[0]}p")
     in_mark = corner.vdd * INPUT_PCT / 100.0
-    out_mark = corner.vdd * OUTPUT_PCT / 100.0
-    slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
     tstop = EDGE_NS + ramp + library.CELLS[cell].window_ns
-    step = library.CELLS[cell].step_ns
-    lines += [".control", "set noaskquit"]
-    names = []
-    for index, load in enumerate(loads):
-        lines += [
-            f"alter cload {load}p",
-            f"tran {step:g}n {tstop:g}n 0 {step:g}n",
-            f"meas tran m_before{index} find v({output}) at={EDGE_NS:g}n",
-            f"meas tran m_delay{index} trig v({timed}) val={in_mark:g} {edge_name}=1 td={EDGE_NS:g}n "
-            f"targ v({output}) val={out_mark:g} {out_edge}=1 td={EDGE_NS:g}n",
-            f"meas tran m_low{index} when v({output})={slew_low:g} {out_edge}=1 td={EDGE_NS:g}n",
-            f"meas tran m_high{index} when v({output})={slew_high:g} {out_edge}=1 td={EDGE_NS:g}n",
-            f"let before{index} = m_before{index}",
-            f"let delay{index} = m_delay{index}",
-            f"let low{index} = m_low{index}",
-            f"let high{index} = m_high{index}",
-            f"print before{index} delay{index} low{index} high{index}",
-        ]
-        names += [f"before{index}", f"delay{index}", f"low{index}", f"high{index}"]
-    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
-    values = characterise.run(folder, lines, names, point)
-    delays, transitions = [], []
-    for index, load in enumerate(loads):
-        where = Point(cell, corner.name, point.arc, point.edge, slew, load)
-        if abs(values[f"before{index}"] - before * corner.vdd) > 0.1 * corner.vdd:
-            raise CharacteriseError("%s: %s is at %.3g V before the edge, not at its starting rail"
-                                    % (where, output, values[f"before{index}"]))
-        delay = values[f"delay{index}"] * 1e9
-        transition = abs(values[f"high{index}"] - values[f"low{index}"]) * 1e9
-        if delay <= 0 or transition <= 0:
-            raise CharacteriseError("%s: delay %.4g ns and transition %.4g ns are not both positive"
-                                    % (where, delay, transition))
-        delays.append(delay)
-        transitions.append(transition)
+    delays, transitions = characterise.load_runs(cell, corner, lines, timed, in_mark, edge_name, output, bool(after),
+                                                 before * corner.vdd, EDGE_NS, tstop, loads, folder, point)
     return {"delay": delays, "transition": transitions, "output_rises": bool(after)}
 
 
