@@ -150,7 +150,7 @@ dfrbp_1 added a sequential cell with seven arcs' worth of delay tables, twelve l
 
 Inside signoff the spec check took 88 s on 8 cores and 382 s on 2, arcs 21 and 87 s, logic 18 and 77 s, abutment 19 and 54 s, drc 7 and 19 s and faults 14 and 18 s. Every measured step is within its share. The characterisation share is the architecture's 16 minutes for four corners, of which two are run today.
 
-dfrbp_1's constraint tables were also timed alone on the extracted netlist of 420cda1, through ``flipcapture.constraints.constraint_tables`` with one job a core. They took 641 runs at typ and 667 at slow, 119 s and 133 s on 8 cores and 316 s and 338 s on 2. That is about 1.0 core-second a run on 2 cores and 1.5 on 8, where the cores share their caches. A table point took 8.3 to 8.7 runs on average, a pulse width about 21 for its two variants, and R22 had assumed 4 to 5 runs at 0.45 s. The rest of dfrbp_1's characterisation, the delay and slew tables, capacitance and leakage, costs about as much again, because every run first resets the cell and, for half the arcs, stores a 1 before the timed edge. Against the run with the logic cells, dfrbp_1 added 299 s to characterisation on 8 cores and 1238 s on 2, and 341 s on 2 cores to the tables between their points.
+dfrbp_1's constraint tables were also timed alone on the extracted netlist of 420cda1, through ``flipcapture.constraints.constraint_tables`` with one job a core. They took 641 runs at typ and 667 at slow, 119 s and 133 s on 8 cores and 316 s and 338 s on 2. That is about 1.0 core-second a run on 2 cores and 1.5 on 8, where the cores share their caches. On the schematic, whose totals (633 and 655 runs) are within 3 % of these, a table point took 8.3 to 8.7 runs on average and a pulse width about 21 for its two variants, where R22 had assumed 4 to 5 runs at 0.45 s. The rest of dfrbp_1's characterisation, the delay and slew tables, capacitance and leakage, costs about as much again, because every run first resets the cell and, for half the arcs, stores a 1 before the timed edge. Against the run with the logic cells, dfrbp_1 added 299 s to characterisation on 8 cores and 1238 s on 2, and 341 s on 2 cores to the tables between their points.
 
 Projection to the whole library
 -------------------------------

@@ -121,7 +121,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - With four Liberty corners a bisection from a wide bracket needs about 11 runs a point, and CI on 2 cores reaches about 124 min against 110.
      - serious
      - Regula falsi on the clock-to-Q against data-time curve once the bracket is proved, with a limit on the number of runs. Staggered copies save nothing, so each deck holds one flip-flop.
-     - dfrbp_1's constraint tables are timed at typ and slow on 8 and 2 cores in doc/ci_budget.rst: 8.3 to 8.7 runs a point at about 1.0 core-second a run on 2 cores, twice the runs and twice the cost a run that this finding assumed. The projection to four corners is about 90 min on 8 cores and 343 min on 2, so both bounds are missed. Open.
+     - dfrbp_1's constraint tables are timed at typ and slow on 8 and 2 cores in doc/ci_budget.rst: 641 and 667 runs at typ and slow (8.3 to 8.7 a point on the schematic) at about 1.0 core-second a run on 2 cores, twice the runs and twice the cost a run that this finding assumed. The projection to four corners is about 90 min on 8 cores and 343 min on 2, so both bounds are missed. Open.
    * - R23
      - The kit's flip-flop energy tables climb 0.72 fJ/fF with load (half of C VDD^2 at 1.2 V), while its inverter tables are flat, so a comparison at 40 fF favours our cells two to one by bookkeeping alone.
      - serious
