@@ -92,8 +92,7 @@ def flop_tasks(cell, corner, tables, netlist, ports, work):
     tasks = []
     for number, (timed, rising, side, stored, output, _, _) in enumerate(sequential.timing_cases(cell)):
         # the clock's rising edge moves an output either way, so the key holds the output's edge
-        after = side[sequential.flop(cell).next_state] if timed == sequential.flop(cell).clocked_on else 0
-        edge = "rise" if sequential.expected_output(cell, output, after) else "fall"
+        edge = sequential.output_edge(cell, timed, side, output)
         slews, loads, _ = tables[(cell, timed, output, "cell_" + edge)]
         for slew in midpoints(slews):
             folder = os.path.join(work, cell, f"arc{number}_{slew:g}")

@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 
 from flipcapture import characterise, constraints, kitcompare, library, sequential
 from flipcapture.constraints import Measure
@@ -45,24 +44,9 @@ PULSES = (
 CAPACITANCE_PINS = ("CLK", "D")
 
 
-def kit_cell():
-    ours = library.CELLS[OURS]
-    pins = {pin: value for pin, value in ours.pins.items() if pin != "VREF"}
-    return library.Cell(lef_class="CORE", pins=pins, function=dict(ours.function), window_ns=ours.window_ns,
-                        step_ns=ours.step_ns,
-                        flop=library.Flop(ours.flop.clocked_on, ours.flop.next_state, ours.flop.clear, KIT_STORAGE))
-
-
-@contextmanager
-def registered():
-    """The kit's flip-flop in flipcapture/library.py for the run, since the bench's jobs look cells up there."""
-    if KIT in library.CELLS:
-        raise KitCompareError("%s is already a cell of flipcapture/library.py" % KIT)
-    library.CELLS[KIT] = kit_cell()
-    try:
-        yield
-    finally:
-        del library.CELLS[KIT]
+# sg13g2_dfrbp_1 as our bench sees it: dfrbp_1's pins but VREF, and the kit's storage nodes
+KIT_DESIGN = kitcompare.Design(KIT, ("D", "CLK", "RESET_B"), {"Q": "IQ", "Q_N": "IQN"},
+                               flop=library.Flop("CLK", "D", "!RESET_B", KIT_STORAGE))
 
 
 # the kit's Liberty
@@ -223,9 +207,8 @@ def plan(corner, liberty, kit_lef, lefs):
     for state, value in sorted(liberty_leakage(liberty, cell, where + ", leakage").items()):
         add("leakage, " + state, "DC", "pW", value)
 
-    design = kitcompare.Design(KIT, ("D", "CLK", "RESET_B"), {"Q": "IQ", "Q_N": "IQN"})
-    arc = kitcompare.liberty_arc(liberty, design, "CLK", "Q", where + ", CLK to Q")
-    arc_n = kitcompare.liberty_arc(liberty, design, "CLK", "Q_N", where + ", CLK to Q_N")
+    arc = kitcompare.liberty_arc(liberty, KIT_DESIGN, "CLK", "Q", where + ", CLK to Q")
+    arc_n = kitcompare.liberty_arc(liberty, KIT_DESIGN, "CLK", "Q_N", where + ", CLK to Q_N")
     points["clock"] = (arc.input_slews["rise"], arc.load_pf)
     for output, found in (("Q", arc), ("Q_N", arc_n)):
         for edge in ("rise", "fall"):
@@ -257,7 +240,7 @@ def compare(corners, netlists, lefs, work, jobs, kit_netlist=None, kit_lef=None,
     kit_netlist = kit_netlist or kit_path(kitcompare.KIT_NETLIST)
     kit_lef = kit_lef or kit_path(kitcompare.KIT_LEF)
     figures, liberties = [], {}
-    with registered():
+    with kitcompare.registered([KIT_DESIGN]):
         for corner in corners:
             path = (liberty_paths or {}).get(corner.name) or kit_path("lib", kitcompare.KIT_LIBERTY[corner.name])
             liberty = liberties[corner.name] = kitcompare.read_liberty(path, corner)

@@ -42,6 +42,8 @@ class Design:
     # output pin -> Liberty function
     functions: dict = field(default_factory=dict)
     analog: tuple = ()
+    # a flip-flop's ff group and storage nodes, as flipcapture/library.py gives them
+    flop: library.Flop = None
 
     @property
     def outputs(self):
@@ -55,7 +57,7 @@ class Design:
         return pins
 
     def library_cell(self):
-        return library.Cell(lef_class="CORE", pins=self.pins(), function=dict(self.functions))
+        return library.Cell(lef_class="CORE", pins=self.pins(), function=dict(self.functions), flop=self.flop)
 
 
 @dataclass(frozen=True)

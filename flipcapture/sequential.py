@@ -76,7 +76,7 @@ def storage_levels(cell, assignment, stored, vdd):
 
 def pwl(steps, ramp_ns, vdd):
     """PWL text of a pin that starts at steps[0]'s level and ramps to each later level at its time."""
-    first_time, level = steps[0]
+    level = steps[0][1]
     points = [(0.0, level * vdd)]
     for time, new_level, ramp in steps[1:]:
         ramp = ramp_ns if ramp is None else ramp
@@ -99,9 +99,8 @@ def scenario(cell, timed, rising, side, stored_before):
     ramp = PREPARE_RAMP_NS
     timed_start = 0 if rising else 1
     steps = {clear: [(0.0, clear_level)], clock: [(0.0, 0)], data: [(0.0, stored_before)]}
-    if timed == clear and timed_start == clear_level:
-        pass
-    else:
+    # a timed edge that releases the clear keeps it asserted until then
+    if not (timed == clear and timed_start == clear_level):
         steps[clear].append((RELEASE_NS, 1 - clear_level, ramp))
     if stored_before:
         steps[clock] += [(CAPTURE_NS[0], 1, ramp), (CAPTURE_NS[1], 0, ramp)]
@@ -131,6 +130,16 @@ def deck_start(title, cell, corner, netlist, ports, steps, slew):
     return lines, ramp
 
 
+def stored_after(cell, timed, side):
+    """The value stored after the timed edge: D's on the clock's edge, and the cleared 0 on the clear's."""
+    return side[flop(cell).next_state] if timed == flop(cell).clocked_on else 0
+
+
+def output_edge(cell, timed, side, output):
+    """'rise' or 'fall', the output's edge after the timed edge of one arc case."""
+    return "rise" if expected_output(cell, output, stored_after(cell, timed, side)) else "fall"
+
+
 def expected_output(cell, output, stored):
     for pin, direct in outputs(cell):
         if pin == output:
@@ -140,14 +149,9 @@ def expected_output(cell, output, stored):
 
 def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, loads, folder):
     """Delay and transition of output after the timed pin's edge, for each load."""
-    clock = flop(cell).clocked_on
     edge_name = "rise" if rising else "fall"
-    if timed == clock:
-        stored_after = side[flop(cell).next_state]
-    else:
-        stored_after = 0
     before = expected_output(cell, output, stored_before)
-    after = expected_output(cell, output, stored_after)
+    after = expected_output(cell, output, stored_after(cell, timed, side))
     if before == after:
         raise CharacteriseError("%s: %s %s leaves %s at %d" % (cell, timed, edge_name, output, before))
     point = Point(cell, corner.name, f"{timed}->{output}", f"{timed} {edge_name}, {logic.state_name(side)}", slew)
@@ -383,9 +387,13 @@ def constraint_table(name, template, slews, values):
 
 
 def check_constraints(cell, constraints, slews):
-    """Every table that the Liberty needs, of the right shape and all numbers; nothing is written as zero."""
+    """Every table that the Liberty needs, of the right shape and all finite numbers."""
+    import math
     problems = []
     size = len(slews)
+
+    def numbers(values):
+        return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
     for timing_type, (_, _, edges) in CONSTRAINTS.items():
         for edge in edges:
             table = constraints.get(timing_type, {}).get(edge)
@@ -393,6 +401,8 @@ def check_constraints(cell, constraints, slews):
                 problems.append("no %s %s table" % (timing_type, edge))
             elif len(table) != size or any(len(row) != size for row in table):
                 problems.append("the %s %s table is not %d by %d" % (timing_type, edge, size, size))
+            elif not all(numbers(row) for row in table):
+                problems.append("the %s %s table holds a value that is no finite number" % (timing_type, edge))
     pin_roles = roles(cell)
     for role, edges in PULSES.items():
         for edge in edges:
@@ -401,6 +411,9 @@ def check_constraints(cell, constraints, slews):
                 problems.append("no min_pulse_width %s table of %s" % (edge, pin_roles[role]))
             elif len(table) != size:
                 problems.append("the min_pulse_width %s table of %s has not %d values" % (edge, pin_roles[role], size))
+            elif not numbers(table):
+                problems.append("the min_pulse_width %s table of %s holds a value that is no finite number"
+                                % (edge, pin_roles[role]))
     if problems:
         raise CharacteriseError("%s: %s" % (cell, "; ".join(problems)))
 
@@ -438,12 +451,9 @@ def expected_groups(cell):
     """(related pin, pin, timing type) -> the tables that the group must hold, for every group of a flip-flop."""
     pin_roles = roles(cell)
     found = {}
-    for timed, _, _, _, output, timing_type, _ in timing_cases(cell):
-        edges = found.setdefault((timed, output, timing_type), set())
-    for timed, rising, side, stored_before, output, timing_type, _ in timing_cases(cell):
-        after = side[flop(cell).next_state] if timed == flop(cell).clocked_on else 0
-        edge = "rise" if expected_output(cell, output, after) else "fall"
-        found[(timed, output, timing_type)] |= {"cell_" + edge, edge + "_transition"}
+    for timed, _, side, _, output, timing_type, _ in timing_cases(cell):
+        edge = output_edge(cell, timed, side, output)
+        found.setdefault((timed, output, timing_type), set()).update({"cell_" + edge, edge + "_transition"})
     for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
         found[(pin_roles[related], pin_roles[constrained], timing_type)] = {edge + "_constraint" for edge in edges}
     for role, edges in PULSES.items():

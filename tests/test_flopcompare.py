@@ -80,10 +80,9 @@ def test_a_time_that_may_be_negative_differs_in_ps():
 def test_our_bench_on_the_kit_netlist_against_its_liberty(output, tmp_path):
     corner = typ()
     liberty = kitcompare.read_liberty(kitcompare.kit_path("lib", kitcompare.KIT_LIBERTY["typ"]), corner)
-    design = kitcompare.Design(flopcompare.KIT, ("D", "CLK", "RESET_B"), {"Q": "IQ", "Q_N": "IQN"})
-    point = kitcompare.liberty_arc(liberty, design, "CLK", output, "kit")
+    point = kitcompare.liberty_arc(liberty, flopcompare.KIT_DESIGN, "CLK", output, "kit")
     netlist = kitcompare.kit_path(kitcompare.KIT_NETLIST)
-    with flopcompare.registered():
+    with kitcompare.registered([flopcompare.KIT_DESIGN]):
         ports = characterise.read_netlist(flopcompare.KIT, netlist)
         for stored_after in (1, 0):
             rises = stored_after if output == "Q" else 1 - stored_after

@@ -26,8 +26,7 @@ def made_result():
     result = characterise.CellResult(CELL, 24.19)
     for timed, rising, side, stored, output, timing_type, sense in sequential.timing_cases(CELL):
         arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})
-        after = side["D"] if timed == "CLK" else 0
-        edge = "rise" if sequential.expected_output(CELL, output, after) else "fall"
+        edge = sequential.output_edge(CELL, timed, side, output)
         arc["cell_" + edge] = table(0.2)
         arc[edge + "_transition"] = table(0.05)
     for pin in ("D", "CLK", "RESET_B"):
@@ -88,6 +87,24 @@ def test_a_missing_constraint_table_stops_the_liberty():
     result.constraints = None
     with pytest.raises(CharacteriseError, match="no constraint tables"):
         characterise.liberty_text(corner(), [result])
+
+
+def test_a_table_value_that_is_no_number_stops_the_liberty():
+    result = made_result()
+    result.constraints["setup_rising"]["fall"][1][2] = float("nan")
+    with pytest.raises(CharacteriseError, match="setup_rising fall table holds a value that is no finite number"):
+        characterise.liberty_text(corner(), [result])
+    result = made_result()
+    result.constraints["min_pulse_width"]["CLK"]["rise"][0] = None
+    with pytest.raises(CharacteriseError, match="min_pulse_width rise table of CLK holds a value"):
+        characterise.liberty_text(corner(), [result])
+
+
+def test_output_edges_follow_the_stored_value():
+    assert sequential.output_edge(CELL, "CLK", {"D": 1, "RESET_B": 1}, "Q") == "rise"
+    assert sequential.output_edge(CELL, "CLK", {"D": 1, "RESET_B": 1}, "Q_N") == "fall"
+    assert sequential.output_edge(CELL, "RESET_B", {"D": 1, "CLK": 1}, "Q") == "fall"
+    assert sequential.output_edge(CELL, "RESET_B", {"D": 0, "CLK": 0}, "Q_N") == "rise"
 
 
 def test_arc_problems_name_a_lost_group_and_a_lost_table():
