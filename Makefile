@@ -16,7 +16,7 @@ LIBS := build/lib/flipcapture_typ_1p20V_25C.lib build/lib/flipcapture_slow_1p08V
 TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py \
-	flipcapture/sequential.py flipcapture/constraints.py
+	flipcapture/sequential.py flipcapture/constraints.py flipcapture/energy.py
 
 .PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:

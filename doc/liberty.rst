@@ -56,6 +56,15 @@ Pin capacitance is the charge drawn through the pin's source over its swing, fro
 
 Leakage is the power drawn from every source (VDD, VREF and the inputs) at the DC point of each input combination, in pW. The awake states of the receiver carry its bias current, so their figures are tens of microwatts. tiehilo has no inputs, so its one state is written as ``cell_leakage_power`` alone, with no ``leakage_power`` group, as in the kit's tie cells. Its outputs have the functions "1" and "0" and no timing. tap_1 and the fillers have area and power pins only, because they hold no device. The characteriser fails if the netlist of a cell with no function holds a transistor, diode or bipolar, or a resistor between two of its ports. The resistors that the extractor adds from a filler's untied substrate and well to ground are no device.
 
+Switching energy
+----------------
+
+Every arc carries ``rise_power`` and ``fall_power`` tables on its delay grid (``energy_template_7x5``), in pJ, under its output pin. They come from the same transients as the delays. After each load's run ngspice writes the current of the VDD source with ``wrdata``, and ``flipcapture/energy.py`` integrates it from the start of the input edge to the end of the run. The standing current at the run's end, taken over the whole window, and on a rising output the load's C VDD^2, come off. Both edges of an arc have the same window, because the ramp and the time after it are the same. The whole event counts, so a flip-flop's clock inverter, master and slave are billed to the clock's arc even though they switch before Q moves (design review R19). The run fails unless the current is back within 1 % of its final value before the last fifth of the window, so that the value at the end is a settled one. It also fails where the supply gives less charge over the window than the load alone takes on a rising output, because then the window missed part of the event.
+
+Each point of the two tables holds half of the rise and fall events together. The switching input's own edge pushes charge through the gate overlaps into VDD on one edge and takes it back on the other, so the falling event of an inverter on its own comes out below zero. A deck of the characteriser's own inv_1 edge at typ, 10 ps and 1 fF, on the extracted netlist of e9bcc5a, gave -0.27 fJ for the falling event alone, and the Liberty of this section's commit holds 1.92 fJ at that point, half of the pair. The pair is what a net that toggles draws, and it is what signoff's arcs check compares. A pair below zero, a failed run and a figure that cannot be read stop the characteriser with the cell, arc, corner and point named. Where an arc has one edge only, the clear of a flip-flop, that event is written alone and must not be negative.
+
+An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. The receiver's standing current is tens of microamps awake, and after SLEEP rises the stage's nodes drift on subthreshold current, so the supply current is within 1 % of its sleep value only about 110 us later at typ. Its energies therefore come from transients of 1 ms of their own, apart from its timing runs. Over that window a change of 1 % in a sleep current of 60 pA is worth about 0.7 fJ, which is more than the pair of A's edges while asleep (-0.04 fJ at slow). That table is left out, and signoff/pending lists it.
+
 Results
 -------
 

@@ -26,6 +26,8 @@ OUTPUT_PCT = 50
 SLEW_PCT = (20, 80)
 MAX_CAPACITANCE_PF = LOADS_PF[-1]
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ENERGY_TEMPLATE = "energy_template_%dx%d" % (len(SLEWS_NS), len(LOADS_PF))
+PASSIVE_TEMPLATE = "passive_energy_template_%d" % len(SLEWS_NS)
 
 EDGE_NS = 0.2
 HOLD_START_NS = 1.0
@@ -82,6 +84,10 @@ class CellResult:
     leakage: dict = field(default_factory=dict)
     # a flip-flop's setup, hold, recovery, removal and pulse-width tables
     constraints: dict = None
+    # (input, output) -> {"rise": table, "fall": table} of switching energy, pJ
+    energy: dict = field(default_factory=dict)
+    # input -> (when, {"rise": values, "fall": values}) by input slew, pJ, for an edge that moves no output
+    passive: dict = field(default_factory=dict)
 
 
 def corners(limits_path=LIMITS):
@@ -291,9 +297,10 @@ def edge_deck(title, cell, corner, netlist, ports, pin, side, rising, slew):
 
 
 def load_runs(cell, corner, lines, pin, in_mark, edge_name, output, out_rises, start_rail, edge, tstop, loads,
-              folder, point):
+              folder, point, energies=None):
     """Delays and output transitions after the edge of pin at time edge, one transient a load, on a deck that
-    holds everything but the load."""
+    holds everything but the load. A list given as energies gets the switching energy of each load, in fJ."""
+    from flipcapture import energy
     lines = lines + [f"cload {output} 0 {loads[0]}p"]
     out_mark = corner.vdd * OUTPUT_PCT / 100.0
     slew_low, slew_high = (corner.vdd * pct / 100.0 for pct in SLEW_PCT)
@@ -317,6 +324,8 @@ def load_runs(cell, corner, lines, pin, in_mark, edge_name, output, out_rises, s
             f"let high{index} = m_high{index}",
             f"print before{index} delay{index} low{index} high{index}",
         ]
+        if energies is not None:
+            lines += energy.supply_lines(f"supply{index}.txt")
         names += [f"before{index}", f"delay{index}", f"low{index}", f"high{index}"]
     lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
     values = run(folder, lines, names, point)
@@ -333,11 +342,15 @@ def load_runs(cell, corner, lines, pin, in_mark, edge_name, output, out_rises, s
                                     % (where, delay, transition))
         delays.append(delay)
         transitions.append(transition)
+        if energies is not None:
+            energies.append(energy.supply_energy(folder, f"supply{index}.txt", edge * 1e-9, tstop * 1e-9, corner.vdd,
+                                                 load, out_rises, where))
     return delays, transitions
 
 
-def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, loads, folder):
-    """Delay and output transition of one input edge at one slew, for each load."""
+def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, loads, folder, with_energy=True):
+    """Delay and output transition of one input edge at one slew, for each load, and its switching energy
+    unless with_energy is false."""
     edge_name = "rise" if rising else "fall"
     out_rises = logic.evaluate(library.CELLS[cell].function[output], dict(side, **{pin: int(rising)}))
     point = Point(cell, corner.name, f"{pin}->{output}", f"{pin} {edge_name}", slew)
@@ -347,9 +360,34 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
     in_mark = low + (high - low) * INPUT_PCT / 100.0
     start_rail = 0.0 if out_rises else corner.vdd
     tstop = edge + ramp + library.CELLS[cell].window_ns
+    long_run = with_energy and cell in library.CELLS and library.CELLS[cell].energy_ns is not None
+    energies = [] if with_energy and not long_run else None
     delays, transitions = load_runs(cell, corner, lines, pin, in_mark, edge_name, output, bool(out_rises),
-                                    start_rail, edge, tstop, loads, folder, point)
-    return {"delay": delays, "transition": transitions, "output_rises": bool(out_rises)}
+                                    start_rail, edge, tstop, loads, folder, point, energies)
+    if long_run:
+        energies = long_energy_runs(cell, corner, lines, edge, loads, bool(out_rises), output, folder, point)
+    found = {"delay": delays, "transition": transitions, "output_rises": bool(out_rises)}
+    if with_energy:
+        found["energy"] = energies
+    return found
+
+
+def long_energy_runs(cell, corner, lines, edge, loads, out_rises, output, folder, point):
+    """Switching energy in fJ of each load from transients of the cell's energy_ns, one deck for every load."""
+    from flipcapture import energy
+    stop = edge + library.CELLS[cell].energy_ns
+    step = library.CELLS[cell].step_ns
+    lines = lines + [f"cload_energy {output} 0 {loads[0]}p", ".control", "set noaskquit"]
+    for index, load in enumerate(loads):
+        # the time step may grow to a thousandth of the run once the edge has passed
+        lines += [f"alter cload_energy {load}p", f"tran {step:g}n {stop:g}n 0 {stop / 1000:g}n"]
+        lines += energy.supply_lines(f"energy{index}.txt")
+    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    energy_folder = os.path.join(folder, "energy")
+    run(energy_folder, lines, [], point)
+    return [energy.supply_energy(energy_folder, f"energy{index}.txt", edge * 1e-9, stop * 1e-9, corner.vdd, load,
+                                 out_rises, Point(point.cell, point.corner, point.arc, point.edge, point.slew_ns, load))
+            for index, load in enumerate(loads)]
 
 
 def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
@@ -378,6 +416,59 @@ def capacitance_job(cell, corner, netlist, ports, pin, side, rising, folder):
     if farads <= 0:
         raise CharacteriseError("%s: charge over swing is %.4g fF, not positive" % (point, farads * 1e15))
     return farads * 1e12
+
+
+def passive_cases(cell):
+    """(pin, side) of each passive energy table of a cell with no flip-flop; the side state must hold every
+    other input and leave every output where it is."""
+    info = library.CELLS[cell]
+    inputs = library.signal_inputs(info)
+    found = []
+    for pin, side in info.passive.items():
+        others = sorted(other for other in inputs if other != pin)
+        if pin not in inputs or sorted(side) != others:
+            raise CharacteriseError("%s: the passive table of %s needs a level for each of %s, not %s"
+                                    % (cell, pin, ", ".join(others) or "no pin", ", ".join(sorted(side)) or "none"))
+        moved = [output for output, function in info.function.items()
+                 if logic.evaluate(function, dict(side, **{pin: 0})) != logic.evaluate(function, dict(side, **{pin: 1}))]
+        if moved:
+            raise CharacteriseError("%s: %s moves %s under %s, so its table is no passive one"
+                                    % (cell, pin, ", ".join(moved), logic.state_name(side)))
+        found.append((pin, dict(side)))
+    return found
+
+
+def passive_job(cell, corner, netlist, ports, pin, side, rising, slew, folder):
+    """Energy in fJ of one input edge that moves no output, the outputs at the lightest load."""
+    from flipcapture import energy
+    edge_name = "rise" if rising else "fall"
+    point = Point(cell, corner.name, f"{pin} passive energy, {logic.state_name(side)}", edge_name, slew)
+    lines, edge, ramp = edge_deck(f"{cell} {pin} {edge_name} with no output edge, at {corner.name}, slew {slew} ns",
+                                  cell, corner, netlist, ports, pin, side, rising, slew)
+    outputs = library.signal_outputs(library.CELLS[cell])
+    for output in outputs:
+        lines.append(f"cload_{output} {output} 0 {LOADS_PF[0]}p")
+    long_run = library.CELLS[cell].energy_ns
+    stop = edge + (long_run or ramp + library.CELLS[cell].window_ns)
+    step = library.CELLS[cell].step_ns
+    lines += [".control", "set noaskquit", f"tran {step:g}n {stop:g}n 0 {(stop / 1000 if long_run else step):g}n"]
+    names = []
+    for output in outputs:
+        lines += [f"meas tran m_{output.lower()}_start find v({output}) at={edge:g}n",
+                  f"meas tran m_{output.lower()}_low min v({output}) from={edge:g}n to={stop:g}n",
+                  f"meas tran m_{output.lower()}_high max v({output}) from={edge:g}n to={stop:g}n"]
+        for name in ("start", "low", "high"):
+            lines.append(f"let {output.lower()}_{name} = m_{output.lower()}_{name}")
+            names.append(f"{output.lower()}_{name}")
+    lines += ["print " + " ".join(names)] + energy.supply_lines("supply.txt")
+    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = run(folder, lines, names, point)
+    for output in outputs:
+        start = values[f"{output.lower()}_start"]
+        swing = max(abs(values[f"{output.lower()}_high"] - start), abs(values[f"{output.lower()}_low"] - start))
+        if swing > 0.1 * corner.vdd:
+            raise CharacteriseError("%s: %s moves by %.3g V, so the edge is no passive one" % (point, output, swing))
+    return energy.supply_energy(folder, "supply.txt", edge * 1e-9, stop * 1e-9, corner.vdd, 0.0, False, point)
 
 
 def leakage_job(cell, corner, netlist, ports, state, folder):
@@ -457,6 +548,13 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
                 name = folder_name(f"cap_{pin}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
                 tasks.append(("capacitance", (pin, rising), capacitance_job,
                               (cell, corner, netlist, ports, pin, side, rising, os.path.join(work, cell, name))))
+    for pin, side in passive_cases(cell):
+        for rising in (True, False):
+            name = folder_name(f"passive_{pin}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
+            for slew_index, slew in enumerate(SLEWS_NS):
+                tasks.append(("passive", (pin, tuple(side.items()), rising, slew_index), passive_job,
+                              (cell, corner, netlist, ports, pin, side, rising, slew,
+                               os.path.join(work, cell, f"{name}_{slew_index}"))))
     for state in logic.assignments(inputs):
         name = folder_name("leak_" + logic.state_name(state))
         tasks.append(("leakage", tuple(state.items()), leakage_job,
@@ -467,7 +565,7 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
         outcomes = [(kind, key, future.result()) for kind, key, future in futures]
 
     # every side state and input edge that moves the output one way, at each table point
-    candidates, capacitance = {}, {}
+    candidates, capacitance, energies, passive = {}, {}, {}, {}
     for kind, key, outcome in outcomes:
         if kind == "timing":
             pin, output, sense, side, rising, slew_index = key
@@ -475,10 +573,16 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
             for load_index, delay in enumerate(outcome["delay"]):
                 point = candidates.setdefault((pin, output, sense, edge), {}).setdefault((slew_index, load_index), [])
                 point.append((dict(side), delay, outcome["transition"][load_index]))
+                energies.setdefault((pin, output, edge), {}).setdefault((slew_index, load_index), []).append(
+                    (dict(side), outcome["energy"][load_index]))
         elif kind == "capacitance":
             capacitance.setdefault(key[0], {}).setdefault(key[1], []).append(outcome)
+        elif kind == "passive":
+            pin, side, rising, slew_index = key
+            passive.setdefault((pin, side), {}).setdefault("rise" if rising else "fall", {})[slew_index] = outcome
         else:
             result.leakage[logic.state_name(dict(key))] = outcome
+    energy_tables(cell, corner, energies, passive, result)
 
     for (pin, output, sense, edge), points in candidates.items():
         arc = result.arcs.setdefault((pin, output), {"sense": sense})
@@ -496,8 +600,53 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
     return result
 
 
+def energy_tables(cell, corner, energies, passive, result):
+    """Fills result.energy and result.passive from the events' fJ: the greatest side state at each point, and
+    each table holding half of its rise and fall pair, in pJ."""
+    from flipcapture import energy
+    rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
+    events = {}
+    for (pin, output, edge), points in energies.items():
+        where = Point(cell, corner.name, f"{pin}->{output}", f"{edge} energy")
+        missing = [(row, column) for row in rows for column in columns if (row, column) not in points]
+        if missing:
+            raise CharacteriseError("%s: no run at %d table points" % (where, len(missing)))
+        events.setdefault((pin, output), {})[edge] = [
+            [energy.greatest(points[(row, column)], where)[1] for column in columns] for row in rows]
+    for (pin, output), by_edge in events.items():
+        where = Point(cell, corner.name, f"{pin}->{output}", "energy")
+        if set(by_edge) == {"rise", "fall"}:
+            half = energy.paired(by_edge["rise"], by_edge["fall"], where)
+            result.energy[(pin, output)] = {"rise": scaled(half), "fall": scaled(half)}
+        else:
+            for edge, table_values in by_edge.items():
+                if any(value < 0 for row in table_values for value in row):
+                    raise CharacteriseError("%s: the %s event gives a negative energy" % (where, edge))
+                result.energy[(pin, output)] = {edge: scaled(table_values)}
+    for (pin, side), by_edge in passive.items():
+        where = Point(cell, corner.name, f"{pin} passive energy, {logic.state_name(dict(side))}", "energy")
+        if set(by_edge) != {"rise", "fall"} or any(set(values) != set(rows) for values in by_edge.values()):
+            raise CharacteriseError("%s: a passive edge lacks a slew" % where)
+        half = energy.paired([[by_edge["rise"][row] for row in rows]], [[by_edge["fall"][row] for row in rows]],
+                             where)[0]
+        result.passive[pin] = (logic.state_name(dict(side)), {"rise": scaled([half])[0], "fall": scaled([half])[0]})
+
+
+def scaled(table_values):
+    """fJ to the Liberty's pJ (1 V times 1 pF)."""
+    return [[value * 1e-3 for value in row] for row in table_values]
+
+
 def number(value):
     return "%.6g" % value
+
+
+def energy_table(name, template, rows, loads=True):
+    index = ['          index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS)]
+    if loads:
+        index.append('          index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF))
+    values = ", \\\n".join('            "%s"' % ", ".join(number(value) for value in row) for row in rows)
+    return [f"        {name} ({template}) {{"] + index + ["          values ( \\", values + " \\", "          );", "        }"]
 
 
 def table(name, rows):
@@ -564,6 +713,18 @@ def liberty_text(corner, results):
         '    index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
         "  }",
     ]
+    lines += [
+        f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        '    index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
+        '    index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
+        "  }",
+        f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+        "    variable_1 : input_transition_time;",
+        '    index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
+        "  }",
+    ]
     if flops:
         lines += sequential.template_lines(CONSTRAINT_SLEWS_NS)
     for result in results:
@@ -599,6 +760,12 @@ def liberty_text(corner, results):
                           f"      fall_capacitance : {number(capacitance['fall'])};"]
                 if info.flop is not None:
                     lines += sequential.input_timing_lines(result.cell, pin, result.constraints, CONSTRAINT_SLEWS_NS)
+                if pin in result.passive:
+                    when, by_edge = result.passive[pin]
+                    lines += ["      internal_power () {", f'        when : "{when}";']
+                    for edge in ("rise", "fall"):
+                        lines += energy_table(f"{edge}_power", PASSIVE_TEMPLATE, [by_edge[edge]], loads=False)
+                    lines.append("      }")
             else:
                 lines += [f'      function : "{info.function[pin]}";',
                           f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};"]
@@ -611,6 +778,14 @@ def liberty_text(corner, results):
                     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                         if name in arc:
                             lines += table(name, arc[name])
+                    lines.append("      }")
+                for (related, output), by_edge in result.energy.items():
+                    if output != pin:
+                        continue
+                    lines += ["      internal_power () {", f'        related_pin : "{related}";']
+                    for edge in ("rise", "fall"):
+                        if edge in by_edge:
+                            lines += energy_table(f"{edge}_power", ENERGY_TEMPLATE, by_edge[edge])
                     lines.append("      }")
             lines.append("    }")
         lines.append("  }")
@@ -651,6 +826,34 @@ def arc_problems(cell, cell_group, tables=TABLES):
     return problems
 
 
+def energy_problems(cell, cell_group):
+    """Arcs of a cell with no flip-flop that lack an internal_power group with both tables, and passive tables
+    of flipcapture/library.py that lack theirs or their when-state."""
+    info = library.CELLS[cell]
+    if info.flop is not None:
+        return []
+    problems = []
+    for pin in cell_group.get_groups("pin"):
+        name = str(pin.args[0])
+        groups = pin.get_groups("internal_power")
+        if name in info.passive:
+            when = logic.state_name(info.passive[name])
+            found = [group for group in groups if str(group.get("when", "")).strip('"') == when]
+            if len(found) != 1:
+                problems.append("%s has %d passive internal_power groups when %s, not one" % (name, len(found), when))
+            elif not (found[0].get_groups("rise_power") and found[0].get_groups("fall_power")):
+                problems.append("the passive internal_power of %s lacks a rise_power or fall_power table" % name)
+    for related, output in [(pin, output) for pin, output, _, _ in arcs(cell)]:
+        pins = [pin for pin in cell_group.get_groups("pin") if str(pin.args[0]) == output]
+        groups = [group for pin in pins for group in pin.get_groups("internal_power")
+                  if str(group.get("related_pin", "")).strip('"') == related]
+        if len(groups) != 1:
+            problems.append("%s->%s has %d internal_power groups, not one" % (related, output, len(groups)))
+        elif not (groups[0].get_groups("rise_power") and groups[0].get_groups("fall_power")):
+            problems.append("the internal_power of %s->%s lacks a rise_power or fall_power table" % (related, output))
+    return problems
+
+
 def read_back(text, corner, cells):
     """Reads the written text with liberty-parser and checks that every cell, arc and table is there."""
     from liberty.parser import parse_liberty
@@ -662,7 +865,7 @@ def read_back(text, corner, cells):
     if [str(name) for name in found] != list(cells):
         raise CharacteriseError("%s: the written Liberty holds cells %s, not %s" % (corner.name, found, list(cells)))
     for group in parsed.get_groups("cell"):
-        problems = arc_problems(str(group.args[0]), group)
+        problems = arc_problems(str(group.args[0]), group) + energy_problems(str(group.args[0]), group)
         if problems:
             raise CharacteriseError("%s: the written Liberty of %s has %s" % (corner.name, group.args[0], "; ".join(problems)))
     return parsed

@@ -443,7 +443,7 @@ def bench_tasks(design, corner, netlist, ports, points, work):
                     name = characterise.folder_name(f"{pin}_{output}_{edge}_{logic.state_name(side)}")
                     tasks.append((("timing", pin, output, logic.state_name(side), rising), characterise.timing_job,
                                   (design.name, corner, netlist, ports, pin, output, side, rising,
-                                   point.input_slews[edge], [point.load_pf], os.path.join(folder, name))))
+                                   point.input_slews[edge], [point.load_pf], os.path.join(folder, name), False)))
     for pin in design.inputs:
         for side in logic.assignments([other for other in design.inputs if other != pin]):
             for rising in (True, False):

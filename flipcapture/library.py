@@ -36,6 +36,10 @@ class Cell:
     step_ns: float = 0.002
     summary: str = ""
     flop: Flop = None
+    # where set, switching energy comes from transients of this length of their own, apart from the timing runs
+    energy_ns: float = None
+    # input -> the side state of its passive energy table, under which its edge moves no output
+    passive: dict = field(default_factory=dict)
 
 
 # VREF runs through every cell as a rail and carries no signal in the logic cells and fillers
@@ -65,6 +69,11 @@ CELLS = {
         window_ns=12.0,
         # against a 2 ps step its tables moved by at most 1.7 ps (the SLEEP to Y rising transition at typ)
         step_ns=0.01,
+        # After SLEEP rises the stage's nodes drift down on subthreshold current, and the supply current is
+        # within 1 % of its sleep value only after about 110 us at typ.
+        energy_ns=1e6,
+        # A while asleep has no table, because the pair of its edges is zero within what a 1 ms window resolves
+        passive={"SLEEP": {"A": 0}},
         summary="double-mirror-compensated receiver with sleep. Y follows A against VREF while SLEEP is low, "
                 "and is held low in sleep; in this functional model A is a logic level",
     ),

@@ -1,0 +1,121 @@
+"""Switching energy: the supply's charge over the whole event, from the waveform that ngspice writes."""
+
+import math
+import os
+
+import numpy
+
+from flipcapture.characterise import CharacteriseError
+
+# the supply current must be back within this share of its final value before the window ends
+SETTLE_SHARE = 0.01
+# and must have stayed there over this last part of the window, so that the final value is a settled one
+SETTLED_TAIL = 0.2
+SUPPLY = "VDD"
+
+
+def supply_lines(path):
+    """Control lines after a transient that write the supply's current, one time and value a line."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} i(v{SUPPLY.lower()})"]
+
+
+def read_supply(path, point):
+    """Times (s) and the current that the supply delivers into the cell (A), from a wrdata file."""
+    try:
+        with open(path) as file:
+            lines = file.read().splitlines()
+    except OSError as error:
+        raise CharacteriseError("%s: no supply waveform %s (%s)" % (point, path, error.strerror))
+    if not lines or len(lines[0].split()) != 2:
+        raise CharacteriseError("%s: %s has no header of two vector names" % (point, path))
+    times, currents = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            time, current = (float(word) for word in words)
+        except ValueError:
+            raise CharacteriseError("%s: %s line %d is not two numbers: '%s'" % (point, path, number, line.strip()))
+        if not (math.isfinite(time) and math.isfinite(current)):
+            raise CharacteriseError("%s: %s line %d holds a value that is no finite number" % (point, path, number))
+        if times and time < times[-1]:
+            raise CharacteriseError("%s: %s line %d goes back in time" % (point, path, number))
+        times.append(time)
+        # a source's current is positive into its + node, so the supply delivers the negative of it
+        currents.append(-current)
+    if len(times) < 3:
+        raise CharacteriseError("%s: %s holds %d points, too few to integrate" % (point, path, len(times)))
+    return numpy.array(times), numpy.array(currents)
+
+
+def settle_time(times, currents):
+    """The time after which the current stays within SETTLE_SHARE of its final value."""
+    final = currents[-1]
+    away = numpy.nonzero(numpy.abs(currents - final) > SETTLE_SHARE * abs(final))[0]
+    if len(away) == 0:
+        return times[0]
+    return times[min(away[-1] + 1, len(times) - 1)]
+
+
+def event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point):
+    """Energy in fJ that the supply gives from start to stop (s), less the final standing current over the
+    window and, where the output rises, the load's C VDD^2. The window must end settled."""
+    # the deck writes its stop time to six digits
+    if times[-1] < stop <= times[-1] * (1 + 1e-5):
+        stop = times[-1]
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise CharacteriseError("%s: the window %.4g to %.4g ns lies outside the waveform's %.4g to %.4g ns"
+                                % (point, start * 1e9, stop * 1e9, times[0] * 1e9, times[-1] * 1e9))
+    inside = (times > start) & (times < stop)
+    window_times = numpy.concatenate(([start], times[inside], [stop]))
+    window_currents = numpy.interp(window_times, times, currents)
+    settled = settle_time(window_times, window_currents)
+    if settled > stop - SETTLED_TAIL * (stop - start):
+        raise CharacteriseError("%s: the supply current is not back within %g %% of its final %.4g uA until "
+                                "%.4g ns, too near the window's end at %.4g ns"
+                                % (point, SETTLE_SHARE * 100, window_currents[-1] * 1e6, settled * 1e9, stop * 1e9))
+    delivered = numpy.trapezoid(window_currents, window_times)
+    standing = window_currents[-1] * (stop - start)
+    load = load_pf * 1e-12 * vdd if charges_load else 0.0
+    if charges_load and delivered < load:
+        raise CharacteriseError("%s: the supply gives %.4g fC over the window, less than the load's %.4g fC"
+                                % (point, delivered * 1e15, load * 1e15))
+    return (delivered - standing - load) * vdd * 1e15
+
+
+def supply_energy(folder, name, start, stop, vdd, load_pf, charges_load, point):
+    """event_energy of one wrdata file in folder, which is removed once read."""
+    path = os.path.join(folder, name)
+    times, currents = read_supply(path, point)
+    energy = event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point)
+    os.remove(path)
+    return energy
+
+
+def paired(rise, fall, point):
+    """Rise and fall tables that each hold half of the pair's energy at every point. The switching input's own
+    edge couples charge through the gate overlaps into the supply and back on the other edge, so the falling
+    output's event alone can be below zero while the pair is not."""
+    rows = []
+    for row_rise, row_fall in zip(rise, fall):
+        row = []
+        for up, down in zip(row_rise, row_fall):
+            total = up + down
+            if total < 0:
+                raise CharacteriseError("%s: the rise and fall events give %.4g fJ together, below zero"
+                                        % (point, total))
+            row.append(total / 2)
+        rows.append(row)
+    if len(rows) != len(rise) or len(rise) != len(fall):
+        raise CharacteriseError("%s: the rise and fall tables differ in size" % point)
+    return rows
+
+
+def greatest(candidates, point):
+    """The greatest energy over the side states at one table point; the first wins a tie."""
+    if not candidates:
+        raise CharacteriseError("%s: no side state to choose an energy from" % point)
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[1] > best[1]:
+            best = candidate
+    return best

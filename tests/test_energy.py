@@ -1,0 +1,169 @@
+"""Tests of the switching-energy code: the window, its checks, the pair and the side-state pick."""
+
+import os
+
+import numpy
+import pytest
+
+from flipcapture import characterise, energy, library
+from conftest import ROOT
+
+CASES = os.path.join(ROOT, "tests", "cases", "energy")
+POINT = characterise.Point("inv_1", "typ", "A->Y", "A fall", 0.01, 0.001)
+VDD = 1.2
+
+
+def pulse(charge_fc, standing_a=1e-10, start=0.2e-9, width=0.05e-9, stop=3e-9, points=3000):
+    """A triangle of charge_fc on a standing current, sampled from 0 to stop."""
+    times = numpy.linspace(0, stop, points)
+    peak = 2 * charge_fc * 1e-15 / width
+    shape = numpy.clip(1 - numpy.abs(times - start - width / 2) / (width / 2), 0, None)
+    return times, standing_a + peak * shape
+
+
+def write(path, times, currents):
+    with open(path, "w") as file:
+        file.write(" time            i(vVDD)        \n")
+        for time, current in zip(times, currents):
+            file.write(" %.8e %.8e \n" % (time, -current))
+
+
+def test_energy_of_a_known_pulse():
+    # 5 fC above the standing current at 1.2 V is 6 fJ, whatever the standing current
+    times, currents = pulse(5.0, standing_a=30e-6)
+    found = energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT)
+    assert found == pytest.approx(6.0, rel=1e-3)
+
+
+def test_load_share_comes_off_a_rising_edge():
+    times, currents = pulse(5.0)
+    found = energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT)
+    assert found == pytest.approx(6.0 - 0.002e-12 * VDD ** 2 * 1e15, rel=1e-3)
+
+
+def test_charge_less_than_the_load_share_fails_and_names_the_arc():
+    # 1.9 fC against 2 fF at 1.2 V, whose share is 2.4 fC
+    times, currents = pulse(1.9, standing_a=0)
+    with pytest.raises(characterise.CharacteriseError, match="less than the load's 2.4 fC") as caught:
+        energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT)
+    assert "inv_1 A->Y A fall at typ" in str(caught.value)
+
+
+def test_charge_just_above_the_load_share_passes():
+    times, currents = pulse(2.45, standing_a=0)
+    assert energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT) > 0
+
+
+def test_current_still_moving_at_the_end_fails():
+    times, currents = pulse(5.0, start=2.5e-9)
+    with pytest.raises(characterise.CharacteriseError, match="not back within 1 %"):
+        energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT)
+
+
+def test_settled_just_before_the_tail_passes():
+    # the pulse ends at 2.35 ns, inside the 2.44 ns that leaves the last 20 % of the window settled
+    times, currents = pulse(5.0, start=2.3e-9)
+    assert energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT) > 0
+
+
+def test_window_outside_the_waveform_fails():
+    times, currents = pulse(5.0)
+    with pytest.raises(characterise.CharacteriseError, match="outside the waveform"):
+        energy.event_energy(times, currents, 0.2e-9, 4e-9, VDD, 0.0, False, POINT)
+
+
+def test_reads_a_written_waveform(tmp_path):
+    times, currents = pulse(5.0)
+    path = tmp_path / "supply.txt"
+    write(path, times, currents)
+    assert energy.supply_energy(str(tmp_path), "supply.txt", 0.2e-9, 3e-9, VDD, 0, False, POINT) == \
+        pytest.approx(6.0, rel=1e-3)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("name, says", [
+    ("garbled.txt", "line 3 is not two numbers"),
+    ("cut.txt", "too few to integrate"),
+    ("missing.txt", "no supply waveform"),
+])
+def test_bad_waveform_fails(name, says):
+    with pytest.raises(characterise.CharacteriseError, match=says):
+        energy.read_supply(os.path.join(CASES, name), POINT)
+
+
+def test_waveform_going_back_in_time_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    write(path, [0.0, 2e-12, 1e-12, 3e-12], [0.0, 1e-6, 1e-6, 0.0])
+    with pytest.raises(characterise.CharacteriseError, match="goes back in time"):
+        energy.read_supply(str(path), POINT)
+
+
+def test_pair_holds_half_of_the_sum():
+    assert energy.paired([[3.0, 4.0]], [[-0.2, 0.0]], POINT) == [[1.4, 2.0]]
+
+
+def test_pair_below_zero_fails():
+    with pytest.raises(characterise.CharacteriseError, match="below zero"):
+        energy.paired([[0.1]], [[-0.11]], POINT)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_greatest_energy_over_side_states(order):
+    candidates = [({"B": 0}, 2.5), ({"B": 1}, 3.1)]
+    if order:
+        candidates.reverse()
+    assert energy.greatest(candidates, POINT) == ({"B": 1}, 3.1)
+
+
+def test_no_side_state_fails():
+    with pytest.raises(characterise.CharacteriseError, match="no side state"):
+        energy.greatest([], POINT)
+
+
+def test_passive_table_needs_every_other_input(monkeypatch):
+    cell = library.CELLS["rx_dmc_sl_1"]
+    monkeypatch.setitem(library.CELLS, "rx_dmc_sl_1", cell.__class__(**dict(cell.__dict__, passive={"SLEEP": {}})))
+    with pytest.raises(characterise.CharacteriseError, match="needs a level for each of A"):
+        characterise.passive_cases("rx_dmc_sl_1")
+
+
+def test_passive_table_that_moves_an_output_fails(monkeypatch):
+    cell = library.CELLS["rx_dmc_sl_1"]
+    monkeypatch.setitem(library.CELLS, "rx_dmc_sl_1",
+                        cell.__class__(**dict(cell.__dict__, passive={"SLEEP": {"A": 1}})))
+    with pytest.raises(characterise.CharacteriseError, match="moves Y under A"):
+        characterise.passive_cases("rx_dmc_sl_1")
+
+
+def test_energy_tables_need_every_point():
+    result = characterise.CellResult("inv_1", 1.0)
+    energies = {("A", "Y", "rise"): {(0, 0): [({}, 1.0)]}}
+    with pytest.raises(characterise.CharacteriseError, match="no run at 34 table points"):
+        characterise.energy_tables("inv_1", characterise.Corner("typ", "tt", 1.2, 25), energies, {}, result)
+
+
+def liberty_cell(path):
+    from liberty.parser import parse_liberty
+    with open(path) as file:
+        return parse_liberty(file.read()).get_groups("cell")[0]
+
+
+def test_written_energy_groups_read_back():
+    assert characterise.energy_problems("rx_dmc_sl_1", liberty_cell(os.path.join(CASES, "rx_dmc_sl_1.lib"))) == []
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('when : "!A";', 'when : "A";', "SLEEP has 0 passive internal_power groups when !A"),
+    ('related_pin : "SLEEP";\n        rise_power', 'related_pin : "SLEEPY";\n        rise_power',
+     "SLEEP->Y has 0 internal_power groups"),
+    ("fall_power (passive_energy_template_7)", "rise_power (passive_energy_template_7)",
+     "passive internal_power of SLEEP lacks"),
+])
+def test_missing_energy_group_or_when_state_fails(tmp_path, old, new, says):
+    with open(os.path.join(CASES, "rx_dmc_sl_1.lib")) as file:
+        text = file.read()
+    assert old in text
+    path = tmp_path / "cell.lib"
+    path.write_text(text.replace(old, new, 1))
+    problems = characterise.energy_problems("rx_dmc_sl_1", liberty_cell(str(path)))
+    assert any(says in problem for problem in problems), problems
