@@ -18,7 +18,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py \
 	flipcapture/sequential.py flipcapture/constraints.py flipcapture/energy.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check energy-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -81,6 +81,11 @@ constraint-check:
 	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/constraint_check/typ_sweep --sweep
 	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/constraint_check/slow_sweep --sweep
 
+# inv_1's energy against a hand calculation and buf_2's against a whole-run integral of a deck of its own
+energy-check:
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/energy_check/typ
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/energy_check/slow
+
 # The committed tables against ngspice at every midpoint between their grid points
 between:
 	$(PYTHON) -m flipcapture.between --work build/between -o build/between/between.csv
@@ -116,6 +121,7 @@ pytest: views
 
 test: pytest
 	@$(call timed,$(MAKE) --no-print-directory leakage-check,leakage recompute)
+	@$(call timed,$(MAKE) --no-print-directory energy-check,energy check)
 	@$(call timed,$(MAKE) --no-print-directory between,between points)
 	@$(call timed,$(MAKE) --no-print-directory constraint-check,constraint check)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff run)

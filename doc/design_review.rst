@@ -111,7 +111,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - The planned inv_1 hand check counted the input gate, which VDD does not charge: drains plus gate give 6.7 fJ against 3.03 fJ simulated.
      - serious
      - The hand figure is the drain junctions plus twice the gate-drain overlap on Y, within 30 % at the fastest slew and the lightest load.
-     - The energy second method of the scan flip-flop issue. Open.
+     - ``make energy-check`` in CI (``flipcapture/energy_check.py``): the drain junctions over the swing, twice the gate-drain overlap and its outer fringe, and Y's wiring, from the extracted netlist and the kit's PSP cards, give 4.41 fJ at typ and 3.63 fJ at slow against the Liberty's 3.84 and 3.31 fJ at 10 ps and 1 fF (1.15 and 1.10, within 30 %), in the run on the Liberty of 0917e38. Closed.
    * - R21
      - A fixed 64 ps bracket centred on the neighbour's setup fails at every trial where the setup moves 206 ps between grid points, and returns the bracket's end, 174 ps optimistic.
      - serious

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 
-from flipcapture import characterise, libfile, library, logic, ngspice, spice
+from flipcapture import characterise, energy, libfile, library, logic, ngspice, spice
 
 KIT_CELLS = os.path.join("libs.ref", "sg13g2_stdcell")
 KIT_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
@@ -22,11 +22,16 @@ COMMAND = "python3 -m flipcapture.kitcompare --doc"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+ENERGY_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+# a kit table carries the load's share where its slope from the lightest to the heaviest load reaches this share
+# of the VDD^2/2 that half of the load's C VDD^2 on each edge would give
+LOAD_SHARE = 0.5
 NOMINAL_TOLERANCE = 1e-6
 
 TIME_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 CAPACITANCE_PF = {"ff": 1e-3, "pf": 1.0}
 POWER_PW = {"fw": 1e-3, "pw": 1.0, "nw": 1e3, "uw": 1e6, "mw": 1e9}
+VOLTAGE_V = {"mv": 1e-3, "v": 1.0}
 
 COLUMNS = ("corner", "cell", "kit", "figure", "where", "unit", "kit_liberty", "kit_netlist", "ours")
 
@@ -73,6 +78,9 @@ class Pair:
 def logic_cell(name, inputs, functions):
     return Design(name, inputs, functions, ("VREF",))
 
+
+# a kit cell whose tables do carry the load's share, read beside the logic cells' for contrast
+CONTRAST = (Design("sg13g2_dfrbp_1"), "CLK", "Q")
 
 PAIRS = (
     Pair(logic_cell("inv_1", ("A",), {"Y": "!A"}), (Design("sg13g2_inv_1", ("A",), {"Y": "!A"}),)),
@@ -337,6 +345,118 @@ def liberty_leakage(liberty, kit, where):
     return found
 
 
+# the kit's energy tables
+
+def energy_point(kit_slews, kit_loads, our_slews, our_loads, where):
+    """(slew, load) of the energy comparison: the fastest slew inside both slew ranges and the lightest load
+    that both load indices hold, slews in one measure in ns and loads in pF."""
+    slew = max(min(kit_slews), min(our_slews))
+    if slew > min(max(kit_slews), max(our_slews)):
+        raise KitCompareError("%s: the kit's slews %g to %g ns and ours %g to %g ns do not overlap"
+                              % (where, min(kit_slews), max(kit_slews), min(our_slews), max(our_slews)))
+    common = [load for load in kit_loads if any(abs(load - ours) <= 1e-9 * load for ours in our_loads)]
+    if not common:
+        raise KitCompareError("%s: no load that both the kit's table and ours hold" % where)
+    return slew, min(common)
+
+
+def interpolated(index, values, at, where):
+    """The value at a point of an index, linear between its two neighbours; outside the index fails."""
+    pairs = sorted(zip(index, values))
+    if len({entry for entry, _ in pairs}) != len(pairs):
+        raise KitCompareError("%s: the index repeats a value" % where)
+    for entry, value in pairs:
+        if abs(entry - at) <= 1e-9 * abs(at):
+            return value
+    for (low, low_value), (high, high_value) in zip(pairs[:-1], pairs[1:]):
+        if low < at < high:
+            return low_value + (high_value - low_value) * (at - low) / (high - low)
+    raise KitCompareError("%s: %g lies outside the index %g to %g" % (where, at, pairs[0][0], pairs[-1][0]))
+
+
+def energy_unit_fj(liberty):
+    """fJ of one of the Liberty's energy units, its voltage unit times its capacitance unit."""
+    volts = unit_scale(liberty.parsed.get("voltage_unit"), VOLTAGE_V, "voltage_unit", liberty.path)
+    return volts * liberty.capacitance_pf * 1e3
+
+
+@dataclass
+class EnergyPoint:
+    """The kit's energy of one arc's output edges at the comparison's point and at its heaviest load, in fJ.
+    The slew is the kit's own figure, and input_slews gives it as our 20-80 slew for each input edge."""
+    slew_ns: float
+    load_pf: float
+    input_slews: dict
+    figures: dict
+    heavy_load_pf: float
+    heavy: dict
+    # whether the slew is a point of the kit's own index
+    on_index: bool = True
+
+    def where(self):
+        return "slew %.4g ns, load %.4g fF" % (self.slew_ns, self.load_pf * 1e3)
+
+    def slope(self, edge):
+        """fJ per fF from the lightest load to the heaviest."""
+        return (self.heavy[edge] - self.figures[edge]) / ((self.heavy_load_pf - self.load_pf) * 1e3)
+
+
+def check_power_template(liberty, table, where):
+    name = str(table.args[0]).strip('"') if table.args else None
+    templates = [group for group in liberty.parsed.get_groups("power_lut_template")
+                 if str(group.args[0]).strip('"') == name]
+    if not templates:
+        raise KitCompareError("%s: no power_lut_template %s" % (where, name))
+    variables = tuple(str(templates[0].get("variable_%d" % number)).strip('"') for number in (1, 2))
+    if variables != ENERGY_VARIABLES:
+        raise KitCompareError("%s: template %s varies %s, not %s" % (where, name, " and ".join(variables),
+                                                                     " and ".join(ENERGY_VARIABLES)))
+
+
+def liberty_energy(liberty, kit, pin, output, where):
+    """rise_power and fall_power of the kit's arc at the comparison's point, interpolated in slew where the
+    point is not on the kit's index, and at the kit's heaviest load."""
+    # our range of slews in the kit's measure, for both input edges
+    factors = {edge: our_slew(1.0, liberty, edge) for edge in ("rise", "fall")}
+    ours = (max(min(characterise.SLEWS_NS) / factor for factor in factors.values()),
+            min(max(characterise.SLEWS_NS) / factor for factor in factors.values()))
+    groups = [group for group in liberty_pin(liberty.cell(kit.name, where), output, where).get_groups("internal_power")
+              if str(group.get("related_pin")).strip('"') == pin]
+    if len(groups) != 1:
+        raise KitCompareError("%s: %s has %d internal_power groups from %s, not one" % (where, output, len(groups), pin))
+    unit = energy_unit_fj(liberty)
+    found, heavy, point, heavy_load, on_index = {}, {}, None, None, True
+    for edge in ("rise", "fall"):
+        name = edge + "_power"
+        tables = groups[0].get_groups(name)
+        if not tables:
+            raise KitCompareError("%s: no %s table" % (where, name))
+        check_power_template(liberty, tables[0], "%s, %s" % (where, name))
+        slews, loads, values = table_arrays(tables[0], "%s, %s" % (where, name))
+        slews = [value * liberty.time_ns for value in slews]
+        loads = [value * liberty.capacitance_pf for value in loads]
+        picked = energy_point(slews, loads, ours, characterise.LOADS_PF, "%s, %s" % (where, name))
+        if point is not None and (abs(picked[0] - point[0]) > 1e-9 * point[0] or picked[1] != point[1]):
+            raise KitCompareError("%s: rise_power and fall_power give other points" % where)
+        point = picked
+        on_index = on_index and any(abs(slew - point[0]) <= 1e-9 * point[0] for slew in slews)
+        heavy_load = max(loads)
+        for target, load in ((found, point[1]), (heavy, heavy_load)):
+            column = loads.index(load)
+            target[edge] = interpolated(slews, [row[column] for row in values], point[0],
+                                        "%s, %s index_1" % (where, name)) * unit
+    if heavy_load <= point[1]:
+        raise KitCompareError("%s: the table has no load above %g fF" % (where, point[1] * 1e3))
+    input_slews = {edge: point[0] * factor for edge, factor in factors.items()}
+    return EnergyPoint(point[0], point[1], input_slews, found, heavy_load, heavy, on_index)
+
+
+def load_share(point, vdd):
+    """The mean slope of the two edges as a share of VDD^2/2 in fJ/fF, and whether it carries the load's share."""
+    share = (point.slope("rise") + point.slope("fall")) / 2 / (vdd ** 2 / 2)
+    return share, share >= LOAD_SHARE
+
+
 # areas
 
 def kit_lef_area(path, cell, where):
@@ -423,6 +543,10 @@ def leakage_name(state):
     return "leakage, " + state_label(state)
 
 
+def energy_name(pin, output, edge):
+    return f"{pin} to {output} energy, {output} {edge}" if edge != "mean" else f"{pin} to {output} energy, mean"
+
+
 def arcs(design):
     return [(pin, output) for output, function in design.functions.items()
             for pin, _, _ in logic.arcs(function, list(design.inputs))]
@@ -430,8 +554,9 @@ def arcs(design):
 
 # bench runs
 
-def bench_tasks(design, corner, netlist, ports, points, work):
-    """(key, function, arguments) of every run on one netlist: arcs at the kit's points, capacitance, leakage."""
+def bench_tasks(design, corner, netlist, ports, points, work, energy_points=None):
+    """(key, function, arguments) of every run on one netlist: arcs at the kit's points, energy at the energy
+    points, capacitance, leakage."""
     folder = os.path.join(work, corner.name, design.name)
     tasks = []
     for output, function in design.functions.items():
@@ -444,6 +569,13 @@ def bench_tasks(design, corner, netlist, ports, points, work):
                     tasks.append((("timing", pin, output, logic.state_name(side), rising), characterise.timing_job,
                                   (design.name, corner, netlist, ports, pin, output, side, rising,
                                    point.input_slews[edge], [point.load_pf], os.path.join(folder, name), False)))
+                    if energy_points is None:
+                        continue
+                    spot = energy_points[(pin, output)]
+                    tasks.append((("energy", pin, output, logic.state_name(side), rising), characterise.timing_job,
+                                  (design.name, corner, netlist, ports, pin, output, side, rising,
+                                   spot.input_slews[edge], [spot.load_pf], os.path.join(folder, "energy_" + name),
+                                   True)))
     for pin in design.inputs:
         for side in logic.assignments([other for other in design.inputs if other != pin]):
             for rising in (True, False):
@@ -480,13 +612,37 @@ def bench_arc(outcomes, pin, output):
     return found
 
 
+def bench_energy(outcomes, pin, output):
+    """Half of the rise and fall events of one arc in fJ, as our tables hold it, each event from the side
+    state that takes the most; None where the arc has no energy run."""
+    events = {"rise": [], "fall": []}
+    for key, outcome in outcomes.items():
+        if key[0] == "energy" and key[1:3] == (pin, output):
+            events["rise" if outcome["output_rises"] else "fall"].append((key[3], outcome["energy"][0]))
+    if not events["rise"] and not events["fall"]:
+        return None
+    for edge, listed in events.items():
+        if not listed:
+            raise KitCompareError("%s to %s: no energy run moves %s to %s" % (pin, output, output, edge))
+    where = "%s to %s energy" % (pin, output)
+    try:
+        return energy.paired([[energy.greatest(events["rise"], where)[1]]], [[energy.greatest(events["fall"], where)[1]]],
+                             where)[0][0]
+    except characterise.CharacteriseError as error:
+        raise KitCompareError(str(error))
+
+
 def bench_figures(design, outcomes):
-    """Figure name -> value of every bench figure of one design, in ns, fF and pW."""
+    """Figure name -> value of every bench figure of one design, in ns, fF, pW and fJ."""
     values = {}
     for pin, output in arcs(design):
         for edge, (delay, transition) in bench_arc(outcomes, pin, output).items():
             values[delay_name(pin, output, edge)] = delay
             values[transition_name(pin, output, edge)] = transition
+        half = bench_energy(outcomes, pin, output)
+        if half is not None:
+            for edge in ("rise", "fall", "mean"):
+                values[energy_name(pin, output, edge)] = half
     for pin in design.inputs:
         for edge, rising in (("rise", True), ("fall", False)):
             found = [outcome for key, outcome in outcomes.items()
@@ -511,6 +667,8 @@ class Plan:
     points: dict
     kit_tasks: list
     our_tasks: list
+    # (input, output) -> the kit's EnergyPoint
+    energy_points: dict = field(default_factory=dict)
 
 
 def plan_pair(pair, corner, liberty, kit_netlist, kit_lef, netlists, lefs, work):
@@ -561,13 +719,23 @@ def plan_pair(pair, corner, liberty, kit_netlist, kit_lef, netlists, lefs, work)
     for state in logic.assignments(list(ours.inputs)):
         add(leakage_name(state), "DC", "pW", leakage[logic.state_name(state)])
 
+    # energy per output edge at the lightest load
+    energy_points = {}
+    for pin, output in arcs(ours):
+        spot = liberty_energy(liberty, pair.kit[0], pin, output, "%s, %s to %s energy" % (where, pin, output))
+        energy_points[(pin, output)] = spot
+        for edge in ("rise", "fall"):
+            add(energy_name(pin, output, edge), spot.where(), "fJ", spot.figures[edge])
+        add(energy_name(pin, output, "mean"), spot.where(), "fJ", (spot.figures["rise"] + spot.figures["fall"]) / 2)
+
     kit_tasks = []
     for kit in pair.kit:
         ports = netlist_ports(kit, kit_netlist, "%s, kit netlist" % where)
-        kit_tasks.append(bench_tasks(kit, corner, kit_netlist, ports, points, work))
+        kit_tasks.append(bench_tasks(kit, corner, kit_netlist, ports, points, work, energy_points))
     netlist = netlists.format(cell=ours.name)
     ports = netlist_ports(ours, netlist, "%s, our netlist" % where)
-    return Plan(pair, corner, figures, points, kit_tasks, bench_tasks(ours, corner, netlist, ports, points, work))
+    return Plan(pair, corner, figures, points, kit_tasks,
+                bench_tasks(ours, corner, netlist, ports, points, work, energy_points), energy_points)
 
 
 def fill_in(plan, kit_outcomes, our_outcomes):
@@ -685,7 +853,7 @@ def corner_table(corners, liberties):
     return list_table(["Corner", "Models", "VDD", "Temperature", "Kit Liberty"], rows)
 
 
-def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
+def document(figures, liberties, run, netlists, corners, pairs=PAIRS, contrast=CONTRAST):
     for figure in figures:
         figure.numbers()
     capacitance_point = "%g ns and %g fF" % (characterise.SLEWS_NS[characterise.MIDDLE[0]],
@@ -737,7 +905,8 @@ def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
         title = "%s against %s" % (pair.ours.name, pair.kit_name)
         lines += [title, "-" * len(title), ""]
         for corner in corners:
-            rows = [figure for figure in figures if figure.cell == pair.ours.name and figure.corner == corner.name]
+            rows = [figure for figure in figures if figure.cell == pair.ours.name and figure.corner == corner.name
+                    and figure.unit != "fJ"]
             if not rows:
                 raise KitCompareError("%s: no figures at %s" % (pair.ours.name, corner.name))
             arcs_at = sorted({figure.where for figure in rows if figure.unit == "ns"})
@@ -750,7 +919,97 @@ def document(figures, liberties, run, netlists, corners, pairs=PAIRS):
                 [[figure_label(figure), number(figure.kit_liberty), number(figure.kit_netlist), number(figure.ours),
                   difference(figure.kit_netlist, figure.kit_liberty), difference(figure.ours, figure.kit_netlist)]
                  for figure in rows])
+    lines += energy_section(figures, liberties, run, corners, pairs, contrast)
     return "\n".join(lines)
+
+
+def energy_section(figures, liberties, run, corners, pairs, contrast):
+    """The energy per output edge of every pair with an arc, and whether the kit's tables carry the load's share."""
+    rows, shares, points, means, interpolated_slew = [], [], set(), [], False
+
+    def share_row(kit, pin, output, corner, spot):
+        share, carries = load_share(spot, corner.vdd)
+        return [kit, "%s to %s" % (pin, output), corner.name, "%.4g" % (spot.heavy_load_pf * 1e3),
+                "%.3g" % spot.slope("rise"), "%.3g" % spot.slope("fall"), "%.3g" % (corner.vdd ** 2 / 2),
+                "%d %%" % round(share * 100), "yes" if carries else "no"]
+
+    for pair in pairs:
+        for corner in corners:
+            for pin, output in arcs(pair.ours):
+                where = "%s (%s) at %s, %s to %s energy" % (pair.ours.name, pair.kit_name, corner.name, pin, output)
+                spot = liberty_energy(liberties[corner.name], pair.kit[0], pin, output, where)
+                points.add(spot.where())
+                interpolated_slew = interpolated_slew or not spot.on_index
+                for edge in ("rise", "fall", "mean"):
+                    name = energy_name(pin, output, edge)
+                    found = [figure for figure in figures if figure.cell == pair.ours.name
+                             and figure.corner == corner.name and figure.figure == name]
+                    if len(found) != 1:
+                        raise KitCompareError("%s at %s: no figure %s" % (pair.ours.name, corner.name, name))
+                    figure = found[0]
+                    if edge == "mean":
+                        means.append(figure)
+                    rows.append([pair.ours.name, corner.name, "%s %s" % (output, edge) if edge != "mean" else "mean",
+                                 number(figure.kit_liberty), number(figure.kit_netlist), number(figure.ours),
+                                 difference(figure.kit_netlist, figure.kit_liberty),
+                                 difference(figure.ours, figure.kit_netlist)])
+                shares.append(share_row(pair.kit_name, pin, output, corner, spot))
+    if not rows:
+        return []
+    compared = len(shares)
+    if contrast is not None:
+        kit, pin, output = contrast
+        for corner in corners:
+            where = "%s at %s, %s to %s energy" % (kit.name, corner.name, pin, output)
+            shares.append(share_row(kit.name, pin, output, corner, liberty_energy(liberties[corner.name], kit, pin,
+                                                                                   output, where)))
+
+    carrying = sorted({row[0] for row in shares[:compared] if row[-1] == "yes"})
+    if carrying:
+        verdict = ("The tables of %s carry it, so their figures at heavier loads are not comparable with ours."
+                   % " and ".join(carrying))
+    else:
+        verdict = "None of the counterparts of our logic cells carries it, so their tables leave the load out as ours do."
+    if contrast is not None:
+        contrast_rows = [row for row in shares[compared:] if row[-1] == "yes"]
+        verdict += (" %s (%s), listed for contrast, %s." % (contrast[0].name, shares[-1][1],
+                                                             "does" if contrast_rows else "does not either"))
+    first = means[0]
+    example = ("For %s at %s, for example, our netlist takes %s fJ over a rising and a falling output together, so "
+               "each of its edges is given %s fJ." % (first.cell, first.corner, number(2 * first.ours), number(first.ours)))
+    slew_note = ("Its table is interpolated linearly in slew where the point is not on the kit's index."
+                 if interpolated_slew else "The point lies on the kit's own index, so its tables are read as they "
+                 "stand.")
+    lines = [
+        "Switching energy",
+        "----------------",
+        "",
+        "The energy of an output edge is VDD times the charge that VDD delivers from the start of the input edge "
+        "until the cell has settled, less the standing current's charge over the same time, and less the load's "
+        "C VDD^2 on a rising output. It is compared at %s, the fastest slew that both the kit's table and ours "
+        "(%g to %g ns) reach, and the lightest load that both hold. %s The figures come from the run named at the "
+        "top of this page (%s)."
+        % (" and ".join(sorted(points)), min(characterise.SLEWS_NS), max(characterise.SLEWS_NS), slew_note, run),
+        "",
+        "Both bench columns run the characteriser's own timing job with energy on the rising and the falling input "
+        "edge and take half of the pair for each output edge, as our tables do, because the input's own edge "
+        "couples charge into VDD through the gate overlaps and takes some of it back on the other edge. Their rise "
+        "and fall figures are therefore the same number. %s The kit's Liberty gives each edge by itself, so its "
+        "mean is the figure to set against ours." % example,
+        "",
+    ]
+    lines += list_table(["Cell", "Corner", "Edge", "Kit Liberty (fJ)", "Kit netlist (fJ)", "Our netlist (fJ)",
+                         "Kit netlist against Liberty", "Ours against kit netlist"], rows)
+    lines += [
+        "A kit table that adds half of the load's C VDD^2 to each edge climbs with the load at VDD^2/2 per "
+        "farad (0.72 fJ/fF at 1.2 V). The table below reads each kit table at the same slew from the lightest load "
+        "to its heaviest, and calls the load's share carried where the mean slope of the two edges reaches "
+        "%g %% of VDD^2/2. %s" % (LOAD_SHARE * 100, verdict),
+        "",
+    ]
+    lines += list_table(["Kit cell", "Arc", "Corner", "Heaviest load (fF)", "Rise slope (fJ/fF)", "Fall slope (fJ/fF)",
+                         "VDD^2/2 (fJ/fF)", "Share", "Carries the load's share"], shares)
+    return lines
 
 
 def write_document(text, path):

@@ -4,6 +4,7 @@ library (casekit_typ) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
   leakage_power_unit : "1pW";
+  voltage_unit : "1V";
   nom_temperature : 25;
   nom_voltage : 1.2;
   slew_derate_from_library : 1;
@@ -16,6 +17,12 @@ library (casekit_typ) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.1, 1");
     index_2 ("0.001, 0.01, 0.1");
+  }
+  power_lut_template (power_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1, 1");
+    index_2 ("0.001, 0.02, 0.1");
   }
   cell (kit_inv) {
     area : 4.5;
@@ -56,12 +63,44 @@ library (casekit_typ) {
           values ("0.311, 0.312, 0.313", "0.321, 0.322, 0.323", "0.331, 0.332, 0.333");
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 1");
+          index_2 ("0.001, 0.02, 0.1");
+          values ("0.0011, 0.0012, 0.0013", "0.0021, 0.0022, 0.0023", "0.0031, 0.0032, 0.0033");
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 1");
+          index_2 ("0.001, 0.02, 0.1");
+          values ("0.0015, 0.0016, 0.0017", "0.0025, 0.0026, 0.0027", "0.0035, 0.0036, 0.0037");
+        }
+      }
     }
     pin (A) {
       direction : input;
       capacitance : 0.002;
       rise_capacitance : 0.0021;
       fall_capacitance : 0.0019;
+    }
+  }
+  cell (kit_flop) {
+    area : 20;
+    pin (Q) {
+      direction : output;
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x3) {
+          index_1 ("0.02, 0.1, 1");
+          index_2 ("0.001, 0.02, 0.1");
+          values ("0.030, 0.0437, 0.1013", "0.031, 0.0447, 0.1023", "0.032, 0.0457, 0.1033");
+        }
+        fall_power (power_3x3) {
+          index_1 ("0.02, 0.1, 1");
+          index_2 ("0.001, 0.02, 0.1");
+          values ("0.020, 0.0337, 0.0913", "0.021, 0.0347, 0.0923", "0.022, 0.0357, 0.0933");
+        }
+      }
     }
   }
   cell (kit_tiehi) {

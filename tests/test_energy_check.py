@@ -1,0 +1,322 @@
+"""Tests of the energy second methods: the bounds, bad input, the whole-run arithmetic, and both checks at typ."""
+
+import os
+import shutil
+
+import pytest
+
+from flipcapture import characterise, energy_check, ngspice
+from flipcapture.energy_check import EnergyCheckError, Term
+from conftest import ROOT
+
+CASES = os.path.join(ROOT, "tests", "cases", "energy_check")
+LIBERTY = os.path.join(CASES, "ours_typ.lib")
+NETLIST = os.path.join(CASES, "inv_1.spice")
+DECK = os.path.join(ROOT, energy_check.RUN_DECK)
+TYP_LIB = os.path.join(ROOT, "lib", "flipcapture_typ_1p20V_25C.lib")
+EXTRACTED = os.path.join(ROOT, characterise.EXTRACTED)
+
+
+def typ():
+    return characterise.corners(os.path.join(ROOT, characterise.LIMITS))["typ"]
+
+
+def models_copy(tmp_path, old=None, new=None, name=energy_check.CARD_FILE):
+    """The kit's three model files in a folder of their own, one of them changed."""
+    folder = tmp_path / "models"
+    folder.mkdir()
+    for file in (energy_check.CORNER_FILE, energy_check.SUBCIRCUIT_FILE, energy_check.CARD_FILE):
+        shutil.copy(os.path.join(ngspice.models(), file), folder / file)
+    if old is not None:
+        path = folder / name
+        text = path.read_text()
+        assert old in text, old
+        path.write_text(text.replace(old, new, 1))
+    return str(folder)
+
+
+def changed(path, tmp_path, old, new, name=None):
+    with open(path) as file:
+        text = file.read()
+    assert old in text, old
+    target = tmp_path / (name or os.path.basename(path))
+    target.write_text(text.replace(old, new, 1))
+    return str(target)
+
+
+# the bounds
+
+@pytest.mark.parametrize("found, bound, passed", [
+    (1.3001, energy_check.HAND_BOUND, False), (1.2999, energy_check.HAND_BOUND, True),
+    (0.6999, energy_check.HAND_BOUND, False), (0.7001, energy_check.HAND_BOUND, True),
+    (1.1001, energy_check.RUN_BOUND, False), (1.0999, energy_check.RUN_BOUND, True),
+    (0.8999, energy_check.RUN_BOUND, False), (0.9001, energy_check.RUN_BOUND, True),
+])
+def test_bound(found, bound, passed):
+    assert energy_check.within(found, 1.0, bound, "case") == (pytest.approx(found), passed)
+
+
+def test_liberty_figure_that_is_not_positive_fails():
+    with pytest.raises(EnergyCheckError, match="no positive energy"):
+        energy_check.within(1.0, 0.0, 0.3, "case")
+
+
+# inv_1 at the fastest slew and lightest load of the case: 2 + 1.5 fJ
+@pytest.mark.parametrize("ratio, passed", [(1.3001, False), (1.2999, True), (0.6999, False)])
+def test_hand_check_just_past_its_bound_fails(monkeypatch, ratio, passed):
+    monkeypatch.setattr(energy_check, "hand_terms", lambda *arguments: [Term("case", 3.5 * ratio, "")])
+    found, lines = energy_check.check_hand(LIBERTY, typ(), NETLIST, "unused")
+    assert found == passed
+    assert lines[-1].endswith("pass" if passed else "FAIL")
+    assert "3.5000 fJ  at slew 0.01 ns, load 0.001 pF" in "\n".join(lines)
+
+
+# buf_2 at slew 0.1 ns and 10 fF of the case: 8 + 2 fJ
+@pytest.mark.parametrize("ratio, passed", [(1.1001, False), (1.0999, True), (0.8999, False)])
+def test_whole_run_just_past_its_bound_fails(monkeypatch, ratio, passed):
+    found = {"energy_fj": 10.0 * ratio, "delivered_fc": 1.0, "standing_fc": 0.0, "load_fc": 0.0,
+             "slew_ns": 0.1, "load_pf": 0.01}
+    monkeypatch.setattr(energy_check, "whole_run", lambda *arguments: found)
+    result, lines = energy_check.check_run(LIBERTY, typ(), NETLIST, "unused", DECK, "unused")
+    assert result == passed and lines[-1].endswith("pass" if passed else "FAIL")
+
+
+def test_command_fails_outside_the_bound(monkeypatch, capsys):
+    monkeypatch.setattr(energy_check, "hand_terms", lambda *arguments: [Term("case", 3.5 * 1.31, "")])
+    monkeypatch.setattr(energy_check, "whole_run", lambda *arguments: {
+        "energy_fj": 10.0, "delivered_fc": 1.0, "standing_fc": 0.0, "load_fc": 0.0, "slew_ns": 0.1, "load_pf": 0.01})
+    assert energy_check.main([LIBERTY, "--corner", "typ", "--models", "unused"]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+# the hand calculation's pieces
+
+class CaseCard(dict):
+    names = {"trise": 0.0}
+
+
+def junction_card():
+    card = CaseCard(trj=21.0)
+    for part, (cjor, vbir, grading, bandgap) in {"bot": (1e-3, 0.7, 0.3, 1.1), "sti": (2e-11, 0.8, 0.27, 1.3),
+                                                   "gat": (3e-11, 2.0, 0.5, 1.16)}.items():
+        card.update({"cjor" + part: cjor, "vbir" + part: vbir, "p" + part: grading, "phig" + part: bandgap})
+    return card
+
+
+def test_junction_charge_at_the_reference_temperature():
+    # at TRJ the built-in voltage and zero-bias capacitance are the card's own, and the charge is the
+    # integral of C(V) = CJ0 (1 + V / VBI)^-P over the swing
+    card = junction_card()
+    area, sidewall, edge, swing = 0.25e-12, 1.4e-6, 0.8e-6, 1.2
+    charge, zero_bias = energy_check.junction_charge(card, area, sidewall, edge, swing, 21.0)
+    assert zero_bias == pytest.approx(area * 1e-3 + sidewall * 2e-11 + edge * 3e-11, rel=1e-6)
+    steps = 20000
+    integral = 0.0
+    for size, cjo, vbi, grading in ((area, 1e-3, 0.7, 0.3), (sidewall, 2e-11, 0.8, 0.27), (edge, 3e-11, 2.0, 0.5)):
+        integral += size * sum(cjo * (1 + (step + 0.5) * swing / steps / vbi) ** -grading for step in range(steps)) * swing / steps
+    assert charge == pytest.approx(integral, rel=1e-5)
+    assert charge < zero_bias * swing
+
+
+def test_junction_grows_when_hot():
+    card = junction_card()
+    cold = energy_check.junction_charge(card, 0.25e-12, 1.4e-6, 0.8e-6, 1.2, 25.0)
+    hot = energy_check.junction_charge(card, 0.25e-12, 1.4e-6, 0.8e-6, 1.2, 125.0)
+    assert hot[0] > cold[0] and hot[1] > cold[1]
+
+
+def test_hand_terms_of_the_case_netlist():
+    terms = {term.label: term for term in energy_check.hand_terms(NETLIST, ngspice.models(), typ())}
+    assert terms["wiring to VDD, VSS, VREF"].energy_fj == pytest.approx(6e-16 * 1.44e15)
+    assert terms["wiring to A x 2"].energy_fj == pytest.approx(2e-16 * 1.44e15)
+    # the kit's nmos card: eps0 3.9 (W + 2 um * 0.01 - 0.01 um) (LOV less the layout allowance) / TOXOVO
+    overlap = 8.8541878176e-12 * 3.9 * 0.81e-6 * (2.9423e-08 - 9e-09) / 2.2404e-09
+    assert terms["gate-drain overlap x 2, X0 (sg13_lv_nmos)"].energy_fj == pytest.approx(2 * overlap * 1.44e15, rel=1e-6)
+    # CFRW per micron of W + DWQ
+    assert terms["gate-drain fringe x 2, X0 (sg13_lv_nmos)"].energy_fj == pytest.approx(2 * 2e-16 * 0.79 * 1.44e15, rel=1e-6)
+    assert "1.38 um STI edge, 0.82 um gate edge" in terms["drain junction, X0 (sg13_lv_nmos)"].detail
+    assert len(terms) == 8
+
+
+# bad or missing input
+
+@pytest.mark.parametrize("old, new, says", [
+    ("ad=0.25p", "ad=0.25x5p", "inv_1.spice, X0, ad: '0.25x5p' is no number"),
+    (" pd=2.2u", "", "inv_1.spice, X0: no pd"),
+    (".subckt inv_1", ".subckt inv_2", "no subcircuit inv_1"),
+    ("X0 Y A VSS VSS", "X0 Y A VSS", "X0: 'X0 Y A VSS sg13_lv_nmos"),
+    ("Cw2 VSS Y 3e-16", "Cw2 VSS Y 3e-1q6", "Cw2: '3e-1q6' is no number"),
+    ("Cw3 VREF Y", "Cw3 NET7 Y", "Cw3: couples Y to NET7, which is neither a rail nor the input"),
+    ("X1 Y A VDD VDD sg13_lv_pmos", "X1 Y B VDD VDD sg13_lv_pmos", "X1: its gate is B, not the input A"),
+    ("X1 Y A VDD VDD sg13_lv_pmos", "X1 Y A VDD VDD sg13_nokit_pmos", "X1: sg13_nokit_pmos is none of the kit's devices"),
+    ("Cw4 A Y 1e-16", "R0 A Y 10", "R0: an element other than a device or a capacitor on Y"),
+])
+def test_bad_netlist_fails(tmp_path, old, new, says):
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.hand_terms(changed(NETLIST, tmp_path, old, new), ngspice.models(), typ())
+    assert says in str(caught.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(EnergyCheckError, match="cannot read the extracted netlist .*nokit.spice"):
+        energy_check.hand_terms(str(tmp_path / "nokit.spice"), ngspice.models(), typ())
+
+
+@pytest.mark.parametrize("old, new, name, says", [
+    ("cjorsti       =  '2.5279e-11*sg13g2_lv_nmos_cjorsti'", "", energy_check.CARD_FILE,
+     ".model sg13g2_lv_nmos_psp has no parameter cjorsti"),
+    ("lov           =  '2.9423e-08 -((1-pre_layout)*9e-09 )'", "lov           =  '2.9423e-08 -((1-nokit)*9e-09 )'",
+     energy_check.CARD_FILE, "lov: the expression '2.9423e-08 -((1-nokit)*9e-09 )' names nokit"),
+    ("toxovo        =  '2.2404e-09*sg13g2_lv_nmos_toxovo'", "toxovo        =  2.2x404e-09", energy_check.CARD_FILE,
+     "toxovo: cannot read the expression '2.2x404e-09'"),
+    ("swjuncap      =  3.0", "swjuncap      =  2.0", energy_check.CARD_FILE, "swjuncap is 2"),
+    (".model sg13g2_lv_pmos_psp psp103va", ".model sg13g2_lv_pmos_other psp103va", energy_check.CARD_FILE,
+     "holds 0 .model cards sg13g2_lv_pmos_psp"),
+    (".LIB mos_tt\n", ".LIB mos_nokit\n", energy_check.CORNER_FILE, "has no section mos_tt"),
+    (".param sg13g2_lv_nmos_cjorbot= 1.0000", ".param sg13g2_lv_nmos_nokit= 1.0000", energy_check.CORNER_FILE,
+     "cjorbot: the expression '0.00097636*sg13g2_lv_nmos_cjorbot' names sg13g2_lv_nmos_cjorbot"),
+    (".subckt sg13_lv_nmos d g s b", ".subckt sg13_lv_nmos_other d g s b", energy_check.SUBCIRCUIT_FILE,
+     "has no subcircuit sg13_lv_nmos d g s b"),
+])
+def test_bad_model_file_fails(tmp_path, old, new, name, says):
+    models = models_copy(tmp_path, old, new, name)
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.hand_terms(NETLIST, models, typ())
+    assert says in str(caught.value)
+
+
+def test_missing_model_file_fails(tmp_path):
+    models = models_copy(tmp_path)
+    os.remove(os.path.join(models, energy_check.CARD_FILE))
+    with pytest.raises(EnergyCheckError, match="cannot read the kit's model cards"):
+        energy_check.hand_terms(NETLIST, models, typ())
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("cell (inv_1)", "cell (inv_2)", "no cell inv_1"),
+    ("pin (Y)", "pin (Z)", "no pin Y"),
+    ('related_pin : "A";\n        rise_power (energy_template_2x2) {\n          index_1 ("0.01, 0.1");\n'
+     '          index_2 ("0.001, 0.01");\n          values ("0.002',
+     'related_pin : "B";\n        rise_power (energy_template_2x2) {\n          index_1 ("0.01, 0.1");\n'
+     '          index_2 ("0.001, 0.01");\n          values ("0.002', "inv_1 A to Y: 0 internal_power groups"),
+    ("fall_power (energy_template_2x2) {", "fall_other (energy_template_2x2) {", "inv_1 A to Y: no fall_power table"),
+    ('values ("0.0015, 0.0031", "0.0032, 0.0033");', 'values ("0.0015, 0.0031", "0.0032");',
+     "inv_1 A to Y, fall_power: cannot read the table"),
+    ("nom_voltage : 1.2;", "nom_voltage : 1.08;", "nom_voltage is 1.08, not the 1.2 of corner typ"),
+    ('voltage_unit : "1V";', "", "cannot read voltage_unit"),
+])
+def test_bad_liberty_fails(tmp_path, old, new, says):
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.liberty_pair(changed(LIBERTY, tmp_path, old, new), "inv_1", "A", "Y", typ())
+    assert says in str(caught.value)
+
+
+def test_liberty_pair_at_its_points():
+    assert energy_check.liberty_pair(LIBERTY, "inv_1", "A", "Y", typ()) == (0.01, 0.001, pytest.approx(3.5))
+    assert energy_check.liberty_pair(LIBERTY, "buf_2", "A", "X", typ(), 0.1, 0.01) == (0.1, 0.01, pytest.approx(10.0))
+    with pytest.raises(EnergyCheckError, match="index_1 of rise_power has no point at 0.2"):
+        energy_check.liberty_pair(LIBERTY, "buf_2", "A", "X", typ(), 0.2, 0.01)
+
+
+def test_fastest_and_lightest_point_in_a_reversed_index(tmp_path):
+    text = open(LIBERTY).read()
+    for old, new in (('values ("0.002, 0.0021", "0.0022, 0.0023")', 'values ("0.0023, 0.0022", "0.0021, 0.002")'),
+                     ('values ("0.0015, 0.0031", "0.0032, 0.0033")', 'values ("0.0033, 0.0032", "0.0031, 0.0015")')):
+        assert old in text
+        text = text.replace(old, new)
+    text = text.replace('index_1 ("0.01, 0.1");', 'index_1 ("0.1, 0.01");').replace('index_2 ("0.001, 0.01");',
+                                                                                      'index_2 ("0.01, 0.001");')
+    path = tmp_path / "reversed.lib"
+    path.write_text(text)
+    assert energy_check.liberty_pair(str(path), "inv_1", "A", "Y", typ()) == (0.01, 0.001, pytest.approx(3.5))
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(EnergyCheckError, match="cannot read .*nokit.lib"):
+        energy_check.liberty_pair(str(tmp_path / "nokit.lib"), "inv_1", "A", "Y", typ())
+
+
+# the deck and the whole-run arithmetic
+
+def test_deck_is_read():
+    deck = energy_check.read_deck(DECK)
+    assert deck.title.startswith("buf_2 switching energy")
+    assert deck.parameters["slew"] == pytest.approx(0.1e-9) and deck.parameters["load"] == pytest.approx(10e-15)
+    assert deck.dut == ["A", "X", "VDD", "VSS", "VREF", "buf_2"]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("buf_2 switching energy", "* buf_2 switching energy", "the first line must be the deck's title"),
+    (".param slew=0.1n load=10f", ".param slew=0.1n", "no .param load"),
+    ("tran 1p 11n 0 2p", "tran 1p 12n 0 2p", "the tran line does not stop at the .param stop"),
+    ("meas tran tail integ", "meas tran end integ", "no meas tail"),
+    ("meas tran charge integ i(vdd) from=0 to=11n", "meas tran charge integ i(vdd) from=1n to=11n",
+     "the charge must run over the whole run"),
+])
+def test_bad_deck_fails(tmp_path, old, new, says):
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.read_deck(changed(DECK, tmp_path, old, new))
+    assert says in str(caught.value)
+
+
+def test_deck_against_other_ports_fails(tmp_path):
+    netlist = tmp_path / "buf_2.spice"
+    netlist.write_text(".subckt buf_2 X A VDD VSS VREF\n.ends\n")
+    with pytest.raises(EnergyCheckError, match="xdut connects A X VDD VSS VREF buf_2, and .* gives buf_2 the ports X A"):
+        energy_check.whole_run(DECK, str(netlist), ngspice.models(), typ(), str(tmp_path / "run"))
+
+
+def printed(**change):
+    values = {"charge": -30e-15, "standing": -1e-10, "standing_high": -1.2e-10, "tail": -0.5e-9 * 1e-10,
+              "x_high": 1.2, "x_low": 0.0}
+    values.update(change)
+    return values
+
+
+def test_whole_run_arithmetic():
+    deck = energy_check.read_deck(DECK)
+    found = energy_check.run_energy(deck, printed(), typ(), "case")
+    # 30 fC, less 0.1 nA over 11 ns and 10 fF at 1.2 V, times 1.2 V
+    assert found["energy_fj"] == pytest.approx((30e-15 - 1e-10 * 11e-9 - 12e-15) * 1.2e15)
+    assert found["slew_ns"] == pytest.approx(0.1) and found["load_pf"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"x_high": 1.18}, "the output is at 1.18 V after the rise"),
+    ({"x_low": 0.013}, "0.013 V at the end"),
+    ({"tail": -0.5e-9 * 1e-10 - 0.019e-15}, "the supply still moves"),
+    ({"standing_high": -1e-10 - 0.19e-15 / 5e-9}, "the high state's standing current differs"),
+    ({"charge": -12e-15}, "no more than the standing current and the load take"),
+])
+def test_unsettled_or_short_run_fails(change, says):
+    # 18 fC of switching charge: the last half nanosecond may hold 0.018 fC, the high state 0.18 fC
+    with pytest.raises(EnergyCheckError, match=says):
+        energy_check.run_energy(energy_check.read_deck(DECK), printed(**change), typ(), "case")
+
+
+@pytest.mark.parametrize("change", [{"x_high": 1.19}, {"tail": -0.5e-9 * 1e-10 - 0.017e-15},
+                                    {"standing_high": -1e-10 - 0.17e-15 / 5e-9}])
+def test_just_inside_the_settle_limits_passes(change):
+    energy_check.run_energy(energy_check.read_deck(DECK), printed(**change), typ(), "case")
+
+
+@pytest.mark.built
+def test_run_without_a_figure_fails(tmp_path):
+    deck = changed(DECK, tmp_path, "print charge standing", "print standing")
+    with pytest.raises(EnergyCheckError, match="no value for charge"):
+        energy_check.whole_run(deck, EXTRACTED.format(cell="buf_2"), ngspice.models(), typ(), str(tmp_path / "run"))
+
+
+# both checks on the real netlists and the committed Liberty at typ
+
+@pytest.mark.built
+def test_inv_1_by_hand_at_typ():
+    passed, lines = energy_check.check_hand(TYP_LIB, typ(), EXTRACTED.format(cell="inv_1"), ngspice.models())
+    assert passed, "\n".join(lines)
+
+
+@pytest.mark.built
+def test_buf_2_whole_run_at_typ(tmp_path):
+    passed, lines = energy_check.check_run(TYP_LIB, typ(), EXTRACTED.format(cell="buf_2"), ngspice.models(), DECK,
+                                           str(tmp_path))
+    assert passed, "\n".join(lines)
