@@ -1,6 +1,6 @@
 # flipcapture: layout, abstracts, extraction and sign-off
 
-CELLS := tap_1 rx_dmc_sl_1 inv_1 inv_4 buf_2 tiehilo fill_1 fill_4 dfrbp_1
+CELLS := tap_1 rx_dmc_sl_1 inv_1 inv_4 buf_2 tiehilo fill_1 fill_4 dfrbp_1 sdfrbp_1
 CONFIG := signoff/flipcapture.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
@@ -73,13 +73,17 @@ leakage-check:
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/leakage/typ
 	$(PYTHON) -m flipcapture.leakage lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/leakage/slow
 
-# dfrbp_1 at its written constraints and 10 ps short of them, at a point that signoff does not simulate, in
-# decks of their own; and its setup found again by a 5 ps sweep
+# The flip-flops at their written constraints and 10 ps short of them, at a point that signoff does not
+# simulate, in decks of their own; and their setup found again by a 5 ps sweep
+FLOPS := dfrbp_1 sdfrbp_1
 constraint-check:
-	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/constraint_check/typ
-	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/constraint_check/slow
-	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/constraint_check/typ_sweep --sweep
-	$(PYTHON) -m flipcapture.constraint_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/constraint_check/slow_sweep --sweep
+	for cell in $(FLOPS); do \
+	  for corner in typ slow; do \
+	    lib=lib/flipcapture_typ_1p20V_25C.lib; test $$corner = slow && lib=lib/flipcapture_slow_1p08V_125C.lib; \
+	    $(PYTHON) -m flipcapture.constraint_check $$lib --corner $$corner --cell $$cell --work build/constraint_check/$${cell}_$$corner || exit 1; \
+	    $(PYTHON) -m flipcapture.constraint_check $$lib --corner $$corner --cell $$cell --work build/constraint_check/$${cell}_$${corner}_sweep --sweep || exit 1; \
+	  done; \
+	done
 
 # inv_1's energy against a hand calculation and buf_2's against a whole-run integral of a deck of its own
 energy-check:

@@ -65,6 +65,8 @@ Each point of the two tables holds half of the rise and fall events together. Th
 
 An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. The receiver's standing current is tens of microamps awake, and after SLEEP rises the stage's nodes drift on subthreshold current, so the supply current is within 1 % of its sleep value only about 110 us later at typ. Its energies therefore come from transients of 1 ms of their own, apart from its timing runs. Over that window a change of 1 % in a sleep current of 60 pA is worth about 0.7 fJ, which is more than the pair of A's edges while asleep (-0.04 fJ at slow). That table is left out, and signoff/pending lists it.
 
+A flip-flop's clock and clear arcs get their energy from the same runs as their delays, which start at the timed edge of the scenario described under Flip-flops below. The clear arcs have one edge each (Q falls, Q_N rises), so their events are written alone. The passive tables are CLK with the next state equal to the stored value, under both stored values (``!D&RESET_B&!Q`` and ``D&RESET_B&Q`` for dfrbp_1), each data pin with CLK low under the first levels of the other data pins that let it steer the master (D with SE and SI low, SI with SE high, SE with D low and SI high), and RESET_B with CLK and D low while Q is already 0. With RESET_B and CLK both low the slave NAND's inner node floats, and the supply current takes about 3 us to come within 1 % of its final value at typ, so RESET_B's edges get runs of 10 us of their own. In such a long run the time step may grow to a thousandth of the run once the edge has passed, and the truncation error is tightened (``trtol=1``, ``chgtol=1e-18``), because at the default settings dfrbp_1's clear lost 2.4 % of its energy against a 2 ps step and with these 0.1 %. The receiver's 1 ms runs use the same settings.
+
 Results
 -------
 
@@ -172,14 +174,16 @@ Verilog
 
 ``make verilog`` writes ``cells/CELL/CELL.v`` from the typ Liberty through ``flipcapture.verilog``. Each model holds the function as a continuous assignment and, for a cell with arcs, a specify block whose rise and fall delays are the middle table point of each arc (0.1 ns slew, 10 fF). The power pins and VREF are ports only under ``USE_POWER_PINS``. The tie cell's model assigns constants (``assign HI = 1'b1;``), and a filler's model has its power pins only. The writer fails when the Liberty lacks an arc of the cell's function or holds an arc that the function does not give.
 
-A flip-flop's model is an always block on the clock's rising edge and the clear's falling edge, written from the ff group, with ``Q`` and ``Q_N`` assigned from the stored value. Its specify block holds the clock and reset paths at the middle table point, and ``$setuphold``, ``$recrem`` and ``$width`` checks with the middle of each 3 x 3 constraint table (0.2 ns on both pins) and of each pulse-width row. Hold, recovery and removal keep their sign.
+A flip-flop's model is an always block on the clock's rising edge and the clear's falling edge, written from the ff group, with ``Q`` and ``Q_N`` assigned from the stored value. The stored value is the ff group's next_state in Verilog operators, so sdfrbp_1's model stores ``(SE & SI) | (~SE & D)``, and the same expression is the data source of its clock paths. Its specify block holds the clock and reset paths at the middle table point, a ``$setuphold`` on both edges of every data pin (D, SI and SE for sdfrbp_1), and ``$recrem`` and ``$width`` checks, each with the middle of its 3 x 3 constraint table (0.2 ns on both pins) or pulse-width row. Hold, recovery and removal keep their sign.
 
 Flip-flops
 ----------
 
-dfrbp_1 is characterised by ``flipcapture/sequential.py`` and ``flipcapture/constraints.py`` from the same extracted netlist. Its Liberty cell holds an ``ff (IQ, IQN)`` group with ``clocked_on : "CLK"``, ``next_state : "D"`` and ``clear : "!RESET_B"``, and Q and Q_N have the functions IQ and IQN.
+dfrbp_1 and sdfrbp_1 are characterised by ``flipcapture/sequential.py`` and ``flipcapture/constraints.py`` from the same extracted netlists. Each Liberty cell holds an ``ff (IQ, IQN)`` group with ``clocked_on : "CLK"``, the next state as ``flipcapture/library.py`` writes it (``"D"`` for dfrbp_1 and ``"(SE&SI) | (!SE&D)"`` for sdfrbp_1) and ``clear : "!RESET_B"``, and Q and Q_N have the functions IQ and IQN.
 
-Every run starts from a defined state. RESET_B is low from t = 0 and released at 0.1 ns. Where the arc needs a stored 1, a clock pulse from 0.6 to 1.1 ns takes D = 1. The side levels follow, the clock at 1.3 ns and D at 1.5 ns, so that a change of D never races a clock edge, and the timed edge starts at 2.3 ns. The preparing edges take 20 ps. These steps are each 0.2 ns or more apart because the kit's flip-flop at slow needs more than 0.15 ns of recovery before its first clock pulse, and our bench runs that netlist too (doc/flip_flops.rst).
+The data pins of a flip-flop are the inputs that its next state reads, D for dfrbp_1 and D, SI and SE for sdfrbp_1. The characteriser stops on a next state that names a pin the cell does not have, reads the clock or the clear, or never depends on one of the pins it names, and on a cell input that is none of the clock, the clear and the data pins.
+
+Every run starts from a defined state. RESET_B is low from t = 0 and released at 0.1 ns. Where the arc needs a stored 1, a clock pulse from 0.6 to 1.1 ns takes it from data levels whose next state is 1, of those the nearest to the arc's own side levels (D = 1 for dfrbp_1). The side levels follow, the clock at 1.3 ns and the data pins at 1.5 ns, so that a change of data never races a clock edge, and the timed edge starts at 2.3 ns. The preparing edges take 20 ps. These steps are each 0.2 ns or more apart because the kit's flip-flop at slow needs more than 0.15 ns of recovery before its first clock pulse, and our bench runs that netlist too (doc/flip_flops.rst).
 
 .. list-table::
    :header-rows: 1
@@ -197,10 +201,35 @@ Every run starts from a defined state. RESET_B is low from t = 0 and released at
      - preset, negative_unate
      - as RESET_B to Q
 
-Delay and slew tables use the grid of the other cells (7 slews by 5 loads). Pin capacitance is taken with Q low throughout, at each level of the pins that leave it there, and the greatest is written. Leakage is written for every input combination and both stored values, except that only Q = 0 exists while RESET_B is low, which gives twelve states named with Q (``D&!CLK&RESET_B&Q``). The stored value is set by a ``.nodeset`` on the storage nodes M, MB, S and SB, as the cell's entry in ``flipcapture/library.py`` gives them from the inputs and Q, and the run fails unless Q holds that value at the DC point. The leakage recompute takes its states from the same entry, not from the Liberty.
+sdfrbp_1 has the same arcs. Its CLK edge is run under all eight levels of D, SI and SE, four of which take a 1 and four a 0, each with the other value stored before, and the slowest is written at each table point. Its RESET_B arcs are run as dfrbp_1's, at each level of CLK and D, with SE and SI low, because the reset acts on the latches behind the multiplexer.
+
+Delay and slew tables use the grid of the other cells (7 slews by 5 loads). Pin capacitance is taken with Q low throughout, and the greatest is written. A data pin is run at every level of CLK and the other data pins, CLK under every data level whose next state is 0, and RESET_B with CLK and every data pin low. Leakage is written for every input combination and both stored values, except that only Q = 0 exists while RESET_B is low. That gives twelve states for dfrbp_1 and 48 for sdfrbp_1, named with Q (``D&!CLK&RESET_B&Q``). The stored value is set by a ``.nodeset`` on the storage nodes M, MB, S and SB, as the cell's entry in ``flipcapture/library.py`` gives them from the inputs and Q, and the run fails unless Q holds that value at the DC point. The leakage recompute takes its states from the same entry, not from the Liberty.
 
 Setup, hold, recovery, removal and the three minimum pulse widths follow the definitions at the head of ``flipcapture/constraints.py``, which are the architecture's 10 % definitions. Their tables are 3 x 3 (``constraint_template_3x3``), index_1 the clock's slew and index_2 the constrained pin's, both 0.03, 0.2 and 1.0 ns, with 10 fF on Q and Q_N. The pulse widths are one row by the pulsed pin's slew. Each table is a chain of searches in a fixed order, row by row and every other row backwards, so that each point starts from its neighbour's value. A search simulates both ends of a 62.5 ps bracket about that start, doubles the side that has not changed up to 2 ns either way, and fails with the cell, arc, corner and point named where that brings no change. Once the bracket holds a change, Illinois regula falsi on the logarithm of the delay's excess over its reference narrows it to 1 ps, with at most 24 runs, and bisects while one end gives no change of Q at all. The value written is the passing end. Hold, recovery and removal are written with their sign.
 
+A cell with more than one data pin holds the data pins that do not move at fixed levels in every constraint run. Setup and hold of a data pin are run at levels under which its edge changes the value taken, once for each value that Q can take that way. Recovery, removal and the pulse widths are run through D, as in dfrbp_1, with the other data pins at the levels that make the next state D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sdfrbp_1 tables
+     - Pin that moves
+     - Held levels
+   * - setup and hold of D
+     - D
+     - SE = 0, SI = 0
+   * - setup and hold of SI
+     - SI
+     - SE = 1, D = 0
+   * - setup and hold of SE
+     - SE
+     - D = 0 and SI = 1, then D = 1 and SI = 0, and the greater of the two at each point
+   * - recovery, removal and pulse widths
+     - D, or none
+     - SE = 0, SI = 0
+
+With SE low the SI gate of the multiplexer is off, and the other way round, so the idle pin's level hardly matters. At the middle grid point on the schematic D's four tables came out the same to 0.1 ps with SI high as with SI low, at typ and at slow, and SI's with D at either level. SE's two sides differ, because one makes Q rise and the other fall. At typ the setup of SE rising is 88.3 ps where Q rises and 81.2 ps where it falls, and the hold of SE rising after the edge is -55.5 ps where Q rises and -19.2 ps where it falls, so both are run and the greater is written, as for the pulse widths.
+
 The constraint runs are limited to a 2 ps step. At the middle grid point at typ on the schematic, a 10 ps step moved hold by 2.0 to 2.5 ps against a 1 ps step, a 5 ps step by about 0.6 ps and a 2 ps step by less than 0.1 ps. Setup moved by less than 0.2 ps at all three, as design review R22 had found on the kit's flip-flop.
 
-signoff's arcs check runs each constraint at one of the first two slews of each pin, and each pulse width at the first slew, and holds the cell to working at the written value and being disturbed 30 % short of it. ``make constraint-check`` (``flipcapture/constraint_check.py``) runs the cell at the slowest slews, 1 ns on both pins, which signoff does not simulate. It writes its own decks and does not use the search code, runs each table's written value and 10 ps less, and fails where the first is disturbed or the second is not. It also finds the setup of D rising at that point again by a plain sweep in 5 ps steps, which must agree with the Liberty within 5 ps. On the Liberty of 420cda1 every table held at both corners, with the setup sweep 3.9 ps above the written value at typ and 2.4 ps at slow. The written value is the least passing time within 1 ps, so several tables passed at it with less than 0.2 ps of delay to spare.
+signoff's arcs check runs each constraint at one of the first two slews of each pin, and each pulse width at the first slew, and holds the cell to working at the written value and being disturbed 30 % short of it. ``make constraint-check`` (``flipcapture/constraint_check.py``) runs the cell at the slowest slews, 1 ns on both pins, which signoff does not simulate. It writes its own decks and does not use the search code, runs each table's written value and 10 ps less, and fails where the first is disturbed or the second is not. It also finds the setup of D rising at that point again by a plain sweep in 5 ps steps, which must agree with the Liberty within 5 ps. On the Liberty of 420cda1 every table held at both corners, with the setup sweep 3.9 ps above the written value at typ and 2.4 ps at slow. The written value is the least passing time within 1 ps, so several tables passed at it with less than 0.2 ps of delay to spare. With ``--cell sdfrbp_1`` the check takes the 17 tables of the scan flip-flop in the same way, its SE tables with both sides. Their side levels, those of the table above, are written out in the check itself rather than taken from the characteriser.

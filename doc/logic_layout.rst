@@ -108,6 +108,31 @@ The seven bridges each take a vertical Metal2 track above the cell, which is the
 
 21 sites was tried and dropped. The same floorplan built at 21 sites ends the output Activ at x = 10.095 um against the 9.975 um that the Activ keep-out allows (0.105 um, half of Act.b), even with Q_N moved onto a bridge. The two diffusion chains cannot be made continuous with fewer than five strips, which costs four gaps of 0.21 um (Act.b), and the left edge of the first strip must be 0.18 um in, not 0.105, because the 0.64 um clock PMOS's pSD would otherwise stand 0.25 um from tap_1's (pSD.b asks 0.31). Three stacked floorplans were worked on paper and not drawn. The reset inverter stacked on the NAND's RESET_B gate puts P3's VDD tie across SF's PMOS line (M1.b, 0.18 um). The slave's inverter stacked on the Q driver fits the NMOS band (0.74 + 0.21 + 0.42 = 1.37 um of 1.61) but not the PMOS band (1.12 + 0.21 + 0.42 = 1.75 um). The slave's transmission gate stacked on the master's leaves all twelve source and drain columns of the two rows wanting the same gaps. The missed aim is the row logic:dfrbp_1:area_um2 of signoff/pending.
 
+sdfrbp_1
+--------
+
+The scan flip-flop is dfrbp_1's latches behind a multiplexer, 28 sites wide (13.44 x 5.04 um, 67.74 um2), 0.98 times sg13g2_sdfrbp_1 (68.95 um2, 18.24 x 3.78 um). The aim was 28 sites. The multiplexer goes between the clock buffer and the master in two strips: the SE inverter (VSS/VDD | SE | SEB) and a two-finger strip that holds both transmission gates around a shared DM column (D | N17 SEB, P17 SE | DM | N18 SE, P18 SEB | SI). ``scan_mux`` in layout/flop.rb draws them, and ``reset_latches``, given its result, starts the master after it and takes DM in place of D. The master, core, reset and output strips are therefore dfrbp_1's, moved 2.865 um to the right, and every device has the schematic's size.
+
+In each transmission gate the NMOS and the PMOS take opposite phases of SE, so neither of the strip's gates can run straight across the rail. SE comes from the inverter's gate on the PMOS high line to P17, whose gate jogs under the VREF rail to N18's. SEB leaves the inverter's drains on the middle lines to N17 and P18 and crosses the rail on a run of its own. DM runs on both low lines from the middle column to the master's first column, with a run in the gap before the master, and that run replaces dfrbp_1's D bridge. Because SE now holds the PMOS high line over the multiplexer, CP's PMOS line can no longer start at the clock's run as it does in dfrbp_1. Instead P4's gate is carried down across the rail and contacted on CP's NMOS high line, and the PMOS line starts there.
+
+Crossings of the VREF rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - On
+     - Nets
+   * - Gates, on GatPoly
+     - CLK, CN, CP (P4), SE (the inverter, and the jog from N18 to P17), RESET_B, M, MB, R, S, SB
+   * - Drain runs, on GatPoly
+     - CP, SEB, D, DM, MF, SF, Q_N
+   * - Metal2 bridges
+     - SI, M, MB, S, R, SB, Q (7)
+
+The cell has as many bridges as dfrbp_1, with SI's in place of D's. The SI column needs one because DM's low lines pass over it on their way to the master and leave it no way into either channel. The pins sit on tracks as in dfrbp_1. D is on its NMOS column on track 2 and reaches left over the gap to the Metal2 track at x = 2.88 um, SI is on track 2 over its bridge, and SE is the PMOS high line itself (track 7). signoff passes the cell in drc, abutment, lvs, pex, lef and original, with 25.9 fF of extracted wiring (sdfrbp_1.wiring_fF) against dfrbp_1's 20.9 fF.
+
+The SEB and D runs share the gap between the inverter and the multiplexer. Each stands as near its left neighbour as Gat.b allows to pads one line over, which makes that gap 0.525 um instead of the 0.21 um of Act.b. That gap is what holds the cell at 28 sites. 27 sites was worked on paper and not drawn. The latches would have to move 0.39 um less, because dfrbp_1's Q_N run already ends within 0.075 um of the keep-out. Putting D on a bridge empties the gap down to Act.b and saves 0.315 um, and putting Q_N on a bridge removes the run beyond the outputs, after which the output Activ ends 0.135 um inside its keep-out. 27 sites therefore costs two more bridges, nine in all, and we kept 28 sites with seven.
+
 Against the kit
 ---------------
 

@@ -98,7 +98,7 @@ def flop_tasks(cell, corner, tables, netlist, ports, work):
             folder = os.path.join(work, cell, f"arc{number}_{slew:g}")
             tasks.append(((timed, output, edge, slew, number), sequential.timing_job,
                           (cell, corner, netlist, ports, timed, rising, side, stored, output, slew, midpoints(loads),
-                           folder)))
+                           folder, False)))
     return tasks
 
 
@@ -118,7 +118,8 @@ def compare(cell, corner, tables, netlist, work, jobs):
                 for slew in midpoints(slews):
                     folder = os.path.join(work, cell, f"{pin}_{output}_{int(rising)}_{number}_{slew:g}")
                     tasks.append(((pin, output, rising, slew, number),
-                                  (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder)))
+                                  (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder,
+                                   False)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(key, pool.submit(characterise.timing_job, *arguments)) for key, arguments in tasks]
         measured = [(key, future.result()) for key, future in futures]

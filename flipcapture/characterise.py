@@ -33,6 +33,9 @@ EDGE_NS = 0.2
 HOLD_START_NS = 1.0
 SETTLE_NS = 2.0
 OPTIONS = ".option method=gear reltol=1e-4"
+# A long energy run lets its step grow to a thousandth of the run once the edge has passed. Against a 2 ps
+# step, dfrbp_1's clear at typ lost 2.4 % of its energy at the default truncation error, and 0.1 % with these.
+LONG_OPTIONS = ".option trtol=1 chgtol=1e-18"
 END_MARK = "characterise finished"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
@@ -86,7 +89,7 @@ class CellResult:
     constraints: dict = None
     # (input, output) -> {"rise": table, "fall": table} of switching energy, pJ
     energy: dict = field(default_factory=dict)
-    # input -> (when, {"rise": values, "fall": values}) by input slew, pJ, for an edge that moves no output
+    # input -> [(when, {"rise": values, "fall": values})] by input slew, pJ, for edges that move no output
     passive: dict = field(default_factory=dict)
 
 
@@ -360,26 +363,27 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
     in_mark = low + (high - low) * INPUT_PCT / 100.0
     start_rail = 0.0 if out_rises else corner.vdd
     tstop = edge + ramp + library.CELLS[cell].window_ns
-    long_run = with_energy and cell in library.CELLS and library.CELLS[cell].energy_ns is not None
+    long_run = with_energy and cell in library.CELLS and pin in library.CELLS[cell].energy_ns
     energies = [] if with_energy and not long_run else None
     delays, transitions = load_runs(cell, corner, lines, pin, in_mark, edge_name, output, bool(out_rises),
                                     start_rail, edge, tstop, loads, folder, point, energies)
     if long_run:
-        energies = long_energy_runs(cell, corner, lines, edge, loads, bool(out_rises), output, folder, point)
+        energies = long_energy_runs(cell, corner, lines, edge, library.CELLS[cell].energy_ns[pin], loads,
+                                    bool(out_rises), output, folder, point)
     found = {"delay": delays, "transition": transitions, "output_rises": bool(out_rises)}
     if with_energy:
         found["energy"] = energies
     return found
 
 
-def long_energy_runs(cell, corner, lines, edge, loads, out_rises, output, folder, point):
-    """Switching energy in fJ of each load from transients of the cell's energy_ns, one deck for every load."""
+def long_energy_runs(cell, corner, lines, edge, window, loads, out_rises, output, folder, point):
+    """Switching energy in fJ of each load from transients that run window ns past the edge, one deck for
+    every load."""
     from flipcapture import energy
-    stop = edge + library.CELLS[cell].energy_ns
+    stop = edge + window
     step = library.CELLS[cell].step_ns
-    lines = lines + [f"cload_energy {output} 0 {loads[0]}p", ".control", "set noaskquit"]
+    lines = lines + [LONG_OPTIONS, f"cload_energy {output} 0 {loads[0]}p", ".control", "set noaskquit"]
     for index, load in enumerate(loads):
-        # the time step may grow to a thousandth of the run once the edge has passed
         lines += [f"alter cload_energy {load}p", f"tran {step:g}n {stop:g}n 0 {stop / 1000:g}n"]
         lines += energy.supply_lines(f"energy{index}.txt")
     lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
@@ -448,9 +452,11 @@ def passive_job(cell, corner, netlist, ports, pin, side, rising, slew, folder):
     outputs = library.signal_outputs(library.CELLS[cell])
     for output in outputs:
         lines.append(f"cload_{output} {output} 0 {LOADS_PF[0]}p")
-    long_run = library.CELLS[cell].energy_ns
+    long_run = library.CELLS[cell].energy_ns.get(pin)
     stop = edge + (long_run or ramp + library.CELLS[cell].window_ns)
     step = library.CELLS[cell].step_ns
+    if long_run:
+        lines.append(LONG_OPTIONS)
     lines += [".control", "set noaskquit", f"tran {step:g}n {stop:g}n 0 {(stop / 1000 if long_run else step):g}n"]
     names = []
     for output in outputs:
@@ -579,7 +585,8 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
             capacitance.setdefault(key[0], {}).setdefault(key[1], []).append(outcome)
         elif kind == "passive":
             pin, side, rising, slew_index = key
-            passive.setdefault((pin, side), {}).setdefault("rise" if rising else "fall", {})[slew_index] = outcome
+            passive.setdefault((pin, logic.state_name(dict(side))), {}).setdefault(
+                "rise" if rising else "fall", {})[slew_index] = outcome
         else:
             result.leakage[logic.state_name(dict(key))] = outcome
     energy_tables(cell, corner, energies, passive, result)
@@ -623,13 +630,13 @@ def energy_tables(cell, corner, energies, passive, result):
                 if any(value < 0 for row in table_values for value in row):
                     raise CharacteriseError("%s: the %s event gives a negative energy" % (where, edge))
                 result.energy[(pin, output)] = {edge: scaled(table_values)}
-    for (pin, side), by_edge in passive.items():
-        where = Point(cell, corner.name, f"{pin} passive energy, {logic.state_name(dict(side))}", "energy")
+    for (pin, when), by_edge in passive.items():
+        where = Point(cell, corner.name, f"{pin} passive energy, {when}", "energy")
         if set(by_edge) != {"rise", "fall"} or any(set(values) != set(rows) for values in by_edge.values()):
             raise CharacteriseError("%s: a passive edge lacks a slew" % where)
         half = energy.paired([[by_edge["rise"][row] for row in rows]], [[by_edge["fall"][row] for row in rows]],
                              where)[0]
-        result.passive[pin] = (logic.state_name(dict(side)), {"rise": scaled([half])[0], "fall": scaled([half])[0]})
+        result.passive.setdefault(pin, []).append((when, {"rise": scaled([half])[0], "fall": scaled([half])[0]}))
 
 
 def scaled(table_values):
@@ -760,8 +767,7 @@ def liberty_text(corner, results):
                           f"      fall_capacitance : {number(capacitance['fall'])};"]
                 if info.flop is not None:
                     lines += sequential.input_timing_lines(result.cell, pin, result.constraints, CONSTRAINT_SLEWS_NS)
-                if pin in result.passive:
-                    when, by_edge = result.passive[pin]
+                for when, by_edge in result.passive.get(pin, []):
                     lines += ["      internal_power () {", f'        when : "{when}";']
                     for edge in ("rise", "fall"):
                         lines += energy_table(f"{edge}_power", PASSIVE_TEMPLATE, [by_edge[edge]], loads=False)
@@ -826,31 +832,39 @@ def arc_problems(cell, cell_group, tables=TABLES):
     return problems
 
 
-def energy_problems(cell, cell_group):
-    """Arcs of a cell with no flip-flop that lack an internal_power group with both tables, and passive tables
-    of flipcapture/library.py that lack theirs or their when-state."""
+def energy_expected(cell):
+    """({(related pin, output): edges} of every arc's internal_power, {(pin, when)} of every passive one)."""
     info = library.CELLS[cell]
     if info.flop is not None:
-        return []
+        from flipcapture import sequential
+        return sequential.energy_expected(cell)
+    arc_edges = {(pin, output): {"rise", "fall"} for pin, output, _, _ in arcs(cell)}
+    return arc_edges, {(pin, logic.state_name(side)) for pin, side in passive_cases(cell)}
+
+
+def energy_problems(cell, cell_group):
+    """Arcs that lack an internal_power group with the tables of their edges, and passive tables that lack
+    theirs or their when-state."""
+    arc_edges, passive = energy_expected(cell)
     problems = []
-    for pin in cell_group.get_groups("pin"):
-        name = str(pin.args[0])
-        groups = pin.get_groups("internal_power")
-        if name in info.passive:
-            when = logic.state_name(info.passive[name])
-            found = [group for group in groups if str(group.get("when", "")).strip('"') == when]
-            if len(found) != 1:
-                problems.append("%s has %d passive internal_power groups when %s, not one" % (name, len(found), when))
-            elif not (found[0].get_groups("rise_power") and found[0].get_groups("fall_power")):
-                problems.append("the passive internal_power of %s lacks a rise_power or fall_power table" % name)
-    for related, output in [(pin, output) for pin, output, _, _ in arcs(cell)]:
-        pins = [pin for pin in cell_group.get_groups("pin") if str(pin.args[0]) == output]
-        groups = [group for pin in pins for group in pin.get_groups("internal_power")
+    pins = {str(pin.args[0]): pin for pin in cell_group.get_groups("pin")}
+    for pin, when in sorted(passive):
+        groups = pins[pin].get_groups("internal_power") if pin in pins else []
+        found = [group for group in groups if str(group.get("when", "")).strip('"') == when]
+        if len(found) != 1:
+            problems.append("%s has %d passive internal_power groups when %s, not one" % (pin, len(found), when))
+        elif not (found[0].get_groups("rise_power") and found[0].get_groups("fall_power")):
+            problems.append("the passive internal_power of %s when %s lacks a rise_power or fall_power table"
+                            % (pin, when))
+    for (related, output), edges in sorted(arc_edges.items()):
+        groups = [group for group in (pins[output].get_groups("internal_power") if output in pins else [])
                   if str(group.get("related_pin", "")).strip('"') == related]
         if len(groups) != 1:
             problems.append("%s->%s has %d internal_power groups, not one" % (related, output, len(groups)))
-        elif not (groups[0].get_groups("rise_power") and groups[0].get_groups("fall_power")):
-            problems.append("the internal_power of %s->%s lacks a rise_power or fall_power table" % (related, output))
+            continue
+        for edge in sorted(edges):
+            if not groups[0].get_groups(edge + "_power"):
+                problems.append("the internal_power of %s->%s lacks its %s_power table" % (related, output, edge))
     return problems
 
 

@@ -55,6 +55,8 @@ class Check:
     kind: str
     # the value Q takes, or for a RESET_B pulse the CLK level. The table holds the greatest of the variants.
     variants: tuple
+    # a cell with more data pins: for each variant, the (pin, level) of the data pins that do not move
+    held: tuple = ()
 
     @property
     def name(self):
@@ -63,6 +65,27 @@ class Check:
     @property
     def pulse(self):
         return self.group == "min_pulse_width"
+
+    def levels(self, number):
+        return self.held[number] if self.held else ()
+
+    @property
+    def moving(self):
+        """The data pin that moves, or D, which sets Q's value in the other kinds of run."""
+        return self.pin if self.kind in ("setup", "hold") else "D"
+
+    @property
+    def captured_level(self):
+        """The moving pin's level at the CLK rise in a setup or hold run: a rise_constraint has the pin rising
+        before the edge in setup and after it in hold. None in the other kinds."""
+        if self.kind not in ("setup", "hold"):
+            return None
+        return int((self.constraint == "rise") == (self.kind == "setup"))
+
+    def run(self, number, at, clock_slew, pin_slew):
+        """The scenario of the variant numbered number at time at."""
+        return scenario(self.kind, self.variants[number], at, clock_slew, pin_slew, self.moving, self.levels(number),
+                        self.captured_level)
 
 
 # A hold rise_constraint has D rising after the CLK rise, so Q takes 0.
@@ -77,6 +100,41 @@ CHECKS = (
     Check("min_pulse_width", "fall", "CLK", "CLK", "clock_low", (1, 0)),
     Check("min_pulse_width", "fall", "RESET_B", "RESET_B", "reset_low", (0, 1)),
 )
+
+# sdfrbp_1 takes D while SE is low and SI while it is high. D's tables run with SE low and SI low, SI's with SE
+# high and D low, and the other tables as dfrbp_1's with SE and SI low. SE's edge changes the value taken only
+# where D and SI differ, and then Q moves either way, so each SE table has both.
+PLAIN = (("SI", 0), ("SE", 0))
+SCAN = (("D", 0), ("SE", 1))
+SCAN_LOW, SCAN_HIGH = (("D", 1), ("SI", 0)), (("D", 0), ("SI", 1))
+SCAN_CHECKS = (
+    Check("setup_rising", "rise", "D", "CLK", "setup", (1,), (PLAIN,)),
+    Check("setup_rising", "fall", "D", "CLK", "setup", (0,), (PLAIN,)),
+    Check("hold_rising", "rise", "D", "CLK", "hold", (0,), (PLAIN,)),
+    Check("hold_rising", "fall", "D", "CLK", "hold", (1,), (PLAIN,)),
+    Check("setup_rising", "rise", "SI", "CLK", "setup", (1,), (SCAN,)),
+    Check("setup_rising", "fall", "SI", "CLK", "setup", (0,), (SCAN,)),
+    Check("hold_rising", "rise", "SI", "CLK", "hold", (0,), (SCAN,)),
+    Check("hold_rising", "fall", "SI", "CLK", "hold", (1,), (SCAN,)),
+    # SE rising before the edge takes SI, and SE rising after it leaves D taken
+    Check("setup_rising", "rise", "SE", "CLK", "setup", (1, 0), (SCAN_HIGH, SCAN_LOW)),
+    Check("setup_rising", "fall", "SE", "CLK", "setup", (1, 0), (SCAN_LOW, SCAN_HIGH)),
+    Check("hold_rising", "rise", "SE", "CLK", "hold", (1, 0), (SCAN_LOW, SCAN_HIGH)),
+    Check("hold_rising", "fall", "SE", "CLK", "hold", (1, 0), (SCAN_HIGH, SCAN_LOW)),
+    Check("recovery_rising", "rise", "RESET_B", "CLK", "recovery", (1,), (PLAIN,)),
+    Check("removal_rising", "rise", "RESET_B", "CLK", "removal", (0,), (PLAIN,)),
+    Check("min_pulse_width", "rise", "CLK", "CLK", "clock_high", (1, 0), (PLAIN, PLAIN)),
+    Check("min_pulse_width", "fall", "CLK", "CLK", "clock_low", (1, 0), (PLAIN, PLAIN)),
+    Check("min_pulse_width", "fall", "RESET_B", "RESET_B", "reset_low", (0, 1), (PLAIN, PLAIN)),
+)
+
+CELL_CHECKS = {"dfrbp_1": CHECKS, "sdfrbp_1": SCAN_CHECKS}
+
+
+def checks(cell):
+    if cell not in CELL_CHECKS:
+        raise CharacteriseError("%s has no constraint checks here, only %s" % (cell, ", ".join(CELL_CHECKS)))
+    return CELL_CHECKS[cell]
 
 
 @dataclass(frozen=True)
@@ -156,7 +214,7 @@ def read_liberty(path, cell, corner):
     pins = {str(pin.args[0]).strip('"'): pin for pin in cells[0].get_groups("pin")}
 
     found = {}
-    for check in CHECKS:
+    for check in checks(cell):
         named = "%s: %s" % (path, where(cell, check, corner.name, None))
         if check.pin not in pins:
             raise CharacteriseError("%s: no pin %s" % (named, check.pin))
@@ -245,17 +303,21 @@ class Run:
         return self.start == self.end
 
 
-def slews(kind, clock_slew, pin_slew):
+def slews(kind, clock_slew, pin_slew, pin="D", held=()):
+    """Slew of every input; the data pins that do not move get the quiet slew."""
     quiet = QUIET_SLEW_NS
+    found = dict({pin: quiet, "CLK": quiet, "RESET_B": quiet}, **{other: quiet for other in held})
     if kind in ("setup", "hold"):
-        return {"D": pin_slew, "CLK": clock_slew, "RESET_B": quiet}
-    if kind in ("recovery", "removal"):
-        return {"D": quiet, "CLK": clock_slew, "RESET_B": pin_slew}
-    if kind in ("clock_high", "clock_low"):
-        return {"D": quiet, "CLK": pin_slew, "RESET_B": quiet}
-    if kind == "reset_low":
-        return {"D": quiet, "CLK": quiet, "RESET_B": pin_slew}
-    raise CharacteriseError("no constraint kind %s" % kind)
+        found.update({pin: pin_slew, "CLK": clock_slew})
+    elif kind in ("recovery", "removal"):
+        found.update({"CLK": clock_slew, "RESET_B": pin_slew})
+    elif kind in ("clock_high", "clock_low"):
+        found["CLK"] = pin_slew
+    elif kind == "reset_low":
+        found["RESET_B"] = pin_slew
+    else:
+        raise CharacteriseError("no constraint kind %s" % kind)
+    return found
 
 
 def release(waves, free):
@@ -274,26 +336,34 @@ def preload(waves, free):
     return second + wave.ramp / 2 + GAP_NS
 
 
-def long_setup(waves):
-    return (waves["D"].ramp + waves["CLK"].ramp) / 2 + SETTLE_NS
+def long_setup(waves, pin="D"):
+    return (waves[pin].ramp + waves["CLK"].ramp) / 2 + SETTLE_NS
 
 
-def scenario(kind, variant, at, clock_slew, pin_slew):
-    """The inputs of one run at time at (ns)."""
-    slew = slews(kind, clock_slew, pin_slew)
+def scenario(kind, variant, at, clock_slew, pin_slew, pin="D", held=(), level=None):
+    """The inputs of one run at time at (ns). pin is the data pin that moves, or in a recovery, removal or pulse
+    run the one that sets Q's value, and held gives the levels of the data pins that do not move. In setup and
+    hold, level is the pin's level at the CLK rise where that is not the value Q takes (SE's edges)."""
+    held = dict(held)
+    slew = slews(kind, clock_slew, pin_slew, pin, held)
+
+    def inputs(data, clock=0):
+        waves = {pin: Wave(data, slew[pin]), "CLK": Wave(clock, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+        waves.update({other: Wave(value, slew[other]) for other, value in held.items()})
+        return waves
 
     if kind in ("setup", "hold"):
         value = variant
-        waves = {"D": Wave(1 - value, slew["D"]), "CLK": Wave(0, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+        waves = inputs(1 - (value if level is None else level))
         free = release(waves, FIRST_NS)
         if value == 0:
             free = preload(waves, free)
-        data, clock = waves["D"], waves["CLK"]
+        data, clock = waves[pin], waves["CLK"]
         if kind == "setup":
             edge = free + max(clock.ramp / 2, at + data.ramp / 2)
             data.toggle(edge - at)
         else:
-            lead = max(long_setup(waves), -at + data.ramp + GAP_NS)
+            lead = max(long_setup(waves, pin), -at + data.ramp + GAP_NS)
             edge = free + lead + data.ramp / 2
             data.toggle(edge - lead)
             data.toggle(edge + at)
@@ -301,7 +371,7 @@ def scenario(kind, variant, at, clock_slew, pin_slew):
         return Run(waves, edge, free, 1 - value, value)
 
     if kind in ("recovery", "removal"):
-        waves = {"D": Wave(1, slew["D"]), "CLK": Wave(0, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+        waves = inputs(1)
         reset, clock = waves["RESET_B"], waves["CLK"]
         lead = at if kind == "recovery" else -at
         edge = FIRST_NS + max(clock.ramp / 2, lead + reset.ramp / 2)
@@ -311,12 +381,12 @@ def scenario(kind, variant, at, clock_slew, pin_slew):
 
     if kind == "clock_high":
         value = variant
-        waves = {"D": Wave(1 - value, slew["D"]), "CLK": Wave(0, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+        waves = inputs(1 - value)
         free = release(waves, FIRST_NS)
         if value == 0:
             free = preload(waves, free)
-        waves["D"].toggle(free + waves["D"].ramp / 2)
-        edge = free + waves["D"].ramp / 2 + long_setup(waves)
+        waves[pin].toggle(free + waves[pin].ramp / 2)
+        edge = free + waves[pin].ramp / 2 + long_setup(waves, pin)
         waves["CLK"].toggle(edge)
         waves["CLK"].toggle(edge + at)
         return Run(waves, edge, free, 1 - value, value)
@@ -324,20 +394,20 @@ def scenario(kind, variant, at, clock_slew, pin_slew):
     if kind == "clock_low":
         # D moves while CLK is high, so the master sees it only during the low pulse
         value = variant
-        waves = {"D": Wave(1 - value, slew["D"]), "CLK": Wave(1, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+        waves = inputs(1 - value, clock=1)
         free = release(waves, FIRST_NS)
         if value == 0:
             free = preload(waves, free)
-        waves["D"].toggle(free + waves["D"].ramp / 2)
+        waves[pin].toggle(free + waves[pin].ramp / 2)
         watch = free
-        free += waves["D"].ramp + GAP_NS
+        free += waves[pin].ramp + GAP_NS
         fall = free + waves["CLK"].ramp / 2
         waves["CLK"].toggle(fall)
         waves["CLK"].toggle(fall + at)
         return Run(waves, fall + at, watch, 1 - value, value)
 
     # RESET_B low pulse with Q high, at CLK low (variant 0) or CLK high (variant 1)
-    waves = {"D": Wave(1, slew["D"]), "CLK": Wave(0, slew["CLK"]), "RESET_B": Wave(0, slew["RESET_B"])}
+    waves = inputs(1)
     free = release(waves, FIRST_NS)
     if variant:
         waves["CLK"].toggle(free + waves["CLK"].ramp / 2)
@@ -353,17 +423,18 @@ def scenario(kind, variant, at, clock_slew, pin_slew):
 # Decks
 
 def deck(cell, corner, netlist, ports, run, title):
-    unknown = [port for port in ports if port not in INPUTS + OUTPUTS + library.RAILS]
-    missing = [port for port in INPUTS + OUTPUTS + ("VDD", "VSS") if port not in ports]
+    inputs = tuple(run.waves)
+    unknown = [port for port in ports if port not in inputs + OUTPUTS + library.RAILS]
+    missing = [port for port in inputs + OUTPUTS + ("VDD", "VSS") if port not in ports]
     if unknown or missing:
         raise CharacteriseError("%s: the ports %s of %s are not %s"
-                                % (cell, " ".join(ports), netlist, " ".join(INPUTS + OUTPUTS + library.RAILS)))
+                                % (cell, " ".join(ports), netlist, " ".join(inputs + OUTPUTS + library.RAILS)))
     vdd = corner.vdd
     lines = characterise.header(title, corner, netlist)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0"]
     if "VREF" in ports:
         lines.append("vVREF VREF 0 %g" % characterise.level(library.BIAS["VREF"], vdd))
-    lines += [f"v{pin} {pin} 0 {run.waves[pin].pwl(vdd)}" for pin in INPUTS]
+    lines += [f"v{pin} {pin} 0 {run.waves[pin].pwl(vdd)}" for pin in inputs]
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     lines += [f"cload_{output} {output} 0 {LOAD_PF:g}p" for output in OUTPUTS]
     step = library.CELLS[cell].step_ns
@@ -529,16 +600,16 @@ def check_tables(cell, corner, netlist, liberty, work, jobs):
 
     # every run at once, each in its own folder
     tasks = []
-    for check in CHECKS:
+    for check in checks(cell):
         entry = entries[check]
         table_folder = os.path.join(work, f"{check.group}_{check.constraint}_{check.pin}")
-        for variant in check.variants:
+        for number, variant in enumerate(check.variants):
             times = [("value", entry.value), ("short", entry.value - SHORT_NS)]
             if check.kind != "removal":
                 times.insert(0, ("reference", LONG_NS))
             for label, at in times:
                 named = "%s, variant %d, %s at %.7g ns" % (where(cell, check, corner.name, entry), variant, label, at)
-                run = scenario(check.kind, variant, at, entry.clock_slew, entry.pin_slew)
+                run = check.run(number, at, entry.clock_slew, entry.pin_slew)
                 folder = os.path.join(table_folder, f"{variant}_{label}")
                 tasks.append(((check, variant, label), run, named,
                               (cell, corner, netlist, ports, run, folder, named)))
@@ -553,7 +624,7 @@ def check_tables(cell, corner, netlist, liberty, work, jobs):
                 found[key] = (run, named, error)
 
     lines, failures = [], []
-    for check in CHECKS:
+    for check in checks(cell):
         entry = entries[check]
         named = where(cell, check, corner.name, entry)
         lines.append("%s: written %.6g ns" % (named, entry.value))
@@ -615,21 +686,20 @@ def sweep(figure, start_ps, named, max_steps=SWEEP_MAX_STEPS):
 
 def check_sweep(cell, corner, netlist, liberty, work):
     """(report lines, failures, runs) of the setup rise_constraint found again by a 5 ps sweep."""
-    check = CHECKS[0]
+    check = checks(cell)[0]
     entry = read_liberty(liberty, cell, corner)[check]
     ports = characterise.read_netlist(cell, netlist)
     named = where(cell, check, corner.name, entry)
-    variant = check.variants[0]
     folder = os.path.join(work, "sweep")
 
-    run = scenario(check.kind, variant, LONG_NS, entry.clock_slew, entry.pin_slew)
+    run = check.run(0, LONG_NS, entry.clock_slew, entry.pin_slew)
     reference_name = "%s, reference at %g ns" % (named, LONG_NS)
     reference = delay_of(simulate(cell, corner, netlist, ports, run, os.path.join(folder, "reference"), reference_name),
                          run, corner.vdd, reference_name)
     limit = delay_limit(reference)
 
     def figure(at):
-        step_run = scenario(check.kind, variant, at, entry.clock_slew, entry.pin_slew)
+        step_run = check.run(0, at, entry.clock_slew, entry.pin_slew)
         step_name = "%s, sweep at %.3f ns" % (named, at)
         figures = simulate(cell, corner, netlist, ports, step_run, os.path.join(folder, "%.0f" % (at * 1000)),
                            step_name)

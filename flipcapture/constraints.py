@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from flipcapture import characterise, library
+from flipcapture import characterise, library, logic
 from flipcapture.characterise import CharacteriseError
 
 # Definitions
@@ -38,6 +38,12 @@ from flipcapture.characterise import CharacteriseError
 # A setup rise_constraint has D rising, a hold rise_constraint has D rising after the CLK rise (so Q
 # takes 0), and recovery and removal are RESET_B's release. Hold, recovery and removal may be
 # negative and are written as found.
+#
+# A cell with more data pins (sdfrbp_1's D, SI and SE) holds the others at fixed levels in each run.
+# The setup and hold of a data pin are taken under levels at which its edge changes the next state,
+# once for each value that Q can take that way, and the table holds the greatest (SE's edge can make
+# Q rise or fall). The other constraints run through the first data pin, with the others at the first
+# levels that make the next state equal to it.
 
 CONSTRAINT_SLEWS_NS = (0.03, 0.2, 1.0)
 LOAD_PF = 0.01
@@ -103,8 +109,27 @@ class ConstraintPoint:
 class Measure:
     """One kind of search: which deck, and which variant of it."""
     kind: str
-    # 1 where D rises (setup, hold), the value Q takes (CLK pulses) or the CLK level (RESET_B pulse)
+    # 1 where the data pin rises (setup, hold), the value Q takes (CLK pulses) or the CLK level (RESET_B pulse)
     option: int
+    # the data pin that moves, the other data pins' (pin, level) throughout, and the next state they feed
+    pin: str = "D"
+    levels: tuple = ()
+    next_state: str = "D"
+
+    def captured(self, level):
+        """The value that a clock edge stores with the pin at level."""
+        try:
+            return int(logic.evaluate(self.next_state, dict(self.levels, **{self.pin: level})))
+        except logic.LogicError as error:
+            raise CharacteriseError("%s: the next state '%s' (%s)" % (self, self.next_state, error))
+
+    @property
+    def edge(self):
+        """The edge's name in a point's description, with the other data pins' levels."""
+        text = EDGES[self.kind][self.option].format(pin=self.pin)
+        if self.levels:
+            text += " with " + ", ".join("%s=%d" % level for level in self.levels)
+        return text
 
 
 # Search
@@ -289,17 +314,21 @@ def released(timeline):
     return FIRST_EDGE_NS + width + GAP_NS
 
 
-def slews_of(kind, clock_slew, pin_slew):
-    quiet = QUIET_SLEW_NS
+def slews_of(kind, clock_slew, pin_slew, pin="D", held=()):
+    """Slew of every input: the data pin that moves, CLK, RESET_B and the data pins held at one level."""
+    found = {pin: QUIET_SLEW_NS, "CLK": QUIET_SLEW_NS, "RESET_B": QUIET_SLEW_NS}
+    found.update({other: QUIET_SLEW_NS for other in held})
     if kind in ("setup", "hold"):
-        return {"D": pin_slew, "CLK": clock_slew, "RESET_B": quiet}
-    if kind in ("recovery", "removal"):
-        return {"D": quiet, "CLK": clock_slew, "RESET_B": pin_slew}
-    if kind in ("clock_high", "clock_low"):
-        return {"D": quiet, "CLK": pin_slew, "RESET_B": quiet}
-    if kind == "reset_low":
-        return {"D": quiet, "CLK": quiet, "RESET_B": pin_slew}
-    raise CharacteriseError("no constraint kind %s" % kind)
+        found.update({pin: pin_slew, "CLK": clock_slew})
+    elif kind in ("recovery", "removal"):
+        found.update({"CLK": clock_slew, "RESET_B": pin_slew})
+    elif kind in ("clock_high", "clock_low"):
+        found["CLK"] = pin_slew
+    elif kind == "reset_low":
+        found["RESET_B"] = pin_slew
+    else:
+        raise CharacteriseError("no constraint kind %s" % kind)
+    return found
 
 
 def long_time(first_ramp, second_ramp):
@@ -309,88 +338,100 @@ def long_time(first_ramp, second_ramp):
 
 def trial(measure, at, clock_slew, pin_slew):
     """The inputs of one run at time at. The measured edge comes as early as the arc's own edges allow."""
-    kind, option = measure.kind, measure.option
-    slews = slews_of(kind, clock_slew, pin_slew)
-    clock_ramp, data_ramp, reset_ramp = ramp(slews["CLK"]), ramp(slews["D"]), ramp(slews["RESET_B"])
+    kind, option, pin = measure.kind, measure.option, measure.pin
+    held = dict(measure.levels)
+    slews = slews_of(kind, clock_slew, pin_slew, pin, held)
+    clock_ramp, data_ramp, reset_ramp = ramp(slews["CLK"]), ramp(slews[pin]), ramp(slews["RESET_B"])
+
+    def timeline(data, clock=0):
+        return Timeline(dict({pin: data, "CLK": clock, "RESET_B": 0}, **held), slews)
 
     if kind in ("setup", "hold"):
-        # D rising after the edge in a hold arc means that Q must take 0
-        value = int(bool(option) == (kind == "setup"))
-        timeline = Timeline({"D": 1 - value, "CLK": 0, "RESET_B": 0}, slews)
-        free = released(timeline)
+        # the pin's level at the CLK rise: a hold rise_constraint has it rising after the edge
+        level = option if kind == "setup" else 1 - option
+        value = measure.captured(level)
+        if measure.captured(1 - level) == value:
+            raise CharacteriseError("%s: an edge of %s leaves the next state at %d" % (measure.edge, pin, value))
+        timeline_ = timeline(1 - level)
+        free = released(timeline_)
         if value == 0:
-            free = preload(timeline, free, clock_ramp)
+            free = preload(timeline_, free, clock_ramp)
         if kind == "setup":
             edge = free + max(at + data_ramp / 2, clock_ramp / 2)
-            timeline.toggle("D", edge - at)
+            timeline_.toggle(pin, edge - at)
         else:
             lead = max(long_time(data_ramp, clock_ramp), -at + data_ramp + GAP_NS)
             edge = free + lead + data_ramp / 2
-            timeline.toggle("D", edge - lead)
-            timeline.toggle("D", edge + at)
-        timeline.toggle("CLK", edge)
-        return Trial(timeline, edge, free, bool(value))
+            timeline_.toggle(pin, edge - lead)
+            timeline_.toggle(pin, edge + at)
+        timeline_.toggle("CLK", edge)
+        return Trial(timeline_, edge, free, bool(value))
+
+    # the other kinds run through a pin that the next state follows
+    if (measure.captured(0), measure.captured(1)) != (0, 1):
+        raise CharacteriseError("%s: the next state '%s' does not follow %s" % (measure.edge, measure.next_state, pin))
 
     if kind in ("recovery", "removal"):
-        timeline = Timeline({"D": 1, "CLK": 0, "RESET_B": 0}, slews)
+        timeline_ = timeline(1)
         free = FIRST_EDGE_NS
         release = at if kind == "recovery" else -at
         edge = free + max(release + reset_ramp / 2, clock_ramp / 2)
-        timeline.toggle("RESET_B", edge - release)
-        timeline.toggle("CLK", edge)
-        return Trial(timeline, edge, free, kind == "recovery", disturbance=kind == "removal")
+        timeline_.toggle("RESET_B", edge - release)
+        timeline_.toggle("CLK", edge)
+        return Trial(timeline_, edge, free, kind == "recovery", disturbance=kind == "removal")
 
     if kind == "clock_high":
-        timeline = Timeline({"D": 1 - option, "CLK": 0, "RESET_B": 0}, slews)
-        free = released(timeline)
+        timeline_ = timeline(1 - option)
+        free = released(timeline_)
         if option == 0:
-            free = preload(timeline, free, clock_ramp)
+            free = preload(timeline_, free, clock_ramp)
         lead = long_time(data_ramp, clock_ramp)
         edge = free + lead + data_ramp / 2
-        timeline.toggle("D", edge - lead)
-        timeline.toggle("CLK", edge)
-        timeline.toggle("CLK", edge + at)
-        return Trial(timeline, edge, free, bool(option))
+        timeline_.toggle(pin, edge - lead)
+        timeline_.toggle("CLK", edge)
+        timeline_.toggle("CLK", edge + at)
+        return Trial(timeline_, edge, free, bool(option))
 
     if kind == "clock_low":
-        timeline = Timeline({"D": 1 - option, "CLK": 1, "RESET_B": 0}, slews)
-        free = released(timeline)
+        timeline_ = timeline(1 - option, clock=1)
+        free = released(timeline_)
         if option == 0:
-            free = preload(timeline, free, clock_ramp)
-        timeline.toggle("D", free + data_ramp / 2)
+            free = preload(timeline_, free, clock_ramp)
+        timeline_.toggle(pin, free + data_ramp / 2)
         free += data_ramp + GAP_NS
         edge = free + at + clock_ramp / 2
-        timeline.toggle("CLK", edge - at)
-        timeline.toggle("CLK", edge)
-        return Trial(timeline, edge, free, bool(option))
+        timeline_.toggle("CLK", edge - at)
+        timeline_.toggle("CLK", edge)
+        return Trial(timeline_, edge, free, bool(option))
 
     # RESET_B low pulse with Q high before it, at CLK low (option 0) or CLK high (option 1)
-    timeline = Timeline({"D": 1, "CLK": 0, "RESET_B": 0}, slews)
-    free = released(timeline)
+    timeline_ = timeline(1)
+    free = released(timeline_)
     if option:
-        timeline.toggle("CLK", free + clock_ramp / 2)
+        timeline_.toggle("CLK", free + clock_ramp / 2)
         free += clock_ramp + GAP_NS
     else:
-        free = preload(timeline, free, clock_ramp)
+        free = preload(timeline_, free, clock_ramp)
     edge = free + reset_ramp / 2
-    timeline.toggle("RESET_B", edge)
-    timeline.toggle("RESET_B", edge + at)
-    return Trial(timeline, edge, free, False)
+    timeline_.toggle("RESET_B", edge)
+    timeline_.toggle("RESET_B", edge + at)
+    return Trial(timeline_, edge, free, False)
 
 
 def deck(cell, corner, netlist, ports, trial_, title):
     vdd = corner.vdd
+    pins = tuple(trial_.timeline.initial)
     # the kit's flip-flop has no VREF, so only the other rails are required
-    unknown = [port for port in ports if port not in PINS + OUTPUTS + library.RAILS]
-    missing = [port for port in PINS + OUTPUTS + ("VDD", "VSS") if port not in ports]
+    unknown = [port for port in ports if port not in pins + OUTPUTS + library.RAILS]
+    missing = [port for port in pins + OUTPUTS + ("VDD", "VSS") if port not in ports]
     if unknown or missing:
         raise CharacteriseError("%s: the netlist's ports %s are not %s"
-                                % (cell, " ".join(ports), " ".join(PINS + OUTPUTS + library.RAILS)))
+                                % (cell, " ".join(ports), " ".join(pins + OUTPUTS + library.RAILS)))
     lines = characterise.header(title, corner, netlist)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0"]
     if "VREF" in ports:
         lines.append("vVREF VREF 0 %g" % characterise.level(library.BIAS["VREF"], vdd))
-    lines += [f"v{pin} {pin} 0 {trial_.timeline.pwl(pin, 0.0, vdd)}" for pin in PINS]
+    lines += [f"v{pin} {pin} 0 {trial_.timeline.pwl(pin, 0.0, vdd)}" for pin in pins]
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     lines += [f"cload_{output} {output} 0 {LOAD_PF}p" for output in OUTPUTS]
 
@@ -490,21 +531,52 @@ class Table:
     measures: tuple  # variants, of which the greatest is written
 
 
-TABLES = (
-    Table("setup_rising", "rise", "D", (Measure("setup", 1),)),
-    Table("setup_rising", "fall", "D", (Measure("setup", 0),)),
-    Table("hold_rising", "rise", "D", (Measure("hold", 1),)),
-    Table("hold_rising", "fall", "D", (Measure("hold", 0),)),
-    Table("recovery_rising", "rise", "RESET_B", (Measure("recovery", 1),)),
-    Table("removal_rising", "rise", "RESET_B", (Measure("removal", 1),)),
-    Table("min_pulse_width", "rise", "CLK", (Measure("clock_high", 1), Measure("clock_high", 0))),
-    Table("min_pulse_width", "fall", "CLK", (Measure("clock_low", 1), Measure("clock_low", 0))),
-    Table("min_pulse_width", "fall", "RESET_B", (Measure("reset_low", 0), Measure("reset_low", 1))),
-)
+def data_variants(kind, option, pin, data, next_state):
+    """Measures of one setup or hold table of pin: for each value that Q can take, the first levels of the
+    other data pins under which the pin's edge changes the next state to that value."""
+    others = [other for other in data if other != pin]
+    level = option if kind == "setup" else 1 - option
+    found = {}
+    for levels in logic.assignments(others):
+        measure = Measure(kind, option, pin, tuple(levels.items()), next_state)
+        value = measure.captured(level)
+        if measure.captured(1 - level) != value and value not in found:
+            found[value] = measure
+    return tuple(found.values())
+
+
+def tables(cell):
+    """The tables of a flip-flop of flipcapture/library.py, in a fixed order: setup and hold of every data pin,
+    recovery and removal, and the pulse widths."""
+    from flipcapture import sequential
+    pins = sequential.roles(cell)
+    if (pins["clock"], pins["clear"]) != (["CLK"], ["RESET_B"]):
+        raise CharacteriseError("%s: the constraint decks drive CLK and RESET_B, not %s and %s"
+                                % (cell, pins["clock"][0], pins["clear"][0]))
+    data, next_state = pins["data"], sequential.flop(cell).next_state
+    found = []
+    for pin in data:
+        for group, kind in (("setup_rising", "setup"), ("hold_rising", "hold")):
+            for constraint, option in (("rise", 1), ("fall", 0)):
+                found.append(Table(group, constraint, pin, data_variants(kind, option, pin, data, next_state)))
+    pin, levels = sequential.plain_data(cell)
+    through = dict(pin=pin, levels=tuple(levels.items()), next_state=next_state)
+    found += [
+        Table("recovery_rising", "rise", "RESET_B", (Measure("recovery", 1, **through),)),
+        Table("removal_rising", "rise", "RESET_B", (Measure("removal", 1, **through),)),
+        Table("min_pulse_width", "rise", "CLK", (Measure("clock_high", 1, **through),
+                                                 Measure("clock_high", 0, **through))),
+        Table("min_pulse_width", "fall", "CLK", (Measure("clock_low", 1, **through),
+                                                 Measure("clock_low", 0, **through))),
+        Table("min_pulse_width", "fall", "RESET_B", (Measure("reset_low", 0, **through),
+                                                     Measure("reset_low", 1, **through))),
+    ]
+    return tuple(found)
+
 
 EDGES = {
-    "setup": ("D fall", "D rise"),
-    "hold": ("D fall after CLK", "D rise after CLK"),
+    "setup": ("{pin} fall", "{pin} rise"),
+    "hold": ("{pin} fall after CLK", "{pin} rise after CLK"),
     "recovery": (None, "RESET_B rise"),
     "removal": (None, "RESET_B rise"),
     "clock_high": ("CLK high, Q falls", "CLK high, Q rises"),
@@ -532,8 +604,7 @@ def chain_job(cell, corner, netlist, ports, table, measure, folder):
     for row, column in order(rows, len(CONSTRAINT_SLEWS_NS)):
         clock_slew = None if pulse_width else CONSTRAINT_SLEWS_NS[row]
         pin_slew = CONSTRAINT_SLEWS_NS[column]
-        point = ConstraintPoint(cell, corner.name, table.group, EDGES[measure.kind][measure.option],
-                                clock_slew, pin_slew, table.pin)
+        point = ConstraintPoint(cell, corner.name, table.group, measure.edge, clock_slew, pin_slew, table.pin)
         runs = 0
         if measure.kind == "removal":
             base = None
@@ -552,11 +623,12 @@ def chain_job(cell, corner, netlist, ports, table, measure, folder):
 
 
 def constraint_tables(cell, corner, netlist, work, jobs):
-    """Tables in ns as {group: {constraint: rows}}, pulse widths as {min_pulse_width: {pin: {constraint: row}}},
-    and the runs of each point in the same shape."""
+    """Tables in ns as {group: {pin: {constraint: rows}}}, a pulse width's rows being one row of values, and the
+    runs of each point in the same shape. Where a table has several variants, each point holds the greatest."""
     ports = characterise.read_netlist(cell, netlist)
+    cell_tables = tables(cell)
     tasks = []
-    for table in TABLES:
+    for table in cell_tables:
         for variant, measure in enumerate(table.measures):
             name = f"{table.group}_{table.pin}_{table.constraint}_{variant}"
             tasks.append(((table, variant), (cell, corner, netlist, ports, table, measure,
@@ -571,23 +643,19 @@ def constraint_tables(cell, corner, netlist, work, jobs):
             pool.shutdown(cancel_futures=True)
             raise
 
-    tables, runs = {}, {}
-    rows = columns = range(len(CONSTRAINT_SLEWS_NS))
-    for table in TABLES:
+    found_tables, runs = {}, {}
+    columns = range(len(CONSTRAINT_SLEWS_NS))
+    for table in cell_tables:
+        rows = range(1) if table.group == "min_pulse_width" else range(len(CONSTRAINT_SLEWS_NS))
+        picked = {point: greatest([chains[(table, variant)][point] for variant in range(len(table.measures))])
+                  for point in ((row, column) for row in rows for column in columns)}
+        values = [[picked[(row, column)][0] for column in columns] for row in rows]
+        counts_ = [[picked[(row, column)][1] for column in columns] for row in rows]
         if table.group == "min_pulse_width":
-            picked = [greatest([chains[(table, variant)][(0, column)] for variant in range(len(table.measures))])
-                      for column in columns]
-            tables.setdefault(table.group, {}).setdefault(table.pin, {})[table.constraint] = [
-                value for value, _ in picked]
-            runs.setdefault(table.group, {}).setdefault(table.pin, {})[table.constraint] = [
-                count for _, count in picked]
-        else:
-            found = chains[(table, 0)]
-            tables.setdefault(table.group, {})[table.constraint] = [
-                [found[(row, column)][0] for column in columns] for row in rows]
-            runs.setdefault(table.group, {})[table.constraint] = [
-                [found[(row, column)][1] for column in columns] for row in rows]
-    return tables, runs
+            values, counts_ = values[0], counts_[0]
+        found_tables.setdefault(table.group, {}).setdefault(table.pin, {})[table.constraint] = values
+        runs.setdefault(table.group, {}).setdefault(table.pin, {})[table.constraint] = counts_
+    return found_tables, runs
 
 
 def counts(runs):
@@ -601,20 +669,21 @@ def counts(runs):
 
 def report(tables, runs):
     lines = []
-    for group, by_key in tables.items():
-        for key, values in by_key.items():
-            if group == "min_pulse_width":
-                for constraint, row in values.items():
-                    lines.append(f"{group} {key} {constraint}_constraint (ns), {key} slew "
+    for group, by_pin in tables.items():
+        for pin, by_constraint in by_pin.items():
+            for constraint, values in by_constraint.items():
+                counted = runs[group][pin][constraint]
+                if group == "min_pulse_width":
+                    lines.append(f"{group} {pin} {constraint}_constraint (ns), {pin} slew "
                                  + " ".join("%g" % slew for slew in CONSTRAINT_SLEWS_NS))
-                    lines.append("  " + " ".join("%8.4f" % value for value in row))
-                    lines.append("  runs " + " ".join("%d" % count for count in runs[group][key][constraint]))
-                continue
-            lines.append(f"{group} {key}_constraint (ns), rows CLK slew, columns constrained slew "
-                         + " ".join("%g" % slew for slew in CONSTRAINT_SLEWS_NS))
-            for slew, row, row_runs in zip(CONSTRAINT_SLEWS_NS, values, runs[group][key]):
-                lines.append("  %-5g" % slew + " ".join("%8.4f" % value for value in row)
-                             + "   runs " + " ".join("%d" % count for count in row_runs))
+                    lines.append("  " + " ".join("%8.4f" % value for value in values))
+                    lines.append("  runs " + " ".join("%d" % count for count in counted))
+                    continue
+                lines.append(f"{group} {pin} {constraint}_constraint (ns), rows CLK slew, columns {pin} slew "
+                             + " ".join("%g" % slew for slew in CONSTRAINT_SLEWS_NS))
+                for slew, row, row_runs in zip(CONSTRAINT_SLEWS_NS, values, counted):
+                    lines.append("  %-5g" % slew + " ".join("%8.4f" % value for value in row)
+                                 + "   runs " + " ".join("%d" % count for count in row_runs))
     return "\n".join(lines)
 
 
@@ -630,12 +699,12 @@ def main(argv=None):
     began = time.monotonic()
     try:
         corner = characterise.corners()[args.corner]
-        tables, runs = constraint_tables(args.cell, corner, netlist, args.work, args.jobs)
+        found, runs = constraint_tables(args.cell, corner, netlist, args.work, args.jobs)
     except (CharacteriseError, OSError) as error:
         print("error:", error, file=sys.stderr)
         return 1
     every = counts(runs)
-    print(report(tables, runs))
+    print(report(found, runs))
     print("runs %d (per point: mean %.1f, max %d), wall time %.0f s"
           % (sum(every), sum(every) / len(every), max(every), time.monotonic() - began))
     return 0

@@ -149,7 +149,7 @@ def bench_tasks(cell, corner, netlist, points, work):
             side = {"D": stored_after, "RESET_B": 1}
             tasks.append(("CLK to %s delay, %s %s" % (output, output, edge), "delay", sequential.timing_job,
                           (cell, corner, netlist, ports, "CLK", True, side, 1 - stored_after, output, slew, [load],
-                           os.path.join(folder, "clock_%s_%s" % (output, edge)))))
+                           os.path.join(folder, "clock_%s_%s" % (output, edge)), False)))
     for name, _, _, _, measure in CONSTRAINTS:
         pin_slew, clock_slew = points[name]
         point = constraints.ConstraintPoint(cell, corner.name, name, "kit middle", clock_slew, pin_slew)

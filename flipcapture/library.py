@@ -36,8 +36,9 @@ class Cell:
     step_ns: float = 0.002
     summary: str = ""
     flop: Flop = None
-    # where set, switching energy comes from transients of this length of their own, apart from the timing runs
-    energy_ns: float = None
+    # input -> time simulated after its edge for switching energy, in transients of their own apart from the
+    # timing runs, where its supply current settles too slowly for them
+    energy_ns: dict = field(default_factory=dict)
     # input -> the side state of its passive energy table, under which its edge moves no output
     passive: dict = field(default_factory=dict)
 
@@ -70,8 +71,8 @@ CELLS = {
         # against a 2 ps step its tables moved by at most 1.7 ps (the SLEEP to Y rising transition at typ)
         step_ns=0.01,
         # After SLEEP rises the stage's nodes drift down on subthreshold current, and the supply current is
-        # within 1 % of its sleep value only after about 110 us at typ.
-        energy_ns=1e6,
+        # within 1 % of its sleep value only after about 110 us at typ; A's edges get the same window.
+        energy_ns={"A": 1e6, "SLEEP": 1e6},
         # A while asleep has no table, because the pair of its edges is zero within what a 1 ms window resolves
         passive={"SLEEP": {"A": 0}},
         summary="double-mirror-compensated receiver with sleep. Y follows A against VREF while SLEEP is low, "
@@ -121,7 +122,28 @@ CELLS = {
             # the master follows D while CLK is low and feeds the slave while it is high
             storage={"M": "CLK&Q | !CLK&D", "MB": "!(CLK&Q | !CLK&D)", "S": "!Q", "SB": "Q"},
         ),
+        # With RESET_B and CLK low the NAND's inner node floats, and its leakage takes about 3 us to settle.
+        energy_ns={"RESET_B": 1e4},
+        # Q_N rising into 40 fF at slow brings the supply current within 1 % of its final value only 3 ns
+        # after a 0.4 ns clock edge.
+        window_ns=4.0,
         summary="rising-edge flip-flop with asynchronous active-low reset, transmission-gate master and slave",
+    ),
+    "sdfrbp_1": Cell(
+        lef_class="CORE",
+        pins=dict(D=("INPUT", "SIGNAL"), SI=("INPUT", "SIGNAL"), SE=("INPUT", "SIGNAL"), CLK=("INPUT", "SIGNAL"),
+                  RESET_B=("INPUT", "SIGNAL"), Q=("OUTPUT", "SIGNAL"), Q_N=("OUTPUT", "SIGNAL"), **RAIL_PINS),
+        function={"Q": "IQ", "Q_N": "IQN"},
+        flop=Flop(
+            clocked_on="CLK", next_state="(SE&SI) | (!SE&D)", clear="!RESET_B",
+            # the multiplexer's output feeds dfrbp_1's master, which follows it while CLK is low
+            storage={"M": "CLK&Q | !CLK&(SE&SI | !SE&D)", "MB": "!(CLK&Q | !CLK&(SE&SI | !SE&D))",
+                     "S": "!Q", "SB": "Q"},
+        ),
+        energy_ns={"RESET_B": 1e4},
+        window_ns=4.0,
+        summary="rising-edge scan flip-flop with asynchronous active-low reset, SI taken while SE is high, "
+                "dfrbp_1's latches behind a transmission-gate multiplexer",
     ),
     "fill_1": Cell(
         lef_class="CORE SPACER",

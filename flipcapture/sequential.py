@@ -50,6 +50,78 @@ def clear_pin(cell):
     raise CharacteriseError("%s: the clear '%s' is not one pin" % (cell, flop(cell).clear))
 
 
+def data_pins(cell):
+    """The inputs that the next state reads, in the library's order. Every input of the cell must be the clock,
+    the clear or one of them, and the next state must depend on each."""
+    info = flop(cell)
+    clear, _ = clear_pin(cell)
+    inputs = library.signal_inputs(library.CELLS[cell])
+    try:
+        named = logic.names(logic.parse(info.next_state))
+    except logic.LogicError as error:
+        raise CharacteriseError("%s: cannot read the next state '%s' (%s)" % (cell, info.next_state, error))
+    unknown = sorted(named - set(inputs))
+    if unknown:
+        raise CharacteriseError("%s: the next state '%s' names %s, which is no input of the cell"
+                                % (cell, info.next_state, ", ".join(unknown)))
+    for pin, role in ((info.clocked_on, "clock"), (clear, "clear")):
+        if pin not in inputs:
+            raise CharacteriseError("%s: the %s %s is no input of the cell" % (cell, role, pin))
+        if pin in named:
+            raise CharacteriseError("%s: the next state '%s' reads the %s %s" % (cell, info.next_state, role, pin))
+    data = [pin for pin in inputs if pin in named]
+    idle = [pin for pin in inputs if pin not in data and pin not in (info.clocked_on, clear)]
+    if idle or not data:
+        raise CharacteriseError("%s: inputs %s are not the clock, the clear and the pins of the next state '%s'"
+                                % (cell, ", ".join(inputs), info.next_state))
+    for pin in data:
+        if not sensitive_levels(cell, pin, data):
+            raise CharacteriseError("%s: the next state '%s' never depends on %s" % (cell, info.next_state, pin))
+    return data
+
+
+def next_value(cell, levels):
+    return int(logic.evaluate(flop(cell).next_state, levels))
+
+
+def sensitive_levels(cell, pin, data=None):
+    """Each assignment of the other data pins under which the next state follows pin's level, in order."""
+    others = [other for other in (data or data_pins(cell)) if other != pin]
+    return [levels for levels in logic.assignments(others)
+            if next_value(cell, dict(levels, **{pin: 0})) != next_value(cell, dict(levels, **{pin: 1}))]
+
+
+def giving(cell, value):
+    """Every assignment of the data pins whose next state is value, in order."""
+    return [levels for levels in logic.assignments(data_pins(cell)) if next_value(cell, levels) == value]
+
+
+def plain_data(cell):
+    """(pin, levels): the first data pin, and the first levels of the others under which the next state is that
+    pin itself, so that the cell works as a plain D flip-flop. The clear's arcs, recovery, removal and the pulse
+    widths are taken this way."""
+    data = data_pins(cell)
+    pin = data[0]
+    for levels in sensitive_levels(cell, pin, data):
+        if next_value(cell, dict(levels, **{pin: 1})):
+            return pin, levels
+    raise CharacteriseError("%s: no levels of %s make the next state '%s' equal to %s"
+                            % (cell, ", ".join(data[1:]), flop(cell).next_state, pin))
+
+
+def starting_levels(cell, stored, wanted):
+    """Data pin levels whose next state is stored, as close to the wanted levels as that allows; the first
+    such assignment wins a tie."""
+    best, agreed = None, -1
+    for levels in giving(cell, stored):
+        count = sum(1 for pin, level in levels.items() if wanted.get(pin) == level)
+        if count > agreed:
+            best, agreed = levels, count
+    if best is None:
+        raise CharacteriseError("%s: no data levels give a next state of %d" % (cell, stored))
+    return best
+
+
 def states(cell):
     """(input assignment, stored Q) of every leakage state: each input combination with both stored values,
     and only the cleared value while the clear is asserted."""
@@ -90,24 +162,22 @@ def pwl(steps, ramp_ns, vdd):
 def scenario(cell, timed, rising, side, stored_before):
     """Steps of every signal input: reset released, stored_before taken on a clock pulse, the side levels
     applied, and the timed pin's edge at EDGE_NS (its ramp is None, for the slew). Step: (ns, level, ramp)."""
-    info = flop(cell)
-    clock, data = info.clocked_on, info.next_state
+    clock = flop(cell).clocked_on
     clear, clear_level = clear_pin(cell)
-    inputs = library.signal_inputs(library.CELLS[cell])
-    if set(inputs) != {clock, data, clear}:
-        raise CharacteriseError("%s: inputs %s are not the clock, data and clear pins" % (cell, ", ".join(inputs)))
     ramp = PREPARE_RAMP_NS
     timed_start = 0 if rising else 1
-    steps = {clear: [(0.0, clear_level)], clock: [(0.0, 0)], data: [(0.0, stored_before)]}
+    # the side levels, and the timed pin's starting level, before the edge
+    wanted = dict(side, **{timed: timed_start})
+    steps = {clear: [(0.0, clear_level)], clock: [(0.0, 0)]}
+    for pin, level in starting_levels(cell, stored_before, wanted).items():
+        steps[pin] = [(0.0, level)]
     # a timed edge that releases the clear keeps it asserted until then
     if not (timed == clear and timed_start == clear_level):
         steps[clear].append((RELEASE_NS, 1 - clear_level, ramp))
     if stored_before:
         steps[clock] += [(CAPTURE_NS[0], 1, ramp), (CAPTURE_NS[1], 0, ramp)]
 
-    # the side levels, and the timed pin's starting level, before the edge; the clock moves first, so that
-    # a data change never races it
-    wanted = dict(side, **{timed: timed_start})
+    # the clock moves first, so that a data change never races it
     for pin, level in wanted.items():
         if steps[pin][-1][1] != level:
             steps[pin].append((CLOCK_SIDE_NS if pin == clock else DATA_SIDE_NS, level, ramp))
@@ -131,8 +201,9 @@ def deck_start(title, cell, corner, netlist, ports, steps, slew):
 
 
 def stored_after(cell, timed, side):
-    """The value stored after the timed edge: D's on the clock's edge, and the cleared 0 on the clear's."""
-    return side[flop(cell).next_state] if timed == flop(cell).clocked_on else 0
+    """The value stored after the timed edge: the next state on the clock's edge, and the cleared 0 on the
+    clear's."""
+    return next_value(cell, side) if timed == flop(cell).clocked_on else 0
 
 
 def output_edge(cell, timed, side, output):
@@ -147,8 +218,10 @@ def expected_output(cell, output, stored):
     raise CharacteriseError("%s has no output %s" % (cell, output))
 
 
-def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, loads, folder):
-    """Delay and transition of output after the timed pin's edge, for each load."""
+def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, loads, folder,
+               with_energy=True):
+    """Delay and transition of output after the timed pin's edge, for each load, and its switching energy
+    unless with_energy is false."""
     edge_name = "rise" if rising else "fall"
     before = expected_output(cell, output, stored_before)
     after = expected_output(cell, output, stored_after(cell, timed, side))
@@ -160,24 +233,34 @@ def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before,
                              cell, corner, netlist, ports, steps, slew)
     in_mark = corner.vdd * INPUT_PCT / 100.0
     tstop = EDGE_NS + ramp + library.CELLS[cell].window_ns
+    window = library.CELLS[cell].energy_ns.get(timed)
+    energies = [] if with_energy and window is None else None
     delays, transitions = characterise.load_runs(cell, corner, lines, timed, in_mark, edge_name, output, bool(after),
-                                                 before * corner.vdd, EDGE_NS, tstop, loads, folder, point)
-    return {"delay": delays, "transition": transitions, "output_rises": bool(after)}
+                                                 before * corner.vdd, EDGE_NS, tstop, loads, folder, point, energies)
+    if with_energy and window is not None:
+        energies = characterise.long_energy_runs(cell, corner, lines, EDGE_NS, window, loads, bool(after), output,
+                                                 folder, point)
+    found = {"delay": delays, "transition": transitions, "output_rises": bool(after)}
+    if with_energy:
+        found["energy"] = energies
+    return found
 
 
 def timing_cases(cell):
     """(timed pin, edge rises, side, stored before, output, Liberty timing type, sense) of every arc edge:
-    the clock's rising edge taking each value, and the clear from each side state with the other value stored."""
-    info = flop(cell)
-    clock, data = info.clocked_on, info.next_state
+    the clock's rising edge taking each value under every data assignment that gives it, and the clear at each
+    level of the clock and of plain_data's pin, with the other value stored."""
+    clock = flop(cell).clocked_on
     clear, clear_level = clear_pin(cell)
+    pin, levels = plain_data(cell)
     cases = []
     for output, direct in outputs(cell):
         for stored_after in (1, 0):
-            side = {data: stored_after, clear: 1 - clear_level}
-            cases.append((clock, True, side, 1 - stored_after, output, "rising_edge", "non_unate"))
-        for side in logic.assignments([clock, data]):
-            side = dict(side)
+            for data in giving(cell, stored_after):
+                side = dict(data, **{clear: 1 - clear_level})
+                cases.append((clock, True, side, 1 - stored_after, output, "rising_edge", "non_unate"))
+        for side in logic.assignments([clock, pin]):
+            side = dict(side, **levels)
             kind, sense = ("clear", "positive_unate") if direct else ("preset", "negative_unate")
             if clear_level:
                 sense = "negative_unate" if direct else "positive_unate"
@@ -185,18 +268,92 @@ def timing_cases(cell):
     return cases
 
 
-def capacitance_cases(cell):
-    """(pin, edge rises, side) of every charge run: each input from the cleared state, under each level of the
-    other pins that leaves Q where it is."""
-    info = flop(cell)
-    clock, data = info.clocked_on, info.next_state
+def passive_cases(cell):
+    """(pin, rising edges' side, stored) of each passive energy table: the clock with the next state equal to
+    each stored value, each data pin with the clock low under the first levels that let it steer the master,
+    and the clear while Q is already 0."""
+    clock = flop(cell).clocked_on
     clear, clear_level = clear_pin(cell)
+    data = data_pins(cell)
+    released = {clear: 1 - clear_level}
+    cases = []
+    for stored in (0, 1):
+        cases.append((clock, dict(giving(cell, stored)[0], **released), stored))
+    for pin in data:
+        levels = sensitive_levels(cell, pin, data)[0]
+        cases.append((pin, dict(levels, **{clock: 0}, **released), 0))
+    cases.append((clear, dict({clock: 0}, **{pin: 0 for pin in data}), 0))
+    return cases
+
+
+def passive_when(cell, pin, side, stored):
+    """The when-state of a passive table: the side levels, and Q where the pin's edge could move it otherwise."""
+    if pin in (flop(cell).clocked_on, clear_pin(cell)[0]):
+        return state_name(side, stored)
+    return logic.state_name(side)
+
+
+def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, folder):
+    """Energy in fJ of one edge of pin that leaves both outputs where they are, at the lightest load."""
+    from flipcapture import energy
+    edge_name = "rise" if rising else "fall"
+    when = passive_when(cell, pin, side, stored)
+    point = Point(cell, corner.name, f"{pin} passive energy, {when}", edge_name, slew)
+    steps = scenario(cell, pin, rising, side, stored)
+    lines, ramp = deck_start(f"{cell} {pin} {edge_name} with no output edge, {when}, at {corner.name}",
+                             cell, corner, netlist, ports, steps, slew)
+    for output, _ in outputs(cell):
+        lines.append(f"cload_{output} {output} 0 {LOADS_PF[0]}p")
+    window = library.CELLS[cell].energy_ns.get(pin)
+    stop = EDGE_NS + (window or ramp + library.CELLS[cell].window_ns)
+    step = library.CELLS[cell].step_ns
+    if window:
+        lines.append(characterise.LONG_OPTIONS)
+    lines += [".control", "set noaskquit", f"tran {step:g}n {stop:g}n 0 {(stop / 1000 if window else step):g}n"]
+    names = []
+    for output, _ in outputs(cell):
+        name = output.lower()
+        lines += [f"meas tran m_{name}_low min v({output}) from={EDGE_NS:g}n to={stop:g}n",
+                  f"meas tran m_{name}_high max v({output}) from={EDGE_NS:g}n to={stop:g}n",
+                  f"let {name}_low = m_{name}_low", f"let {name}_high = m_{name}_high"]
+        names += [f"{name}_low", f"{name}_high"]
+    lines += ["print " + " ".join(names)] + energy.supply_lines("supply.txt")
+    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = characterise.run(folder, lines, names, point)
+    for output, _ in outputs(cell):
+        level = expected_output(cell, output, stored) * corner.vdd
+        name = output.lower()
+        worst = max(abs(values[f"{name}_low"] - level), abs(values[f"{name}_high"] - level))
+        if worst > 0.1 * corner.vdd:
+            raise CharacteriseError("%s: %s leaves its %d by %.3g V, so the edge is no passive one"
+                                    % (point, output, expected_output(cell, output, stored), worst))
+    return energy.supply_energy(folder, "supply.txt", EDGE_NS * 1e-9, stop * 1e-9, corner.vdd, 0.0, False, point)
+
+
+def energy_expected(cell):
+    """({(related pin, output): edges} of every arc's internal_power, {(pin, when)} of every passive one)."""
+    arc_edges = {}
+    for timed, _, side, _, output, _, _ in timing_cases(cell):
+        arc_edges.setdefault((timed, output), set()).add(output_edge(cell, timed, side, output))
+    passive = {(pin, passive_when(cell, pin, side, stored)) for pin, side, stored in passive_cases(cell)}
+    return arc_edges, passive
+
+
+def capacitance_cases(cell):
+    """(pin, edge rises, side) of every charge run, with Q low throughout: a data pin under every level of the
+    clock and the other data pins, the clock under every data assignment that keeps Q low, and the clear with
+    the clock and every data pin low."""
+    clock = flop(cell).clocked_on
+    clear, clear_level = clear_pin(cell)
+    data = data_pins(cell)
     cases = []
     for rising in (True, False):
-        for level in (0, 1):
-            cases.append((data, rising, {clock: level, clear: 1 - clear_level}))
-        cases.append((clock, rising, {data: 0, clear: 1 - clear_level}))
-        cases.append((clear, rising, {clock: 0, data: 0}))
+        for pin in data:
+            for side in logic.assignments([clock] + [other for other in data if other != pin]):
+                cases.append((pin, rising, dict(side, **{clear: 1 - clear_level})))
+        for side in giving(cell, 0):
+            cases.append((clock, rising, dict(side, **{clear: 1 - clear_level})))
+        cases.append((clear, rising, dict({clock: 0}, **{pin: 0 for pin in data})))
     return cases
 
 
@@ -275,16 +432,23 @@ def tasks(cell, corner, netlist, ports, work):
     for number, (pin, rising, side) in enumerate(capacitance_cases(cell)):
         found.append(("capacitance", (pin, rising), capacitance_job,
                       (cell, corner, netlist, ports, pin, rising, side, os.path.join(work, cell, f"cap{number}"))))
+    for number, (pin, side, stored) in enumerate(passive_cases(cell)):
+        for rising in (True, False):
+            for slew_index, slew in enumerate(SLEWS_NS):
+                folder = os.path.join(work, cell, f"passive{number}_{'rise' if rising else 'fall'}_{slew_index}")
+                found.append(("passive", (pin, passive_when(cell, pin, side, stored), rising, slew_index), passive_job,
+                              (cell, corner, netlist, ports, pin, rising, side, stored, slew, folder)))
     for number, (assignment, stored) in enumerate(states(cell)):
         found.append(("leakage", state_name(assignment, stored), leakage_job,
                       (cell, corner, netlist, ports, assignment, stored, os.path.join(work, cell, f"leak{number}"))))
     return found
 
 
-def collect(cell, outcomes, result):
-    """Fills the CellResult from the outcomes of tasks(): the slowest side state at each table point."""
+def collect(cell, outcomes, result, corner=None):
+    """Fills the CellResult from the outcomes of tasks(): the slowest side state at each table point, and with
+    the corner given, the energy tables."""
     cases = timing_cases(cell)
-    candidates, capacitance = {}, {}
+    candidates, capacitance, energies, passive = {}, {}, {}, {}
     for kind, key, outcome in outcomes:
         if kind == "timing":
             number, slew_index = key
@@ -294,10 +458,18 @@ def collect(cell, outcomes, result):
             for load_index, delay in enumerate(outcome["delay"]):
                 arc.setdefault((slew_index, load_index), []).append(
                     (side, delay, outcome["transition"][load_index]))
+            for load_index, value in enumerate(outcome.get("energy", [])):
+                energies.setdefault((timed, output, edge), {}).setdefault((slew_index, load_index), []).append(
+                    (side, value))
         elif kind == "capacitance":
             capacitance.setdefault(key[0], {}).setdefault(key[1], []).append(outcome)
+        elif kind == "passive":
+            pin, when, rising, slew_index = key
+            passive.setdefault((pin, when), {}).setdefault("rise" if rising else "fall", {})[slew_index] = outcome
         else:
             result.leakage[key] = outcome
+    if corner is not None:
+        characterise.energy_tables(cell, corner, energies, passive, result)
     rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
     for (timed, output, timing_type, sense), edges in candidates.items():
         arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})
@@ -328,7 +500,7 @@ def characterise_flop(cell, corner, netlist, work, jobs, lef, constraint_tables)
         futures = [(kind, key, pool.submit(function, *arguments))
                    for kind, key, function, arguments in tasks(cell, corner, netlist, ports, work)]
         outcomes = [(kind, key, future.result()) for kind, key, future in futures]
-    collect(cell, outcomes, result)
+    collect(cell, outcomes, result, corner)
     result.constraints = constraint_tables(cell, corner, netlist, os.path.join(work, cell, "constraints"), jobs)
     return result
 
@@ -350,11 +522,11 @@ PULSES = {"clock": ("rise", "fall"), "clear": ("fall",)}
 
 
 def roles(cell):
-    info = flop(cell)
+    """Role -> its pins: the clock, every data pin and the clear."""
     clear, clear_level = clear_pin(cell)
     if clear_level:
         raise CharacteriseError("%s: an active-high clear has no constraint definition here" % cell)
-    return {"clock": info.clocked_on, "data": info.next_state, "clear": clear}
+    return {"clock": [flop(cell).clocked_on], "data": data_pins(cell), "clear": [clear]}
 
 
 def template_lines(slews):
@@ -387,33 +559,36 @@ def constraint_table(name, template, slews, values):
 
 
 def check_constraints(cell, constraints, slews):
-    """Every table that the Liberty needs, of the right shape and all finite numbers."""
+    """Every table that the Liberty needs, of the right shape and all finite numbers. A table is
+    constraints[timing type][pin][edge]."""
     import math
     problems = []
     size = len(slews)
 
     def numbers(values):
         return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
-    for timing_type, (_, _, edges) in CONSTRAINTS.items():
-        for edge in edges:
-            table = constraints.get(timing_type, {}).get(edge)
-            if table is None:
-                problems.append("no %s %s table" % (timing_type, edge))
-            elif len(table) != size or any(len(row) != size for row in table):
-                problems.append("the %s %s table is not %d by %d" % (timing_type, edge, size, size))
-            elif not all(numbers(row) for row in table):
-                problems.append("the %s %s table holds a value that is no finite number" % (timing_type, edge))
     pin_roles = roles(cell)
+    for timing_type, (constrained, _, edges) in CONSTRAINTS.items():
+        for pin in pin_roles[constrained]:
+            for edge in edges:
+                table = constraints.get(timing_type, {}).get(pin, {}).get(edge)
+                if table is None:
+                    problems.append("no %s %s table of %s" % (timing_type, edge, pin))
+                elif len(table) != size or any(len(row) != size for row in table):
+                    problems.append("%s's %s %s table is not %d by %d" % (pin, timing_type, edge, size, size))
+                elif not all(numbers(row) for row in table):
+                    problems.append("%s's %s %s table holds a value that is no finite number" % (pin, timing_type, edge))
     for role, edges in PULSES.items():
-        for edge in edges:
-            table = constraints.get("min_pulse_width", {}).get(pin_roles[role], {}).get(edge)
-            if table is None:
-                problems.append("no min_pulse_width %s table of %s" % (edge, pin_roles[role]))
-            elif len(table) != size:
-                problems.append("the min_pulse_width %s table of %s has not %d values" % (edge, pin_roles[role], size))
-            elif not numbers(table):
-                problems.append("the min_pulse_width %s table of %s holds a value that is no finite number"
-                                % (edge, pin_roles[role]))
+        for pin in pin_roles[role]:
+            for edge in edges:
+                table = constraints.get("min_pulse_width", {}).get(pin, {}).get(edge)
+                if table is None:
+                    problems.append("no min_pulse_width %s table of %s" % (edge, pin))
+                elif len(table) != size:
+                    problems.append("the min_pulse_width %s table of %s has not %d values" % (edge, pin, size))
+                elif not numbers(table):
+                    problems.append("the min_pulse_width %s table of %s holds a value that is no finite number"
+                                    % (edge, pin))
     if problems:
         raise CharacteriseError("%s: %s" % (cell, "; ".join(problems)))
 
@@ -423,15 +598,16 @@ def input_timing_lines(cell, pin, constraints, slews):
     pin_roles = roles(cell)
     lines = []
     for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
-        if pin_roles[constrained] != pin:
+        if pin not in pin_roles[constrained]:
             continue
-        lines += ["      timing () {", f'        related_pin : "{pin_roles[related]}";',
+        lines += ["      timing () {", f'        related_pin : "{pin_roles[related][0]}";',
                   f"        timing_type : {timing_type};"]
         for edge in edges:
-            lines += constraint_table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews, constraints[timing_type][edge])
+            lines += constraint_table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews,
+                                      constraints[timing_type][pin][edge])
         lines.append("      }")
     for role, edges in PULSES.items():
-        if pin_roles[role] != pin:
+        if pin not in pin_roles[role]:
             continue
         lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
         for edge in edges:
@@ -455,9 +631,11 @@ def expected_groups(cell):
         edge = output_edge(cell, timed, side, output)
         found.setdefault((timed, output, timing_type), set()).update({"cell_" + edge, edge + "_transition"})
     for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
-        found[(pin_roles[related], pin_roles[constrained], timing_type)] = {edge + "_constraint" for edge in edges}
+        for pin in pin_roles[constrained]:
+            found[(pin_roles[related][0], pin, timing_type)] = {edge + "_constraint" for edge in edges}
     for role, edges in PULSES.items():
-        found[(pin_roles[role], pin_roles[role], "min_pulse_width")] = {edge + "_constraint" for edge in edges}
+        for pin in pin_roles[role]:
+            found[(pin, pin, "min_pulse_width")] = {edge + "_constraint" for edge in edges}
     return found
 
 

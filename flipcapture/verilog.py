@@ -96,7 +96,10 @@ def constraint_middle(group, name, where):
 def flop_groups(cell_group, cell):
     """(related pin, pin, timing type) -> the one timing group, once the cell has every group of its flip-flop."""
     from flipcapture import sequential
-    problems = sequential.arc_problems(cell, cell_group)
+    try:
+        problems = sequential.arc_problems(cell, cell_group)
+    except characterise.CharacteriseError as error:
+        raise VerilogError(str(error))
     if problems:
         raise VerilogError("%s: %s" % (cell, "; ".join(problems)))
     found = {}
@@ -110,12 +113,14 @@ def flop_lines(cell, cell_group):
     """An always block for the ff group, and specify paths and timing checks from the Liberty."""
     from flipcapture import sequential
     flop = library.CELLS[cell].flop
-    clock, data = flop.clocked_on, flop.next_state
+    clock, next_state = flop.clocked_on, verilog_function(flop.next_state)
     clear, _ = sequential.clear_pin(cell)
     groups = flop_groups(cell_group, cell)
+    # a next state of more than one pin is the path's data source in parentheses
+    source = next_state if logic.parse(flop.next_state)[0] in ("name", "not") else "(%s)" % next_state
     lines = ["  reg IQ;", "  reg notifier;", "",
              "  always @(posedge %s or negedge %s)" % (clock, clear),
-             "    if (!%s)" % clear, "      IQ <= 1'b0;", "    else", "      IQ <= %s;" % data, ""]
+             "    if (!%s)" % clear, "      IQ <= 1'b0;", "    else", "      IQ <= %s;" % next_state, ""]
     for output, direct in sequential.outputs(cell):
         lines.append("  assign %s = %sIQ;" % (output, "" if direct else "~"))
     lines += ["", "  specify"]
@@ -123,17 +128,20 @@ def flop_lines(cell, cell_group):
         where = "%s %s->%s" % (cell, clock, output)
         timing = groups[(clock, output, "rising_edge")]
         rise, fall = middle_value(timing, "cell_rise", where), middle_value(timing, "cell_fall", where)
-        lines.append("    (posedge %s => (%s %s: %s)) = (%.3f, %.3f);" % (clock, output, "+" if direct else "-", data, rise, fall))
+        lines.append("    (posedge %s => (%s %s: %s)) = (%.3f, %.3f);"
+                     % (clock, output, "+" if direct else "-", source, rise, fall))
     for output, direct in sequential.outputs(cell):
         where = "%s %s->%s" % (cell, clear, output)
         kind, table = ("clear", "cell_fall") if direct else ("preset", "cell_rise")
         delay = middle_value(groups[(clear, output, kind)], table, where)
         lines.append("    (negedge %s => (%s %s: 1'b%d)) = (%.3f, %.3f);" % (clear, output, "+" if direct else "-", 0 if direct else 1, delay, delay))
-    setup, hold = groups[(clock, data, "setup_rising")], groups[(clock, data, "hold_rising")]
-    for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        where = "%s %s %s" % (cell, data, edge)
-        lines.append("    $setuphold(posedge %s, %s %s, %.3f, %.3f, notifier);"
-                     % (clock, edge, data, constraint_middle(setup, name, where), constraint_middle(hold, name, where)))
+    for data in sequential.data_pins(cell):
+        setup, hold = groups[(clock, data, "setup_rising")], groups[(clock, data, "hold_rising")]
+        for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            where = "%s %s %s" % (cell, data, edge)
+            lines.append("    $setuphold(posedge %s, %s %s, %.3f, %.3f, notifier);"
+                         % (clock, edge, data, constraint_middle(setup, name, where),
+                            constraint_middle(hold, name, where)))
     where = "%s %s" % (cell, clear)
     lines.append("    $recrem(posedge %s, posedge %s, %.3f, %.3f, notifier);"
                  % (clear, clock, constraint_middle(groups[(clock, clear, "recovery_rising")], "rise_constraint", where),

@@ -1,5 +1,6 @@
 # encoding: UTF-8
-# Flip-flop pieces on the row template: device strips, channel wiring, the clock buffer and the reset latches.
+# Flip-flop pieces on the row template: device strips, channel wiring, the clock buffer, the scan multiplexer and
+# the reset latches.
 
 module Flipcapture
 
@@ -127,6 +128,13 @@ module Flipcapture
     end
   end
 
+  # Horizontal room that Gat.b asks between two poly shapes whose facing edges are dy apart vertically,
+  # rounded up to the 5 nm grid
+  def self.beside(dy, space = POLY_SPACE)
+    return 0 if dy >= space
+    (Math.sqrt(space**2 - dy**2) / 5.0).ceil * 5
+  end
+
   # Clock buffer CN = !CLK, CP = !CN (N1 N2, P1 P2). Columns CN | CLK | VSS | CN | CP. The second gate is CN,
   # and N1's and P1's drains reach it on the NMOS middle and PMOS high lines. CLK is left to the cell.
   def self.clock_buffer(cell, left)
@@ -146,20 +154,80 @@ module Flipcapture
     clock
   end
 
+  # Scan multiplexer right of a clock buffer, SE inverter (N16 P16) and transmission gates (N17 P17 for D,
+  # N18 P18 for SI). Strips and their columns:
+  #   inverter  VSS/VDD | SE | SEB
+  #   mux       D | N17 SEB, P17 SE | DM | N18 SE, P18 SEB | SI
+  # SE crosses the rail on the inverter's gate and on a jog under the rail from N18's gate to P17's, SEB and D
+  # on runs between the strips, SI on a bridge. reset_latches takes DM from the middle column; SE is left on
+  # the PMOS high line and D and SI on their NMOS columns for the cell's pins.
+  def self.scan_mux(cell, clock, gap = STRIP_GAP)
+    n_low, n_mid = N_LINE.values_at(:low, :mid)
+    p_low, p_mid, p_high = P_LINE.values_at(:low, :mid, :high)
+    reach = REACH
+    pad = 2 * PAD_HALF
+
+    inverter = cell.strip("scan inverter", SMALL, 1, cell.strip_after(clock, gap))
+    i = inverter[:x]
+    cell.to_vss(i[0], inverter[:n])
+    cell.to_vdd(i[0], inverter[:p])
+    cell.straight(inverter, 0)
+
+    # The SEB and D runs share the gap between the strips, so it grows past Act.b. Each run stands as near its
+    # left neighbour as Gat.b allows, with their pads one line apart.
+    seb_x = inverter[:gate][0] + pad + beside(p_mid - p_high - pad)
+    d_x = seb_x + pad + beside(n_mid - n_low - pad)
+    mux_gate = d_x + pad + beside(n_mid - n_low - pad)
+    left = [mux_gate - GATE_OFFSET - GATE_LENGTH / 2, cell.strip_after(inverter, gap)].max
+    mux = cell.strip("scan mux", SMALL, 2, left)
+    x = mux[:x]
+
+    # SE: the inverter's gate to P17 on the PMOS high line, P17's gate jogging under the rail to N18's
+    jog = [(VREF_RAIL.sum - GATE_LENGTH) / 2, (VREF_RAIL.sum + GATE_LENGTH) / 2]
+    cell.n_gate_to(mux, 1, jog[1])
+    cell.p_gate_to(mux, 0, jog[0])
+    cell.box("GatPoly", mux[:p][:gates][0][0], jog[0], mux[:n][:gates][1][1], jog[1])
+    cell.gate_pad(inverter, 0, :p, p_high)
+    cell.gate_pad(mux, 0, :p, p_high)
+    cell.hline(inverter[:gate][0] - reach, mux[:gate][0] + reach, p_high)
+
+    # SEB: the inverter's drain to N17 and P18
+    cell.poly_run(seb_x, [n_mid, p_mid])
+    cell.n_rise(inverter, i[1], n_mid)
+    cell.gate_pad(mux, 0, :n, n_mid)
+    cell.hline(i[1] - LINE_HALF, mux[:gate][0] + reach, n_mid)
+    cell.p_drop(inverter, i[1], p_mid)
+    cell.gate_pad(mux, 1, :p, p_mid)
+    cell.hline(i[1] - LINE_HALF, mux[:gate][1] + reach, p_mid)
+
+    # D
+    cell.poly_run(d_x, [n_low, p_low])
+    cell.n_rise(mux, x[0], n_low)
+    cell.hline(d_x - reach, x[0] + LINE_HALF, n_low)
+    cell.p_drop(mux, x[0], p_low)
+    cell.hline(d_x - reach, x[0] + LINE_HALF, p_low)
+
+    # SI
+    cell.bridge_column(mux, x[2])
+
+    { :inverter => inverter, :mux => mux }
+  end
+
   # Master gate, latches with reset and outputs, right of a clock buffer. Strips and their columns:
   #   master  D | N4 CN, P4 CP | M | N8 CP, P8 CN | MF
   #   core    VSS/MF | MB | MF/MR | R | VSS/VDD | M | MB | N9 CP, P9 CN | S | N13 CN, P13 CP | SF | SB |
   #           SR/VDD | RESET_B | VSS/SF
   #   reset   R | RESET_B | VSS | S | SB
   #   output  Q | S | VSS | SB | Q_N
-  # D and Q are left on their bridges and RESET_B on its PMOS high line for the cell's pins.
-  def self.reset_latches(cell, clock, gap = STRIP_GAP)
+  # D and Q are left on their bridges and RESET_B on its PMOS high line for the cell's pins. Given a scan_mux,
+  # the master follows the multiplexer and takes DM from its middle column in place of D.
+  def self.reset_latches(cell, clock, gap = STRIP_GAP, mux = nil)
     n_low, n_mid, n_high = N_LINE.values_at(:low, :mid, :high)
     p_low, p_mid, p_high = P_LINE.values_at(:low, :mid, :high)
     reach = REACH
     via_reach = VIA_PAD_HALF
 
-    master = cell.strip("master", SMALL, 2, cell.strip_after(clock, gap))
+    master = cell.strip("master", SMALL, 2, cell.strip_after(mux ? mux[:mux] : clock, gap))
     core = cell.strip("core", SMALL, 7, cell.strip_after(master, gap))
     reset = cell.strip("reset", SMALL, 2, cell.strip_after(core, gap))
     output = cell.strip("output", OUTPUT, 2, cell.strip_after(reset, gap))
@@ -192,16 +260,38 @@ module Flipcapture
     cell.hline(k[2] - LINE_HALF, cp_x + reach, n_low)
     cell.p_drop(clock, k[2], p_mid)
     cell.hline(k[2] - LINE_HALF, cp_x + reach, p_mid)
-    cell.column(cp_x, p_high - LINE_HALF, p_mid + LINE_HALF)
+    cell.column(cp_x, p_high - LINE_HALF, p_mid + LINE_HALF) unless mux
     cell.gate_pad(master, 1, :n, n_high)
     cell.gate_pad(core, 3, :n, n_high)
     cell.hline(cp_x - reach, core[:gate][3] + reach, n_high)
     cell.gate_pad(master, 0, :p, p_high)
     cell.gate_pad(core, 4, :p, p_high)
-    cell.hline(cp_x - LINE_HALF, core[:gate][4] + reach, p_high)
+    if mux
+      # SE holds the PMOS high line over the multiplexer, so P4's gate is carried down to the NMOS high line
+      # and CP's PMOS line starts there
+      left, right = master[:p][:gates][0]
+      cell.box("GatPoly", left, n_high, right, p_high)
+      cell.poly_contact_wide(master[:gate][0], n_high)
+      cell.hline(master[:gate][0] - reach, core[:gate][4] + reach, p_high)
+    else
+      cell.hline(cp_x - LINE_HALF, core[:gate][4] + reach, p_high)
+    end
 
-    # D
-    cell.bridge_column(master, m[0])
+    if mux
+      # DM: the multiplexer's middle column to the master's first on the low lines, and a run in the gap
+      dm = mux[:mux]
+      dm_x = cell.gap_centre(dm, gap)
+      cell.poly_run(dm_x, [n_low, p_low])
+      cell.n_rise(dm, dm[:x][1], n_low)
+      cell.n_rise(master, m[0], n_low)
+      cell.hline(dm[:x][1] - LINE_HALF, m[0] + LINE_HALF, n_low)
+      cell.p_drop(dm, dm[:x][1], p_low)
+      cell.p_drop(master, m[0], p_low)
+      cell.hline(dm[:x][1] - LINE_HALF, m[0] + LINE_HALF, p_low)
+    else
+      # D
+      cell.bridge_column(master, m[0])
+    end
 
     # M
     cell.bridge_column(master, m[1], [n_mid])

@@ -340,3 +340,128 @@ def test_setup_runs_on_the_schematic(tmp_path):
     found = constraint_check.simulate("dfrbp_1", typ, SCHEMATIC, ports, late, str(tmp_path / "late"), NAMED)
     outcome = constraint_check.judge(found, late, typ.vdd, constraint_check.delay_limit(reference), NAMED)
     assert outcome.figure is None and not outcome.passes
+
+
+# sdfrbp_1
+
+SCAN_SCHEMATIC = os.path.join(ROOT, "cells", "sdfrbp_1", "sdfrbp_1.spice")
+SCAN_NAMED = "sdfrbp_1 setup_rising rise_constraint SE at typ, CLK slew 1 ns, SE slew 1 ns"
+
+
+def scan_liberty(path, edit=None, checked=True, monkeypatch=None):
+    """A made-up sdfrbp_1 Liberty at typ; edit changes its text, and checked=False writes tables of any shape."""
+    from test_sequential import made_result
+    from flipcapture import sequential
+    result = made_result("sdfrbp_1")
+    if not checked:
+        monkeypatch.setattr(sequential, "check_constraints", lambda *arguments: None)
+        result.constraints["setup_rising"]["SE"]["rise"] = result.constraints["setup_rising"]["SE"]["rise"][:2]
+    text = characterise.liberty_text(corner(), [result])
+    if edit:
+        text = edit(text)
+    path.write_text(text)
+    return str(path)
+
+
+def test_scan_checks_agree_with_the_next_state():
+    from flipcapture import library, logic
+    next_state = library.CELLS["sdfrbp_1"].flop.next_state
+    for check in constraint_check.checks("sdfrbp_1"):
+        assert len(set(check.variants)) == len(check.variants) == len(check.held)
+        for number, value in enumerate(check.variants):
+            held = dict(check.levels(number))
+            assert set(held) | {check.moving} == {"D", "SI", "SE"} and check.moving not in held
+            if check.kind in ("setup", "hold"):
+                level = check.captured_level
+                assert logic.evaluate(next_state, dict(held, **{check.moving: level})) == value
+                assert logic.evaluate(next_state, dict(held, **{check.moving: 1 - level})) != value
+            else:
+                assert check.moving == "D" and all(
+                    logic.evaluate(next_state, dict(held, D=level)) == level for level in (0, 1))
+
+
+def test_checks_of_a_cell_without_them_fail():
+    with pytest.raises(CharacteriseError, match="inv_1 has no constraint checks"):
+        constraint_check.checks("inv_1")
+
+
+def test_reads_every_scan_table(tmp_path):
+    found = constraint_check.read_liberty(scan_liberty(tmp_path / "scan.lib"), "sdfrbp_1", corner())
+    by_name = {check.name: entry for check, entry in found.items()}
+    assert len(by_name) == 17
+    entry = by_name["setup_rising rise_constraint SE"]
+    assert (entry.value, entry.clock_slew, entry.pin_slew) == (pytest.approx(0.074), 1.0, 1.0)
+    assert by_name["hold_rising fall_constraint SI"].value == pytest.approx(0.014)
+
+
+def test_scan_table_of_the_wrong_shape_fails(tmp_path, monkeypatch):
+    path = scan_liberty(tmp_path / "short.lib", checked=False, monkeypatch=monkeypatch)
+    with pytest.raises(CharacteriseError, match="setup_rising rise_constraint SE at typ: the values are not 3 by 3"):
+        constraint_check.read_liberty(path, "sdfrbp_1", corner())
+
+
+def test_missing_scan_group_fails(tmp_path):
+    def cut(text):
+        # SI's hold group is the second in the file
+        first = text.index("timing_type : hold_rising;")
+        second = text.index("timing_type : hold_rising;", first + 1)
+        return text[:second] + "timing_type : hold_falling;" + text[second + len("timing_type : hold_rising;"):]
+    with pytest.raises(CharacteriseError, match="hold_rising rise_constraint SI at typ: 0 hold_rising groups"):
+        constraint_check.read_liberty(scan_liberty(tmp_path / "cut.lib", cut), "sdfrbp_1", corner())
+
+
+def test_every_scan_deck_builds(tmp_path):
+    found = constraint_check.read_liberty(scan_liberty(tmp_path / "scan.lib"), "sdfrbp_1", corner())
+    ports = characterise.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
+    for check, entry in found.items():
+        for number in range(len(check.variants)):
+            run = check.run(number, entry.value, entry.clock_slew, entry.pin_slew)
+            lines = "\n".join(constraint_check.deck("sdfrbp_1", corner(), SCAN_SCHEMATIC, ports, run, "title"))
+            assert run.watch < run.edge < run.stop
+            assert all(f"v{pin} {pin} 0 pwl(0n " in lines for pin in ("D", "SI", "SE", "CLK", "RESET_B"))
+            # only the pin of the table moves among the data pins
+            moving = [pin for pin in ("D", "SI", "SE") if run.waves[pin].edges]
+            assert moving == ([check.pin] if check.kind in ("setup", "hold") else
+                              ["D"] if check.kind in ("clock_high", "clock_low") else [])
+
+
+def test_se_runs_take_both_values():
+    check = [check for check in constraint_check.SCAN_CHECKS if check.name == "setup_rising rise_constraint SE"][0]
+    rising, falling = check.run(0, 0.1, 1.0, 1.0), check.run(1, 0.1, 1.0, 1.0)
+    assert (rising.start, rising.end) == (0, 1) and (falling.start, falling.end) == (1, 0)
+    assert rising.waves["SE"].level == falling.waves["SE"].level == 0
+    assert rising.waves["SI"].level == 1 and falling.waves["SI"].level == 0
+    # the falling one stores a 1 first with a CLK pulse
+    assert len(rising.waves["CLK"].edges) == 1 and len(falling.waves["CLK"].edges) == 3
+
+
+def test_scan_tables_pass_and_count_their_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(constraint_check, "simulate", fake_simulate(0.56))
+    lines, failures, runs = constraint_check.check_tables("sdfrbp_1", corner(), SCAN_SCHEMATIC,
+                                                          scan_liberty(tmp_path / "scan.lib"), str(tmp_path), 2)
+    # 8 setup and hold tables of D and SI with one variant, 4 of SE with two, recovery, removal and three
+    # pulse widths of two variants, three runs each but removal's two
+    assert failures == [] and runs == 3 * (8 + 8) + 3 + 2 + 3 * 6
+    assert sum(line.strip() == "pass" for line in lines) == 17
+
+
+def test_se_table_fails_only_where_both_variants_pass_short(monkeypatch, tmp_path):
+    good = fake_simulate(0.56)
+
+    def simulate(cell, corner_, netlist, ports, run, folder, named):
+        found = good(cell, corner_, netlist, ports, run, folder, named)
+        # the variant in which Q rises still takes its value 10 ps short
+        if named.startswith(SCAN_NAMED + ", variant 1,") and "short" in named:
+            return figures(run, 0.54)
+        return found
+
+    monkeypatch.setattr(constraint_check, "simulate", simulate)
+    _, failures, _ = constraint_check.check_tables("sdfrbp_1", corner(), SCAN_SCHEMATIC,
+                                                   scan_liberty(tmp_path / "scan.lib"), str(tmp_path), 2)
+    assert failures == []
+    monkeypatch.setattr(constraint_check, "simulate", lambda *arguments: (
+        figures(arguments[4], 0.54) if arguments[6].startswith(SCAN_NAMED) and "short" in arguments[6]
+        else good(*arguments)))
+    _, failures, _ = constraint_check.check_tables("sdfrbp_1", corner(), SCAN_SCHEMATIC,
+                                                   scan_liberty(tmp_path / "scan2.lib"), str(tmp_path), 2)
+    assert failures == [SCAN_NAMED + ": Q is still undisturbed 10 ps short of the written value"]

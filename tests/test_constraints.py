@@ -300,3 +300,113 @@ def test_setup_point_on_the_schematic(tmp_path):
     assert delay(value) <= 1.1 * base
     short = delay(value - 0.002)
     assert short is None or short > 1.1 * base
+
+
+# sdfrbp_1: the tables of D, SI and SE
+
+SCAN_SCHEMATIC = os.path.join(ROOT, "cells", "sdfrbp_1", "sdfrbp_1.spice")
+NEXT = "(SE&SI) | (!SE&D)"
+
+
+def test_dfrbp_1_keeps_its_nine_tables():
+    M = constraints.Measure
+    assert constraints.tables("dfrbp_1") == (
+        constraints.Table("setup_rising", "rise", "D", (M("setup", 1),)),
+        constraints.Table("setup_rising", "fall", "D", (M("setup", 0),)),
+        constraints.Table("hold_rising", "rise", "D", (M("hold", 1),)),
+        constraints.Table("hold_rising", "fall", "D", (M("hold", 0),)),
+        constraints.Table("recovery_rising", "rise", "RESET_B", (M("recovery", 1),)),
+        constraints.Table("removal_rising", "rise", "RESET_B", (M("removal", 1),)),
+        constraints.Table("min_pulse_width", "rise", "CLK", (M("clock_high", 1), M("clock_high", 0))),
+        constraints.Table("min_pulse_width", "fall", "CLK", (M("clock_low", 1), M("clock_low", 0))),
+        constraints.Table("min_pulse_width", "fall", "RESET_B", (M("reset_low", 0), M("reset_low", 1))),
+    )
+
+
+def test_scan_tables_and_their_side_levels():
+    found = {(table.group, table.constraint, table.pin): [(measure.kind, measure.option, measure.pin, measure.levels)
+                                                          for measure in table.measures]
+             for table in constraints.tables("sdfrbp_1")}
+    assert len(found) == 17 and len(constraints.tables("sdfrbp_1")) == 17
+    assert found[("setup_rising", "rise", "D")] == [("setup", 1, "D", (("SI", 0), ("SE", 0)))]
+    assert found[("hold_rising", "fall", "D")] == [("hold", 0, "D", (("SI", 0), ("SE", 0)))]
+    assert found[("setup_rising", "fall", "SI")] == [("setup", 0, "SI", (("D", 0), ("SE", 1)))]
+    # SE's edge changes the value taken only with D and SI apart, and then Q can move either way
+    assert found[("setup_rising", "rise", "SE")] == [("setup", 1, "SE", (("D", 0), ("SI", 1))),
+                                                     ("setup", 1, "SE", (("D", 1), ("SI", 0)))]
+    assert found[("hold_rising", "fall", "SE")] == [("hold", 0, "SE", (("D", 0), ("SI", 1))),
+                                                    ("hold", 0, "SE", (("D", 1), ("SI", 0)))]
+    for key in (("recovery_rising", "rise", "RESET_B"), ("min_pulse_width", "fall", "CLK")):
+        assert all(pin == "D" and levels == (("SI", 0), ("SE", 0)) for _, _, pin, levels in found[key])
+    assert all(measure.next_state == NEXT for table in constraints.tables("sdfrbp_1") for measure in table.measures)
+
+
+@pytest.mark.parametrize("levels, option, rises", [
+    ((("D", 0), ("SI", 1)), 1, True),
+    ((("D", 1), ("SI", 0)), 1, False),
+    ((("D", 1), ("SI", 0)), 0, True),
+])
+def test_se_setup_moves_only_se(levels, option, rises):
+    trial = constraints.trial(constraints.Measure("setup", option, "SE", levels, NEXT), 0.1, 0.2, 0.03)
+    assert trial.output_rises == rises
+    assert trial.timeline.toggles["SE"] == [trial.edge - 0.1]
+    assert trial.timeline.initial["SE"] == 1 - option
+    assert trial.timeline.toggles["D"] == [] and trial.timeline.toggles["SI"] == []
+    # a falling Q needs a stored 1 first, so CLK pulses once before the timed edge
+    assert len(trial.timeline.toggles["CLK"]) == (1 if rises else 3)
+    assert trial.timeline.pwl("SI", 0.0, 1.2) == "pwl(0n %g)" % (1.2 * dict(levels)["SI"])
+
+
+def test_a_scan_hold_captures_the_level_before_its_edge():
+    # SE rises 50 ps after the CLK rise, so D = 1 is taken
+    trial = constraints.trial(constraints.Measure("hold", 1, "SE", (("D", 1), ("SI", 0)), NEXT), 0.05, 0.2, 0.2)
+    assert trial.output_rises
+    assert trial.timeline.initial["SE"] == 1 and len(trial.timeline.toggles["SE"]) == 2
+    assert trial.timeline.toggles["SE"][1] == pytest.approx(trial.edge + 0.05)
+
+
+def test_a_pin_whose_edge_leaves_the_next_state_fails():
+    with pytest.raises(CharacteriseError, match="an edge of D leaves the next state at 0"):
+        constraints.trial(constraints.Measure("setup", 1, "D", (("SI", 0), ("SE", 1)), NEXT), 0.1, 0.2, 0.2)
+    with pytest.raises(CharacteriseError, match="does not follow SE"):
+        # with D = 1 and SI = 0 the next state is !SE
+        constraints.trial(constraints.Measure("recovery", 1, "SE", (("D", 1), ("SI", 0)), NEXT), 0.1, 0.2, 0.2)
+
+
+def test_a_scan_deck_needs_every_data_pin():
+    corner = typ()
+    ports = characterise.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
+    full = constraints.trial(constraints.Measure("setup", 1, "SI", (("D", 0), ("SE", 1)), NEXT), 0.1, 0.2, 0.03)
+    lines = constraints.deck("sdfrbp_1", corner, SCAN_SCHEMATIC, ports, full, "title")
+    assert sum(line.startswith(("vD ", "vSI ", "vSE ", "vCLK ", "vRESET_B ")) for line in lines) == 5
+    assert "vSE SE 0 pwl(0n 1.2)" in lines
+    short = constraints.trial(constraints.Measure("setup", 1, "SI", (("SE", 1),), "SE&SI"), 0.1, 0.2, 0.03)
+    with pytest.raises(CharacteriseError, match="ports"):
+        constraints.deck("sdfrbp_1", corner, SCAN_SCHEMATIC, ports, short, "title")
+
+
+def test_the_point_names_the_pin_and_its_side():
+    measure = constraints.Measure("hold", 0, "SE", (("D", 0), ("SI", 1)), NEXT)
+    point = constraints.ConstraintPoint("sdfrbp_1", "typ", "hold_rising", measure.edge, 0.2, 1.0, "SE")
+    assert str(point) == "sdfrbp_1 hold_rising SE fall after CLK with D=0, SI=1 at typ, CLK slew 0.2 ns, SE slew 1.0 ns"
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.08), (0.08, 0.05)])
+def test_a_table_with_two_variants_holds_the_greater(monkeypatch, tmp_path, first, second):
+    size = len(constraints.CONSTRAINT_SLEWS_NS)
+
+    def chain(cell, corner, netlist, ports, table, measure, folder):
+        value = 0.01
+        if table.pin == "SE" and (table.group, table.constraint) == ("setup_rising", "rise"):
+            value = first if measure.levels == (("D", 0), ("SI", 1)) else second
+        return {(row, column): (value + 0.001 * column, 5) for row in range(size) for column in range(size)}
+
+    monkeypatch.setattr(constraints, "chain_job", chain)
+    tables, runs = constraints.constraint_tables("sdfrbp_1", typ(), SCAN_SCHEMATIC, str(tmp_path), 1)
+    assert tables["setup_rising"]["SE"]["rise"][1] == pytest.approx([0.08, 0.081, 0.082])
+    assert runs["setup_rising"]["SE"]["rise"][1] == [10, 10, 10]
+    assert runs["setup_rising"]["D"]["rise"][0] == [5, 5, 5]
+    assert sorted(tables["setup_rising"]) == ["D", "SE", "SI"]
+    assert sorted(tables["min_pulse_width"]) == ["CLK", "RESET_B"]
+    assert tables["min_pulse_width"]["CLK"]["rise"] == pytest.approx([0.01, 0.011, 0.012])
+    assert runs["min_pulse_width"]["CLK"]["rise"] == [10, 10, 10]

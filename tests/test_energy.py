@@ -157,7 +157,7 @@ def test_written_energy_groups_read_back():
     ('related_pin : "SLEEP";\n        rise_power', 'related_pin : "SLEEPY";\n        rise_power',
      "SLEEP->Y has 0 internal_power groups"),
     ("fall_power (passive_energy_template_7)", "rise_power (passive_energy_template_7)",
-     "passive internal_power of SLEEP lacks"),
+     "passive internal_power of SLEEP when !A lacks"),
 ])
 def test_missing_energy_group_or_when_state_fails(tmp_path, old, new, says):
     with open(os.path.join(CASES, "rx_dmc_sl_1.lib")) as file:
@@ -167,3 +167,63 @@ def test_missing_energy_group_or_when_state_fails(tmp_path, old, new, says):
     path.write_text(text.replace(old, new, 1))
     problems = characterise.energy_problems("rx_dmc_sl_1", liberty_cell(str(path)))
     assert any(says in problem for problem in problems), problems
+
+
+def test_flip_flop_passive_cases():
+    from flipcapture import sequential
+    found = [(pin, sequential.passive_when("dfrbp_1", pin, side, stored))
+             for pin, side, stored in sequential.passive_cases("dfrbp_1")]
+    assert found == [("CLK", "!D&RESET_B&!Q"), ("CLK", "D&RESET_B&Q"), ("D", "!CLK&RESET_B"),
+                     ("RESET_B", "!CLK&!D&!Q")]
+    scan = {pin for pin, _, _ in sequential.passive_cases("sdfrbp_1")}
+    assert scan == {"CLK", "D", "SI", "SE", "RESET_B"}
+
+
+def test_scan_passive_edges_steer_the_master():
+    from flipcapture import sequential
+    for pin, side, stored in sequential.passive_cases("sdfrbp_1"):
+        if pin in ("D", "SI", "SE"):
+            assert side["CLK"] == 0
+            levels = {name: side[name] for name in ("D", "SI", "SE") if name != pin}
+            assert sequential.next_value("sdfrbp_1", dict(levels, **{pin: 0})) != \
+                sequential.next_value("sdfrbp_1", dict(levels, **{pin: 1}))
+
+
+def test_flip_flop_energy_groups():
+    from flipcapture import sequential
+    arc_edges, passive = sequential.energy_expected("dfrbp_1")
+    assert arc_edges == {("CLK", "Q"): {"rise", "fall"}, ("CLK", "Q_N"): {"rise", "fall"},
+                         ("RESET_B", "Q"): {"fall"}, ("RESET_B", "Q_N"): {"rise"}}
+    assert ("CLK", "D&RESET_B&Q") in passive
+
+
+def test_single_edge_arc_below_zero_fails():
+    result = characterise.CellResult("dfrbp_1", 1.0)
+    rows = [[1.0] * len(characterise.LOADS_PF) for _ in characterise.SLEWS_NS]
+    rows[2][3] = -0.01
+    points = {(row, column): [({}, rows[row][column])] for row in range(len(rows)) for column in range(len(rows[0]))}
+    with pytest.raises(characterise.CharacteriseError, match="RESET_B->Q .*negative"):
+        characterise.energy_tables("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25),
+                                   {("RESET_B", "Q", "fall"): points}, {}, result)
+
+
+def test_passive_table_lacking_a_slew_fails():
+    result = characterise.CellResult("dfrbp_1", 1.0)
+    passive = {("D", "!CLK&RESET_B"): {"rise": {0: 1.0}, "fall": {0: 1.0}}}
+    with pytest.raises(characterise.CharacteriseError, match="lacks a slew"):
+        characterise.energy_tables("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25), {}, passive, result)
+
+
+def test_flip_flop_passive_edge_that_moves_an_output_fails(monkeypatch, tmp_path):
+    from flipcapture import sequential
+
+    def moved(folder, lines, names, point, end_mark=characterise.END_MARK):
+        values = {name: 0.0 for name in names}
+        values.update({"q_n_low": 1.2, "q_n_high": 1.2, "q_high": 1.15})
+        return values
+    monkeypatch.setattr(characterise, "run", moved)
+    netlist = os.path.join(ROOT, "cells", "dfrbp_1", "dfrbp_1.spice")
+    ports = characterise.read_netlist("dfrbp_1", netlist)
+    with pytest.raises(characterise.CharacteriseError, match="Q leaves its 0 by 1.15 V"):
+        sequential.passive_job("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25), netlist, ports, "CLK", True,
+                               {"D": 0, "RESET_B": 1}, 0, 0.1, str(tmp_path))

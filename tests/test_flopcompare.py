@@ -88,7 +88,8 @@ def test_our_bench_on_the_kit_netlist_against_its_liberty(output, tmp_path):
             rises = stored_after if output == "Q" else 1 - stored_after
             found = sequential.timing_job(flopcompare.KIT, corner, netlist, ports, "CLK", True,
                                           {"D": stored_after, "RESET_B": 1}, 1 - stored_after, output,
-                                          point.input_slews["rise"], [point.load_pf], str(tmp_path / str(stored_after)))
+                                          point.input_slews["rise"], [point.load_pf], str(tmp_path / str(stored_after)),
+                                          with_energy=False)
             kit = point.figures["cell_rise" if rises else "cell_fall"]
             assert found["output_rises"] == bool(rises)
             assert found["delay"][0] == pytest.approx(kit, rel=0.15)

@@ -164,3 +164,34 @@ def test_filler_with_leakage_fails(netlist, entries, figure, says):
 def test_filler_without_a_netlist_fails(tmp_path):
     with pytest.raises(leakage.LeakageError, match="fill_1: no extracted netlist"):
         leakage.without_logic("fill_1", [], None, str(tmp_path / "fill_1.spice"))
+
+
+# sdfrbp_1: every input combination with both stored values, and only Q = 0 while RESET_B is low
+
+SCAN_SCHEMATIC = os.path.join(ROOT, "cells", "sdfrbp_1", "sdfrbp_1.spice")
+
+
+def test_scan_flop_states():
+    states = leakage.states("sdfrbp_1")
+    assert len(states) == 48 and states[0] == "!D&!SI&!SE&!CLK&!RESET_B&!Q"
+    assert leakage.state_pins("sdfrbp_1") == ["D", "SI", "SE", "CLK", "RESET_B", "Q"]
+
+
+def test_scan_flop_entries_against_its_own_states():
+    own = {state: 400.0 for state in leakage.states("sdfrbp_1")}
+    pins = leakage.state_pins("sdfrbp_1")
+    found = [(state, value) for state, value in own.items()]
+    assert leakage.compare("sdfrbp_1", found, own, pins)[0] == []
+    cut = [entry for entry in found if entry[0] != "D&!SI&SE&CLK&RESET_B&Q"]
+    assert leakage.compare("sdfrbp_1", cut, own, pins)[0] == ["sdfrbp_1: missing when-state D&!SI&SE&CLK&RESET_B&Q"]
+    # a when without SI covers two states
+    merged = cut + [("D&SE&CLK&RESET_B&Q", 400.0)]
+    problems = leakage.compare("sdfrbp_1", merged, own, pins)[0]
+    assert problems[0] == "sdfrbp_1: extra when-state 'D&SE&CLK&RESET_B&Q', which covers 2 input combinations, not one"
+
+
+def test_scan_flop_holds_every_state_at_its_dc_point(tmp_path):
+    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    own = leakage.recompute("sdfrbp_1", corner, SCAN_SCHEMATIC, str(tmp_path))
+    assert sorted(own) == sorted(leakage.states("sdfrbp_1"))
+    assert all(100.0 < value < 2000.0 for value in own.values())

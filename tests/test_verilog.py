@@ -90,3 +90,60 @@ def test_timing_without_a_related_pin_fails():
     cells = verilog.read_cells(os.path.join(CASES, "no_related_pin.lib"))
     with pytest.raises(verilog.VerilogError, match="inv_1: a timing group of pin Y has no related_pin"):
         verilog.module_text("inv_1", cells["inv_1"], "no_related_pin.lib")
+
+
+# a flip-flop whose next state reads three pins
+
+def scan_model():
+    """The model of a made-up sdfrbp_1 Liberty in which SI's setup is 0.1 ns and SE's hold 0.2 ns longer than D's."""
+    from liberty.parser import parse_liberty
+    from test_sequential import corner, made_result
+    from flipcapture import characterise
+    result = made_result("sdfrbp_1")
+    for group, pin, more in (("setup_rising", "SI", 0.1), ("hold_rising", "SE", 0.2)):
+        for edge, rows in result.constraints[group][pin].items():
+            result.constraints[group][pin][edge] = [[value + more for value in row] for row in rows]
+    text = characterise.liberty_text(corner(), [result])
+    return verilog.module_text("sdfrbp_1", parse_liberty(text).get_groups("cell")[0], "scan.lib")
+
+
+def test_scan_flop_model():
+    text = scan_model()
+    assert "module sdfrbp_1 (\n  input D,\n  input SI,\n  input SE,\n  input CLK,\n  input RESET_B,\n" in text
+    assert "  always @(posedge CLK or negedge RESET_B)\n    if (!RESET_B)\n      IQ <= 1'b0;\n    else\n" \
+           "      IQ <= (SE & SI) | (~SE & D);\n" in text
+    assert "    (posedge CLK => (Q +: ((SE & SI) | (~SE & D)))) = (0.232, 0.232);" in text
+    assert "    (posedge CLK => (Q_N -: ((SE & SI) | (~SE & D)))) = (0.232, 0.232);" in text
+    # the middle of each 3 x 3 table: setup 0.05 + 0.01 + 0.002, hold -0.02 + 0.012, and fall 0.02 and 0.01 more
+    assert "    $setuphold(posedge CLK, posedge D, 0.062, -0.008, notifier);" in text
+    assert "    $setuphold(posedge CLK, negedge D, 0.082, 0.002, notifier);" in text
+    assert "    $setuphold(posedge CLK, posedge SI, 0.162, -0.008, notifier);" in text
+    assert "    $setuphold(posedge CLK, negedge SI, 0.182, 0.002, notifier);" in text
+    assert "    $setuphold(posedge CLK, posedge SE, 0.062, 0.192, notifier);" in text
+    assert "    $setuphold(posedge CLK, negedge SE, 0.082, 0.202, notifier);" in text
+    assert text.count("$setuphold") == 6 and text.count("$recrem") == 1
+
+
+def test_scan_flop_model_compiles(tmp_path):
+    import shutil
+    import subprocess
+    iverilog = shutil.which("iverilog")
+    assert iverilog is not None, "iverilog (Icarus Verilog) is not on PATH"
+    path = tmp_path / "sdfrbp_1.v"
+    path.write_text(scan_model())
+    done = subprocess.run([iverilog, "-o", str(tmp_path / "model"), str(path)], capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stderr
+
+
+def test_scan_flop_model_without_a_group_fails():
+    from liberty.parser import parse_liberty
+    from test_sequential import corner, made_result
+    from flipcapture import characterise
+    result = made_result("sdfrbp_1")
+    text = characterise.liberty_text(corner(), [result])
+    first = text.index("timing_type : setup_rising;")
+    third = text.index("timing_type : setup_rising;", text.index("timing_type : setup_rising;", first + 1) + 1)
+    cut = text[:third] + "timing_type : setup_falling;" + text[third + len("timing_type : setup_rising;"):]
+    with pytest.raises(verilog.VerilogError, match="no setup_rising group CLK->SE"):
+        verilog.module_text("sdfrbp_1", parse_liberty(cut).get_groups("cell")[0], "cut.lib")

@@ -1,0 +1,10 @@
+// sdfrbp_1 by hand, without timing
+module sdfrbp_1 (input D, input SI, input SE, input CLK, input RESET_B, output reg Q, output Q_N);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B)
+      Q <= 1'b0;
+    else
+      Q <= SE ? SI : D;
+
+  assign Q_N = ~Q;
+endmodule
