@@ -648,25 +648,13 @@ def number(value):
     return "%.6g" % value
 
 
-def energy_table(name, template, rows, loads=True):
+def table(name, rows, template=TEMPLATE, loads=True):
+    """A Liberty table on the slews, and the loads unless loads is false."""
     index = ['          index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS)]
     if loads:
         index.append('          index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF))
     values = ", \\\n".join('            "%s"' % ", ".join(number(value) for value in row) for row in rows)
     return [f"        {name} ({template}) {{"] + index + ["          values ( \\", values + " \\", "          );", "        }"]
-
-
-def table(name, rows):
-    values = ", \\\n".join('            "%s"' % ", ".join(number(value) for value in row) for row in rows)
-    return [
-        f"        {name} ({TEMPLATE}) {{",
-        '          index_1 ("%s");' % ", ".join(number(value) for value in SLEWS_NS),
-        '          index_2 ("%s");' % ", ".join(number(value) for value in LOADS_PF),
-        "          values ( \\",
-        values + " \\",
-        "          );",
-        "        }",
-    ]
 
 
 def liberty_text(corner, results):
@@ -770,7 +758,7 @@ def liberty_text(corner, results):
                 for when, by_edge in result.passive.get(pin, []):
                     lines += ["      internal_power () {", f'        when : "{when}";']
                     for edge in ("rise", "fall"):
-                        lines += energy_table(f"{edge}_power", PASSIVE_TEMPLATE, [by_edge[edge]], loads=False)
+                        lines += table(f"{edge}_power", [by_edge[edge]], PASSIVE_TEMPLATE, loads=False)
                     lines.append("      }")
             else:
                 lines += [f'      function : "{info.function[pin]}";',
@@ -791,7 +779,7 @@ def liberty_text(corner, results):
                     lines += ["      internal_power () {", f'        related_pin : "{related}";']
                     for edge in ("rise", "fall"):
                         if edge in by_edge:
-                            lines += energy_table(f"{edge}_power", ENERGY_TEMPLATE, by_edge[edge])
+                            lines += table(f"{edge}_power", by_edge[edge], ENERGY_TEMPLATE)
                     lines.append("      }")
             lines.append("    }")
         lines.append("  }")

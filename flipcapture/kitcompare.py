@@ -252,9 +252,15 @@ def liberty_pin(cell, pin, where):
     return found[0]
 
 
-def liberty_arc(liberty, kit, pin, output, where):
+def unconditional_only(groups, unconditional):
+    """The groups, or with unconditional set only those with no when, where a kit cell repeats an arc under
+    a state."""
+    return [group for group in groups if not (unconditional and group.get("when") is not None)]
+
+
+def liberty_arc(liberty, kit, pin, output, where, unconditional=False):
     cell = liberty.cell(kit.name, where)
-    timings = [group for group in liberty_pin(cell, output, where).get_groups("timing")
+    timings = [group for group in unconditional_only(liberty_pin(cell, output, where).get_groups("timing"), unconditional)
                if str(group.get("related_pin")).strip('"') == pin]
     if len(timings) != 1:
         raise KitCompareError("%s: %s has %d timing groups from %s, not one" % (where, output, len(timings), pin))
@@ -413,14 +419,15 @@ def check_power_template(liberty, table, where):
                                                                      " and ".join(ENERGY_VARIABLES)))
 
 
-def liberty_energy(liberty, kit, pin, output, where):
+def liberty_energy(liberty, kit, pin, output, where, unconditional=False):
     """rise_power and fall_power of the kit's arc at the comparison's point, interpolated in slew where the
     point is not on the kit's index, and at the kit's heaviest load."""
     # our range of slews in the kit's measure, for both input edges
     factors = {edge: our_slew(1.0, liberty, edge) for edge in ("rise", "fall")}
     ours = (max(min(characterise.SLEWS_NS) / factor for factor in factors.values()),
             min(max(characterise.SLEWS_NS) / factor for factor in factors.values()))
-    groups = [group for group in liberty_pin(liberty.cell(kit.name, where), output, where).get_groups("internal_power")
+    groups = [group for group in unconditional_only(liberty_pin(liberty.cell(kit.name, where), output,
+                                                                where).get_groups("internal_power"), unconditional)
               if str(group.get("related_pin")).strip('"') == pin]
     if len(groups) != 1:
         raise KitCompareError("%s: %s has %d internal_power groups from %s, not one" % (where, output, len(groups), pin))
