@@ -106,7 +106,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - On the kit's sg13g2_dfrbp_1 at typ (18.6 ps clock edge, 1 fF) VDD delivers 22.4 fC from the clock edge until the cell settles, but only 4.8 fC inside Q's own 10 to 90 % edge, so an energy table taken over the output edge is about 5 times low.
      - serious
      - Energy is integrated from the start of the input edge until the supply current is back within 1 % of its final value, less the final state's standing current, with equal windows for both edges.
-     - signoff's energy items on dfrbp_1 and a whole-run integral on buf_2, both with the energy tables of the scan flip-flop issue. Open.
+     - signoff's arcs check in the clean-clone CI of a00c2c5, whose energy items passed for every cell with an arc: on dfrbp_1 at typ, 10 ps and 1 fF, CLK's passive pair 19.72 fJ against signoff's own 19.72 fJ and CLK to Q 53.41 fJ against 51.43 fJ, and on sdfrbp_1 22.93 against 22.93 fJ and 56.71 against 53.54 fJ. buf_2's whole-run deck in ``make energy-check`` agrees with its tables within 0.01 % at typ and slow. Closed.
    * - R20
      - The planned inv_1 hand check counted the input gate, which VDD does not charge: drains plus gate give 6.7 fJ against 3.03 fJ simulated.
      - serious
@@ -126,7 +126,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - The kit's flip-flop energy tables climb 0.72 fJ/fF with load (half of C VDD^2 at 1.2 V), while its inverter tables are flat, so a comparison at 40 fF favours our cells two to one by bookkeeping alone.
      - serious
      - Energy is compared with the kit at the lightest load, and the document says which kit tables carry the load's share.
-     - The energy rows of doc/logic_cells.rst and doc/flip_flops.rst, with the scan flip-flop issue. Open.
+     - The energy sections of doc/logic_cells.rst (run at d8dcedc) and doc/flip_flops.rst (run at cf61b36), at 18.6 ps and 1 fF. The kit's inverter and buffer tables are flat (about 0.001 fJ/fF), and its sg13g2_dfrbp_1 and sg13g2_sdfrbp_1 CLK to Q tables climb 0.72 fJ/fF at typ and 0.58 fJ/fF at slow, half of C VDD^2, which both documents state. Closed.
 
 Cases from the second reading, run on the planning schematic
 ------------------------------------------------------------

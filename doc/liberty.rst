@@ -63,7 +63,7 @@ Every arc carries ``rise_power`` and ``fall_power`` tables on its delay grid (``
 
 Each point of the two tables holds half of the rise and fall events together. The switching input's own edge pushes charge through the gate overlaps into VDD on one edge and takes it back on the other, so the falling event of an inverter on its own comes out below zero. A deck of the characteriser's own inv_1 edge at typ, 10 ps and 1 fF, on the extracted netlist of e9bcc5a, gave -0.27 fJ for the falling event alone, and the Liberty of this section's commit holds 1.92 fJ at that point, half of the pair. The pair is what a net that toggles draws, and it is what signoff's arcs check compares. A pair below zero, a failed run and a figure that cannot be read stop the characteriser with the cell, arc, corner and point named. Where an arc has one edge only, the clear of a flip-flop, that event is written alone and must not be negative.
 
-An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. The receiver's standing current is tens of microamps awake, and after SLEEP rises the stage's nodes drift on subthreshold current, so the supply current is within 1 % of its sleep value only about 110 us later at typ. Its energies therefore come from transients of 1 ms of their own, apart from its timing runs. Over that window a change of 1 % in a sleep current of 60 pA is worth about 0.7 fJ, which is more than the pair of A's edges while asleep (-0.04 fJ at slow). That table is left out, and signoff/pending lists it.
+An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. The receiver's standing current is tens of microamps awake, and after SLEEP rises the stage's nodes drift on subthreshold current, so the supply current is within 1 % of its sleep value only about 110 us later at typ. Its energies therefore come from transients of 1 ms of their own, apart from its timing runs. Over that window a change of 1 % in a sleep current of 60 pA is worth about 0.7 fJ, which is more than the pair of A's edges while asleep (-0.04 fJ at slow). That table is left out, and signoff/pending lists it. signoff's arcs check passes the receiver's SLEEP energies, but the figures it prints from its own runs are lower than ours by a factor of 1.46 to 1.57 (at typ, 10 ps and 1 fF, SLEEP's passive pair is 18.14 fJ against 11.81 fJ, and SLEEP to Y 22.51 against 15.4 fJ, in the clean-clone CI of a00c2c5), while A to Y at slow agrees within 0.2 %. We take the difference to be the sleep transition's slow tail, which our 1 ms window holds, but we have not read how signoff sets its window, so signoff/pending carries it as a tool row.
 
 A flip-flop's clock and clear arcs get their energy from the same runs as their delays, which start at the timed edge of the scenario described under Flip-flops below. The clear arcs have one edge each (Q falls, Q_N rises), so their events are written alone. The passive tables are CLK with the next state equal to the stored value, under both stored values (``!D&RESET_B&!Q`` and ``D&RESET_B&Q`` for dfrbp_1), each data pin with CLK low under the first levels of the other data pins that let it steer the master (D with SE and SI low, SI with SE high, SE with D low and SI high), and RESET_B with CLK and D low while Q is already 0. With RESET_B and CLK both low the slave NAND's inner node floats, and the supply current takes about 3 us to come within 1 % of its final value at typ, so RESET_B's edges get runs of 10 us of their own. In such a long run the time step may grow to a thousandth of the run once the edge has passed, and the truncation error is tightened (``trtol=1``, ``chgtol=1e-18``), because at the default settings dfrbp_1's clear lost 2.4 % of its energy against a 2 ps step and with these 0.1 %. The receiver's 1 ms runs use the same settings.
 
