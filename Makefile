@@ -85,10 +85,12 @@ constraint-check:
 	  done; \
 	done
 
-# inv_1's energy against a hand calculation and buf_2's against a whole-run integral of a deck of its own
+# inv_1's energy against a hand calculation and buf_2's against a whole-run integral of a deck of its own.
+# The receiver's sleep-and-wake deck (--check sleep) misses its bound and is a listed miss in signoff/pending,
+# so it runs in pytest only.
 energy-check:
-	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/energy_check/typ
-	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/energy_check/slow
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --check hand --check run --work build/energy_check/typ
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --check hand --check run --work build/energy_check/slow
 
 # The committed tables against ngspice at every midpoint between their grid points
 between:

@@ -1,4 +1,5 @@
-"""Second methods for the switching-energy tables: inv_1 by hand, and buf_2 from a whole-run supply integral."""
+"""Second methods for the switching-energy tables: inv_1 by hand, buf_2 from a whole-run supply integral, and
+rx_dmc_sl_1's SLEEP pair from a run that sleeps and wakes."""
 
 import argparse
 import ast
@@ -7,7 +8,9 @@ import operator
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+
+import numpy
 
 from flipcapture import characterise, libfile, ngspice, spice
 
@@ -21,6 +24,16 @@ RUN_OUTPUT = "X"
 RUN_BOUND = 0.10
 RUN_DECK = "benches/buf_2_energy.sp"
 RUN_END_MARK = "buf_2 energy finished"
+SLEEP_CELL = "rx_dmc_sl_1"
+SLEEP_PIN = "SLEEP"
+SLEEP_OUTPUT = "Y"
+SLEEP_WHEN = "!A"
+SLEEP_BOUND = 0.10
+SLEEP_DECK = "benches/rx_dmc_sleep_energy.sp"
+SLEEP_END_MARK = "rx_dmc_sl_1 sleep energy finished"
+SLEEP_VECTORS = ["i(vdd)", "v(y)"]
+# the short window after each edge that the run reports beside its halves
+SHORT_WINDOW = 12e-9
 WORK = "build/energy_check"
 
 # nodes that hold their level while the output switches
@@ -389,9 +402,8 @@ def position(index, value, name, where):
     return found[0]
 
 
-def liberty_pair(path, cell, related, output, corner, slew_ns=None, load_pf=None):
-    """(slew, load, rise_power + fall_power in fJ) of one arc at a point of its tables, by default the fastest
-    slew and the lightest load."""
+def liberty_cell(path, cell, corner):
+    """The cell's group and the fJ of one energy unit, from a Liberty of the corner's voltage."""
     try:
         parsed = libfile.parse(path)
     except libfile.LibertyFileError as error:
@@ -406,12 +418,23 @@ def liberty_pair(path, cell, related, output, corner, slew_ns=None, load_pf=None
     cells = [group for group in parsed.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if not cells:
         raise EnergyCheckError("%s: no cell %s" % (path, cell))
-    where = "%s, %s %s to %s" % (path, cell, related, output)
-    pins = [group for group in cells[0].get_groups("pin") if str(group.args[0]).strip('"') == output]
+    return cells[0], scale
+
+
+def cell_pin(group, pin, where):
+    pins = [entry for entry in group.get_groups("pin") if str(entry.args[0]).strip('"') == pin]
     if not pins:
-        raise EnergyCheckError("%s: no pin %s" % (where, output))
-    groups = [group for group in pins[0].get_groups("internal_power")
-              if str(group.get("related_pin", "")).strip('"') == related]
+        raise EnergyCheckError("%s: no pin %s" % (where, pin))
+    return pins[0]
+
+
+def liberty_pair(path, cell, related, output, corner, slew_ns=None, load_pf=None):
+    """(slew, load, rise_power + fall_power in fJ) of one arc at a point of its tables, by default the fastest
+    slew and the lightest load."""
+    group, scale = liberty_cell(path, cell, corner)
+    where = "%s, %s %s to %s" % (path, cell, related, output)
+    groups = [entry for entry in cell_pin(group, output, where).get_groups("internal_power")
+              if str(entry.get("related_pin", "")).strip('"') == related]
     if len(groups) != 1:
         raise EnergyCheckError("%s: %d internal_power groups, not one" % (where, len(groups)))
     total, point = 0.0, None
@@ -430,6 +453,36 @@ def liberty_pair(path, cell, related, output, corner, slew_ns=None, load_pf=None
         point = (slews[row], loads[column])
         total += values[row][column] * scale
     return point[0], point[1], total
+
+
+def liberty_passive_pair(path, cell, pin, when, corner, slew_ns=None):
+    """(slew, rise_power + fall_power in fJ) of a pin's passive table under one when-state, at one slew, by
+    default the fastest."""
+    group, scale = liberty_cell(path, cell, corner)
+    where = "%s, %s %s when %s" % (path, cell, pin, when)
+    groups = [entry for entry in cell_pin(group, pin, where).get_groups("internal_power")
+              if entry.get("related_pin") is None and str(entry.get("when", "")).strip('"').replace(" ", "") == when]
+    if len(groups) != 1:
+        raise EnergyCheckError("%s: %d passive internal_power groups, not one" % (where, len(groups)))
+    total, slew = 0.0, None
+    for name in ("rise_power", "fall_power"):
+        tables = groups[0].get_groups(name)
+        if not tables:
+            raise EnergyCheckError("%s: no %s table" % (where, name))
+        try:
+            slews = [float(value) for value in tables[0].get_array("index_1")[0]]
+            values = tables[0].get_array("values")
+            values = [float(value) for value in values[0]] if len(values) == 1 else None
+        except Exception as error:
+            raise EnergyCheckError("%s, %s: cannot read the table (%s)" % (where, name, error))
+        if values is None or len(values) != len(slews):
+            raise EnergyCheckError("%s, %s: the values are no single row of %d" % (where, name, len(slews)))
+        row = position(slews, slew_ns, "index_1 of %s" % name, where)
+        if slew is not None and slew != slews[row]:
+            raise EnergyCheckError("%s: rise_power and fall_power have other indices" % where)
+        slew = slews[row]
+        total += values[row] * scale
+    return slew, total
 
 
 def within(found, reference, bound, what):
@@ -452,14 +505,19 @@ class Deck:
     dut: list
     # meas name -> its from, to or at times
     windows: dict
+    # the tran line's numbers, and the file and vectors of its wrdata line
+    tran: list = field(default_factory=list)
+    written: tuple = None
 
 
-def read_deck(path):
+def parse_deck(path, needed):
+    """The deck's title, .param values, meas windows, xdut, tran and wrdata lines; needed names the .param
+    values it must give."""
     text = read_text(path, "the deck")
     lines = text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip()[:1] in ".*+":
         raise EnergyCheckError("%s: the first line must be the deck's title" % path)
-    parameters, windows, dut, stop = {}, {}, None, None
+    parameters, windows, dut, tran, written = {}, {}, None, [], None
     for raw in lines[1:]:
         line = raw.strip()
         words = line.split()
@@ -471,25 +529,48 @@ def read_deck(path):
         elif words and words[0].lower() == "xdut":
             dut = words[1:]
         elif words and words[0].lower() == "tran" and len(words) >= 3:
-            stop = spice_number(words[2], "%s, tran" % path)
+            tran = [spice_number(word, "%s, tran" % path) for word in words[1:]]
+        elif words and words[0].lower() == "wrdata" and len(words) >= 2:
+            written = (words[1], [word.lower() for word in words[2:]])
         elif lower.startswith("meas "):
             times = {name: spice_number(value, "%s, %s" % (path, words[2]))
                      for name, value in assignments(line, path).items() if name in ("from", "to", "at")}
             windows[words[2].lower()] = times
-    missing = [name for name in ("slew", "load", "rise", "fall", "stop") if name not in parameters]
+    missing = [name for name in needed if name not in parameters]
     if missing:
         raise EnergyCheckError("%s: no .param %s" % (path, ", ".join(missing)))
     if dut is None:
         raise EnergyCheckError("%s: no xdut instance" % path)
-    if stop is None or abs(stop - parameters["stop"]) > 1e-15:
+    if not tran or abs(tran[1] - parameters["stop"]) > 1e-9 * parameters["stop"]:
         raise EnergyCheckError("%s: the tran line does not stop at the .param stop" % path)
+    return Deck(path, lines[0].strip(), lines[1:], parameters, dut, windows, tran, written)
+
+
+def read_deck(path):
+    deck = parse_deck(path, ("slew", "load", "rise", "fall", "stop"))
+    parameters, windows = deck.parameters, deck.windows
     for name in ("charge", "standing", "standing_high", "tail", "x_high", "x_low"):
         if name not in windows:
             raise EnergyCheckError("%s: no meas %s" % (path, name))
     if windows["charge"] != {"from": 0.0, "to": parameters["stop"]} or windows["standing"] != {"at": parameters["stop"]}:
         raise EnergyCheckError("%s: the charge must run over the whole run and the standing current be taken at "
                                "its end" % path)
-    return Deck(path, lines[0].strip(), lines[1:], parameters, dut, windows)
+    return deck
+
+
+def read_sleep_deck(path):
+    """The sleep deck, whose two halves must be equal, whose step may grow to 1/1000 of a half, and which
+    writes the supply current and the output."""
+    deck = parse_deck(path, ("slew", "load", "rise", "fall", "stop"))
+    rise, fall, stop = (deck.parameters[name] for name in ("rise", "fall", "stop"))
+    half = fall - rise
+    if not 0 < rise < fall < stop or abs(stop - fall - half) > 1e-6 * half:
+        raise EnergyCheckError("%s: rise, fall and stop must give two equal halves after a lead-in" % path)
+    if len(deck.tran) != 4 or abs(deck.tran[3] - half / 1000) > 1e-6 * half / 1000:
+        raise EnergyCheckError("%s: the tran line's largest step must be 1/1000 of a half, %g s" % (path, half / 1000))
+    if deck.written is None or deck.written[1] != SLEEP_VECTORS:
+        raise EnergyCheckError("%s: no wrdata line that writes %s" % (path, " ".join(SLEEP_VECTORS)))
+    return deck
 
 
 def deck_header(deck, corner, models, netlist):
@@ -555,6 +636,122 @@ def run_energy(deck, values, corner, where):
             "slew_ns": deck.parameters["slew"] * 1e9, "load_pf": deck.parameters["load"] * 1e12}
 
 
+# the sleep and wake run
+
+def read_waveform(path, vectors, where):
+    """Times and columns of a wrdata file of one scale and the given vectors."""
+    lines = read_text(path, "the written waveform").splitlines()
+    if not lines or [word.lower() for word in lines[0].split()] != ["time"] + vectors:
+        raise EnergyCheckError("%s: %s does not begin with the names time %s" % (where, path, " ".join(vectors)))
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(vectors) + 1 or not all(math.isfinite(value) for value in row):
+            raise EnergyCheckError("%s: %s line %d is not %d numbers: '%s'"
+                                   % (where, path, number, len(vectors) + 1, line.strip()))
+        if rows and row[0] < rows[-1][0]:
+            raise EnergyCheckError("%s: %s line %d goes back in time" % (where, path, number))
+        rows.append(row)
+    if len(rows) < 3:
+        raise EnergyCheckError("%s: %s holds %d points, too few to integrate" % (where, path, len(rows)))
+    columns = numpy.array(rows).T
+    return columns[0], columns[1:]
+
+
+def charge(times, currents, start, stop):
+    """Trapezoidal integral of currents from start to stop, the ends interpolated."""
+    inside = (times > start) & (times < stop)
+    grid = numpy.concatenate(([start], times[inside], [stop]))
+    return float(numpy.trapezoid(numpy.interp(grid, times, currents), grid))
+
+
+def sleep_energy(deck, times, delivered, output, corner, where):
+    """The SLEEP pair in fJ from the current that the supply delivers and the output's voltage.
+
+    Each half, from its edge to the next edge or the end, has its own standing current taken off over its
+    whole length: the sleep current just before SLEEP falls for the first, the awake current at the end for
+    the second. The lead-in before the rise has the awake current at the rise taken off, and must come to
+    nothing, as must the last tenth of each half. The awake current at the end must be the one before the rise.
+    """
+    vdd = corner.vdd
+    rise, fall, stop = (deck.parameters[name] for name in ("rise", "fall", "stop"))
+    if times[-1] < stop <= times[-1] * (1 + 1e-9):
+        stop = float(times[-1])
+    if times[0] > 0 or times[-1] < stop:
+        raise EnergyCheckError("%s: the waveform runs from %.4g to %.4g s, not over the run to %.4g s"
+                               % (where, times[0], times[-1], stop))
+    highest = float(numpy.max(output))
+    if highest > 0.1 * vdd:
+        raise EnergyCheckError("%s: %s rises to %.4g V, so the edges are no passive ones" % (where, SLEEP_OUTPUT, highest))
+
+    def at(time):
+        return float(numpy.interp(time, times, delivered))
+
+    awake_start, asleep, awake_end = at(rise), at(fall), at(stop)
+    lead = charge(times, delivered, 0.0, rise) - awake_start * rise
+    halves = []
+    for start, end, standing in ((rise, fall, asleep), (fall, stop, awake_end)):
+        supplied = charge(times, delivered, start, end)
+        tail = end - 0.1 * (end - start)
+        halves.append({"supplied_fc": supplied * 1e15, "standing": standing,
+                       "energy_fj": (supplied - standing * (end - start)) * vdd * 1e15,
+                       "tail_fc": (charge(times, delivered, tail, end) - standing * (end - tail)) * 1e15,
+                       "short_fj": (charge(times, delivered, start, start + SHORT_WINDOW)
+                                    - at(start + SHORT_WINDOW) * SHORT_WINDOW) * vdd * 1e15})
+    whole = (charge(times, delivered, 0.0, stop) - awake_start * rise - asleep * (fall - rise)
+             - awake_end * (stop - fall)) * vdd * 1e15
+    if whole <= 0:
+        raise EnergyCheckError("%s: the run gives %.4g fJ beyond its standing currents, no positive energy"
+                               % (where, whole))
+    switching_fc = whole / vdd
+    if abs(lead) * 1e15 > 1e-3 * switching_fc:
+        raise EnergyCheckError("%s: the supply moves %.4g fC before the rise, so the run does not start at its DC point"
+                               % (where, lead * 1e15))
+    for name, half in zip(("asleep", "awake"), halves):
+        if abs(half["tail_fc"]) > 1e-3 * switching_fc:
+            raise EnergyCheckError("%s: the supply still moves %.4g fC in the last tenth of the %s half"
+                                   % (where, half["tail_fc"], name))
+    returned = (awake_end - awake_start) * (stop - fall) * 1e15
+    if abs(returned) > 1e-2 * switching_fc:
+        raise EnergyCheckError("%s: the awake current is %.10g uA at the end and %.10g uA before the rise, %.4g fC "
+                               "apart over a half" % (where, awake_end * 1e6, awake_start * 1e6, returned))
+    return {"energy_fj": whole, "lead_fc": lead * 1e15, "asleep": halves[0], "awake": halves[1],
+            "awake_start": awake_start, "awake_end": awake_end, "half": fall - rise,
+            "slew_ns": deck.parameters["slew"] * 1e9, "load_pf": deck.parameters["load"] * 1e12}
+
+
+def sleep_run(deck_path, netlist_path, models, corner, folder, cell=SLEEP_CELL):
+    """sleep_energy of the deck's run on the extracted netlist."""
+    deck = read_sleep_deck(deck_path)
+    ports = read_netlist(netlist_path, cell).ports
+    if deck.dut != ports + [cell]:
+        raise EnergyCheckError("%s: xdut connects %s, and %s gives %s the ports %s"
+                               % (deck_path, " ".join(deck.dut), netlist_path, cell, " ".join(ports)))
+    os.makedirs(folder, exist_ok=True)
+    waveform = os.path.join(folder, deck.written[0])
+    # a waveform left by an earlier run must not stand in for one that this run failed to write
+    if os.path.exists(waveform):
+        os.remove(waveform)
+    with open(os.path.join(folder, "run.sp"), "w") as file:
+        file.write("\n".join(deck_header(deck, corner, models, netlist_path) + deck.body) + "\n")
+    status, log = ngspice.run(folder, "run.sp")
+    with open(os.path.join(folder, "run.log"), "w") as file:
+        file.write(log)
+    where = "%s at %s" % (deck_path, corner.name)
+    if status != 0:
+        raise EnergyCheckError("%s: ngspice exited with %d (%s)" % (where, status, os.path.join(folder, "run.log")))
+    try:
+        ngspice.check(log, SLEEP_END_MARK)
+    except ngspice.OutputError as error:
+        raise EnergyCheckError("%s: %s" % (where, error))
+    times, (current, output) = read_waveform(waveform, SLEEP_VECTORS, where)
+    # a source's current is positive into its + node, so the supply delivers the negative of it
+    return sleep_energy(deck, times, -current, output, corner, where)
+
+
 # the command
 
 def check_hand(liberty, corner, netlist, models):
@@ -585,28 +782,71 @@ def check_run(liberty, corner, netlist, models, deck, folder):
     return passed, lines
 
 
+def check_sleep(liberty, corner, netlist, models, deck, folder):
+    found = sleep_run(deck, netlist, models, corner, folder)
+    slew, reference = liberty_passive_pair(liberty, SLEEP_CELL, SLEEP_PIN, SLEEP_WHEN, corner, found["slew_ns"])
+    ratio, passed = within(found["energy_fj"], reference, SLEEP_BOUND, "%s at %s" % (SLEEP_CELL, corner.name))
+    asleep, awake = found["asleep"], found["awake"]
+    milliseconds = found["half"] * 1e3
+    short = asleep["short_fj"] + awake["short_fj"]
+    lines = ["%s %s rise, %g ms asleep and fall when %s at %s, slew %g ns, %s at %g pF:"
+             % (SLEEP_CELL, SLEEP_PIN, milliseconds, SLEEP_WHEN, corner.name, slew, SLEEP_OUTPUT, found["load_pf"]),
+             "  awake current %.6f uA before the rise and %.6f uA at the end, sleep current %.4f pA before the fall"
+             % (found["awake_start"] * 1e6, found["awake_end"] * 1e6, asleep["standing"] * 1e12),
+             "  %-44s %8.4f fJ  supply %.6g fC less %.4f pA over %g ms"
+             % ("asleep half, rise to fall", asleep["energy_fj"], asleep["supplied_fc"], asleep["standing"] * 1e12,
+                milliseconds),
+             "  %-44s %8.4f fJ  supply %.10g nC less %.6f uA over %g ms"
+             % ("awake half, fall to end", awake["energy_fj"], awake["supplied_fc"] * 1e-6, awake["standing"] * 1e6,
+                milliseconds),
+             "  %-44s %8.4f fJ  lead-in %.3g fC" % ("whole run beyond its standing currents", found["energy_fj"],
+                                                  found["lead_fc"]),
+             "  %-44s %8.4f fJ  %.4f + %.4f, each less its current at %g ns, %.4f of the Liberty"
+             % ("first %g ns after each edge" % (SHORT_WINDOW * 1e9), short, asleep["short_fj"], awake["short_fj"],
+                SHORT_WINDOW * 1e9, short / reference),
+             "  %-44s %8.4f fJ" % ("Liberty rise_power + fall_power when %s" % SLEEP_WHEN, reference),
+             "  ratio %.4f against a bound of %g %%: %s" % (ratio, SLEEP_BOUND * 100, "pass" if passed else "FAIL")]
+    return passed, lines
+
+
+CHECKS = ("hand", "run", "sleep")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flipcapture.energy_check", description=__doc__)
     parser.add_argument("liberty", help="our Liberty of the corner")
     parser.add_argument("--corner", required=True, choices=characterise.CORNERS)
     parser.add_argument("--netlist", default=characterise.EXTRACTED, help="netlist path with {cell}")
     parser.add_argument("--deck", default=RUN_DECK)
+    parser.add_argument("--sleep-deck", default=SLEEP_DECK)
     parser.add_argument("--models", help="the kit's ngspice model folder, by default the one under PDK_ROOT")
     parser.add_argument("--work", help="run folder, by default %s/CORNER" % WORK)
+    parser.add_argument("--check", action="append", choices=CHECKS, help="default: every check")
     args = parser.parse_args(argv)
+    checks = args.check or list(CHECKS)
     try:
         corner = characterise.corners()[args.corner]
         models = args.models or ngspice.models()
         work = args.work or os.path.join(WORK, corner.name)
-        hand_passed, lines = check_hand(args.liberty, corner, args.netlist.format(cell=HAND_CELL), models)
-        print("\n".join(lines))
-        run_passed, lines = check_run(args.liberty, corner, args.netlist.format(cell=RUN_CELL), models, args.deck,
-                                      os.path.join(work, RUN_CELL))
-        print("\n".join(lines))
+        passed = []
+        if "hand" in checks:
+            ok, lines = check_hand(args.liberty, corner, args.netlist.format(cell=HAND_CELL), models)
+            print("\n".join(lines))
+            passed.append(ok)
+        if "run" in checks:
+            ok, lines = check_run(args.liberty, corner, args.netlist.format(cell=RUN_CELL), models, args.deck,
+                                  os.path.join(work, RUN_CELL))
+            print("\n".join(lines))
+            passed.append(ok)
+        if "sleep" in checks:
+            ok, lines = check_sleep(args.liberty, corner, args.netlist.format(cell=SLEEP_CELL), models,
+                                    args.sleep_deck, os.path.join(work, SLEEP_CELL))
+            print("\n".join(lines))
+            passed.append(ok)
     except (EnergyCheckError, characterise.CharacteriseError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
-    return 0 if hand_passed and run_passed else 1
+    return 0 if all(passed) else 1
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
-"""Tests of the energy second methods: the bounds, bad input, the whole-run arithmetic, and both checks at typ."""
+"""Tests of the energy second methods: the bounds, bad input, the run arithmetic, and the checks at typ."""
 
 import os
 import shutil
 
+import numpy
 import pytest
 
 from flipcapture import characterise, energy_check, ngspice
@@ -13,6 +14,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "energy_check")
 LIBERTY = os.path.join(CASES, "ours_typ.lib")
 NETLIST = os.path.join(CASES, "inv_1.spice")
 DECK = os.path.join(ROOT, energy_check.RUN_DECK)
+SLEEP_DECK = os.path.join(ROOT, energy_check.SLEEP_DECK)
 TYP_LIB = os.path.join(ROOT, "lib", "flipcapture_typ_1p20V_25C.lib")
 EXTRACTED = os.path.join(ROOT, characterise.EXTRACTED)
 
@@ -81,12 +83,43 @@ def test_whole_run_just_past_its_bound_fails(monkeypatch, ratio, passed):
     assert result == passed and lines[-1].endswith("pass" if passed else "FAIL")
 
 
-def test_command_fails_outside_the_bound(monkeypatch, capsys):
-    monkeypatch.setattr(energy_check, "hand_terms", lambda *arguments: [Term("case", 3.5 * 1.31, "")])
+# rx_dmc_sl_1's SLEEP when !A at slew 0.01 ns of the case: 9 + 6 fJ
+def sleep_found(energy_fj):
+    half = {"energy_fj": energy_fj / 2, "supplied_fc": 1.0, "standing": 1e-10, "short_fj": energy_fj / 4}
+    return {"energy_fj": energy_fj, "lead_fc": 0.0, "asleep": half, "awake": dict(half), "awake_start": 3e-5,
+            "awake_end": 3e-5, "half": 1e-3, "slew_ns": 0.01, "load_pf": 0.001}
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.1001, False), (1.0999, True), (0.8999, False), (0.9001, True)])
+def test_sleep_pair_just_past_its_bound_fails(monkeypatch, ratio, passed):
+    monkeypatch.setattr(energy_check, "sleep_run", lambda *arguments: sleep_found(15.0 * ratio))
+    result, lines = energy_check.check_sleep(LIBERTY, typ(), NETLIST, "unused", SLEEP_DECK, "unused")
+    assert result == passed and lines[-1].endswith("pass" if passed else "FAIL")
+    assert "Liberty rise_power + fall_power when !A       15.0000 fJ" in "\n".join(lines)
+
+
+def passing_checks(monkeypatch, sleep_energy_fj=15.0):
+    monkeypatch.setattr(energy_check, "hand_terms", lambda *arguments: [Term("case", 3.5, "")])
     monkeypatch.setattr(energy_check, "whole_run", lambda *arguments: {
         "energy_fj": 10.0, "delivered_fc": 1.0, "standing_fc": 0.0, "load_fc": 0.0, "slew_ns": 0.1, "load_pf": 0.01})
+    monkeypatch.setattr(energy_check, "sleep_run", lambda *arguments: sleep_found(sleep_energy_fj))
+
+
+def test_command_fails_outside_the_bound(monkeypatch, capsys):
+    passing_checks(monkeypatch)
+    monkeypatch.setattr(energy_check, "hand_terms", lambda *arguments: [Term("case", 3.5 * 1.31, "")])
     assert energy_check.main([LIBERTY, "--corner", "typ", "--models", "unused"]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_command_runs_the_sleep_check(monkeypatch, capsys):
+    passing_checks(monkeypatch)
+    assert energy_check.main([LIBERTY, "--corner", "typ", "--models", "unused"]) == 0
+    out = capsys.readouterr().out
+    assert "rx_dmc_sl_1 SLEEP rise" in out and "FAIL" not in out
+    passing_checks(monkeypatch, 15.0 * 1.11)
+    assert energy_check.main([LIBERTY, "--corner", "typ", "--models", "unused"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].endswith("FAIL")
 
 
 # the hand calculation's pieces
@@ -231,6 +264,36 @@ def test_fastest_and_lightest_point_in_a_reversed_index(tmp_path):
     assert energy_check.liberty_pair(str(path), "inv_1", "A", "Y", typ()) == (0.01, 0.001, pytest.approx(3.5))
 
 
+def test_passive_pair_at_its_points():
+    assert energy_check.liberty_passive_pair(LIBERTY, "rx_dmc_sl_1", "SLEEP", "!A", typ()) == (0.01, pytest.approx(15.0))
+    assert energy_check.liberty_passive_pair(LIBERTY, "rx_dmc_sl_1", "SLEEP", "A", typ(), 0.1) == (0.1, pytest.approx(52.0))
+    assert energy_check.liberty_passive_pair(LIBERTY, "rx_dmc_sl_1", "SLEEP", "!A", typ(), 0.1) == (0.1, pytest.approx(13.0))
+    with pytest.raises(EnergyCheckError, match="index_1 of rise_power has no point at 0.03"):
+        energy_check.liberty_passive_pair(LIBERTY, "rx_dmc_sl_1", "SLEEP", "!A", typ(), 0.03)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('when : "!A";', 'when : "!B";', "SLEEP when !A: 0 passive internal_power groups, not one"),
+    ('when : "A";', 'when : "!A";', "SLEEP when !A: 2 passive internal_power groups, not one"),
+    ('when : "!A";\n        rise_power', 'when : "!A";\n        related_pin : "A";\n        rise_power',
+     "SLEEP when !A: 0 passive internal_power groups"),
+    ('values ("0.006, 0.005");\n        }\n      }\n    }', 'other ("0.006, 0.005");\n        }\n      }\n    }',
+     "SLEEP when !A, fall_power: cannot read the table"),
+    ('fall_power (passive_energy_template_2) {\n          index_1 ("0.01, 0.1");\n          values ("0.006',
+     'fall_other (passive_energy_template_2) {\n          index_1 ("0.01, 0.1");\n          values ("0.006',
+     "SLEEP when !A: no fall_power table"),
+    ('values ("0.009, 0.008");', 'values ("0.009");', "SLEEP when !A, rise_power: the values are no single row of 2"),
+    ('values ("0.009, 0.008");', 'values ("0.009, 0.008", "0.009, 0.008");',
+     "SLEEP when !A, rise_power: the values are no single row of 2"),
+    ("pin (SLEEP)", "pin (SLEPT)", "no pin SLEEP"),
+    ("cell (rx_dmc_sl_1)", "cell (rx_dmc_sl_2)", "no cell rx_dmc_sl_1"),
+])
+def test_bad_passive_table_fails(tmp_path, old, new, says):
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.liberty_passive_pair(changed(LIBERTY, tmp_path, old, new), "rx_dmc_sl_1", "SLEEP", "!A", typ())
+    assert says in str(caught.value)
+
+
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(EnergyCheckError, match="cannot read .*nokit.lib"):
         energy_check.liberty_pair(str(tmp_path / "nokit.lib"), "inv_1", "A", "Y", typ())
@@ -307,7 +370,147 @@ def test_run_without_a_figure_fails(tmp_path):
         energy_check.whole_run(deck, EXTRACTED.format(cell="buf_2"), ngspice.models(), typ(), str(tmp_path / "run"))
 
 
-# both checks on the real netlists and the committed Liberty at typ
+# the sleep deck and its arithmetic
+
+def test_sleep_deck_is_read():
+    deck = energy_check.read_sleep_deck(SLEEP_DECK)
+    assert deck.title.startswith("rx_dmc_sl_1 SLEEP switching energy")
+    assert deck.parameters["slew"] == pytest.approx(0.01e-9) and deck.parameters["load"] == pytest.approx(1e-15)
+    assert deck.parameters["fall"] - deck.parameters["rise"] == pytest.approx(1e-3)
+    assert deck.dut == ["A", "VREF", "SLEEP", "Y", "VDD", "VSS", "rx_dmc_sl_1"]
+    assert deck.written == ("supply.txt", ["i(vdd)", "v(y)"])
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("rx_dmc_sl_1 SLEEP switching energy", "* rx_dmc_sl_1 SLEEP switching energy", "the first line must be the deck's title"),
+    (".param slew=0.01n load=1f", ".param load=1f", "no .param slew"),
+    ("tran 1p 2.000001m 0 1u", "tran 1p 2m 0 1u", "the tran line does not stop at the .param stop"),
+    ("tran 1p 2.000001m 0 1u", "tran 1p 2.000001m 0 1.1u", "the tran line's largest step must be 1/1000 of a half"),
+    ("tran 1p 2.000001m 0 1u", "tran 1p 2.000001m", "the tran line's largest step must be 1/1000 of a half"),
+    ("fall=1.000001m", "fall=0.900001m", "two equal halves"),
+    ("wrdata supply.txt i(vdd) v(y)", "wrdata supply.txt i(vdd)", "no wrdata line that writes i(vdd) v(y)"),
+    ("wrdata supply.txt i(vdd) v(y)", "", "no wrdata line"),
+    ("xdut A VREF", "xdut1 A VREF", "no xdut instance"),
+])
+def test_bad_sleep_deck_fails(tmp_path, old, new, says):
+    with pytest.raises(EnergyCheckError) as caught:
+        energy_check.read_sleep_deck(changed(SLEEP_DECK, tmp_path, old, new))
+    assert says in str(caught.value)
+
+
+def test_sleep_deck_against_other_ports_fails(tmp_path):
+    netlist = tmp_path / "rx_dmc_sl_1.spice"
+    netlist.write_text(".subckt rx_dmc_sl_1 A SLEEP VREF Y VDD VSS\n.ends\n")
+    with pytest.raises(EnergyCheckError, match="xdut connects A VREF SLEEP Y VDD VSS rx_dmc_sl_1, and .* gives "
+                                               "rx_dmc_sl_1 the ports A SLEEP VREF"):
+        energy_check.sleep_run(SLEEP_DECK, str(netlist), ngspice.models(), typ(), str(tmp_path / "run"))
+
+
+def write_waveform(path, rows, header="time i(vdd) v(y)"):
+    path.write_text(header + "\n" + "".join(" ".join("%.12e" % value for value in row) + "\n" for row in rows))
+    return str(path)
+
+
+def test_waveform_is_read(tmp_path):
+    times, (current, output) = energy_check.read_waveform(
+        write_waveform(tmp_path / "supply.txt", [(0, -1e-5, 0.0), (1e-9, -2e-5, 0.01), (2e-9, -1e-5, 0.0)]),
+        ["i(vdd)", "v(y)"], "case")
+    assert list(times) == [0, 1e-9, 2e-9] and list(current) == [-1e-5, -2e-5, -1e-5] and output[1] == 0.01
+
+
+@pytest.mark.parametrize("rows, header, says", [
+    ([(0, 1, 0), (1, 1, 0), (2, 1, 0)], "time i(vdd)", "does not begin with the names time i.vdd. v.y.$"),
+    ([(0, 1, 0), (1, 1), (2, 1, 0)], "time i(vdd) v(y)", "line 3 is not 3 numbers"),
+    ([(0, 1, 0), (1, float("nan"), 0), (2, 1, 0)], "time i(vdd) v(y)", "line 3 is not 3 numbers"),
+    ([(0, 1, 0), (2, 1, 0), (1, 1, 0)], "time i(vdd) v(y)", "line 4 goes back in time"),
+    ([(0, 1, 0), (1, 1, 0)], "time i(vdd) v(y)", "holds 2 points, too few to integrate"),
+])
+def test_bad_waveform_fails(tmp_path, rows, header, says):
+    with pytest.raises(EnergyCheckError, match=says):
+        energy_check.read_waveform(write_waveform(tmp_path / "supply.txt", rows, header), ["i(vdd)", "v(y)"], "case")
+
+
+def test_garbled_waveform_line_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("time i(vdd) v(y)\n0 1 0\n1e-9 1x 0\n2e-9 1 0\n")
+    with pytest.raises(EnergyCheckError, match="line 3 is not 3 numbers: '1e-9 1x 0'"):
+        energy_check.read_waveform(str(path), ["i(vdd)", "v(y)"], "case")
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(EnergyCheckError, match="cannot read the written waveform"):
+        energy_check.read_waveform(str(tmp_path / "nokit.txt"), ["i(vdd)", "v(y)"], "case")
+
+
+# A waveform of straight pieces: 30 uA awake, 50 pA asleep, and over the first 4 ns after each edge a triangle
+# of 4 uA after the rise and 1 uA after the fall, so the pair is (4 + 1) uA x 2 ns = 10 fC, or 12 fJ at typ.
+AWAKE, ASLEEP = 30e-6, 50e-12
+RISE, FALL, STOP = 1e-9, 1.000001e-3, 2.000001e-3
+
+
+def sleep_waveform(lead=0.0, asleep_tail=0.0, awake_tail=0.0, awake_end=AWAKE, after_rise=4e-6, after_fall=1e-6,
+                   output=0.0, stop=STOP):
+    """Times, delivered current and output; each bump is a triangle of that many fC 1 us wide."""
+    points = [(0.0, AWAKE), (0.2e-9, AWAKE), (0.4e-9, AWAKE + lead * 1e-15 / 0.2e-9), (0.6e-9, AWAKE),
+              (RISE, AWAKE), (RISE + 2e-9, ASLEEP + after_rise), (RISE + 4e-9, ASLEEP),
+              (FALL - 50e-6, ASLEEP), (FALL - 49e-6, ASLEEP + asleep_tail * 1e-15 / 1e-6), (FALL - 48e-6, ASLEEP),
+              (FALL, ASLEEP), (FALL + 2e-9, AWAKE + after_fall), (FALL + 4e-9, awake_end),
+              (STOP - 50e-6, awake_end), (STOP - 49e-6, awake_end + awake_tail * 1e-15 / 1e-6),
+              (STOP - 48e-6, awake_end), (stop, awake_end)]
+    times = numpy.array([time for time, _ in points])
+    outputs = numpy.full(len(times), 0.001)
+    outputs[5] = output
+    return times, numpy.array([current for _, current in points]), outputs
+
+
+def sleep_figures(**change):
+    deck = energy_check.read_sleep_deck(SLEEP_DECK)
+    return energy_check.sleep_energy(deck, *sleep_waveform(**change), typ(), "case")
+
+
+def test_sleep_arithmetic():
+    found = sleep_figures()
+    # each half less its own standing current: the edge's slope from one level to the other, and the triangle
+    assert found["asleep"]["energy_fj"] == pytest.approx((AWAKE - ASLEEP + 2 * 4e-6) * 1e-9 * 1.2e15, rel=1e-9)
+    assert found["awake"]["energy_fj"] == pytest.approx((ASLEEP - AWAKE + 2 * 1e-6) * 1e-9 * 1.2e15, rel=1e-9)
+    assert found["energy_fj"] == pytest.approx(12.0, rel=1e-6)
+    assert found["asleep"]["standing"] == ASLEEP and found["awake"]["standing"] == AWAKE
+    assert found["asleep"]["short_fj"] == pytest.approx(found["asleep"]["energy_fj"], rel=1e-9)
+    assert found["awake"]["short_fj"] == pytest.approx(found["awake"]["energy_fj"], rel=1e-9)
+    assert found["slew_ns"] == pytest.approx(0.01) and found["half"] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"lead": 0.011}, "moves 0.011 fC before the rise"),
+    ({"asleep_tail": 0.011}, "still moves 0.011 fC in the last tenth of the asleep half"),
+    ({"awake_tail": -0.011}, "still moves -0.011 fC in the last tenth of the awake half"),
+    ({"awake_end": AWAKE + 0.11e-12}, "the awake current is 30.00000011 uA at the end and 30 uA before the rise"),
+    ({"awake_end": AWAKE - 0.11e-12}, "the awake current is 29.99999989 uA at the end"),
+    ({"output": 0.121}, "Y rises to 0.121 V"),
+    ({"after_rise": 0.0, "after_fall": -1e-6}, "no positive energy"),
+    ({"stop": STOP - 1e-9}, "not over the run"),
+])
+def test_unsettled_or_short_sleep_run_fails(change, says):
+    # 10 fC of switching charge: the lead-in and each tail may move 0.01 fC, the awake current 0.1 fC
+    with pytest.raises(EnergyCheckError, match=says):
+        sleep_figures(**change)
+
+
+@pytest.mark.parametrize("change", [{"lead": 0.009}, {"asleep_tail": 0.009}, {"awake_tail": -0.009},
+                                    {"awake_end": AWAKE + 0.09e-12}, {"awake_end": AWAKE - 0.09e-12}, {"output": 0.119}])
+def test_just_inside_the_sleep_limits_passes(change):
+    sleep_figures(**change)
+
+
+@pytest.mark.built
+def test_sleep_run_without_vector_names_fails(tmp_path):
+    deck = changed(SLEEP_DECK, tmp_path, "set wr_vecnames\n", "")
+    with pytest.raises(EnergyCheckError, match="does not begin with the names time i\\(vdd\\) v\\(y\\)"):
+        energy_check.sleep_run(deck, EXTRACTED.format(cell="rx_dmc_sl_1"), ngspice.models(), typ(),
+                               str(tmp_path / "run"))
+
+
+# the checks on the real netlists and the committed Liberty at typ
 
 @pytest.mark.built
 def test_inv_1_by_hand_at_typ():
@@ -319,4 +522,11 @@ def test_inv_1_by_hand_at_typ():
 def test_buf_2_whole_run_at_typ(tmp_path):
     passed, lines = energy_check.check_run(TYP_LIB, typ(), EXTRACTED.format(cell="buf_2"), ngspice.models(), DECK,
                                            str(tmp_path))
+    assert passed, "\n".join(lines)
+
+
+@pytest.mark.built
+def test_rx_dmc_sl_1_sleep_pair_at_typ(tmp_path):
+    passed, lines = energy_check.check_sleep(TYP_LIB, typ(), EXTRACTED.format(cell="rx_dmc_sl_1"), ngspice.models(),
+                                             SLEEP_DECK, str(tmp_path))
     assert passed, "\n".join(lines)

@@ -12,6 +12,10 @@ library (casecheck_typ) {
     index_1 ("0.01, 0.1");
     index_2 ("0.001, 0.01");
   }
+  power_lut_template (passive_energy_template_2) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.1");
+  }
   cell (inv_1) {
     pin (A) {
       direction : input;
@@ -54,6 +58,40 @@ library (casecheck_typ) {
           values ("0.007, 0.0071", "0.0072, 0.002");
         }
       }
+    }
+  }
+  cell (rx_dmc_sl_1) {
+    pin (A) {
+      direction : input;
+    }
+    pin (SLEEP) {
+      direction : input;
+      internal_power () {
+        when : "A";
+        rise_power (passive_energy_template_2) {
+          index_1 ("0.01, 0.1");
+          values ("0.02, 0.021");
+        }
+        fall_power (passive_energy_template_2) {
+          index_1 ("0.01, 0.1");
+          values ("0.03, 0.031");
+        }
+      }
+      internal_power () {
+        when : "!A";
+        rise_power (passive_energy_template_2) {
+          index_1 ("0.01, 0.1");
+          values ("0.009, 0.008");
+        }
+        fall_power (passive_energy_template_2) {
+          index_1 ("0.01, 0.1");
+          values ("0.006, 0.005");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "A&!SLEEP";
     }
   }
 }
