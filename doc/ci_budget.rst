@@ -152,6 +152,61 @@ Inside signoff the spec check took 88 s on 8 cores and 382 s on 2, arcs 21 and 8
 
 dfrbp_1's constraint tables were also timed alone on the extracted netlist of 420cda1, through ``flipcapture.constraints.constraint_tables`` with one job a core. They took 641 runs at typ and 667 at slow, 119 s and 133 s on 8 cores and 316 s and 338 s on 2. That is about 1.0 core-second a run on 2 cores and 1.5 on 8, where the cores share their caches. On the schematic, whose totals (633 and 655 runs) are within 3 % of these, a table point took 8.3 to 8.7 runs on average and a pulse width about 21 for its two variants, where R22 had assumed 4 to 5 runs at 0.45 s. The rest of dfrbp_1's characterisation, the delay and slew tables, capacitance and leakage, costs about as much again, because every run first resets the cell and, for half the arcs, stores a 1 before the timed edge. Against the run with the logic cells, dfrbp_1 added 299 s to characterisation on 8 cores and 1238 s on 2, and 341 s on 2 cores to the tables between their points.
 
+With sdfrbp_1 and the energy tables
+-----------------------------------
+
+sdfrbp_1 added 24 timing cases against dfrbp_1's 12 (the clock under all eight levels of D, SI and SE), 48 leakage states and 17 constraint tables a corner, and every cell gained energy tables and passive runs. The receiver's and the flip-flops' RESET_B energies come from long runs of their own (doc/liberty.rst, Switching energy), and the flip-flops' timing window grew from 3 to 4 ns. The run is of commit 37a7da3 on a clean clone with an empty HOME, on all 8 cores with nothing else running. No 2-core run was made with these cells. The 2-core column below is an estimate, each step scaled by the ratio between the 2-core and 8-core runs of dfrbp_1 above (4.1 for characterisation, 3.9 for the tables between their points and for signoff, 2.0 for the constraint check).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores, estimated
+     - Share on 8 cores
+   * - Python packages into the venv
+     - 21 s
+     - 27 s
+     -
+   * - Layout, LEF and extraction
+     - 5 s
+     - 15 s
+     - 3 min
+   * - Liberty characterisation, both corners
+     - 1284 s
+     - about 5300 s
+     - 16 min
+   * - pytest (858 tests, 2 listed misses)
+     - 74 s
+     - about 90 s
+     - 2 min
+   * - Leakage recompute
+     - 13 s
+     - about 13 s
+     -
+   * - Energy check
+     - 2 s
+     - about 2 s
+     -
+   * - Tables between their points
+     - 268 s
+     - about 1050 s
+     -
+   * - Constraint check (both flip-flops)
+     - 91 s
+     - about 180 s
+     -
+   * - signoff run, faults included
+     - 116 s
+     - about 450 s
+     - 25 min
+   * - Whole run
+     - 31 min 13 s
+     - about 2 h
+     - 60 min
+
+Characterisation (21.4 min) is over its 16-minute share on 8 cores, although the whole run is within 60 minutes. On 2 cores the estimate is about two hours against 110 minutes. sdfrbp_1's constraint tables took 1622 runs at typ and 1675 at slow, 225 s and 235 s on 8 cores, about 2.5 times dfrbp_1's 641 and 667 (99 and 93 s), because each SE table is searched on two pairs of side levels and the greater is written. Inside signoff the spec check took 85 s, arcs 48 s, faults 31 s, logic 27 s, abutment 22 s and drc 7 s. The between-points check found no miss among 2112 midpoints.
+
 Projection to the whole library
 -------------------------------
 
