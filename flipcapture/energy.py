@@ -95,6 +95,8 @@ def paired(rise, fall, point):
     """Rise and fall tables that each hold half of the pair's energy at every point. The switching input's own
     edge couples charge through the gate overlaps into the supply and back on the other edge, so the falling
     output's event alone can be below zero while the pair is not."""
+    if len(rise) != len(fall) or any(len(up) != len(down) for up, down in zip(rise, fall)):
+        raise CharacteriseError("%s: the rise and fall tables differ in size" % point)
     rows = []
     for row_rise, row_fall in zip(rise, fall):
         row = []
@@ -105,8 +107,6 @@ def paired(rise, fall, point):
                                         % (point, total))
             row.append(total / 2)
         rows.append(row)
-    if len(rows) != len(rise) or len(rise) != len(fall):
-        raise CharacteriseError("%s: the rise and fall tables differ in size" % point)
     return rows
 
 

@@ -1,5 +1,6 @@
-"""Second methods for the switching-energy tables: inv_1 by hand, buf_2 from a whole-run supply integral, and
-rx_dmc_sl_1's SLEEP pair from a run that sleeps and wakes."""
+"""Second methods for the switching-energy tables: inv_1 against a hand calculation from its netlist and the
+model cards, buf_2 from a whole-run supply integral, and rx_dmc_sl_1's SLEEP pair from a run that sleeps and
+wakes."""
 
 import argparse
 import ast
@@ -759,7 +760,7 @@ def check_hand(liberty, corner, netlist, models):
     total = sum(term.energy_fj for term in terms)
     slew, load, reference = liberty_pair(liberty, HAND_CELL, HAND_INPUT, HAND_OUTPUT, corner)
     ratio, passed = within(total, reference, HAND_BOUND, "%s at %s" % (HAND_CELL, corner.name))
-    lines = ["%s by hand at %s (%.2f V, %g C), per cycle from VDD beyond the load's C VDD^2:"
+    lines = ["%s hand calculation at %s (%.2f V, %g C), per cycle from VDD beyond the load's C VDD^2:"
              % (HAND_CELL, corner.name, corner.vdd, corner.temp)]
     lines += ["  %-44s %8.4f fJ  %s" % (term.label, term.energy_fj, term.detail) for term in terms]
     lines += ["  %-44s %8.4f fJ" % ("total", total),

@@ -227,3 +227,9 @@ def test_flip_flop_passive_edge_that_moves_an_output_fails(monkeypatch, tmp_path
     with pytest.raises(characterise.CharacteriseError, match="Q leaves its 0 by 1.15 V"):
         sequential.passive_job("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25), netlist, ports, "CLK", True,
                                {"D": 0, "RESET_B": 1}, 0, 0.1, str(tmp_path))
+
+
+@pytest.mark.parametrize("rise, fall", [([[1.0, 2.0]], [[1.0]]), ([[1.0]], [[1.0], [2.0]])])
+def test_pair_of_unequal_tables_fails(rise, fall):
+    with pytest.raises(characterise.CharacteriseError, match="differ in size"):
+        energy.paired(rise, fall, POINT)

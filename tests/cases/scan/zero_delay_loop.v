@@ -1,4 +1,4 @@
-// sdfrbp_1 by hand whose Q_N feeds back on itself with no delay once reset is released, so that
+// A behavioural sdfrbp_1 model for the scan runner's tests whose Q_N feeds back on itself with no delay once reset is released, so that
 // simulated time stops
 module sdfrbp_1 (input D, input SI, input SE, input CLK, input RESET_B, output reg Q, output reg Q_N);
   always @(posedge CLK or negedge RESET_B)
