@@ -15,8 +15,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/flipcapture_typ_1p20V_25C.lib build/lib/flipcapture_slow_1p08V_125C.lib
 TYP_LIB := build/lib/flipcapture_typ_1p20V_25C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := flipcapture/characterise.py flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py \
-	flipcapture/sequential.py flipcapture/constraints.py flipcapture/energy.py
+CHARACTERISER := flipcapture/engine.py flipcapture/energy.py flipcapture/combinational.py flipcapture/sequential.py \
+	flipcapture/constraints.py flipcapture/liberty.py flipcapture/characterise.py \
+	flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
 
 .PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check energy-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:
@@ -57,8 +58,8 @@ build/extracted/%.spice: build/gds/%.gds $$(wildcard cells/$$*/$$*.spice) $(CONF
 $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CHARACTERISER) signoff/flipcapture.limits.toml
 	$(PYTHON) -m flipcapture.characterise --out build/lib --work build/characterise
 
-build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py flipcapture/characterise.py \
-		flipcapture/sequential.py
+build/verilog/%.v: $(TYP_LIB) flipcapture/verilog.py flipcapture/library.py flipcapture/logic.py flipcapture/engine.py \
+		flipcapture/combinational.py flipcapture/sequential.py flipcapture/liberty.py
 	$(PYTHON) -m flipcapture.verilog $(TYP_LIB) --cell $* -o $@
 
 lef-commit: $(LEF)

@@ -21,6 +21,28 @@ The library's timing and power views are written by ``flipcapture.characterise``
 
 The corners come from ``signoff/flipcapture.limits.toml``. The hot fast corner serves the receiver benches only and has no Liberty, and the cold corner comes after capture8.
 
+The characteriser is built in layers, listed below from the bottom up. A module imports only the layers below it and the plain helpers (``library``, ``logic``, ``ngspice`` and ``spice``), which ``tests/test_layers.py`` checks. Every ``.option`` and ``tran`` card of the characteriser is written by ``engine.py``, so a run setting is changed there alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``flipcapture/engine.py``
+     - Corners, deck text, run settings, the ngspice call, and the reading of the printed values and supply waveforms
+   * - ``flipcapture/energy.py``
+     - The energy integral of one event, and the energy tables of a cell
+   * - ``flipcapture/combinational.py``
+     - The logic cells and the receiver
+   * - ``flipcapture/sequential.py``
+     - The flip-flops' arcs, capacitance, energy and leakage
+   * - ``flipcapture/constraints.py``
+     - The flip-flops' setup, hold, recovery, removal and pulse-width search
+   * - ``flipcapture/liberty.py``
+     - The Liberty text and the checks on it once read back
+   * - ``flipcapture/characterise.py``
+     - The command, which characterises each cell and writes one file per corner
+
 How a table point is measured
 -----------------------------
 

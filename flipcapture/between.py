@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from flipcapture import characterise, libfile, library, sequential
+from flipcapture import combinational, engine, libfile, liberty, library, sequential
 
 # signoff's arcs check holds a table to ngspice within 5 % or 2 ps, whichever is looser
 RELATIVE = 0.05
@@ -79,12 +79,12 @@ def arcs_to_compare(cell, cells, path):
     """The cell's arcs, once the Liberty holds the cell with every arc of its function and no other."""
     if cell not in cells:
         raise BetweenError("%s has no cell %s" % (path, cell))
-    problems = characterise.arc_problems(cell, cells[cell])
+    problems = liberty.arc_problems(cell, cells[cell])
     if problems:
         raise BetweenError("%s in %s: %s" % (cell, path, "; ".join(problems)))
     if library.CELLS[cell].flop is not None:
         return sequential.timing_cases(cell)
-    return characterise.arcs(cell)
+    return combinational.arcs(cell)
 
 
 def flop_tasks(cell, corner, tables, netlist, ports, work):
@@ -103,7 +103,7 @@ def flop_tasks(cell, corner, tables, netlist, ports, work):
 
 
 def compare(cell, corner, tables, netlist, work, jobs):
-    ports = characterise.read_netlist(cell, netlist)
+    ports = engine.read_netlist(cell, netlist)
     if library.CELLS[cell].flop is not None:
         tasks = flop_tasks(cell, corner, tables, netlist, ports, work)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -111,7 +111,7 @@ def compare(cell, corner, tables, netlist, work, jobs):
             measured = [(key, future.result()) for key, future in futures]
         return rows_of(cell, corner, tables, measured)
     tasks = []
-    for pin, output, _, sides in characterise.arcs(cell):
+    for pin, output, _, sides in combinational.arcs(cell):
         slews, loads, _ = tables[(cell, pin, output, "cell_rise")]
         for rising in (True, False):
             for number, side in enumerate(sides):
@@ -121,7 +121,7 @@ def compare(cell, corner, tables, netlist, work, jobs):
                                   (cell, corner, netlist, ports, pin, output, side, rising, slew, midpoints(loads), folder,
                                    False)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(key, pool.submit(characterise.timing_job, *arguments)) for key, arguments in tasks]
+        futures = [(key, pool.submit(combinational.timing_job, *arguments)) for key, arguments in tasks]
         measured = [(key, future.result()) for key, future in futures]
     return rows_of(cell, corner, tables, measured)
 
@@ -150,17 +150,17 @@ def rows_of(cell, corner, tables, measured):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", choices=characterise.CORNERS)
+    parser.add_argument("--corner", action="append", choices=engine.CORNERS)
     parser.add_argument("--lib", default="lib/{library}.lib")
-    parser.add_argument("--netlist", default=characterise.EXTRACTED)
+    parser.add_argument("--netlist", default=engine.EXTRACTED)
     parser.add_argument("--work", default="build/between")
-    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("--jobs", type=int, default=engine.cores())
     parser.add_argument("-o", "--out", default="build/between/between.csv")
     args = parser.parse_args(argv)
     rows = []
     try:
-        known = characterise.corners()
-        for name in args.corner or characterise.CORNERS:
+        known = engine.corners()
+        for name in args.corner or engine.CORNERS:
             corner = known[name]
             path = args.lib.format(library=corner.library_name)
             cells, tables = read_tables(path)
@@ -175,7 +175,7 @@ def main(argv=None):
                                 os.path.join(args.work, name), args.jobs)
         if not rows:
             raise BetweenError("no midpoint was compared")
-    except (BetweenError, characterise.CharacteriseError, KeyError) as error:
+    except (BetweenError, engine.CharacteriseError, KeyError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 
 import numpy
 
-from flipcapture import characterise, libfile, library
-from flipcapture.characterise import CharacteriseError
+from flipcapture import engine, libfile, library
+from flipcapture.engine import CharacteriseError
 
 CELL = "dfrbp_1"
 
@@ -25,7 +25,7 @@ DISTURBANCE = 0.10
 SETTLED = 0.10
 LOAD_PF = 0.01
 QUIET_SLEW_NS = 0.1
-RAMP_PER_SLEW = 100.0 / (characterise.SLEW_PCT[1] - characterise.SLEW_PCT[0])
+RAMP_PER_SLEW = 100.0 / (engine.SLEW_PCT[1] - engine.SLEW_PCT[0])
 
 # stimulus timing
 FIRST_NS = 0.1
@@ -430,10 +430,10 @@ def deck(cell, corner, netlist, ports, run, title):
         raise CharacteriseError("%s: the ports %s of %s are not %s"
                                 % (cell, " ".join(ports), netlist, " ".join(inputs + OUTPUTS + library.RAILS)))
     vdd = corner.vdd
-    lines = characterise.header(title, corner, netlist)
+    lines = engine.header(title, corner, netlist)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0"]
     if "VREF" in ports:
-        lines.append("vVREF VREF 0 %g" % characterise.level(library.BIAS["VREF"], vdd))
+        lines.append("vVREF VREF 0 %g" % engine.level(library.BIAS["VREF"], vdd))
     lines += [f"v{pin} {pin} 0 {run.waves[pin].pwl(vdd)}" for pin in inputs]
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     lines += [f"cload_{output} {output} 0 {LOAD_PF:g}p" for output in OUTPUTS]
@@ -447,7 +447,7 @@ def deck(cell, corner, netlist, ports, run, title):
         f"wrdata {WAVE_FILE} v(q)",
         "let points = length(time)",
         "print points",
-        f"echo \"{characterise.END_MARK}\"",
+        f"echo \"{engine.END_MARK}\"",
         ".endc",
         ".end",
     ]
@@ -462,7 +462,7 @@ def read_wave(text, points, stop, named):
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != 2 or not all(characterise.NUMBER.match(word) for word in words):
+        if len(words) != 2 or not all(engine.NUMBER.match(word) for word in words):
             raise CharacteriseError("%s: cannot read line %d of the wave file: '%s'" % (named, number, line.strip()))
         rows.append((float(words[0]) * 1e9, float(words[1])))
     if len(rows) != points:
@@ -487,7 +487,7 @@ def wave_figures(times, volts, run, vdd):
     after = float(volts[-1])
     later = times >= run.watch
     peak = float(max(before, volts[later].max())) if later.any() else before
-    middle = vdd * characterise.OUTPUT_PCT / 100.0
+    middle = vdd * engine.OUTPUT_PCT / 100.0
     toward = (volts - middle) * (1.0 if run.end else -1.0)
     found = numpy.nonzero((toward[:-1] < 0) & (toward[1:] >= 0) & (times[1:] >= run.watch))[0]
     crossing = None
@@ -543,7 +543,7 @@ def delay_of(figures, run, vdd, named):
 
 def read_output(log, wave, run, vdd, named):
     """Wavefigures from ngspice's log and the wave file of one run."""
-    points = characterise.read_values(log, ["points"], named)["points"]
+    points = engine.read_values(log, ["points"], named)["points"]
     if points != int(points):
         raise CharacteriseError("%s: ngspice counts %g points" % (named, points))
     times, volts = read_wave(wave, int(points), run.stop, named)
@@ -551,7 +551,7 @@ def read_output(log, wave, run, vdd, named):
 
 
 def simulate(cell, corner, netlist, ports, run, folder, named):
-    characterise.run(folder, deck(cell, corner, netlist, ports, run, named), ["points"], named)
+    engine.run(folder, deck(cell, corner, netlist, ports, run, named), ["points"], named)
     texts = []
     for name in ("run.log", WAVE_FILE):
         try:
@@ -596,7 +596,7 @@ def describe(outcome, disturbance):
 def check_tables(cell, corner, netlist, liberty, work, jobs):
     """(report lines, failures, runs) of every table at its checked point."""
     entries = read_liberty(liberty, cell, corner)
-    ports = characterise.read_netlist(cell, netlist)
+    ports = engine.read_netlist(cell, netlist)
 
     # every run at once, each in its own folder
     tasks = []
@@ -688,7 +688,7 @@ def check_sweep(cell, corner, netlist, liberty, work):
     """(report lines, failures, runs) of the setup rise_constraint found again by a 5 ps sweep."""
     check = checks(cell)[0]
     entry = read_liberty(liberty, cell, corner)[check]
-    ports = characterise.read_netlist(cell, netlist)
+    ports = engine.read_netlist(cell, netlist)
     named = where(cell, check, corner.name, entry)
     folder = os.path.join(work, "sweep")
 
@@ -720,19 +720,19 @@ def check_sweep(cell, corner, netlist, liberty, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("liberty")
-    parser.add_argument("--corner", choices=characterise.CORNERS, required=True)
+    parser.add_argument("--corner", choices=engine.CORNERS, required=True)
     parser.add_argument("--cell", default=CELL)
-    parser.add_argument("--netlist", help="default: " + characterise.EXTRACTED)
+    parser.add_argument("--netlist", help="default: " + engine.EXTRACTED)
     parser.add_argument("--work", default="build/constraint_check")
-    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("--jobs", type=int, default=engine.cores())
     parser.add_argument("--sweep", action="store_true", help="find the setup rise_constraint again by a 5 ps sweep")
     args = parser.parse_args(argv)
-    netlist = args.netlist or characterise.EXTRACTED.format(cell=args.cell)
+    netlist = args.netlist or engine.EXTRACTED.format(cell=args.cell)
     began = time.monotonic()
     try:
         if args.cell not in library.CELLS or library.CELLS[args.cell].flop is None:
             raise CharacteriseError("%s is no flip-flop of flipcapture/library.py" % args.cell)
-        corner = characterise.corners()[args.corner]
+        corner = engine.corners()[args.corner]
         if args.sweep:
             lines, failures, runs = check_sweep(args.cell, corner, netlist, args.liberty, args.work)
         else:

@@ -8,8 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from flipcapture import characterise, library, logic
-from flipcapture.characterise import CharacteriseError
+from flipcapture import engine, library, logic, sequential
+from flipcapture.engine import CharacteriseError
 
 # Definitions
 #
@@ -79,7 +79,7 @@ LONG_NS = 2.0
 SETTLE_NS = 0.5
 WIDE_NS = 2.0
 WINDOW_NS = 1.0
-RAMP_PER_SLEW = 1.0 / ((characterise.SLEW_PCT[1] - characterise.SLEW_PCT[0]) / 100.0)
+RAMP_PER_SLEW = 1.0 / ((engine.SLEW_PCT[1] - engine.SLEW_PCT[0]) / 100.0)
 
 PINS = ("D", "CLK", "RESET_B")
 OUTPUT = "Q"
@@ -427,20 +427,20 @@ def deck(cell, corner, netlist, ports, trial_, title):
     if unknown or missing:
         raise CharacteriseError("%s: the netlist's ports %s are not %s"
                                 % (cell, " ".join(ports), " ".join(pins + OUTPUTS + library.RAILS)))
-    lines = characterise.header(title, corner, netlist)
+    lines = engine.header(title, corner, netlist)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0"]
     if "VREF" in ports:
-        lines.append("vVREF VREF 0 %g" % characterise.level(library.BIAS["VREF"], vdd))
+        lines.append("vVREF VREF 0 %g" % engine.level(library.BIAS["VREF"], vdd))
     lines += [f"v{pin} {pin} 0 {trial_.timeline.pwl(pin, 0.0, vdd)}" for pin in pins]
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     lines += [f"cload_{output} {output} 0 {LOAD_PF}p" for output in OUTPUTS]
 
     stop = trial_.stop
-    middle = vdd * characterise.OUTPUT_PCT / 100.0
+    middle = vdd * engine.OUTPUT_PCT / 100.0
     output = OUTPUT.lower()
     lines += [
         ".control", "set noaskquit",
-        f"tran {STEP_NS:g}n {stop:.9g}n 0 {STEP_NS:g}n",
+        engine.tran_line(STEP_NS, stop, STEP_NS, digits=9),
         f"meas tran m_before find v({output}) at={trial_.watch_from:.9g}n",
         f"meas tran m_after find v({output}) at={stop - WINDOW_NS / 10:.9g}n",
         f"meas tran m_peak max v({output}) from={trial_.watch_from:.9g}n to={stop:.9g}n",
@@ -463,14 +463,14 @@ def deck(cell, corner, netlist, ports, trial_, title):
             "print cross",
             "end",
         ]
-    lines += [f"echo \"{characterise.END_MARK}\"", ".endc", ".end"]
+    lines += [f"echo \"{engine.END_MARK}\"", ".endc", ".end"]
     return lines
 
 
 def read_run(log, trial_, vdd, where):
     """The figure of one run: Q's delay in ns, or for a disturbance its peak in volts; None where Q did not
     take the new value."""
-    values = characterise.read_values(log, ["before", "after", "peak"], where)
+    values = engine.read_values(log, ["before", "after", "peak"], where)
     start_rail = 0.0 if trial_.output_rises or trial_.disturbance else vdd
     if abs(values["before"] - start_rail) > SETTLED * vdd:
         raise CharacteriseError("%s: Q is at %.3g V before the edge, not at its starting rail"
@@ -482,12 +482,12 @@ def read_run(log, trial_, vdd, where):
     end_rail = vdd if trial_.output_rises else 0.0
     if abs(values["after"] - end_rail) > SETTLED * vdd:
         return None
-    cross = characterise.read_values(log, ["cross"], where)["cross"] * 1e9
+    cross = engine.read_values(log, ["cross"], where)["cross"] * 1e9
     return cross - trial_.edge
 
 
 def simulate(cell, corner, netlist, ports, trial_, folder, where):
-    characterise.run(folder, deck(cell, corner, netlist, ports, trial_, where), ["before", "after", "peak"], where)
+    engine.run(folder, deck(cell, corner, netlist, ports, trial_, where), ["before", "after", "peak"], where)
     with open(os.path.join(folder, "run.log")) as file:
         return read_run(file.read(), trial_, corner.vdd, where)
 
@@ -548,7 +548,6 @@ def data_variants(kind, option, pin, data, next_state):
 def tables(cell):
     """The tables of a flip-flop of flipcapture/library.py, in a fixed order: setup and hold of every data pin,
     recovery and removal, and the pulse widths."""
-    from flipcapture import sequential
     pins = sequential.roles(cell)
     if (pins["clock"], pins["clear"]) != (["CLK"], ["RESET_B"]):
         raise CharacteriseError("%s: the constraint decks drive CLK and RESET_B, not %s and %s"
@@ -625,7 +624,7 @@ def chain_job(cell, corner, netlist, ports, table, measure, folder):
 def constraint_tables(cell, corner, netlist, work, jobs):
     """Tables in ns as {group: {pin: {constraint: rows}}}, a pulse width's rows being one row of values, and the
     runs of each point in the same shape. Where a table has several variants, each point holds the greatest."""
-    ports = characterise.read_netlist(cell, netlist)
+    ports = engine.read_netlist(cell, netlist)
     cell_tables = tables(cell)
     tasks = []
     for table in cell_tables:
@@ -690,15 +689,15 @@ def report(tables, runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", choices=characterise.CORNERS, required=True)
-    parser.add_argument("--netlist", help="default: " + characterise.EXTRACTED)
+    parser.add_argument("--corner", choices=engine.CORNERS, required=True)
+    parser.add_argument("--netlist", help="default: " + engine.EXTRACTED)
     parser.add_argument("--work", default="build/constraints")
-    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("--jobs", type=int, default=engine.cores())
     args = parser.parse_args(argv)
-    netlist = args.netlist or characterise.EXTRACTED.format(cell=args.cell)
+    netlist = args.netlist or engine.EXTRACTED.format(cell=args.cell)
     began = time.monotonic()
     try:
-        corner = characterise.corners()[args.corner]
+        corner = engine.corners()[args.corner]
         found, runs = constraint_tables(args.cell, corner, netlist, args.work, args.jobs)
     except (CharacteriseError, OSError) as error:
         print("error:", error, file=sys.stderr)

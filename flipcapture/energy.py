@@ -1,50 +1,16 @@
 """Switching energy: the supply's charge over the whole event, from the waveform that ngspice writes."""
 
-import math
 import os
 
 import numpy
 
-from flipcapture.characterise import CharacteriseError
+from flipcapture import engine
+from flipcapture.engine import LOADS_PF, SLEWS_NS, CharacteriseError, Point
 
 # the supply current must be back within this share of its final value before the window ends
 SETTLE_SHARE = 0.01
 # and must have stayed there over this last part of the window, so that the final value is a settled one
 SETTLED_TAIL = 0.2
-SUPPLY = "VDD"
-
-
-def supply_lines(path):
-    """Control lines after a transient that write the supply's current, one time and value a line."""
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} i(v{SUPPLY.lower()})"]
-
-
-def read_supply(path, point):
-    """Times (s) and the current that the supply delivers into the cell (A), from a wrdata file."""
-    try:
-        with open(path) as file:
-            lines = file.read().splitlines()
-    except OSError as error:
-        raise CharacteriseError("%s: no supply waveform %s (%s)" % (point, path, error.strerror))
-    if not lines or len(lines[0].split()) != 2:
-        raise CharacteriseError("%s: %s has no header of two vector names" % (point, path))
-    times, currents = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            time, current = (float(word) for word in words)
-        except ValueError:
-            raise CharacteriseError("%s: %s line %d is not two numbers: '%s'" % (point, path, number, line.strip()))
-        if not (math.isfinite(time) and math.isfinite(current)):
-            raise CharacteriseError("%s: %s line %d holds a value that is no finite number" % (point, path, number))
-        if times and time < times[-1]:
-            raise CharacteriseError("%s: %s line %d goes back in time" % (point, path, number))
-        times.append(time)
-        # a source's current is positive into its + node, so the supply delivers the negative of it
-        currents.append(-current)
-    if len(times) < 3:
-        raise CharacteriseError("%s: %s holds %d points, too few to integrate" % (point, path, len(times)))
-    return numpy.array(times), numpy.array(currents)
 
 
 def settle_time(times, currents):
@@ -85,7 +51,7 @@ def event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point
 def supply_energy(folder, name, start, stop, vdd, load_pf, charges_load, point):
     """event_energy of one wrdata file in folder, which is removed once read."""
     path = os.path.join(folder, name)
-    times, currents = read_supply(path, point)
+    times, currents = engine.read_supply(path, point)
     energy = event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point)
     os.remove(path)
     return energy
@@ -119,3 +85,41 @@ def greatest(candidates, point):
         if candidate[1] > best[1]:
             best = candidate
     return best
+
+
+# Tables
+
+def scaled(table_values):
+    """fJ to the Liberty's pJ (1 V times 1 pF)."""
+    return [[value * 1e-3 for value in row] for row in table_values]
+
+
+def energy_tables(cell, corner, energies, passive, result):
+    """Fills result.energy and result.passive from the events' fJ: the greatest side state at each point, and
+    each table holding half of its rise and fall pair, in pJ."""
+    rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
+    events = {}
+    for (pin, output, edge), points in energies.items():
+        where = Point(cell, corner.name, f"{pin}->{output}", f"{edge} energy")
+        missing = [(row, column) for row in rows for column in columns if (row, column) not in points]
+        if missing:
+            raise CharacteriseError("%s: no run at %d table points" % (where, len(missing)))
+        events.setdefault((pin, output), {})[edge] = [
+            [greatest(points[(row, column)], where)[1] for column in columns] for row in rows]
+    for (pin, output), by_edge in events.items():
+        where = Point(cell, corner.name, f"{pin}->{output}", "energy")
+        if set(by_edge) == {"rise", "fall"}:
+            half = paired(by_edge["rise"], by_edge["fall"], where)
+            result.energy[(pin, output)] = {"rise": scaled(half), "fall": scaled(half)}
+        else:
+            for edge, table_values in by_edge.items():
+                if any(value < 0 for row in table_values for value in row):
+                    raise CharacteriseError("%s: the %s event gives a negative energy" % (where, edge))
+                result.energy[(pin, output)] = {edge: scaled(table_values)}
+    for (pin, when), by_edge in passive.items():
+        where = Point(cell, corner.name, f"{pin} passive energy, {when}", "energy")
+        if set(by_edge) != {"rise", "fall"} or any(set(values) != set(rows) for values in by_edge.values()):
+            raise CharacteriseError("%s: a passive edge lacks a slew" % where)
+        half = paired([[by_edge["rise"][row] for row in rows]], [[by_edge["fall"][row] for row in rows]],
+                      where)[0]
+        result.passive.setdefault(pin, []).append((when, {"rise": scaled([half])[0], "fall": scaled([half])[0]}))

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from flipcapture import characterise, libfile, ngspice, spice
+from flipcapture import engine, libfile, ngspice, spice
 
 HAND_CELL = "inv_1"
 HAND_INPUT = "A"
@@ -816,8 +816,8 @@ CHECKS = ("hand", "run", "sleep")
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flipcapture.energy_check", description=__doc__)
     parser.add_argument("liberty", help="our Liberty of the corner")
-    parser.add_argument("--corner", required=True, choices=characterise.CORNERS)
-    parser.add_argument("--netlist", default=characterise.EXTRACTED, help="netlist path with {cell}")
+    parser.add_argument("--corner", required=True, choices=engine.CORNERS)
+    parser.add_argument("--netlist", default=engine.EXTRACTED, help="netlist path with {cell}")
     parser.add_argument("--deck", default=RUN_DECK)
     parser.add_argument("--sleep-deck", default=SLEEP_DECK)
     parser.add_argument("--models", help="the kit's ngspice model folder, by default the one under PDK_ROOT")
@@ -826,7 +826,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     checks = args.check or list(CHECKS)
     try:
-        corner = characterise.corners()[args.corner]
+        corner = engine.corners()[args.corner]
         models = args.models or ngspice.models()
         work = args.work or os.path.join(WORK, corner.name)
         passed = []
@@ -844,7 +844,7 @@ def main(argv=None):
                                     args.sleep_deck, os.path.join(work, SLEEP_CELL))
             print("\n".join(lines))
             passed.append(ok)
-    except (EnergyCheckError, characterise.CharacteriseError, OSError) as error:
+    except (EnergyCheckError, engine.CharacteriseError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     return 0 if all(passed) else 1

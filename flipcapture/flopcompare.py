@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 
-from flipcapture import characterise, constraints, energy, kitcompare, library, logic, sequential
+from flipcapture import constraints, energy, engine, kitcompare, library, logic, sequential
 from flipcapture.kitcompare import Figure, KitCompareError, kit_path
 
 OURS = "dfrbp_1"
@@ -353,7 +353,7 @@ def bench_tasks(cell, corner, netlist, points, work):
     """(figure, kind, function, arguments[, side figures]) of every bench run on one netlist at the kit's
     points."""
     pairing = pairing_of(cell)
-    ports = characterise.read_netlist(cell, netlist)
+    ports = engine.read_netlist(cell, netlist)
     folder = os.path.join(work, corner.name, cell)
     clear, clear_level = sequential.clear_pin(cell)
     released = {clear: 1 - clear_level}
@@ -380,7 +380,7 @@ def bench_tasks(cell, corner, netlist, points, work):
                                             pin_slew, table.pin)
         tasks.append((name, "constraint", constraint_job,
                       (cell, corner, netlist, ports, table.measures, None if pulse else clock_slew, pin_slew,
-                       os.path.join(folder, characterise.folder_name(name.replace(", ", "_").replace(" ", "_"))),
+                       os.path.join(folder, engine.folder_name(name.replace(", ", "_").replace(" ", "_"))),
                        point), side_names(name, table, pairing)))
 
     for number, (pin, rising, side) in enumerate(sequential.capacitance_cases(cell)):
@@ -473,7 +473,7 @@ def derived(values, vdd, load_pf, kit_liberty=False):
     else:
         try:
             half = energy.paired([[rise]], [[fall]], "CLK to Q energy")[0][0]
-        except characterise.CharacteriseError as error:
+        except engine.CharacteriseError as error:
             raise KitCompareError(str(error))
         found[arc_energy_name("mean")] = found[arc_energy_name("net")] = half
     return found
@@ -538,8 +538,8 @@ def plan(pairing, corner, liberty, kit_lef, lefs):
         for side in side_names(name, table, pairing):
             add(side, place + "; the kit's one table beside each side", "ns", value)
 
-    capacitance_point = "slew %g ns, load %g fF" % (characterise.SLEWS_NS[characterise.MIDDLE[0]],
-                                                     characterise.LOADS_PF[characterise.MIDDLE[1]] * 1e3)
+    capacitance_point = "slew %g ns, load %g fF" % (engine.SLEWS_NS[engine.MIDDLE[0]],
+                                                     engine.LOADS_PF[engine.MIDDLE[1]] * 1e3)
     for pin in pairing.capacitance:
         found = kitcompare.liberty_pin(cell, pairing.kit_pin(pin), where)
         for edge in ("rise", "fall"):
@@ -968,22 +968,22 @@ def one(figures, cell, corner, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flipcapture.flopcompare", description=__doc__)
     parser.add_argument("--work", default=WORK)
-    parser.add_argument("--netlist", default=characterise.EXTRACTED, help="our netlists, a path with {cell}")
-    parser.add_argument("--lef", default=characterise.LEF, help="our LEF, a path with {cell}")
+    parser.add_argument("--netlist", default=engine.EXTRACTED, help="our netlists, a path with {cell}")
+    parser.add_argument("--lef", default=engine.LEF, help="our LEF, a path with {cell}")
     parser.add_argument("--doc", nargs="?", const=DOC, help="also write the document, by default %s" % DOC)
     parser.add_argument("--run", help="the run that made the figures, as the document names it (commit and date)")
-    parser.add_argument("--corner", action="append", choices=characterise.CORNERS)
-    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("--corner", action="append", choices=engine.CORNERS)
+    parser.add_argument("--jobs", type=int, default=engine.cores())
     args = parser.parse_args(argv)
     try:
         if args.doc and not args.run:
             raise KitCompareError("--doc needs --run, naming the run that makes the figures")
         if args.doc and os.path.abspath(args.doc) == os.path.abspath(DOC) and (
-                args.netlist != characterise.EXTRACTED or args.lef != characterise.LEF or args.corner):
+                args.netlist != engine.EXTRACTED or args.lef != engine.LEF or args.corner):
             raise KitCompareError("%s comes from the extracted netlist and the committed LEF at every corner; "
                                   "write another run elsewhere with --doc PATH" % DOC)
-        known = characterise.corners()
-        corners = [known[name] for name in (args.corner or characterise.CORNERS)]
+        known = engine.corners()
+        corners = [known[name] for name in (args.corner or engine.CORNERS)]
         figures, liberties, plans = compare(corners, args.netlist, args.lef, args.work, args.jobs)
         path = os.path.join(args.work, FIGURES)
         kitcompare.write_csv(figures, path)
@@ -991,7 +991,7 @@ def main(argv=None):
         if args.doc:
             kitcompare.write_document(document(figures, liberties, args.run, args.netlist, corners, plans), args.doc)
             print("wrote", args.doc)
-    except (KitCompareError, characterise.CharacteriseError, logic.LogicError, OSError) as error:
+    except (KitCompareError, engine.CharacteriseError, logic.LogicError, OSError) as error:
         print("error:", error, file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass, field
 
-from flipcapture import characterise, energy, libfile, library, logic, ngspice, spice
+from flipcapture import combinational, energy, engine, libfile, library, logic, ngspice, spice
 
 KIT_CELLS = os.path.join("libs.ref", "sg13g2_stdcell")
 KIT_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
@@ -198,7 +198,7 @@ def our_slew(value_ns, liberty, edge):
     """
     lower, upper = liberty.slew_pct[edge]
     ramp = value_ns * liberty.derate / ((upper - lower) / 100.0)
-    return ramp * (characterise.SLEW_PCT[1] - characterise.SLEW_PCT[0]) / 100.0
+    return ramp * (engine.SLEW_PCT[1] - engine.SLEW_PCT[0]) / 100.0
 
 
 def middle(values, where):
@@ -424,8 +424,8 @@ def liberty_energy(liberty, kit, pin, output, where, unconditional=False):
     point is not on the kit's index, and at the kit's heaviest load."""
     # our range of slews in the kit's measure, for both input edges
     factors = {edge: our_slew(1.0, liberty, edge) for edge in ("rise", "fall")}
-    ours = (max(min(characterise.SLEWS_NS) / factor for factor in factors.values()),
-            min(max(characterise.SLEWS_NS) / factor for factor in factors.values()))
+    ours = (max(min(engine.SLEWS_NS) / factor for factor in factors.values()),
+            min(max(engine.SLEWS_NS) / factor for factor in factors.values()))
     groups = [group for group in unconditional_only(liberty_pin(liberty.cell(kit.name, where), output,
                                                                 where).get_groups("internal_power"), unconditional)
               if str(group.get("related_pin")).strip('"') == pin]
@@ -442,7 +442,7 @@ def liberty_energy(liberty, kit, pin, output, where, unconditional=False):
         slews, loads, values = table_arrays(tables[0], "%s, %s" % (where, name))
         slews = [value * liberty.time_ns for value in slews]
         loads = [value * liberty.capacitance_pf for value in loads]
-        picked = energy_point(slews, loads, ours, characterise.LOADS_PF, "%s, %s" % (where, name))
+        picked = energy_point(slews, loads, ours, engine.LOADS_PF, "%s, %s" % (where, name))
         if point is not None and (abs(picked[0] - point[0]) > 1e-9 * point[0] or picked[1] != point[1]):
             raise KitCompareError("%s: rise_power and fall_power give other points" % where)
         point = picked
@@ -484,8 +484,8 @@ def kit_lef_area(path, cell, where):
 
 def our_area(cell, path, where):
     try:
-        return characterise.area(cell, path)
-    except characterise.CharacteriseError as error:
+        return engine.area(cell, path)
+    except engine.CharacteriseError as error:
         raise KitCompareError("%s: %s" % (where, error))
 
 
@@ -572,26 +572,26 @@ def bench_tasks(design, corner, netlist, ports, points, work, energy_points=None
             for side in sides:
                 for rising in (True, False):
                     edge = "rise" if rising else "fall"
-                    name = characterise.folder_name(f"{pin}_{output}_{edge}_{logic.state_name(side)}")
-                    tasks.append((("timing", pin, output, logic.state_name(side), rising), characterise.timing_job,
+                    name = engine.folder_name(f"{pin}_{output}_{edge}_{logic.state_name(side)}")
+                    tasks.append((("timing", pin, output, logic.state_name(side), rising), combinational.timing_job,
                                   (design.name, corner, netlist, ports, pin, output, side, rising,
                                    point.input_slews[edge], [point.load_pf], os.path.join(folder, name), False)))
                     if energy_points is None:
                         continue
                     spot = energy_points[(pin, output)]
-                    tasks.append((("energy", pin, output, logic.state_name(side), rising), characterise.timing_job,
+                    tasks.append((("energy", pin, output, logic.state_name(side), rising), combinational.timing_job,
                                   (design.name, corner, netlist, ports, pin, output, side, rising,
                                    spot.input_slews[edge], [spot.load_pf], os.path.join(folder, "energy_" + name),
                                    True)))
     for pin in design.inputs:
         for side in logic.assignments([other for other in design.inputs if other != pin]):
             for rising in (True, False):
-                name = characterise.folder_name(f"cap_{pin}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
-                tasks.append((("capacitance", pin, logic.state_name(side), rising), characterise.capacitance_job,
+                name = engine.folder_name(f"cap_{pin}_{'rise' if rising else 'fall'}_{logic.state_name(side)}")
+                tasks.append((("capacitance", pin, logic.state_name(side), rising), combinational.capacitance_job,
                               (design.name, corner, netlist, ports, pin, side, rising, os.path.join(folder, name))))
     for state in logic.assignments(list(design.inputs)):
-        name = characterise.folder_name("leak_" + (logic.state_name(state) or "none"))
-        tasks.append((("leakage", logic.state_name(state)), characterise.leakage_job,
+        name = engine.folder_name("leak_" + (logic.state_name(state) or "none"))
+        tasks.append((("leakage", logic.state_name(state)), combinational.leakage_job,
                       (design.name, corner, netlist, ports, state, os.path.join(folder, name))))
     return tasks
 
@@ -614,7 +614,7 @@ def bench_arc(outcomes, pin, output):
     for edge, listed in candidates.items():
         if not listed:
             raise KitCompareError("%s to %s: no run moves %s to %s" % (pin, output, output, edge))
-        _, delay, transition = characterise.slowest(listed)
+        _, delay, transition = combinational.slowest(listed)
         found[edge] = (delay, transition)
     return found
 
@@ -635,7 +635,7 @@ def bench_energy(outcomes, pin, output):
     try:
         return energy.paired([[energy.greatest(events["rise"], where)[1]]], [[energy.greatest(events["fall"], where)[1]]],
                              where)[0][0]
-    except characterise.CharacteriseError as error:
+    except engine.CharacteriseError as error:
         raise KitCompareError(str(error))
 
 
@@ -654,7 +654,7 @@ def bench_figures(design, outcomes):
         for edge, rising in (("rise", True), ("fall", False)):
             found = [outcome for key, outcome in outcomes.items()
                      if key[0] == "capacitance" and key[1] == pin and key[3] == rising]
-            values[capacitance_name(pin, edge)] = characterise.greatest(found) * 1e3
+            values[capacitance_name(pin, edge)] = combinational.greatest(found) * 1e3
     for state in logic.assignments(list(design.inputs)):
         key = ("leakage", logic.state_name(state))
         if key not in outcomes:
@@ -711,8 +711,8 @@ def plan_pair(pair, corner, liberty, kit_netlist, kit_lef, netlists, lefs, work)
             add(delay_name(pin, output, edge), point.where(), "ns", point.figures["cell_" + edge])
             add(transition_name(pin, output, edge), point.where(), "ns", point.figures[edge + "_transition"])
 
-    capacitance_point = "slew %g ns, load %g fF" % (characterise.SLEWS_NS[characterise.MIDDLE[0]],
-                                                     characterise.LOADS_PF[characterise.MIDDLE[1]] * 1e3)
+    capacitance_point = "slew %g ns, load %g fF" % (engine.SLEWS_NS[engine.MIDDLE[0]],
+                                                     engine.LOADS_PF[engine.MIDDLE[1]] * 1e3)
     for pin in ours.inputs:
         found = liberty_capacitance(liberty, pair.kit[0], pin, "%s, %s capacitance" % (where, pin))
         for edge in ("rise", "fall"):
@@ -847,7 +847,7 @@ def slew_sentence(liberties):
 
 
 def ours_sentence(netlists):
-    if netlists == characterise.EXTRACTED:
+    if netlists == engine.EXTRACTED:
         return ("Ours is extracted from the layout by ``signoff extract``, which sets pre_layout=0 on every device "
                 "and lists the wiring capacitance in place of that allowance. A difference between the last two "
                 "columns therefore mixes our sizing, the wiring and the allowance.")
@@ -863,8 +863,8 @@ def corner_table(corners, liberties):
 def document(figures, liberties, run, netlists, corners, pairs=PAIRS, contrast=CONTRAST):
     for figure in figures:
         figure.numbers()
-    capacitance_point = "%g ns and %g fF" % (characterise.SLEWS_NS[characterise.MIDDLE[0]],
-                                              characterise.LOADS_PF[characterise.MIDDLE[1]] * 1e3)
+    capacitance_point = "%g ns and %g fF" % (engine.SLEWS_NS[engine.MIDDLE[0]],
+                                              engine.LOADS_PF[engine.MIDDLE[1]] * 1e3)
     lines = [
         '.. Generated by %s --run "%s"; edit the generator, not this file.' % (COMMAND, run),
         "",
@@ -996,7 +996,7 @@ def energy_section(figures, liberties, run, corners, pairs, contrast):
         "C VDD^2 on a rising output. It is compared at %s, the fastest slew that both the kit's table and ours "
         "(%g to %g ns) reach, and the lightest load that both hold. %s The figures come from the run named at the "
         "top of this page (%s)."
-        % (" and ".join(sorted(points)), min(characterise.SLEWS_NS), max(characterise.SLEWS_NS), slew_note, run),
+        % (" and ".join(sorted(points)), min(engine.SLEWS_NS), max(engine.SLEWS_NS), slew_note, run),
         "",
         "Both bench columns run the characteriser's own timing job with energy on the rising and the falling input "
         "edge and take half of the pair for each output edge, as our tables do, because the input's own edge "
@@ -1030,22 +1030,22 @@ def write_document(text, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m flipcapture.kitcompare", description=__doc__)
     parser.add_argument("--work", default=WORK, help="run folders and %s go here" % FIGURES)
-    parser.add_argument("--netlist", default=characterise.EXTRACTED, help="our netlists, a path with {cell}")
-    parser.add_argument("--lef", default=characterise.LEF, help="our LEF, a path with {cell}")
+    parser.add_argument("--netlist", default=engine.EXTRACTED, help="our netlists, a path with {cell}")
+    parser.add_argument("--lef", default=engine.LEF, help="our LEF, a path with {cell}")
     parser.add_argument("--doc", nargs="?", const=DOC, help="also write the document, by default %s" % DOC)
     parser.add_argument("--run", help="the run that made the figures, as the document names it (commit and date)")
-    parser.add_argument("--jobs", type=int, default=characterise.cores())
+    parser.add_argument("--jobs", type=int, default=engine.cores())
     args = parser.parse_args(argv)
     try:
         if args.doc and not args.run:
             raise KitCompareError("--doc needs --run, naming the run that makes the figures")
         # the committed page must describe the layout, so a run on stand-in netlists writes elsewhere
         if args.doc and os.path.abspath(args.doc) == os.path.abspath(DOC) and (
-                args.netlist != characterise.EXTRACTED or args.lef != characterise.LEF):
+                args.netlist != engine.EXTRACTED or args.lef != engine.LEF):
             raise KitCompareError("%s comes from the extracted netlists and the committed LEF; write a run on "
                                   "other netlists elsewhere with --doc PATH" % DOC)
-        known = characterise.corners()
-        corners = [known[name] for name in characterise.CORNERS]
+        known = engine.corners()
+        corners = [known[name] for name in engine.CORNERS]
         figures, liberties = compare(PAIRS, corners, args.netlist, args.lef, args.work, args.jobs)
         path = os.path.join(args.work, FIGURES)
         write_csv(figures, path)
@@ -1053,7 +1053,7 @@ def main(argv=None):
         if args.doc:
             write_document(document(figures, liberties, args.run, args.netlist, corners), args.doc)
             print("wrote", args.doc)
-    except (KitCompareError, characterise.CharacteriseError, logic.LogicError, OSError) as error:
+    except (KitCompareError, engine.CharacteriseError, logic.LogicError, OSError) as error:
         print("error:", error, file=sys.stderr)
         return 1
     return 0

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from flipcapture import characterise, libfile, library, logic, ngspice, sequential
+from flipcapture import engine, libfile, library, logic, ngspice, sequential
 
 TOLERANCE = 0.10
 END_MARK = "leakage finished"
@@ -110,8 +110,8 @@ def without_logic(cell, entries, figure, netlist):
     """Problems and report lines of a cell with no function, which has no state to recompute: its netlist must
     hold no device, and its Liberty no leakage figure but zero."""
     try:
-        found = characterise.devices(cell, netlist)
-    except characterise.CharacteriseError as error:
+        found = engine.devices(cell, netlist)
+    except engine.CharacteriseError as error:
         raise LeakageError(str(error))
     problems = []
     if found:
@@ -158,8 +158,8 @@ def recompute(cell, corner, netlist, folder):
     stored value is set by a nodeset on its storage nodes, and each copy's Q must hold it."""
     info = library.CELLS[cell]
     try:
-        ports = characterise.read_netlist(cell, netlist)
-    except characterise.CharacteriseError as error:
+        ports = engine.read_netlist(cell, netlist)
+    except engine.CharacteriseError as error:
         raise LeakageError(str(error))
     lines = [f"{cell} leakage recompute at {corner.name}",
              f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
@@ -173,7 +173,7 @@ def recompute(cell, corner, netlist, folder):
         prefix = f"s{number}_"
         try:
             if stored is None:
-                volts = characterise.port_volts(cell, ports, corner, state)
+                volts = engine.port_volts(cell, ports, corner, state)
                 lines += [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
                 lines.append(f"x{number} " + " ".join(prefix + port for port in ports) + f" {cell}")
                 name = logic.state_name(state)
@@ -182,17 +182,17 @@ def recompute(cell, corner, netlist, folder):
                 lines += deck
                 name = sequential.state_name(state, stored)
                 held.append((name, f"q{number}", f"let q{number} = v({prefix}{sequential.STATE_PIN})", stored))
-        except characterise.CharacteriseError as error:
+        except engine.CharacteriseError as error:
             raise LeakageError(str(error))
         terms = " + ".join(f"{value:g}*i(v{prefix}{port})" for port, value in volts.items())
         sums.append((name, f"p{number}", f"let p{number} = -1e12*({terms})"))
     names = [name for _, name, _ in sums] + [name for _, name, _, _ in held]
     lines += [".control", "set noaskquit", "op"] + [let for _, _, let in sums] + [let for _, _, let, _ in held]
     lines += ["print " + " ".join(names), f'echo "{END_MARK}"', ".endc", ".end"]
-    point = characterise.Point(cell, corner.name, "leakage recompute", "all states")
+    point = engine.Point(cell, corner.name, "leakage recompute", "all states")
     try:
-        values = characterise.run(folder, lines, names, point, END_MARK)
-    except characterise.CharacteriseError as error:
+        values = engine.run(folder, lines, names, point, END_MARK)
+    except engine.CharacteriseError as error:
         raise LeakageError(str(error))
     for state, name, _, stored in held:
         if abs(values[name] - stored * corner.vdd) > 0.1 * corner.vdd:
@@ -203,12 +203,12 @@ def recompute(cell, corner, netlist, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("liberty")
-    parser.add_argument("--corner", required=True, choices=characterise.CORNERS)
-    parser.add_argument("--netlist", default=characterise.EXTRACTED, help="netlist path with {cell}")
+    parser.add_argument("--corner", required=True, choices=engine.CORNERS)
+    parser.add_argument("--netlist", default=engine.EXTRACTED, help="netlist path with {cell}")
     parser.add_argument("--work", default="build/leakage")
     args = parser.parse_args(argv)
     try:
-        corner = characterise.corners()[args.corner]
+        corner = engine.corners()[args.corner]
         entries, figures = read_liberty(args.liberty)
         problems, checked = [], 0
         for cell in library.CELLS:
@@ -224,7 +224,7 @@ def main(argv=None):
         for cell in entries:
             if cell not in library.CELLS:
                 problems.append("%s: in %s but not a cell of flipcapture/library.py" % (cell, args.liberty))
-    except (LeakageError, characterise.CharacteriseError, logic.LogicError, OSError) as error:
+    except (LeakageError, engine.CharacteriseError, logic.LogicError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     for problem in problems:

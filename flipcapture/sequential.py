@@ -1,10 +1,11 @@
 """Flip-flops: clock-to-output and reset arcs, pin capacitance and the leakage of every stored state."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
-from flipcapture import characterise, library, logic
-from flipcapture.characterise import (CharacteriseError, INPUT_PCT, LOADS_PF, MIDDLE, Point, SLEWS_NS,
-                                      SLEW_PCT, END_MARK)
+from flipcapture import combinational, energy, engine, library, logic
+from flipcapture.engine import (END_MARK, INPUT_PCT, LOADS_PF, MIDDLE, SLEW_PCT, SLEWS_NS, CellResult,
+                                CharacteriseError, Point)
 
 STATE_PIN = "Q"
 
@@ -189,8 +190,8 @@ def scenario(cell, timed, rising, side, stored_before):
 
 def deck_start(title, cell, corner, netlist, ports, steps, slew):
     ramp = slew / ((SLEW_PCT[1] - SLEW_PCT[0]) / 100.0)
-    lines = characterise.header(title, corner, netlist)
-    volts = characterise.port_volts(cell, ports, corner, {pin: 0 for pin in steps})
+    lines = engine.header(title, corner, netlist)
+    volts = engine.port_volts(cell, ports, corner, {pin: 0 for pin in steps})
     for port in volts:
         if port in steps:
             lines.append(f"v{port} {port} 0 {pwl(steps[port], ramp, corner.vdd)}")
@@ -235,11 +236,12 @@ def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before,
     tstop = EDGE_NS + ramp + library.CELLS[cell].window_ns
     window = library.CELLS[cell].energy_ns.get(timed)
     energies = [] if with_energy and window is None else None
-    delays, transitions = characterise.load_runs(cell, corner, lines, timed, in_mark, edge_name, output, bool(after),
-                                                 before * corner.vdd, EDGE_NS, tstop, loads, folder, point, energies)
+    delays, transitions = combinational.load_runs(cell, corner, lines, timed, in_mark, edge_name, output,
+                                                  bool(after), before * corner.vdd, EDGE_NS, tstop, loads, folder,
+                                                  point, energies)
     if with_energy and window is not None:
-        energies = characterise.long_energy_runs(cell, corner, lines, EDGE_NS, window, loads, bool(after), output,
-                                                 folder, point)
+        energies = combinational.long_energy_runs(cell, corner, lines, EDGE_NS, window, loads, bool(after), output,
+                                                  folder, point)
     found = {"delay": delays, "transition": transitions, "output_rises": bool(after)}
     if with_energy:
         found["energy"] = energies
@@ -295,7 +297,6 @@ def passive_when(cell, pin, side, stored):
 
 def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, folder):
     """Energy in fJ of one edge of pin that leaves both outputs where they are, at the lightest load."""
-    from flipcapture import energy
     edge_name = "rise" if rising else "fall"
     when = passive_when(cell, pin, side, stored)
     point = Point(cell, corner.name, f"{pin} passive energy, {when}", edge_name, slew)
@@ -308,8 +309,9 @@ def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, f
     stop = EDGE_NS + (window or ramp + library.CELLS[cell].window_ns)
     step = library.CELLS[cell].step_ns
     if window:
-        lines.append(characterise.LONG_OPTIONS)
-    lines += [".control", "set noaskquit", f"tran {step:g}n {stop:g}n 0 {(stop / 1000 if window else step):g}n"]
+        lines.append(engine.long_options())
+    tran = engine.long_tran_line(step, stop) if window else engine.tran_line(step, stop, step)
+    lines += [".control", "set noaskquit", tran]
     names = []
     for output, _ in outputs(cell):
         name = output.lower()
@@ -317,9 +319,9 @@ def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, f
                   f"meas tran m_{name}_high max v({output}) from={EDGE_NS:g}n to={stop:g}n",
                   f"let {name}_low = m_{name}_low", f"let {name}_high = m_{name}_high"]
         names += [f"{name}_low", f"{name}_high"]
-    lines += ["print " + " ".join(names)] + energy.supply_lines("supply.txt")
+    lines += ["print " + " ".join(names)] + engine.supply_lines("supply.txt")
     lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
-    values = characterise.run(folder, lines, names, point)
+    values = engine.run(folder, lines, names, point)
     for output, _ in outputs(cell):
         level = expected_output(cell, output, stored) * corner.vdd
         name = output.lower()
@@ -367,11 +369,11 @@ def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder):
                              steps, slew)
     for output, _ in outputs(cell):
         lines.append(f"cload_{output} {output} 0 {load}p")
-    stop = EDGE_NS + ramp + characterise.SETTLE_NS
+    stop = EDGE_NS + ramp + engine.SETTLE_NS
     step = library.CELLS[cell].step_ns
     lines += [
         ".control", "set noaskquit",
-        f"tran {step:g}n {stop + 0.1:g}n 0 {step:g}n",
+        engine.tran_line(step, stop + 0.1, step),
         f"meas tran m_charge integ i(v{pin}) from={EDGE_NS:g}n to={stop:g}n",
         f"meas tran m_q find v({STATE_PIN}) at={stop:g}n",
         "let charge = m_charge",
@@ -379,7 +381,7 @@ def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder):
         "print charge q_end",
         f"echo \"{END_MARK}\"", ".endc", ".end",
     ]
-    values = characterise.run(folder, lines, ["charge", "q_end"], point)
+    values = engine.run(folder, lines, ["charge", "q_end"], point)
     if values["q_end"] > 0.1 * corner.vdd:
         raise CharacteriseError("%s: Q ends at %.3g V, so the edge moved an output" % (point, values["q_end"]))
     charge = values["charge"]
@@ -391,7 +393,7 @@ def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder):
 
 def leakage_deck(cell, corner, netlist, ports, assignment, stored, prefix="", instance="xdut"):
     """Sources, the cell and the nodeset of one state; ports get the prefix so that states can share a deck."""
-    volts = characterise.port_volts(cell, ports, corner, assignment)
+    volts = engine.port_volts(cell, ports, corner, assignment)
     lines = [f"v{prefix}{port} {prefix}{port} 0 {value:g}" for port, value in volts.items()]
     lines.append(f"{instance} " + " ".join(prefix + port for port in ports) + f" {cell}")
     for node, level in storage_levels(cell, assignment, stored, corner.vdd).items():
@@ -404,7 +406,7 @@ def leakage_job(cell, corner, netlist, ports, assignment, stored, folder):
     hold the stored value."""
     name = state_name(assignment, stored)
     point = Point(cell, corner.name, "leakage", name)
-    lines = characterise.header(f"{cell} leakage, {name}, at {corner.name}", corner, netlist)
+    lines = engine.header(f"{cell} leakage, {name}, at {corner.name}", corner, netlist)
     deck, volts = leakage_deck(cell, corner, netlist, ports, assignment, stored)
     lines += deck
     names = [f"i_{port.lower()}" for port in volts]
@@ -412,7 +414,7 @@ def leakage_job(cell, corner, netlist, ports, assignment, stored, folder):
     lines += [f"let i_{port.lower()} = i(v{port})" for port in volts]
     lines += [f"let q_dc = v({STATE_PIN})"]
     lines += ["print " + " ".join(names + ["q_dc"]), f"echo \"{END_MARK}\"", ".endc", ".end"]
-    values = characterise.run(folder, lines, names + ["q_dc"], point)
+    values = engine.run(folder, lines, names + ["q_dc"], point)
     if abs(values["q_dc"] - stored * corner.vdd) > 0.1 * corner.vdd:
         raise CharacteriseError("%s: the DC point holds Q at %.3g V, not the stored %d" % (point, values["q_dc"], stored))
     watts = -sum(volts[port] * values[f"i_{port.lower()}"] for port in volts)
@@ -469,7 +471,7 @@ def collect(cell, outcomes, result, corner=None):
         else:
             result.leakage[key] = outcome
     if corner is not None:
-        characterise.energy_tables(cell, corner, energies, passive, result)
+        energy.energy_tables(cell, corner, energies, passive, result)
     rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
     for (timed, output, timing_type, sense), edges in candidates.items():
         arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})
@@ -477,14 +479,14 @@ def collect(cell, outcomes, result, corner=None):
             missing = [(row, column) for row in rows for column in columns if (row, column) not in points]
             if missing:
                 raise CharacteriseError("%s %s->%s %s: no run at %d table points" % (cell, timed, output, edge, len(missing)))
-            chosen = {index: characterise.slowest(found) for index, found in points.items()}
+            chosen = {index: combinational.slowest(found) for index, found in points.items()}
             arc["cell_" + edge] = [[chosen[(row, column)][1] for column in columns] for row in rows]
             arc[edge + "_transition"] = [[chosen[(row, column)][2] for column in columns] for row in rows]
     for pin, by_edge in capacitance.items():
         result.capacitance[pin] = {
-            "rise": characterise.greatest(by_edge[True]),
-            "fall": characterise.greatest(by_edge[False]),
-            "both": characterise.greatest(by_edge[True] + by_edge[False]),
+            "rise": combinational.greatest(by_edge[True]),
+            "fall": combinational.greatest(by_edge[False]),
+            "both": combinational.greatest(by_edge[True] + by_edge[False]),
         }
     return result
 
@@ -492,10 +494,9 @@ def collect(cell, outcomes, result, corner=None):
 def characterise_flop(cell, corner, netlist, work, jobs, lef, constraint_tables):
     """The CellResult of a flip-flop: arcs, capacitance and leakage from its own runs, and the constraint
     tables that constraint_tables(cell, corner, netlist, work, jobs) gives."""
-    from concurrent.futures import ThreadPoolExecutor
     outputs(cell)
-    result = characterise.CellResult(cell, characterise.area(cell, lef.format(cell=cell)))
-    ports = characterise.read_netlist(cell, netlist)
+    result = CellResult(cell, engine.area(cell, lef.format(cell=cell)))
+    ports = engine.read_netlist(cell, netlist)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(kind, key, pool.submit(function, *arguments))
                    for kind, key, function, arguments in tasks(cell, corner, netlist, ports, work)]
@@ -505,170 +506,9 @@ def characterise_flop(cell, corner, netlist, work, jobs, lef, constraint_tables)
     return result
 
 
-# Liberty
-
-CONSTRAINT_TEMPLATE = "constraint_template_3x3"
-PULSE_TEMPLATE = "pulse_template_3"
-
-# timing type -> (constrained pin role, related pin role, its tables)
-CONSTRAINTS = {
-    "setup_rising": ("data", "clock", ("rise", "fall")),
-    "hold_rising": ("data", "clock", ("rise", "fall")),
-    "recovery_rising": ("clear", "clock", ("rise",)),
-    "removal_rising": ("clear", "clock", ("rise",)),
-}
-# pulsed pin role -> its tables: a clock's high and low pulses, the clear's asserted pulse
-PULSES = {"clock": ("rise", "fall"), "clear": ("fall",)}
-
-
 def roles(cell):
     """Role -> its pins: the clock, every data pin and the clear."""
     clear, clear_level = clear_pin(cell)
     if clear_level:
         raise CharacteriseError("%s: an active-high clear has no constraint definition here" % cell)
     return {"clock": [flop(cell).clocked_on], "data": data_pins(cell), "clear": [clear]}
-
-
-def template_lines(slews):
-    index = ", ".join(characterise.number(value) for value in slews)
-    return [
-        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
-        "    variable_1 : related_pin_transition;",
-        "    variable_2 : constrained_pin_transition;",
-        f'    index_1 ("{index}");',
-        f'    index_2 ("{index}");',
-        "  }",
-        f"  lu_table_template ({PULSE_TEMPLATE}) {{",
-        "    variable_1 : related_pin_transition;",
-        f'    index_1 ("{index}");',
-        "  }",
-    ]
-
-
-def constraint_table(name, template, slews, values):
-    index = ", ".join(characterise.number(value) for value in slews)
-    lines = [f"        {name} ({template}) {{", f'          index_1 ("{index}");']
-    if values and isinstance(values[0], list):
-        lines.append(f'          index_2 ("{index}");')
-        rows = values
-    else:
-        rows = [values]
-    body = ", \\\n".join('            "%s"' % ", ".join(characterise.number(value) for value in row) for row in rows)
-    lines += ["          values ( \\", body + " \\", "          );", "        }"]
-    return lines
-
-
-def check_constraints(cell, constraints, slews):
-    """Every table that the Liberty needs, of the right shape and all finite numbers. A table is
-    constraints[timing type][pin][edge]."""
-    import math
-    problems = []
-    size = len(slews)
-
-    def numbers(values):
-        return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
-    pin_roles = roles(cell)
-    for timing_type, (constrained, _, edges) in CONSTRAINTS.items():
-        for pin in pin_roles[constrained]:
-            for edge in edges:
-                table = constraints.get(timing_type, {}).get(pin, {}).get(edge)
-                if table is None:
-                    problems.append("no %s %s table of %s" % (timing_type, edge, pin))
-                elif len(table) != size or any(len(row) != size for row in table):
-                    problems.append("%s's %s %s table is not %d by %d" % (pin, timing_type, edge, size, size))
-                elif not all(numbers(row) for row in table):
-                    problems.append("%s's %s %s table holds a value that is no finite number" % (pin, timing_type, edge))
-    for role, edges in PULSES.items():
-        for pin in pin_roles[role]:
-            for edge in edges:
-                table = constraints.get("min_pulse_width", {}).get(pin, {}).get(edge)
-                if table is None:
-                    problems.append("no min_pulse_width %s table of %s" % (edge, pin))
-                elif len(table) != size:
-                    problems.append("the min_pulse_width %s table of %s has not %d values" % (edge, pin, size))
-                elif not numbers(table):
-                    problems.append("the min_pulse_width %s table of %s holds a value that is no finite number"
-                                    % (edge, pin))
-    if problems:
-        raise CharacteriseError("%s: %s" % (cell, "; ".join(problems)))
-
-
-def input_timing_lines(cell, pin, constraints, slews):
-    """The constraint groups that the Liberty puts under an input pin."""
-    pin_roles = roles(cell)
-    lines = []
-    for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
-        if pin not in pin_roles[constrained]:
-            continue
-        lines += ["      timing () {", f'        related_pin : "{pin_roles[related][0]}";',
-                  f"        timing_type : {timing_type};"]
-        for edge in edges:
-            lines += constraint_table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, slews,
-                                      constraints[timing_type][pin][edge])
-        lines.append("      }")
-    for role, edges in PULSES.items():
-        if pin not in pin_roles[role]:
-            continue
-        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
-        for edge in edges:
-            lines += constraint_table(f"{edge}_constraint", PULSE_TEMPLATE, slews,
-                                      constraints["min_pulse_width"][pin][edge])
-        lines.append("      }")
-    return lines
-
-
-def ff_lines(cell):
-    info = flop(cell)
-    return ["    ff (IQ, IQN) {", f'      clocked_on : "{info.clocked_on}";', f'      next_state : "{info.next_state}";',
-            f'      clear : "{info.clear}";', "    }"]
-
-
-def expected_groups(cell):
-    """(related pin, pin, timing type) -> the tables that the group must hold, for every group of a flip-flop."""
-    pin_roles = roles(cell)
-    found = {}
-    for timed, _, side, _, output, timing_type, _ in timing_cases(cell):
-        edge = output_edge(cell, timed, side, output)
-        found.setdefault((timed, output, timing_type), set()).update({"cell_" + edge, edge + "_transition"})
-    for timing_type, (constrained, related, edges) in CONSTRAINTS.items():
-        for pin in pin_roles[constrained]:
-            found[(pin_roles[related][0], pin, timing_type)] = {edge + "_constraint" for edge in edges}
-    for role, edges in PULSES.items():
-        for pin in pin_roles[role]:
-            found[(pin, pin, "min_pulse_width")] = {edge + "_constraint" for edge in edges}
-    return found
-
-
-TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
-
-
-def arc_problems(cell, cell_group):
-    """Timing groups of the flip-flop that the parsed cell lacks, gives twice or adds, tables that a group lacks
-    or adds, and a missing ff group."""
-    expected = expected_groups(cell)
-    found = {}
-    for pin in cell_group.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            related = timing.get("related_pin")
-            kind = timing.get("timing_type")
-            if related is None or kind is None:
-                return ["a timing group of pin %s has no related_pin or timing_type" % pin.args[0]]
-            key = (str(related).strip('"'), str(pin.args[0]), str(kind))
-            found.setdefault(key, []).append(timing)
-    problems = ["no %s group %s->%s" % (kind, related, pin) for related, pin, kind in expected
-                if (related, pin, kind) not in found]
-    problems += ["a %s group %s->%s that the flip-flop does not give" % (kind, related, pin)
-                 for related, pin, kind in found if (related, pin, kind) not in expected]
-    for key, tables in expected.items():
-        groups = found.get(key, [])
-        if len(groups) > 1:
-            problems.append("%d %s groups for %s->%s" % (len(groups), key[2], key[0], key[1]))
-        elif groups:
-            present = {name for name in TABLE_NAMES if groups[0].get_groups(name)}
-            for name in sorted(tables - present):
-                problems.append("%s->%s %s has no %s table" % (key[0], key[1], key[2], name))
-            for name in sorted(present - tables):
-                problems.append("%s->%s %s has a %s table that it should not" % (key[0], key[1], key[2], name))
-    if len(cell_group.get_groups("ff")) != 1:
-        problems.append("%d ff groups, not one" % len(cell_group.get_groups("ff")))
-    return problems

@@ -5,8 +5,8 @@ import os
 import sys
 import textwrap
 
-from flipcapture import characterise, libfile, library, logic
-from flipcapture.characterise import LOADS_PF, MIDDLE, SLEWS_NS
+from flipcapture import engine, libfile, liberty, library, logic, sequential
+from flipcapture.engine import LOADS_PF, MIDDLE, SLEWS_NS
 
 TYP_LIBERTY = "build/lib/flipcapture_typ_1p20V_25C.lib"
 
@@ -62,8 +62,8 @@ def delays(cell_group, cell):
     """(related pin, output, rise ns, fall ns) for every arc, in the order of the Liberty; an arc of the function
     that the Liberty lacks fails, and so does one that it adds."""
     try:
-        problems = characterise.arc_problems(cell, cell_group, tables=())
-    except characterise.CharacteriseError as error:
+        problems = liberty.arc_problems(cell, cell_group, tables=())
+    except engine.CharacteriseError as error:
         raise VerilogError(str(error))
     if problems:
         raise VerilogError("%s: %s" % (cell, "; ".join(problems)))
@@ -95,10 +95,9 @@ def constraint_middle(group, name, where):
 
 def flop_groups(cell_group, cell):
     """(related pin, pin, timing type) -> the one timing group, once the cell has every group of its flip-flop."""
-    from flipcapture import sequential
     try:
-        problems = sequential.arc_problems(cell, cell_group)
-    except characterise.CharacteriseError as error:
+        problems = liberty.flop_arc_problems(cell, cell_group)
+    except engine.CharacteriseError as error:
         raise VerilogError(str(error))
     if problems:
         raise VerilogError("%s: %s" % (cell, "; ".join(problems)))
@@ -111,7 +110,6 @@ def flop_groups(cell_group, cell):
 
 def flop_lines(cell, cell_group):
     """An always block for the ff group, and specify paths and timing checks from the Liberty."""
-    from flipcapture import sequential
     flop = library.CELLS[cell].flop
     clock, next_state = flop.clocked_on, verilog_function(flop.next_state)
     clear, _ = sequential.clear_pin(cell)

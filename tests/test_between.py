@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import between, characterise, library
+from flipcapture import between, engine, library
 from conftest import ROOT
 
 SLEWS = [0.01, 0.03, 0.1]
@@ -81,7 +81,7 @@ def test_missing_arc_or_cell_fails(cell, says):
 
 # The inverter's falling input gives its cell_rise, at the one midpoint of a 2 x 2 table
 def test_inverter_between_points(tmp_path):
-    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    corner = engine.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
     _, tables = between.read_tables(LIBERTY)
     rows = between.compare("inv_1", corner, tables, os.path.join(ROOT, "cells", "inv_1", "inv_1.spice"),
                            str(tmp_path), 2)

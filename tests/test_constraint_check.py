@@ -4,8 +4,8 @@ import os
 
 import pytest
 
-from flipcapture import characterise, constraint_check
-from flipcapture.characterise import CharacteriseError
+from flipcapture import constraint_check, engine, liberty
+from flipcapture.engine import CharacteriseError
 from flipcapture.constraint_check import Outcome, Wavefigures
 from conftest import ROOT
 
@@ -16,7 +16,7 @@ SETUP_NS = 0.0460514
 
 
 def corner(name="typ"):
-    return characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))[name]
+    return engine.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))[name]
 
 
 def case(name):
@@ -200,7 +200,7 @@ def test_bad_toggles_fail(toggles, says):
 
 def test_every_deck_of_the_typ_point_builds():
     found = constraint_check.read_liberty(case("constraints_typ.lib"), "dfrbp_1", corner())
-    ports = characterise.read_netlist("dfrbp_1", SCHEMATIC)
+    ports = engine.read_netlist("dfrbp_1", SCHEMATIC)
     for check, entry in found.items():
         for variant in check.variants:
             for at in (constraint_check.LONG_NS, entry.value, entry.value - constraint_check.SHORT_NS):
@@ -330,7 +330,7 @@ def test_sweep_with_no_disturbed_step_fails():
 
 def test_setup_runs_on_the_schematic(tmp_path):
     typ = corner()
-    ports = characterise.read_netlist("dfrbp_1", SCHEMATIC)
+    ports = engine.read_netlist("dfrbp_1", SCHEMATIC)
     reference_run = constraint_check.scenario("setup", 1, constraint_check.LONG_NS, 0.03, 0.03)
     found = constraint_check.simulate("dfrbp_1", typ, SCHEMATIC, ports, reference_run, str(tmp_path / "long"), NAMED)
     reference = constraint_check.delay_of(found, reference_run, typ.vdd, NAMED)
@@ -351,12 +351,11 @@ SCAN_NAMED = "sdfrbp_1 setup_rising rise_constraint SE at typ, CLK slew 1 ns, SE
 def scan_liberty(path, edit=None, checked=True, monkeypatch=None):
     """A made-up sdfrbp_1 Liberty at typ; edit changes its text, and checked=False writes tables of any shape."""
     from test_sequential import made_result
-    from flipcapture import sequential
     result = made_result("sdfrbp_1")
     if not checked:
-        monkeypatch.setattr(sequential, "check_constraints", lambda *arguments: None)
+        monkeypatch.setattr(liberty, "check_constraints", lambda *arguments: None)
         result.constraints["setup_rising"]["SE"]["rise"] = result.constraints["setup_rising"]["SE"]["rise"][:2]
-    text = characterise.liberty_text(corner(), [result])
+    text = liberty.liberty_text(corner(), [result])
     if edit:
         text = edit(text)
     path.write_text(text)
@@ -412,7 +411,7 @@ def test_missing_scan_group_fails(tmp_path):
 
 def test_every_scan_deck_builds(tmp_path):
     found = constraint_check.read_liberty(scan_liberty(tmp_path / "scan.lib"), "sdfrbp_1", corner())
-    ports = characterise.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
+    ports = engine.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
     for check, entry in found.items():
         for number in range(len(check.variants)):
             run = check.run(number, entry.value, entry.clock_slew, entry.pin_slew)

@@ -5,8 +5,8 @@ import os
 
 import pytest
 
-from flipcapture import characterise, constraints
-from flipcapture.characterise import CharacteriseError
+from flipcapture import constraints, engine
+from flipcapture.engine import CharacteriseError
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "constraints")
@@ -18,7 +18,7 @@ TOLERANCE = constraints.TOLERANCE_NS
 
 
 def typ():
-    return characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    return engine.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
 
 
 class Step:
@@ -205,7 +205,7 @@ def test_every_deck_starts_after_zero_and_puts_the_edge_right(kind, option, at):
 
 
 def test_netlist_with_other_ports_fails():
-    ports = characterise.read_netlist("dfrbp_1", os.path.join(CASES, "other_ports.spice"))
+    ports = engine.read_netlist("dfrbp_1", os.path.join(CASES, "other_ports.spice"))
     trial = constraints.trial(constraints.Measure("setup", 1), 0.1, 0.2, 0.03)
     with pytest.raises(CharacteriseError, match="ports"):
         constraints.deck("dfrbp_1", typ(), os.path.join(CASES, "other_ports.spice"), ports, trial, "title")
@@ -284,7 +284,7 @@ def test_bad_output_fails(name, says):
 # one setup point on the schematic, started near its value; then Q's delay is checked at the value and 2 ps short
 def test_setup_point_on_the_schematic(tmp_path):
     corner = typ()
-    ports = characterise.read_netlist("dfrbp_1", SCHEMATIC)
+    ports = engine.read_netlist("dfrbp_1", SCHEMATIC)
     measure = constraints.Measure("setup", 1)
     point = constraints.ConstraintPoint("dfrbp_1", "typ", "setup_rising", "D rise", 0.03, 0.03)
     folder = str(tmp_path)
@@ -375,7 +375,7 @@ def test_a_pin_whose_edge_leaves_the_next_state_fails():
 
 def test_a_scan_deck_needs_every_data_pin():
     corner = typ()
-    ports = characterise.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
+    ports = engine.read_netlist("sdfrbp_1", SCAN_SCHEMATIC)
     full = constraints.trial(constraints.Measure("setup", 1, "SI", (("D", 0), ("SE", 1)), NEXT), 0.1, 0.2, 0.03)
     lines = constraints.deck("sdfrbp_1", corner, SCAN_SCHEMATIC, ports, full, "title")
     assert sum(line.startswith(("vD ", "vSI ", "vSE ", "vCLK ", "vRESET_B ")) for line in lines) == 5

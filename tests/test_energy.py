@@ -5,11 +5,11 @@ import os
 import numpy
 import pytest
 
-from flipcapture import characterise, energy, library
+from flipcapture import combinational, energy, engine, liberty, library, sequential
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "energy")
-POINT = characterise.Point("inv_1", "typ", "A->Y", "A fall", 0.01, 0.001)
+POINT = engine.Point("inv_1", "typ", "A->Y", "A fall", 0.01, 0.001)
 VDD = 1.2
 
 
@@ -44,7 +44,7 @@ def test_load_share_comes_off_a_rising_edge():
 def test_charge_less_than_the_load_share_fails_and_names_the_arc():
     # 1.9 fC against 2 fF at 1.2 V, whose share is 2.4 fC
     times, currents = pulse(1.9, standing_a=0)
-    with pytest.raises(characterise.CharacteriseError, match="less than the load's 2.4 fC") as caught:
+    with pytest.raises(engine.CharacteriseError, match="less than the load's 2.4 fC") as caught:
         energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT)
     assert "inv_1 A->Y A fall at typ" in str(caught.value)
 
@@ -56,7 +56,7 @@ def test_charge_just_above_the_load_share_passes():
 
 def test_current_still_moving_at_the_end_fails():
     times, currents = pulse(5.0, start=2.5e-9)
-    with pytest.raises(characterise.CharacteriseError, match="not back within 1 %"):
+    with pytest.raises(engine.CharacteriseError, match="not back within 1 %"):
         energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT)
 
 
@@ -68,7 +68,7 @@ def test_settled_just_before_the_tail_passes():
 
 def test_window_outside_the_waveform_fails():
     times, currents = pulse(5.0)
-    with pytest.raises(characterise.CharacteriseError, match="outside the waveform"):
+    with pytest.raises(engine.CharacteriseError, match="outside the waveform"):
         energy.event_energy(times, currents, 0.2e-9, 4e-9, VDD, 0.0, False, POINT)
 
 
@@ -87,15 +87,15 @@ def test_reads_a_written_waveform(tmp_path):
     ("missing.txt", "no supply waveform"),
 ])
 def test_bad_waveform_fails(name, says):
-    with pytest.raises(characterise.CharacteriseError, match=says):
-        energy.read_supply(os.path.join(CASES, name), POINT)
+    with pytest.raises(engine.CharacteriseError, match=says):
+        engine.read_supply(os.path.join(CASES, name), POINT)
 
 
 def test_waveform_going_back_in_time_fails(tmp_path):
     path = tmp_path / "supply.txt"
     write(path, [0.0, 2e-12, 1e-12, 3e-12], [0.0, 1e-6, 1e-6, 0.0])
-    with pytest.raises(characterise.CharacteriseError, match="goes back in time"):
-        energy.read_supply(str(path), POINT)
+    with pytest.raises(engine.CharacteriseError, match="goes back in time"):
+        engine.read_supply(str(path), POINT)
 
 
 def test_pair_holds_half_of_the_sum():
@@ -103,7 +103,7 @@ def test_pair_holds_half_of_the_sum():
 
 
 def test_pair_below_zero_fails():
-    with pytest.raises(characterise.CharacteriseError, match="below zero"):
+    with pytest.raises(engine.CharacteriseError, match="below zero"):
         energy.paired([[0.1]], [[-0.11]], POINT)
 
 
@@ -116,30 +116,30 @@ def test_greatest_energy_over_side_states(order):
 
 
 def test_no_side_state_fails():
-    with pytest.raises(characterise.CharacteriseError, match="no side state"):
+    with pytest.raises(engine.CharacteriseError, match="no side state"):
         energy.greatest([], POINT)
 
 
 def test_passive_table_needs_every_other_input(monkeypatch):
     cell = library.CELLS["rx_dmc_sl_1"]
     monkeypatch.setitem(library.CELLS, "rx_dmc_sl_1", cell.__class__(**dict(cell.__dict__, passive={"SLEEP": {}})))
-    with pytest.raises(characterise.CharacteriseError, match="needs a level for each of A"):
-        characterise.passive_cases("rx_dmc_sl_1")
+    with pytest.raises(engine.CharacteriseError, match="needs a level for each of A"):
+        combinational.passive_cases("rx_dmc_sl_1")
 
 
 def test_passive_table_that_moves_an_output_fails(monkeypatch):
     cell = library.CELLS["rx_dmc_sl_1"]
     monkeypatch.setitem(library.CELLS, "rx_dmc_sl_1",
                         cell.__class__(**dict(cell.__dict__, passive={"SLEEP": {"A": 1}})))
-    with pytest.raises(characterise.CharacteriseError, match="moves Y under A"):
-        characterise.passive_cases("rx_dmc_sl_1")
+    with pytest.raises(engine.CharacteriseError, match="moves Y under A"):
+        combinational.passive_cases("rx_dmc_sl_1")
 
 
 def test_energy_tables_need_every_point():
-    result = characterise.CellResult("inv_1", 1.0)
+    result = engine.CellResult("inv_1", 1.0)
     energies = {("A", "Y", "rise"): {(0, 0): [({}, 1.0)]}}
-    with pytest.raises(characterise.CharacteriseError, match="no run at 34 table points"):
-        characterise.energy_tables("inv_1", characterise.Corner("typ", "tt", 1.2, 25), energies, {}, result)
+    with pytest.raises(engine.CharacteriseError, match="no run at 34 table points"):
+        energy.energy_tables("inv_1", engine.Corner("typ", "tt", 1.2, 25), energies, {}, result)
 
 
 def liberty_cell(path):
@@ -149,7 +149,7 @@ def liberty_cell(path):
 
 
 def test_written_energy_groups_read_back():
-    assert characterise.energy_problems("rx_dmc_sl_1", liberty_cell(os.path.join(CASES, "rx_dmc_sl_1.lib"))) == []
+    assert liberty.energy_problems("rx_dmc_sl_1", liberty_cell(os.path.join(CASES, "rx_dmc_sl_1.lib"))) == []
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -165,12 +165,11 @@ def test_missing_energy_group_or_when_state_fails(tmp_path, old, new, says):
     assert old in text
     path = tmp_path / "cell.lib"
     path.write_text(text.replace(old, new, 1))
-    problems = characterise.energy_problems("rx_dmc_sl_1", liberty_cell(str(path)))
+    problems = liberty.energy_problems("rx_dmc_sl_1", liberty_cell(str(path)))
     assert any(says in problem for problem in problems), problems
 
 
 def test_flip_flop_passive_cases():
-    from flipcapture import sequential
     found = [(pin, sequential.passive_when("dfrbp_1", pin, side, stored))
              for pin, side, stored in sequential.passive_cases("dfrbp_1")]
     assert found == [("CLK", "!D&RESET_B&!Q"), ("CLK", "D&RESET_B&Q"), ("D", "!CLK&RESET_B"),
@@ -180,7 +179,6 @@ def test_flip_flop_passive_cases():
 
 
 def test_scan_passive_edges_steer_the_master():
-    from flipcapture import sequential
     for pin, side, stored in sequential.passive_cases("sdfrbp_1"):
         if pin in ("D", "SI", "SE"):
             assert side["CLK"] == 0
@@ -190,7 +188,6 @@ def test_scan_passive_edges_steer_the_master():
 
 
 def test_flip_flop_energy_groups():
-    from flipcapture import sequential
     arc_edges, passive = sequential.energy_expected("dfrbp_1")
     assert arc_edges == {("CLK", "Q"): {"rise", "fall"}, ("CLK", "Q_N"): {"rise", "fall"},
                          ("RESET_B", "Q"): {"fall"}, ("RESET_B", "Q_N"): {"rise"}}
@@ -198,38 +195,36 @@ def test_flip_flop_energy_groups():
 
 
 def test_single_edge_arc_below_zero_fails():
-    result = characterise.CellResult("dfrbp_1", 1.0)
-    rows = [[1.0] * len(characterise.LOADS_PF) for _ in characterise.SLEWS_NS]
+    result = engine.CellResult("dfrbp_1", 1.0)
+    rows = [[1.0] * len(engine.LOADS_PF) for _ in engine.SLEWS_NS]
     rows[2][3] = -0.01
     points = {(row, column): [({}, rows[row][column])] for row in range(len(rows)) for column in range(len(rows[0]))}
-    with pytest.raises(characterise.CharacteriseError, match="RESET_B->Q .*negative"):
-        characterise.energy_tables("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25),
-                                   {("RESET_B", "Q", "fall"): points}, {}, result)
+    with pytest.raises(engine.CharacteriseError, match="RESET_B->Q .*negative"):
+        energy.energy_tables("dfrbp_1", engine.Corner("typ", "tt", 1.2, 25),
+                             {("RESET_B", "Q", "fall"): points}, {}, result)
 
 
 def test_passive_table_lacking_a_slew_fails():
-    result = characterise.CellResult("dfrbp_1", 1.0)
+    result = engine.CellResult("dfrbp_1", 1.0)
     passive = {("D", "!CLK&RESET_B"): {"rise": {0: 1.0}, "fall": {0: 1.0}}}
-    with pytest.raises(characterise.CharacteriseError, match="lacks a slew"):
-        characterise.energy_tables("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25), {}, passive, result)
+    with pytest.raises(engine.CharacteriseError, match="lacks a slew"):
+        energy.energy_tables("dfrbp_1", engine.Corner("typ", "tt", 1.2, 25), {}, passive, result)
 
 
 def test_flip_flop_passive_edge_that_moves_an_output_fails(monkeypatch, tmp_path):
-    from flipcapture import sequential
-
-    def moved(folder, lines, names, point, end_mark=characterise.END_MARK):
+    def moved(folder, lines, names, point, end_mark=engine.END_MARK):
         values = {name: 0.0 for name in names}
         values.update({"q_n_low": 1.2, "q_n_high": 1.2, "q_high": 1.15})
         return values
-    monkeypatch.setattr(characterise, "run", moved)
+    monkeypatch.setattr(engine, "run", moved)
     netlist = os.path.join(ROOT, "cells", "dfrbp_1", "dfrbp_1.spice")
-    ports = characterise.read_netlist("dfrbp_1", netlist)
-    with pytest.raises(characterise.CharacteriseError, match="Q leaves its 0 by 1.15 V"):
-        sequential.passive_job("dfrbp_1", characterise.Corner("typ", "tt", 1.2, 25), netlist, ports, "CLK", True,
+    ports = engine.read_netlist("dfrbp_1", netlist)
+    with pytest.raises(engine.CharacteriseError, match="Q leaves its 0 by 1.15 V"):
+        sequential.passive_job("dfrbp_1", engine.Corner("typ", "tt", 1.2, 25), netlist, ports, "CLK", True,
                                {"D": 0, "RESET_B": 1}, 0, 0.1, str(tmp_path))
 
 
 @pytest.mark.parametrize("rise, fall", [([[1.0, 2.0]], [[1.0]]), ([[1.0]], [[1.0], [2.0]])])
 def test_pair_of_unequal_tables_fails(rise, fall):
-    with pytest.raises(characterise.CharacteriseError, match="differ in size"):
+    with pytest.raises(engine.CharacteriseError, match="differ in size"):
         energy.paired(rise, fall, POINT)

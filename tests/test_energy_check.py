@@ -6,7 +6,7 @@ import shutil
 import numpy
 import pytest
 
-from flipcapture import characterise, energy_check, ngspice
+from flipcapture import energy_check, engine, ngspice
 from flipcapture.energy_check import EnergyCheckError, Term
 from conftest import ROOT
 
@@ -16,11 +16,11 @@ NETLIST = os.path.join(CASES, "inv_1.spice")
 DECK = os.path.join(ROOT, energy_check.RUN_DECK)
 SLEEP_DECK = os.path.join(ROOT, energy_check.SLEEP_DECK)
 TYP_LIB = os.path.join(ROOT, "lib", "flipcapture_typ_1p20V_25C.lib")
-EXTRACTED = os.path.join(ROOT, characterise.EXTRACTED)
+EXTRACTED = os.path.join(ROOT, engine.EXTRACTED)
 
 
 def typ():
-    return characterise.corners(os.path.join(ROOT, characterise.LIMITS))["typ"]
+    return engine.corners(os.path.join(ROOT, engine.LIMITS))["typ"]
 
 
 def models_copy(tmp_path, old=None, new=None, name=energy_check.CARD_FILE):

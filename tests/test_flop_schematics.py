@@ -2,7 +2,7 @@
 
 import pytest
 
-from flipcapture import characterise, ngspice
+from flipcapture import engine, ngspice
 
 # cell -> figure -> expected level
 EXPECTED = {
@@ -44,7 +44,7 @@ def end_mark(cell):
 def bench_deck(cell, corner):
     with open(f"benches/{cell}_function.sp") as file:
         title, *body = file.read().splitlines()
-    return characterise.header(title, corner, f"cells/{cell}/{cell}.spice") + body
+    return engine.header(title, corner, f"cells/{cell}/{cell}.spice") + body
 
 
 def misses(cell, values, vdd):
@@ -61,7 +61,7 @@ def misses(cell, values, vdd):
 @pytest.mark.parametrize("cell", sorted(EXPECTED))
 @pytest.mark.parametrize("corner_name", ["typ", "slow"])
 def test_function(cell, corner_name, tmp_path):
-    corner = characterise.corners()[corner_name]
+    corner = engine.corners()[corner_name]
     with open(tmp_path / "run.sp", "w") as file:
         file.write("\n".join(bench_deck(cell, corner)) + "\n")
     status, log = ngspice.run(str(tmp_path), "run.sp")

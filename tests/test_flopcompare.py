@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import characterise, flopcompare, kitcompare, sequential
+from flipcapture import engine, flopcompare, kitcompare, sequential
 from flipcapture.kitcompare import KitCompareError
 from conftest import ROOT
 
@@ -12,7 +12,7 @@ CASES = os.path.join(ROOT, "tests", "cases", "flopcompare")
 
 
 def typ():
-    return characterise.corners(os.path.join(ROOT, characterise.LIMITS))["typ"]
+    return engine.corners(os.path.join(ROOT, engine.LIMITS))["typ"]
 
 
 def case_liberty(tmp_path=None, old=None, new=None):
@@ -85,7 +85,7 @@ def test_our_bench_on_the_kit_netlist_against_its_liberty(output, tmp_path):
     point = kitcompare.liberty_arc(liberty, flopcompare.KIT_DESIGN, "CLK", output, "kit")
     netlist = kitcompare.kit_path(kitcompare.KIT_NETLIST)
     with kitcompare.registered([flopcompare.KIT_DESIGN]):
-        ports = characterise.read_netlist(flopcompare.KIT, netlist)
+        ports = engine.read_netlist(flopcompare.KIT, netlist)
         for stored_after in (1, 0):
             rises = stored_after if output == "Q" else 1 - stored_after
             found = sequential.timing_job(flopcompare.KIT, corner, netlist, ports, "CLK", True,
@@ -273,7 +273,7 @@ def test_our_bench_on_the_kit_scan_netlist_against_its_liberty(output, tmp_path)
     point = kitcompare.liberty_arc(liberty, design, "CLK", output, "kit", unconditional=True)
     netlist = kitcompare.kit_path(kitcompare.KIT_NETLIST)
     with kitcompare.registered([design]):
-        ports = characterise.read_netlist(design.name, netlist)
+        ports = engine.read_netlist(design.name, netlist)
         for stored_after in (1, 0):
             rises = stored_after if output == "Q" else 1 - stored_after
             side = {"D": 1 - stored_after, "SCD": stored_after, "SCE": 1, "RESET_B": 1}

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import characterise, kitcompare, library
+from flipcapture import engine, kitcompare, library
 from flipcapture.kitcompare import Design, KitCompareError, Pair, logic_cell
 from conftest import ROOT
 
@@ -21,7 +21,7 @@ TIE = Pair(logic_cell("tiehilo", (), {"HI": "1", "LO": "0"}),
 
 
 def typ():
-    return characterise.corners(os.path.join(ROOT, characterise.LIMITS))["typ"]
+    return engine.corners(os.path.join(ROOT, engine.LIMITS))["typ"]
 
 
 def liberty(text=None, tmp_path=None):

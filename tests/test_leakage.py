@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import characterise, leakage
+from flipcapture import engine, leakage
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "leakage")
@@ -133,7 +133,7 @@ def test_tie_cell_missing_or_extra_figure_fails(entries, says):
 
 
 def test_tie_cell_against_its_own_run(tmp_path):
-    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    corner = engine.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
     own = leakage.recompute("tiehilo", corner, schematic("tiehilo"), str(tmp_path / "own"))
     assert list(own) == [""] and own[""] > 0
     problems, lines, count = leakage.check_cell("tiehilo", corner, [], own[""] * 1.05, schematic("tiehilo"),
@@ -191,7 +191,7 @@ def test_scan_flop_entries_against_its_own_states():
 
 
 def test_scan_flop_holds_every_state_at_its_dc_point(tmp_path):
-    corner = characterise.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
+    corner = engine.corners(os.path.join(ROOT, "signoff", "flipcapture.limits.toml"))["typ"]
     own = leakage.recompute("sdfrbp_1", corner, SCAN_SCHEMATIC, str(tmp_path))
     assert sorted(own) == sorted(leakage.states("sdfrbp_1"))
     assert all(100.0 < value < 2000.0 for value in own.values())

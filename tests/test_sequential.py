@@ -2,15 +2,15 @@ import copy
 
 import pytest
 
-from flipcapture import characterise, library, sequential
-from flipcapture.characterise import CharacteriseError, LOADS_PF, SLEWS_NS
+from flipcapture import engine, liberty, library, sequential
+from flipcapture.engine import CharacteriseError, LOADS_PF, SLEWS_NS
 from flipcapture.constraints import CONSTRAINT_SLEWS_NS
 
 CELL = "dfrbp_1"
 
 
 def corner():
-    return characterise.Corner("typ", "tt", 1.2, 25.0)
+    return engine.Corner("typ", "tt", 1.2, 25.0)
 
 
 def table(value):
@@ -23,7 +23,7 @@ def square(value):
 
 
 def made_result(cell=CELL):
-    result = characterise.CellResult(cell, 24.19)
+    result = engine.CellResult(cell, 24.19)
     for timed, rising, side, stored, output, timing_type, sense in sequential.timing_cases(cell):
         arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})
         edge = sequential.output_edge(cell, timed, side, output)
@@ -74,11 +74,11 @@ def test_scenario_moves_the_clock_before_the_data():
 
 
 def test_written_liberty_reads_back(tmp_path):
-    text = characterise.liberty_text(corner(), [made_result()])
-    parsed = characterise.read_back(text, corner(), [CELL])
+    text = liberty.liberty_text(corner(), [made_result()])
+    parsed = liberty.read_back(text, corner(), [CELL])
     group = parsed.get_groups("cell")[0]
-    assert sequential.arc_problems(CELL, group) == []
-    assert characterise.energy_problems(CELL, group) == []
+    assert liberty.flop_arc_problems(CELL, group) == []
+    assert liberty.energy_problems(CELL, group) == []
     assert 'clear : "!RESET_B";' in text and "clock : true;" in text
 
 
@@ -87,7 +87,7 @@ def test_a_missing_flip_flop_energy_group_stops_the_liberty():
     del result.energy[("RESET_B", "Q")]
     result.passive["CLK"] = result.passive["CLK"][:1]
     with pytest.raises(CharacteriseError, match="RESET_B->Q has 0 internal_power groups") as caught:
-        characterise.read_back(characterise.liberty_text(corner(), [result]), corner(), [CELL])
+        liberty.read_back(liberty.liberty_text(corner(), [result]), corner(), [CELL])
     assert "CLK has 0 passive internal_power groups when D&RESET_B&Q" in str(caught.value)
 
 
@@ -95,26 +95,26 @@ def test_a_missing_constraint_table_stops_the_liberty():
     result = made_result()
     del result.constraints["hold_rising"]["D"]["fall"]
     with pytest.raises(CharacteriseError, match="no hold_rising fall table"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result()
     result.constraints["min_pulse_width"]["RESET_B"]["fall"] = [0.15, 0.15]
     with pytest.raises(CharacteriseError, match="min_pulse_width fall table of RESET_B"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result()
     result.constraints = None
     with pytest.raises(CharacteriseError, match="no constraint tables"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
 
 
 def test_a_table_value_that_is_no_number_stops_the_liberty():
     result = made_result()
     result.constraints["setup_rising"]["D"]["fall"][1][2] = float("nan")
     with pytest.raises(CharacteriseError, match="setup_rising fall table holds a value that is no finite number"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result()
     result.constraints["min_pulse_width"]["CLK"]["rise"][0] = None
     with pytest.raises(CharacteriseError, match="min_pulse_width rise table of CLK holds a value"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
 
 
 def test_output_edges_follow_the_stored_value():
@@ -125,16 +125,16 @@ def test_output_edges_follow_the_stored_value():
 
 
 def test_arc_problems_name_a_lost_group_and_a_lost_table():
-    text = characterise.liberty_text(corner(), [made_result()])
+    text = liberty.liberty_text(corner(), [made_result()])
     cut = text.replace("timing_type : removal_rising;", "timing_type : removal_falling;")
     from liberty.parser import parse_liberty
-    problems = sequential.arc_problems(CELL, parse_liberty(cut).get_groups("cell")[0])
+    problems = liberty.flop_arc_problems(CELL, parse_liberty(cut).get_groups("cell")[0])
     assert "no removal_rising group CLK->RESET_B" in problems
     assert "a removal_falling group CLK->RESET_B that the flip-flop does not give" in problems
     result = made_result()
     del result.arcs[("RESET_B", "Q")]["fall_transition"]
-    group = parse_liberty(characterise.liberty_text(corner(), [result])).get_groups("cell")[0]
-    assert sequential.arc_problems(CELL, group) == ["RESET_B->Q clear has no fall_transition table"]
+    group = parse_liberty(liberty.liberty_text(corner(), [result])).get_groups("cell")[0]
+    assert liberty.flop_arc_problems(CELL, group) == ["RESET_B->Q clear has no fall_transition table"]
 
 
 def test_the_slowest_side_state_wins_in_both_orders():
@@ -145,10 +145,31 @@ def test_the_slowest_side_state_wins_in_both_orders():
     for first, second in ((outcome, slower), (slower, outcome)):
         outcomes = [("timing", (clear_cases[0], slew), first) for slew in range(len(SLEWS_NS))]
         outcomes += [("timing", (clear_cases[1], slew), second) for slew in range(len(SLEWS_NS))]
-        result = sequential.collect(CELL, outcomes, characterise.CellResult(CELL, 1.0))
+        result = sequential.collect(CELL, outcomes, engine.CellResult(CELL, 1.0))
         assert result.arcs[("RESET_B", "Q")]["cell_fall"][0][0] == pytest.approx(0.4)
     with pytest.raises(CharacteriseError, match="no run at 5 table points"):
-        sequential.collect(CELL, [item for item in outcomes if item[1][1] != 0], characterise.CellResult(CELL, 1.0))
+        sequential.collect(CELL, [item for item in outcomes if item[1][1] != 0], engine.CellResult(CELL, 1.0))
+
+
+def test_capacitance_is_the_greatest_of_each_pin_and_edge():
+    # pF by (pin, rising); the greatest comes first in some lists and last in others
+    runs = {
+        ("D", True): [0.0021, 0.0024],
+        ("D", False): [0.0027, 0.0022],
+        ("CLK", True): [0.0031, 0.0035],
+        ("CLK", False): [0.0033, 0.0030],
+        ("RESET_B", True): [0.0016, 0.0012],
+        ("RESET_B", False): [0.0011, 0.0019],
+    }
+    outcomes = [("capacitance", key, values[index]) for index in range(2) for key, values in runs.items()]
+    expected = {
+        "D": {"rise": 0.0024, "fall": 0.0027, "both": 0.0027},
+        "CLK": {"rise": 0.0035, "fall": 0.0033, "both": 0.0035},
+        "RESET_B": {"rise": 0.0016, "fall": 0.0019, "both": 0.0019},
+    }
+    for ordered in (outcomes, outcomes[::-1]):
+        result = sequential.collect(CELL, ordered, engine.CellResult(CELL, 1.0))
+        assert result.capacitance == expected
 
 
 def test_pwl_refuses_edges_out_of_order():
@@ -158,11 +179,11 @@ def test_pwl_refuses_edges_out_of_order():
 
 
 def test_a_dc_point_that_loses_its_state_fails(tmp_path, monkeypatch):
-    def held_wrong(folder, lines, names, point, end_mark=characterise.END_MARK):
+    def held_wrong(folder, lines, names, point, end_mark=engine.END_MARK):
         values = {name: -1e-9 for name in names}
         values["q_dc"] = 0.6
         return values
-    monkeypatch.setattr(characterise, "run", held_wrong)
+    monkeypatch.setattr(engine, "run", held_wrong)
     ports = ["D", "CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS", "VREF"]
     with pytest.raises(CharacteriseError, match="holds Q at 0.6 V"):
         sequential.leakage_job(CELL, corner(), "cells/dfrbp_1/dfrbp_1.spice", ports,
@@ -276,10 +297,10 @@ def test_starting_levels_are_the_nearest_that_give_the_stored_value(wanted, expe
 
 
 def test_scan_liberty_reads_back_with_every_constraint_group():
-    text = characterise.liberty_text(corner(), [made_result(SCAN)])
-    parsed = characterise.read_back(text, corner(), [SCAN])
+    text = liberty.liberty_text(corner(), [made_result(SCAN)])
+    parsed = liberty.read_back(text, corner(), [SCAN])
     group = parsed.get_groups("cell")[0]
-    assert sequential.arc_problems(SCAN, group) == []
+    assert liberty.flop_arc_problems(SCAN, group) == []
     assert 'next_state : "(SE&SI) | (!SE&D)";' in text
     groups = {(str(pin.args[0]), str(timing["timing_type"]), str(timing["related_pin"]).strip('"'))
               for pin in group.get_groups("pin") for timing in pin.get_groups("timing")}
@@ -290,12 +311,12 @@ def test_scan_liberty_reads_back_with_every_constraint_group():
 
 def test_a_lost_scan_group_is_named():
     from liberty.parser import parse_liberty
-    text = characterise.liberty_text(corner(), [made_result(SCAN)])
+    text = liberty.liberty_text(corner(), [made_result(SCAN)])
     # the second hold group in the file is SI's
     first = text.index("timing_type : hold_rising;")
     second = text.index("timing_type : hold_rising;", first + 1)
     cut = text[:second] + "timing_type : hold_falling;" + text[second + len("timing_type : hold_rising;"):]
-    problems = sequential.arc_problems(SCAN, parse_liberty(cut).get_groups("cell")[0])
+    problems = liberty.flop_arc_problems(SCAN, parse_liberty(cut).get_groups("cell")[0])
     assert problems == ["no hold_rising group CLK->SI", "a hold_falling group CLK->SI that the flip-flop does not give"]
 
 
@@ -303,16 +324,16 @@ def test_shape_errors_of_the_new_tables():
     result = made_result(SCAN)
     del result.constraints["setup_rising"]["SI"]["rise"]
     with pytest.raises(CharacteriseError, match="no setup_rising rise table of SI"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result(SCAN)
     result.constraints["hold_rising"]["SE"]["fall"] = square(0.01)[:2]
     with pytest.raises(CharacteriseError, match="SE's hold_rising fall table is not 3 by 3"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result(SCAN)
     result.constraints["setup_rising"]["SE"]["rise"][2][0] = float("inf")
     with pytest.raises(CharacteriseError, match="SE's setup_rising rise table holds a value that is no finite number"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])
     result = made_result(SCAN)
     del result.constraints["hold_rising"]["D"]
     with pytest.raises(CharacteriseError, match="no hold_rising rise table of D; no hold_rising fall table of D"):
-        characterise.liberty_text(corner(), [result])
+        liberty.liberty_text(corner(), [result])

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from flipcapture import verilog
+from flipcapture import liberty, verilog
 from conftest import ROOT
 
 CASES = os.path.join(ROOT, "tests", "cases", "verilog")
@@ -98,12 +98,11 @@ def scan_model():
     """The model of a made-up sdfrbp_1 Liberty in which SI's setup is 0.1 ns and SE's hold 0.2 ns longer than D's."""
     from liberty.parser import parse_liberty
     from test_sequential import corner, made_result
-    from flipcapture import characterise
     result = made_result("sdfrbp_1")
     for group, pin, more in (("setup_rising", "SI", 0.1), ("hold_rising", "SE", 0.2)):
         for edge, rows in result.constraints[group][pin].items():
             result.constraints[group][pin][edge] = [[value + more for value in row] for row in rows]
-    text = characterise.liberty_text(corner(), [result])
+    text = liberty.liberty_text(corner(), [result])
     return verilog.module_text("sdfrbp_1", parse_liberty(text).get_groups("cell")[0], "scan.lib")
 
 
@@ -139,9 +138,8 @@ def test_scan_flop_model_compiles(tmp_path):
 def test_scan_flop_model_without_a_group_fails():
     from liberty.parser import parse_liberty
     from test_sequential import corner, made_result
-    from flipcapture import characterise
     result = made_result("sdfrbp_1")
-    text = characterise.liberty_text(corner(), [result])
+    text = liberty.liberty_text(corner(), [result])
     first = text.index("timing_type : setup_rising;")
     third = text.index("timing_type : setup_rising;", text.index("timing_type : setup_rising;", first + 1) + 1)
     cut = text[:third] + "timing_type : setup_falling;" + text[third + len("timing_type : setup_rising;"):]

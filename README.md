@@ -54,7 +54,7 @@ matplotlib draws the datasheet's plots, and liberty-parser reads every Liberty f
 | layout/template.rb, layout/flop.rb | the row template's numbers and the helpers every macro uses, and the flip-flop's clock buffer and latches |
 | lef/ | flipcapture_site.lef |
 | lib/ | the Liberty files at typ and slow, generated |
-| flipcapture/ | the Python package (LEF writer, characteriser with its flip-flop and constraint parts, Verilog writer, leakage recompute, energy check, scan test runner, constraint check, between-points comparison, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer, kit comparisons) |
+| flipcapture/ | the Python package (LEF writer, characteriser in layers from its run engine up to the Liberty writer, Verilog writer, leakage recompute, energy check, scan test runner, constraint check, between-points comparison, geometry test, extracted-net check, VREF window search, offset budget, offset split, output-sense test, sizing study runner, datasheet writer, kit comparisons) |
 | benches/ | the receiver testbenches that signoff's [[bench]] entries name, the flip-flops' schematic function benches, which pytest runs, and buf_2's energy deck |
 | benches/study/ | the PMOS-pair variant of the low-VREF study, not a product cell |
 | benches/planning/ | runs of the planning schematic behind the design-review cases, not run in CI |
