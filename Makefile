@@ -19,7 +19,7 @@ CHARACTERISER := flipcapture/engine.py flipcapture/energy.py flipcapture/combina
 	flipcapture/constraints.py flipcapture/liberty.py flipcapture/characterise.py \
 	flipcapture/library.py flipcapture/logic.py flipcapture/ngspice.py flipcapture/spice.py
 
-.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check energy-check constraint-check between signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
+.PHONY: all views gds lef extract lib verilog lef-commit lib-commit leakage-check energy-check constraint-check between step-check signoff datasheet datasheet-check kit-compare flop-compare test pytest kit clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -86,16 +86,19 @@ constraint-check:
 	  done; \
 	done
 
-# inv_1's energy against a hand calculation and buf_2's against a whole-run integral of a deck of its own.
-# The receiver's sleep-and-wake deck (--check sleep) misses its bound and is a listed miss in signoff/pending,
-# so it runs in pytest only.
+# inv_1's energy against a hand calculation, buf_2's against a whole-run integral of a deck of its own and the
+# receiver's SLEEP pair against a sleep-and-wake deck
 energy-check:
-	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --check hand --check run --work build/energy_check/typ
-	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --check hand --check run --work build/energy_check/slow
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_typ_1p20V_25C.lib --corner typ --work build/energy_check/typ
+	$(PYTHON) -m flipcapture.energy_check lib/flipcapture_slow_1p08V_125C.lib --corner slow --work build/energy_check/slow
 
 # The committed tables against ngspice at every midpoint between their grid points
 between:
 	$(PYTHON) -m flipcapture.between --work build/between -o build/between/between.csv
+
+# The engine's run settings against a 0.5 ps cap over the measured edges, on every table kind of each cell class
+step-check:
+	$(PYTHON) -m flipcapture.step_check --work build/step_check -o build/step_check/report.txt
 
 # signoff's bench and fault commands call python3, so the one that PYTHON names comes first on PATH
 signoff: | kit
@@ -130,6 +133,7 @@ test: pytest
 	@$(call timed,$(MAKE) --no-print-directory leakage-check,leakage recompute)
 	@$(call timed,$(MAKE) --no-print-directory energy-check,energy check)
 	@$(call timed,$(MAKE) --no-print-directory between,between points)
+	@$(call timed,$(MAKE) --no-print-directory step-check,step check)
 	@$(call timed,$(MAKE) --no-print-directory constraint-check,constraint check)
 	@$(call timed,$(MAKE) --no-print-directory signoff,signoff run)
 	@$(call timed,$(MAKE) --no-print-directory datasheet-check,datasheet check)

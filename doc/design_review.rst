@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readers went through the plan before any design work and found R1 to R12, a second reading added R13 to R18, and a third reading, of the plan with flip-flops and switching energy, added R19 to R23. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
+Three readers went through the plan before any design work and found R1 to R12, a second reading added R13 to R18, a third reading, of the plan with flip-flops and switching energy, added R19 to R23, and a fourth, of the plan with faster characterisation runs, added R24 to R28. This table carries each finding as the project tracks it: the case that fails, how serious it is, what changed, and the test or run that covers it. Where that test comes with a later part, the row names the part and stays open in ``signoff/pending`` under ``review:R<n>``.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,31 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - serious
      - Energy is compared with the kit at the lightest load, and the document says which kit tables carry the load's share.
      - The energy sections of doc/logic_cells.rst (run at d8dcedc) and doc/flip_flops.rst (run at cf61b36), at 18.6 ps and 1 fF. The kit's inverter and buffer tables are flat (about 0.001 fJ/fF), and its sg13g2_dfrbp_1 and sg13g2_sdfrbp_1 CLK to Q tables climb 0.72 fJ/fF at typ and 0.58 fJ/fF at slow, half of C VDD^2, which both documents state. Closed.
+   * - R24
+     - A print step caps ngspice's step, and sg13g2_dfrbp_1's supply current needs 2.76 us after a clock edge to come within 1 % of its leakage, so a run that ends where the energy rule says it has settled costs about 16 s. With trapezoidal integration the settled current rings by 0.59 uA and never settles.
+     - critical
+     - Gear integration, a breakpoint grid over the measured edges with a coarse step after, and a window that closes on charge, with the charge after it measured once an arc and corner and held under 1 %.
+     - ``tests/test_run_settings.py::test_dfrbp_1_window_closes_on_charge``: on dfrbp_1 at typ the window is under 2 ns, its energy within 1 % of a 5 us gear run, and that run's last tenth reads a positive current within 10 % of the DC leakage. The characteriser's own tail runs (doc/liberty.rst, Switching energy). Closed.
+   * - R25
+     - A receiver entering sleep settles over 35 us at typ and milliseconds at slow, -40 C, and 14 % of the event's charge comes after 20 ns, so its window cannot be cut, and a coarse step over the whole run is 12 % low on the first 20 ns.
+     - critical
+     - The grid over the first 20 ns and a coarse step after it, a window measured once a corner and stated, and the wake from a settled sleep.
+     - ``tests/test_run_settings.py::test_rx_dmc_sl_1_split_sleep_run_against_its_whole_window`` (the split run within 1 % of a 2 ps first 20 ns and a coarse tail at typ), the step check's SLEEP rows, the windows stated in doc/liberty.rst, and the energy check's sleep-and-wake deck, which the Liberty's SLEEP pair now meets within 10 %. Closed.
+   * - R26
+     - RESET_B released 200 ps before the measured clock edge stores cleanly at typ but pushes sg13g2_dfrbp_1's clock-to-Q out by 16 % at slow, moving the setup search's baseline.
+     - serious
+     - The gap is chosen at the slowest corner with a view on the extracted netlist and accepted only if clock-to-Q matches a 5 ns gap within 0.2 ps and the middle setup point within 1 ps. A trial in which Q never crosses fails that trial.
+     - ``tests/test_run_settings.py::test_reset_preamble_at_slow`` for dfrbp_1 and sdfrbp_1 on both D edges with the 0.5 ns gap, and ``test_a_trial_in_which_q_never_crosses_fails_it``. Closed.
+   * - R27
+     - At ss and 1.08 V the kit's cells are slower cold than hot, so setup STA at slow 125 C is optimistic without the cold view.
+     - serious
+     - Until the cold view exists, capture8's STA takes derates at least the ratios that a temperature bench measures on our extracted cells.
+     - The capture8 timing issue, not yet built. Open.
+   * - R28
+     - The step check sampled two of a table's four corners, and at the slowest slew and 1 fF the settings put inv_1's, inv_4's and buf_2's output slews 2 to 4 % off a 0.5 ps step.
+     - moderate
+     - The step check runs all four corners of every table kind, and a finer setting goes only on arcs that fail.
+     - ``make step-check`` in CI (doc/liberty.rst, Run settings), which made rx_dmc_sl_1's SLEEP and the flip-flops' CLK and RESET_B arcs take finer settings, and ``tests/test_step_check.py`` with inv_1 at the slowest slew and 1 fF, where a 200 ps grid misses and the engine holds. Closed.
 
 Cases from the second reading, run on the planning schematic
 ------------------------------------------------------------

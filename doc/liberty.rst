@@ -68,7 +68,7 @@ Every arc comes from the cell's function in ``flipcapture/library.py``. For each
    * - Start of an edge
      - 0.2 ns after the DC point at the input's starting level
    * - Simulation
-     - gear, reltol = 1e-4, a time step of at most 2 ps and 3 ns after the edge for the logic cells, 10 ps and 12 ns for rx_dmc_sl_1
+     - the run engine's settings (Run settings, below), fine over 3 ns after the edge for the logic cells, 4 ns for the flip-flops and 12 ns for rx_dmc_sl_1, and as long again on the coarse step
 
 The SLEEP to Y rising arc (wake-up) is the exception. The cell starts awake at its DC point with A high, SLEEP rises at 1 ns, stays high for 10 ns, which is the shortest sleep of the datasheet, and then falls with the table's slew. The arc is never taken from the DC sleep point, because N1 creeps towards VDD for microseconds and the wake-up depends on where it starts. signoff re-simulates this arc from its own DC sleep points, and at the point it chose it found 753.8 to 761.5 ps at typ against the table's 755.7 ps, and 1144 to 1171 ps at slow against 1163 ps. At both corners the table's figure after a 10 ns sleep lies inside signoff's range from the DC sleep points.
 
@@ -81,13 +81,110 @@ Leakage is the power drawn from every source (VDD, VREF and the inputs) at the D
 Switching energy
 ----------------
 
-Every arc carries ``rise_power`` and ``fall_power`` tables on its delay grid (``energy_template_7x5``), in pJ, under its output pin. They come from the same transients as the delays. After each load's run ngspice writes the current of the VDD source with ``wrdata``, and ``flipcapture/energy.py`` integrates it from the start of the input edge to the end of the run. The standing current at the run's end, taken over the whole window, and on a rising output the load's C VDD^2, come off. Both edges of an arc have the same window, because the ramp and the time after it are the same. The whole event counts, so a flip-flop's clock inverter, master and slave are billed to the clock's arc even though they switch before Q moves (design review R19). The run fails unless the current is back within 1 % of its final value before the last fifth of the window, so that the value at the end is a settled one. It also fails where the supply gives less charge over the window than the load alone takes on a rising output, because then the window missed part of the event.
+Every arc carries ``rise_power`` and ``fall_power`` tables on its delay grid (``energy_template_7x5``), in pJ, under its output pin. They come from the same transients as the delays. After each load's run ngspice writes the current of the VDD source and the outputs' voltages with ``wrdata``, and after the last run the deck takes the operating point at the sources' dc levels, which are the final state's, for the final state's DC current. ``flipcapture/energy.py`` integrates the supply current from the start of the input edge until the window closes, and takes off the DC current over the window and, on a rising output, the load's C VDD^2. The whole event counts, so a flip-flop's clock inverter, master and slave are billed to the clock's arc even though they switch before Q moves (design review R19).
 
-Each point of the two tables holds half of the rise and fall events together. The switching input's own edge pushes charge through the gate overlaps into VDD on one edge and takes it back on the other, so the falling event of an inverter on its own comes out below zero. A deck of the characteriser's own inv_1 edge at typ, 10 ps and 1 fF, on the extracted netlist of e9bcc5a, gave -0.27 fJ for the falling event alone, and the Liberty of this section's commit holds 1.92 fJ at that point, half of the pair. The pair is what a net that toggles draws, and it is what signoff's arcs check compares. A pair below zero, a failed run and a figure that cannot be read stop the characteriser with the cell, arc, corner and point named. Where an arc has one edge only, the clear of a flip-flop, that event is written alone and must not be negative.
+A window closes on charge, not on a fixed time. It closes once every output is within 1 % of the supply of its final level and the current above the DC level has fallen below 0.1 % of its peak, and the run must stay so over its last tenth. Subthreshold tails take microseconds to reach the leakage itself (2.76 us for sg13g2_dfrbp_1 at typ to come within 1 % of 0.45 nA), but they hold little charge, so the charge left after the window is measured once an arc and corner instead. A run at the middle slew and lightest load goes on for 5 us on the coarse step, and the characteriser stops if the charge above the DC level after the window is 1 % or more of the charge moved within it. In the characterisation of this section's commit the largest share was 0.44 % (dfrbp_1's RESET_B to Q at typ, a window of 0.67 ns), so RESET_B's edges no longer need runs of their own. The run also fails where the supply gives less charge over the window than the load alone takes on a rising output.
 
-An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. The receiver's standing current is tens of microamps awake, and after SLEEP rises the stage's nodes drift on subthreshold current, so the supply current is within 1 % of its sleep value only about 110 us later at typ. Its energies therefore come from transients of 1 ms of their own, apart from its timing runs. Over that window a change of 1 % in a sleep current of 60 pA is worth about 0.7 fJ, which is more than the pair of A's edges while asleep (-0.04 fJ at slow). That table is left out, and signoff/pending lists it. signoff's arcs check passes the receiver's SLEEP energies, but the figures it prints from its own runs are lower than ours by a factor of 1.46 to 1.57 (at typ, 10 ps and 1 fF, SLEEP's passive pair is 18.14 fJ against 11.81 fJ, and SLEEP to Y 22.51 against 15.4 fJ, in the clean-clone CI of a00c2c5), while A to Y at slow agrees within 0.2 %. We take the difference to be the sleep transition's slow tail, which our 1 ms window holds, but we have not read how signoff sets its window, so signoff/pending carries it as a tool row.
+Each point of the two tables holds half of the rise and fall events together. The switching input's own edge pushes charge through the gate overlaps into VDD on one edge and takes it back on the other, so the falling event of an inverter on its own comes out below zero. The receiver's stage draws more in one input state than the other, so its rising A event alone is negative. The pair is what a net that toggles draws, and it is what signoff's arcs check compares. A pair below zero, a failed run and a figure that cannot be read stop the characteriser with the cell, arc, corner and point named. Where an arc has one edge only, the clear of a flip-flop, that event is written alone and must not be negative.
 
-A flip-flop's clock and clear arcs get their energy from the same runs as their delays, which start at the timed edge of the scenario described under Flip-flops below. The clear arcs have one edge each (Q falls, Q_N rises), so their events are written alone. The passive tables are CLK with the next state equal to the stored value, under both stored values (``!D&RESET_B&!Q`` and ``D&RESET_B&Q`` for dfrbp_1), each data pin with CLK low under the first levels of the other data pins that let it steer the master (D with SE and SI low, SI with SE high, SE with D low and SI high), and RESET_B with CLK and D low while Q is already 0. With RESET_B and CLK both low the slave NAND's inner node floats, and the supply current takes about 3 us to come within 1 % of its final value at typ, so RESET_B's edges get runs of 10 us of their own. In such a long run the time step may grow to a thousandth of the run once the edge has passed, and the truncation error is tightened (``trtol=1``, ``chgtol=1e-18``), because at the default settings dfrbp_1's clear lost 2.4 % of its energy against a 2 ps step and with these 0.1 %. The receiver's 1 ms runs use the same settings.
+An input whose edge moves no output carries a passive table by its input slew, under the ``when`` state it was measured in, with the outputs at the lightest load. The receiver has one for SLEEP with A low. After SLEEP rises the stage's nodes drift on subthreshold current, and 14 % of the event's charge comes more than 20 ns after the edge, so SLEEP's edges do not close on charge. They run for a stated window with the grid over their first 20 ns and the coarse step after it, up to a thousandth of the window (``.option chgtol=1e-18`` follows the picoamp tail). The windows were measured once a corner with a 2 ms run of the passive SLEEP rise at the fastest slew and lightest load on the extracted netlist of 3b7e0eb: at typ 0.95 % of the charge comes after 30 us and none after 100 us, and at slow 0.12 % after 10 us and 0.02 % after 30 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SLEEP window
+     - Charge after it, from a run ten windows long
+   * - typ
+     - 100 us
+     - 0.09 % (SLEEP to Y rising, the characterisation of this section's commit)
+   * - slow
+     - 30 us
+     - under 0.1 %
+
+The wake edge of these energy runs starts from a settled sleep, the DC point with SLEEP high, so that the pair of edges is the energy of a sleep that has fully entered. The SLEEP to Y timing arc still starts after the 10 ns held sleep. The pair of A's edges while asleep is zero within what a window this long resolves (-0.04 fJ at slow), so that table is left out, and signoff/pending lists it. signoff's arcs check passes the receiver's SLEEP energies, but the figures it prints from its own runs were lower than ours by a factor of 1.46 to 1.57 in the clean-clone CI of a00c2c5. We take the difference to be the sleep transition's slow tail, which our window holds, but we have not read how signoff sets its window, so signoff/pending carries it as a tool row.
+
+A flip-flop's clock and clear arcs get their energy from the same runs as their delays, which start at the timed edge of the scenario described under Flip-flops below. The operating point after the runs holds the storage nodes at the final state by a nodeset, which cannot pick the transient's own starting state because the clear is asserted at the start of every scenario. The clear arcs have one edge each (Q falls, Q_N rises), so their events are written alone. The passive tables are CLK with the next state equal to the stored value, under both stored values (``!D&RESET_B&!Q`` and ``D&RESET_B&Q`` for dfrbp_1), each data pin with CLK low under the first levels of the other data pins that let it steer the master (D with SE and SI low, SI with SE high, SE with D low and SI high), and RESET_B with CLK and D low while Q is already 0.
+
+Run settings
+------------
+
+A run's cost is set by its time points. ngspice caps its step at the print step, so the characteriser no longer prints finely. Every deck integrates with gear under truncation-error control (``.option method=gear trtol=1 reltol=1e-5``), and a dummy PWL source (``vgrid``) puts a breakpoint every 50 ps over the measured edges, from the input edge to the end of the cell's timing window. ngspice lands on each breakpoint and restarts its step small after it. Outside the grid the step may grow to 10 ns, or to a thousandth of a long run. A constraint trial's grid starts where Q is first watched, so its reset release and preload pulse run on the coarse step. Gear matters for energy, because trapezoidal integration rings by about 0.6 uA on a settled flip-flop's supply current (design review R24).
+
+The inputs listed in ``fine`` of ``flipcapture/library.py`` take finer settings for their timing runs (a 25 ps grid, ``reltol=1e-6``), because the step check found their output edges at 1 fF off by more than 0.5 ps with the ordinary ones. They are rx_dmc_sl_1's SLEEP (Y's transition 0.66 ps long) and the flip-flops' CLK and RESET_B (Q_N's rising transition 0.60 ps long).
+
+The run settings are one object in ``flipcapture/engine.py``, the bottom of the characteriser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Module
+     - Holds
+   * - run engine
+     - ``engine.py``
+     - deck text, run settings, the ngspice call, waveform reading
+   * - energy integral
+     - ``energy.py``
+     - windows that close on charge, the tail share, the rise and fall pair
+   * - cell classes
+     - ``combinational.py``, ``sequential.py``
+     - logic cells and the receiver, and the flip-flops
+   * - constraint search
+     - ``constraints.py``
+     - setup, hold, recovery, removal and pulse widths
+   * - Liberty writer
+     - ``liberty.py``
+     - the text and its read-back
+   * - command
+     - ``characterise.py``
+     - ``make lib``
+
+No module imports one above it, which ``tests/test_layers.py`` checks.
+
+``make step-check``, which ``make test`` runs, compares the settings with a reference that caps the step at 0.5 ps over the whole run, with no grid and the old ``reltol=1e-4``, ending with the measured edges. It runs at typ on inv_1, inv_4, buf_2, rx_dmc_sl_1 and dfrbp_1, which cover the three cell classes, and fails on a difference over the greater of 1 % and 0.5 ps for a delay or slew, over 1 ps for a constraint and over 2 % for an energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table kind
+     - Where it is compared
+   * - Delay and transition of every arc edge
+     - the four corners of the table (0.01 and 1 ns, 1 and 40 fF)
+   * - Energy of every arc
+     - the pair of edges at 0.01 ns and 1 fF
+   * - Passive energy of every flip-flop table
+     - the pair of edges at 0.01 ns
+   * - Every constraint kind of dfrbp_1
+     - the middle point (0.2 ns on both pins), the reference search starting from the engine's value and closing to 0.1 ps
+   * - rx_dmc_sl_1's SLEEP edges
+     - the first 20 ns against the reference, and the tail against a run capped at a thousandth of the window throughout, within 2 % of the whole edge
+
+sdfrbp_1 and the slow corner are not compared. sdfrbp_1's arcs and constraint kinds are dfrbp_1's behind a multiplexer. In a local run of ``make step-check`` on the working tree of this section's commit every one of 156 figures held. The largest differences against the reference were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Largest difference
+     - Share of its bound
+     - Where
+   * - Delay
+     - -0.34 ps
+     - 0.35
+     - inv_1 A falling, 1 ns, 1 fF
+   * - Transition
+     - 0.44 ps
+     - 0.88
+     - dfrbp_1 RESET_B to Q_N rising, 0.01 ns, 1 fF
+   * - Constraint
+     - 0.91 ps
+     - 0.91
+     - dfrbp_1 setup of D falling, 0.2 ns on both pins
+   * - Energy
+     - -0.021 fJ
+     - 0.14
+     - inv_4 A to Y pair, 0.01 ns, 1 fF
 
 Results
 -------
@@ -158,7 +255,7 @@ signoff's arcs check compares a table with ngspice at one grid point and at any 
 
 The tables were 5 x 5 until the logic cells came. The receiver's delays are nearly linear in the input slew, but an inverter's delay bends between its fast-input and slow-input regimes. In runs of ``make between`` on the netlists of commit e99eb9b, before its tables were changed, on the 5 x 5 grid 51 of 640 midpoints missed, the inverters' delays by up to 6.6 % at 0.65 ns. Two other five-point slew grids (0.01, 0.05, 0.2, 0.5, 1 and 0.01, 0.04, 0.15, 0.45, 1 ns) still missed 31 and 43 midpoints. With the seven slews above none of the 960 midpoints misses, in the ``make between`` of the clean-clone CI run at e99eb9b. The worst delay error is -4.7 % on the slow inv_1 A to Y rising delay at 0.7 ns and 7 fF, and the worst transition errors (+8 % at 0.02 ns and 2.5 fF on inv_4) are under 1 ps. The loads stayed as they were.
 
-The logic cells also need a finer time step than the receiver. With a 10 ps step the inv_4 rising transition at 60 ps and 1 fF came out at 23.3 ps at slow, where a deck of its own on the same netlist with a 0.5 ps step gives 20.9 ps and signoff's arcs check 21.1 ps, so their runs are limited to 2 ps. The receiver's edges are slower, and against a 2 ps step its tables moved by at most 1.7 ps (its SLEEP to Y rising transition at typ), so it keeps 10 ps.
+A plain cap on the step is not what keeps the tables within these bounds any more. With a 10 ps cap the inv_4 rising transition at 60 ps and 1 fF came out at 23.3 ps at slow against 20.9 ps with a 0.5 ps step, and the step check (Run settings, above) now holds every table kind to the finer reference.
 
 Second methods
 --------------
@@ -252,6 +349,6 @@ A cell with more than one data pin holds the data pins that do not move at fixed
 
 With SE low the SI gate of the multiplexer is off, and the other way round, so the idle pin's level hardly matters. At the middle grid point on the schematic D's four tables came out the same to 0.1 ps with SI high as with SI low, at typ and at slow, and SI's with D at either level. SE's two sides differ, because one makes Q rise and the other fall. At typ the setup of SE rising is 88.3 ps where Q rises and 81.2 ps where it falls, and the hold of SE rising after the edge is -55.5 ps where Q rises and -19.2 ps where it falls, so both are run and the greater is written, as for the pulse widths.
 
-The constraint runs are limited to a 2 ps step. At the middle grid point at typ on the schematic, a 10 ps step moved hold by 2.0 to 2.5 ps against a 1 ps step, a 5 ps step by about 0.6 ps and a 2 ps step by less than 0.1 ps. Setup moved by less than 0.2 ps at all three, as design review R22 had found on the kit's flip-flop.
+The constraint runs take the engine's settings, with the grid from where Q is first watched. The step check runs every constraint kind of dfrbp_1 at the middle point against the 0.5 ps reference within 1 ps. A trial's reset release comes 0.5 ns before the preload or measured edges (``GAP_NS``). At slow that gap gives the same clock-to-Q within 0.2 ps and the same middle setup point within 1 ps as a gap of 5 ns, for dfrbp_1 and sdfrbp_1 and for both D edges, which ``tests/test_run_settings.py`` checks (design review R26). Our flip-flops differ there by under 0.01 ps, unlike the kit's, whose clock-to-Q grows by 16 % at slow after a 200 ps gap. A trial in which Q never crosses is a failing trial of the search. Each written value lies 2 ps above the least passing time that the search finds. ``make constraint-check`` runs its own decks on a plain 2 ps cap at the slowest slews, which the step check does not compare. On the engine's unguarded values it found three tables of dfrbp_1 at typ disturbed at the written value by a few hundredths of a picosecond of delay, and with a 1 ps guard sdfrbp_1's hold of SI falling at slow, so the step check's 1 ps bound does not hold at every point, and signoff/pending lists that.
 
 signoff's arcs check runs each constraint at one of the first two slews of each pin, and each pulse width at the first slew, and holds the cell to working at the written value and being disturbed 30 % short of it. ``make constraint-check`` (``flipcapture/constraint_check.py``) runs the cell at the slowest slews, 1 ns on both pins, which signoff does not simulate. It writes its own decks and does not use the search code, runs each table's written value and 10 ps less, and fails where the first is disturbed or the second is not. It also finds the setup of D rising at that point again by a plain sweep in 5 ps steps, which must agree with the Liberty within 5 ps. On the Liberty of 420cda1 every table held at both corners, with the setup sweep 3.9 ps above the written value at typ and 2.4 ps at slow. The written value is the least passing time within 1 ps, so several tables passed at it with less than 0.2 ps of delay to spare. With ``--cell sdfrbp_1`` the check takes the 17 tables of the scan flip-flop in the same way, its SE tables with both sides. Their side levels, those of the table above, are written out in the check itself rather than taken from the characteriser.

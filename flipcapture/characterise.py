@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from flipcapture import combinational, constraints, engine, liberty, library, logic, sequential
 from flipcapture.engine import CORNERS, EXTRACTED, LEF, CharacteriseError
@@ -23,9 +24,23 @@ def characterise(cell, corner, netlist, work, jobs, lef=LEF):
     return combinational.characterise_cell(cell, corner, netlist, work, jobs, lef)
 
 
-def write_library(corner, cells, out_folder, work, jobs, netlists=EXTRACTED, lef=LEF):
-    results = [characterise(cell, corner, netlists.format(cell=cell), os.path.join(work, corner.name), jobs, lef)
-               for cell in cells]
+def characterise_all(corners, cells, work, jobs, netlists=EXTRACTED, lef=LEF):
+    """{corner name: results in the cells' order}. Every cell at every corner is characterised at once, with
+    the runs of all of them held to jobs at a time, so that no core waits on a cell's last runs."""
+    engine.limit_runs(jobs)
+    try:
+        with ThreadPoolExecutor(max_workers=len(corners) * len(cells)) as pool:
+            futures = {(corner.name, cell): pool.submit(characterise, cell, corner, netlists.format(cell=cell),
+                                                        os.path.join(work, corner.name), jobs, lef)
+                       for corner in corners for cell in cells}
+            return {corner.name: [futures[(corner.name, cell)].result() for cell in cells] for corner in corners}
+    finally:
+        engine.limit_runs(None)
+
+
+def write_library(corner, cells, out_folder, work, jobs, netlists=EXTRACTED, lef=LEF, results=None):
+    if results is None:
+        results = characterise_all([corner], cells, work, jobs, netlists, lef)[corner.name]
     text = liberty.liberty_text(corner, results)
     liberty.read_back(text, corner, cells)
     os.makedirs(out_folder, exist_ok=True)
@@ -53,8 +68,11 @@ def main(argv=None):
         if unknown:
             raise CharacteriseError("not a cell of flipcapture/library.py: %s" % ", ".join(unknown))
         known = engine.corners()
-        for name in args.corner or CORNERS:
-            path, _ = write_library(known[name], cells, args.out, args.work, args.jobs, args.netlist)
+        chosen = [known[name] for name in args.corner or CORNERS]
+        results = characterise_all(chosen, cells, args.work, args.jobs, args.netlist)
+        for corner in chosen:
+            path, _ = write_library(corner, cells, args.out, args.work, args.jobs, args.netlist,
+                                    results=results[corner.name])
             print("wrote", path)
     except (CharacteriseError, logic.LogicError, OSError) as error:
         print("error:", error, file=sys.stderr)

@@ -51,12 +51,12 @@ SLOWER = 0.10
 DISTURBANCE = 0.10
 SETTLED = 0.10
 
-# Against a 1 ps step at the middle grid point at typ, hold moved by 2.5 ps with a 10 ps step, 0.6 ps with
-# 5 ps and less than 0.1 ps with 2 ps. Setup moved by less than 0.2 ps at all three.
-STEP_NS = 0.002
-
 # search
 TOLERANCE_NS = 0.001
+# A written value lies this far above the least passing time found, so that the cell still works at it under
+# a finer step. The step check holds the engine to 1 ps at the middle points at typ, but the constraint check's
+# 2 ps decks found sdfrbp_1's SI hold at slow and the slowest slews disturbed at a 1 ps guard.
+GUARD_NS = 0.002
 FIRST_HALF_WIDTH_NS = 0.03125
 SPAN_NS = 2.0
 MAX_RUNS = 24
@@ -134,7 +134,8 @@ class Measure:
 
 # Search
 
-def search(figure, limit, start, point, floor=None, base=None, tolerance=TOLERANCE_NS, max_runs=MAX_RUNS):
+def search(figure, limit, start, point, floor=None, base=None, tolerance=TOLERANCE_NS, max_runs=MAX_RUNS,
+           half_width=None):
     """The least time, to within tolerance, at which figure(time) is a number no greater than limit, and
     the number of runs it took.
 
@@ -164,7 +165,7 @@ def search(figure, limit, start, point, floor=None, base=None, tolerance=TOLERAN
         return low_end, start + min(half, SPAN_NS)
 
     # bracket both ends first, then double the side that has not changed
-    half = FIRST_HALF_WIDTH_NS
+    half = half_width or FIRST_HALF_WIDTH_NS
     low, high = bound(half)
     if high <= low:
         raise CharacteriseError("%s: the start %.4g ns lies below the least time %.4g ns" % (point, start, low))
@@ -418,7 +419,7 @@ def trial(measure, at, clock_slew, pin_slew):
     return Trial(timeline_, edge, free, False)
 
 
-def deck(cell, corner, netlist, ports, trial_, title):
+def deck(cell, corner, netlist, ports, trial_, title, settings=engine.SETTINGS):
     vdd = corner.vdd
     pins = tuple(trial_.timeline.initial)
     # the kit's flip-flop has no VREF, so only the other rails are required
@@ -427,7 +428,7 @@ def deck(cell, corner, netlist, ports, trial_, title):
     if unknown or missing:
         raise CharacteriseError("%s: the netlist's ports %s are not %s"
                                 % (cell, " ".join(ports), " ".join(pins + OUTPUTS + library.RAILS)))
-    lines = engine.header(title, corner, netlist)
+    lines = engine.header(title, corner, netlist, settings)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0"]
     if "VREF" in ports:
         lines.append("vVREF VREF 0 %g" % engine.level(library.BIAS["VREF"], vdd))
@@ -435,12 +436,15 @@ def deck(cell, corner, netlist, ports, trial_, title):
     lines.append("xdut %s %s" % (" ".join(ports), cell))
     lines += [f"cload_{output} {output} 0 {LOAD_PF}p" for output in OUTPUTS]
 
+    # the preamble runs coarse, and the grid covers the measured edges from where Q is first watched
     stop = trial_.stop
+    elements, tran = engine.transient(settings, trial_.watch_from, stop, stop, digits=9)
+    lines += elements
     middle = vdd * engine.OUTPUT_PCT / 100.0
     output = OUTPUT.lower()
     lines += [
         ".control", "set noaskquit",
-        engine.tran_line(STEP_NS, stop, STEP_NS, digits=9),
+        tran,
         f"meas tran m_before find v({output}) at={trial_.watch_from:.9g}n",
         f"meas tran m_after find v({output}) at={stop - WINDOW_NS / 10:.9g}n",
         f"meas tran m_peak max v({output}) from={trial_.watch_from:.9g}n to={stop:.9g}n",
@@ -486,8 +490,8 @@ def read_run(log, trial_, vdd, where):
     return cross - trial_.edge
 
 
-def simulate(cell, corner, netlist, ports, trial_, folder, where):
-    engine.run(folder, deck(cell, corner, netlist, ports, trial_, where), ["before", "after", "peak"], where)
+def simulate(cell, corner, netlist, ports, trial_, folder, where, settings=engine.SETTINGS):
+    engine.run(folder, deck(cell, corner, netlist, ports, trial_, where, settings), ["before", "after", "peak"], where)
     with open(os.path.join(folder, "run.log")) as file:
         return read_run(file.read(), trial_, corner.vdd, where)
 
@@ -496,29 +500,32 @@ def pulse(kind):
     return kind in ("clock_high", "clock_low", "reset_low")
 
 
-def reference(cell, corner, netlist, ports, measure, clock_slew, pin_slew, folder, point):
+def reference(cell, corner, netlist, ports, measure, clock_slew, pin_slew, folder, point, settings=engine.SETTINGS):
     """Q's delay at a long setup or recovery, or after a wide pulse."""
     long = WIDE_NS if pulse(measure.kind) else LONG_NS
     where = "%s, reference at %g ns" % (point, long)
-    value = simulate(cell, corner, netlist, ports, trial(measure, long, clock_slew, pin_slew), folder, where)
+    value = simulate(cell, corner, netlist, ports, trial(measure, long, clock_slew, pin_slew), folder, where,
+                     settings)
     if value is None or value <= 0:
         raise CharacteriseError("%s: Q does not take the new value" % where)
     return value
 
 
-def find_point(cell, corner, netlist, ports, measure, clock_slew, pin_slew, start, folder, point, base):
+def find_point(cell, corner, netlist, ports, measure, clock_slew, pin_slew, start, folder, point, base,
+               settings=engine.SETTINGS, half_width=None, tolerance=TOLERANCE_NS):
     """(least time, runs) at one grid point; base is the reference delay, and None for removal."""
 
     def figure(at):
         where = "%s, time %.4g ns" % (point, at)
-        return simulate(cell, corner, netlist, ports, trial(measure, at, clock_slew, pin_slew), folder, where)
+        return simulate(cell, corner, netlist, ports, trial(measure, at, clock_slew, pin_slew), folder, where,
+                        settings)
 
     if measure.kind == "removal":
         limit, base = DISTURBANCE * corner.vdd, 0.0
     else:
         limit = (1 + SLOWER) * base
     floor = 0.0 if pulse(measure.kind) else None
-    return search(figure, limit, start, point, floor, base)
+    return search(figure, limit, start, point, floor, base, tolerance, half_width=half_width)
 
 
 # Tables
@@ -616,7 +623,7 @@ def chain_job(cell, corner, netlist, ports, table, measure, folder):
             base = references[key]
         value, search_runs = find_point(cell, corner, netlist, ports, measure, clock_slew, pin_slew, start, folder,
                                         point, base)
-        found[(row, column)] = (value, runs + search_runs)
+        found[(row, column)] = (value + GUARD_NS, runs + search_runs)
         start = value
     return found
 

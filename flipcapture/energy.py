@@ -7,54 +7,94 @@ import numpy
 from flipcapture import engine
 from flipcapture.engine import LOADS_PF, SLEWS_NS, CharacteriseError, Point
 
-# the supply current must be back within this share of its final value before the window ends
-SETTLE_SHARE = 0.01
-# and must have stayed there over this last part of the window, so that the final value is a settled one
-SETTLED_TAIL = 0.2
+# A window closes once every output is within OUTPUT_SHARE of the supply of its final level and the current
+# above the final state's DC level is below CLOSE_SHARE of its peak, and the run must stay so over at least
+# CLOSED_PART of it after the edge.
+OUTPUT_SHARE = 0.01
+CLOSE_SHARE = 1e-3
+CLOSED_PART = 0.1
+# the charge after a window, from a long run once an arc and corner, against the event's
+TAIL_SHARE = 0.01
+TAIL_NS = 5000.0
 
 
-def settle_time(times, currents):
-    """The time after which the current stays within SETTLE_SHARE of its final value."""
-    final = currents[-1]
-    away = numpy.nonzero(numpy.abs(currents - final) > SETTLE_SHARE * abs(final))[0]
-    if len(away) == 0:
-        return times[0]
-    return times[min(away[-1] + 1, len(times) - 1)]
-
-
-def event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point):
-    """Energy in fJ that the supply gives from start to stop (s), less the final standing current over the
-    window and, where the output rises, the load's C VDD^2. The window must end settled."""
-    # the deck writes its stop time to six digits
+def clip(times, start, stop, point):
+    """start and stop (s) checked against the waveform, stop pulled onto its last time where the deck's
+    six digits put it a little past."""
     if times[-1] < stop <= times[-1] * (1 + 1e-5):
         stop = times[-1]
     if start < times[0] or stop > times[-1] or stop <= start:
         raise CharacteriseError("%s: the window %.4g to %.4g ns lies outside the waveform's %.4g to %.4g ns"
                                 % (point, start * 1e9, stop * 1e9, times[0] * 1e9, times[-1] * 1e9))
+    return stop
+
+
+def charge(times, currents, start, stop):
+    """The integral of currents from start to stop (s), interpolated at both ends."""
     inside = (times > start) & (times < stop)
     window_times = numpy.concatenate(([start], times[inside], [stop]))
-    window_currents = numpy.interp(window_times, times, currents)
-    settled = settle_time(window_times, window_currents)
-    if settled > stop - SETTLED_TAIL * (stop - start):
-        raise CharacteriseError("%s: the supply current is not back within %g %% of its final %.4g uA until "
-                                "%.4g ns, too near the window's end at %.4g ns"
-                                % (point, SETTLE_SHARE * 100, window_currents[-1] * 1e6, settled * 1e9, stop * 1e9))
-    delivered = numpy.trapezoid(window_currents, window_times)
-    standing = window_currents[-1] * (stop - start)
+    return float(numpy.trapezoid(numpy.interp(window_times, times, currents), window_times))
+
+
+def close_time(times, excess, outputs, start, vdd, point):
+    """The time after which every output stays within OUTPUT_SHARE of its final level and the current above
+    the DC level within CLOSE_SHARE of its peak."""
+    after = times >= start
+    if not numpy.any(after):
+        raise CharacteriseError("%s: the waveform ends before the edge at %.4g ns" % (point, start * 1e9))
+    peak = float(numpy.max(numpy.abs(excess[after])))
+    away = numpy.abs(excess) > CLOSE_SHARE * peak
+    for output in outputs:
+        away |= numpy.abs(output - output[-1]) > OUTPUT_SHARE * vdd
+    away &= after
+    found = numpy.nonzero(away)[0]
+    closed = start if len(found) == 0 else float(times[min(found[-1] + 1, len(times) - 1)])
+    if closed > times[-1] - CLOSED_PART * (times[-1] - start):
+        raise CharacteriseError("%s: the window closes only at %.4g ns, too near the run's end at %.4g ns (the "
+                                "current above its DC level %.4g uA must fall below %g %% of its %.4g uA peak)"
+                                % (point, closed * 1e9, times[-1] * 1e9, excess[-1] * 1e6, CLOSE_SHARE * 100,
+                                   peak * 1e6))
+    return closed
+
+
+def event_energy(times, currents, outputs, start, dc, vdd, load_pf, charges_load, point, stop=None):
+    """(energy in fJ, window's end in s): what the supply gives from start until the window closes, or until
+    stop where one is given, less the final state's DC current over the window and, where the output rises,
+    the load's C VDD^2."""
+    excess = currents - dc
+    if stop is None:
+        stop = close_time(times, excess, outputs, start, vdd, point)
+    stop = clip(times, start, stop, point)
+    if stop <= start:
+        raise CharacteriseError("%s: an empty window at %.4g ns" % (point, start * 1e9))
+    delivered = charge(times, currents, start, stop)
     load = load_pf * 1e-12 * vdd if charges_load else 0.0
     if charges_load and delivered < load:
         raise CharacteriseError("%s: the supply gives %.4g fC over the window, less than the load's %.4g fC"
                                 % (point, delivered * 1e15, load * 1e15))
-    return (delivered - standing - load) * vdd * 1e15
+    # A receiver's stage current differs between its two input states, so one edge alone can come below zero
+    # and only the pair of edges is positive.
+    return (delivered - dc * (stop - start) - load) * vdd * 1e15, stop
 
 
-def supply_energy(folder, name, start, stop, vdd, load_pf, charges_load, point):
-    """event_energy of one wrdata file in folder, which is removed once read."""
+def tail_share(times, currents, start, stop, dc, point):
+    """The charge above the DC level after the window, as a share of the charge moved within it."""
+    excess = currents - dc
+    stop = clip(times, start, stop, point)
+    moved = charge(times, numpy.abs(excess), start, stop)
+    if moved <= 0:
+        raise CharacteriseError("%s: no charge moves within the window" % point)
+    return charge(times, excess, stop, float(times[-1])) / moved
+
+
+def supply_energy(folder, name, outputs, start, dc, vdd, load_pf, charges_load, point, stop=None):
+    """event_energy of one wrdata file in folder holding the supply current and outputs voltages after it,
+    which is removed once read."""
     path = os.path.join(folder, name)
-    times, currents = engine.read_supply(path, point)
-    energy = event_energy(times, currents, start, stop, vdd, load_pf, charges_load, point)
+    times, currents, waves = engine.read_waveform(path, outputs + 1, point)
+    found = event_energy(times, currents, waves, start, dc, vdd, load_pf, charges_load, point, stop)
     os.remove(path)
-    return energy
+    return found
 
 
 def paired(rise, fall, point):

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import threading
 import tomllib
 from dataclasses import dataclass, field
 
@@ -25,10 +26,10 @@ SLEW_PCT = (20, 80)
 EDGE_NS = 0.2
 HOLD_START_NS = 1.0
 SETTLE_NS = 2.0
-OPTIONS = ".option method=gear reltol=1e-4"
-# A long energy run lets its step grow to a thousandth of the run once the edge has passed. Against a 2 ps
-# step, dfrbp_1's clear at typ lost 2.4 % of its energy at the default truncation error, and 0.1 % with these.
-LONG_OPTIONS = ".option trtol=1 chgtol=1e-18"
+# A long energy run lets its step grow to a thousandth of the run once the grid has passed, and needs a
+# charge tolerance far below the default to follow subthreshold tails of a few picoamps.
+LONG_OPTIONS = ".option chgtol=1e-18"
+LONG_SHARE = 1e-3
 END_MARK = "characterise finished"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 SUPPLY = "VDD"
@@ -36,6 +37,30 @@ SUPPLY = "VDD"
 
 class CharacteriseError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    """How a transient steps. Gear integrates under truncation-error control, a breakpoint every grid_ns
+    holds the step fine over the measured edges, and after them the step may grow to coarse_ns (to a
+    thousandth of a long run). The step check's reference instead caps the step at cap_ns with no grid, and
+    where short is true its run ends with the measured edges, because a 0.5 ps cap over a long settling
+    tail costs minutes a run."""
+    options: str = ".option method=gear trtol=1 reltol=1e-5"
+    grid_ns: float = 0.05
+    coarse_ns: float = 10.0
+    cap_ns: float = None
+    short: bool = False
+
+
+SETTINGS = Settings()
+# the timing runs of the arcs that Cell.fine names, where a fast output edge at the lightest load needs more:
+# a finer grid, or a finer grid and a tighter tolerance
+FINE = {
+    "grid": Settings(grid_ns=0.025),
+    "tolerance": Settings(options=".option method=gear trtol=1 reltol=1e-6", grid_ns=0.025),
+}
+REFERENCE = Settings(options=".option method=gear reltol=1e-4", grid_ns=None, cap_ns=0.0005, short=True)
 
 
 @dataclass(frozen=True)
@@ -169,14 +194,14 @@ def without_devices(cell, path):
 
 # Deck text
 
-def header(title, corner, netlist):
+def header(title, corner, netlist, settings=SETTINGS):
     return [
         title,
         f".lib {ngspice.models()}/cornerMOSlv.lib mos_{corner.process}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
         f".include {os.path.abspath(netlist)}",
-        OPTIONS,
+        settings.options,
     ]
 
 
@@ -185,13 +210,31 @@ def long_options():
     return LONG_OPTIONS
 
 
-def tran_line(step_ns, stop_ns, max_ns, digits=6):
-    """The transient card; digits sets the precision of the stop time only."""
-    return f"tran {step_ns:g}n {stop_ns:.{digits}g}n 0 {max_ns:g}n"
+def transient(settings, start_ns, end_ns, stop_ns, long=False, digits=6):
+    """(element lines, tran card) of a run to stop_ns whose measured edges lie from start_ns to end_ns.
+
+    The grid is a PWL source whose corners are breakpoints, so ngspice lands on each and restarts its step
+    small after it. Between start_ns and end_ns that keeps the step within the grid, while the step is
+    capped by coarse_ns, or a thousandth of a long run, everywhere else."""
+    if stop_ns <= 0 or end_ns < start_ns:
+        raise CharacteriseError("a run to %g ns with its edges from %g to %g ns" % (stop_ns, start_ns, end_ns))
+    if settings.cap_ns is not None:
+        if settings.short:
+            stop_ns = min(stop_ns, end_ns)
+        return [], f"tran {settings.cap_ns:g}n {stop_ns:.{digits}g}n 0 {settings.cap_ns:g}n"
+    grid = settings.grid_ns
+    end_ns = min(end_ns, stop_ns)
+    count = max(1, math.ceil((end_ns - start_ns) / grid - 1e-9))
+    corners = " ".join("%.9gn %d" % (start_ns + index * grid, index % 2) for index in range(count + 1))
+    largest = max(settings.coarse_ns, stop_ns * LONG_SHARE) if long else settings.coarse_ns
+    elements = [f"vgrid breakpoints 0 pwl({corners})", "rgrid breakpoints 0 1k"]
+    return elements, f"tran {grid:g}n {stop_ns:.{digits}g}n 0 {largest:g}n"
 
 
-def long_tran_line(step_ns, stop_ns):
-    return tran_line(step_ns, stop_ns, stop_ns / 1000)
+def supply_dc_lines():
+    """Control lines after the transients: the operating point at the sources' dc levels, which are the
+    final state's, and the current that the supply gives there."""
+    return ["op", f"let supply_dc = -i(v{SUPPLY.lower()})", "print supply_dc"]
 
 
 def port_volts(cell, ports, corner, state):
@@ -214,7 +257,7 @@ def port_volts(cell, ports, corner, state):
 
 
 def sources(cell, ports, corner, state, waves=None):
-    """One source for every port but the outputs, a PWL wave where one is given."""
+    """One source for every port but the outputs, a wave (its dc level and PWL) where one is given."""
     waves = waves or {}
     volts = port_volts(cell, ports, corner, dict(state, **{pin: 0 for pin in waves}))
     lines = [f"v{port} {port} 0 {waves.get(port, '%g' % value)}" for port, value in volts.items()]
@@ -222,9 +265,11 @@ def sources(cell, ports, corner, state, waves=None):
     return lines
 
 
-def supply_lines(path):
-    """Control lines after a transient that write the supply's current, one time and value a line."""
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {path} i(v{SUPPLY.lower()})"]
+def supply_lines(path, outputs=()):
+    """Control lines after a transient that write the supply's current and the outputs' voltages, one time
+    a line."""
+    vectors = " ".join([f"i(v{SUPPLY.lower()})"] + [f"v({output})" for output in outputs])
+    return ["set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"wrdata {path} {vectors}"]
 
 
 # Runs
@@ -251,11 +296,25 @@ def read_values(text, names, point, end_mark=END_MARK):
     return values
 
 
+# at most this many ngspice runs at once, where limit_runs set it
+_slots = None
+
+
+def limit_runs(count):
+    """Holds every later run to count at once, however many threads ask for one."""
+    global _slots
+    _slots = threading.BoundedSemaphore(count) if count else None
+
+
 def run(folder, deck_lines, names, point, end_mark=END_MARK):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as file:
         file.write("\n".join(deck_lines) + "\n")
-    status, log = ngspice.run(folder, "run.sp")
+    if _slots is None:
+        status, log = ngspice.run(folder, "run.sp")
+    else:
+        with _slots:
+            status, log = ngspice.run(folder, "run.sp")
     with open(os.path.join(folder, "run.log"), "w") as file:
         file.write(log)
     if status != 0:
@@ -263,32 +322,42 @@ def run(folder, deck_lines, names, point, end_mark=END_MARK):
     return read_values(log, names, point, end_mark)
 
 
-def read_supply(path, point):
-    """Times (s) and the current that the supply delivers into the cell (A), from a wrdata file."""
+def read_waveform(path, columns, point):
+    """Times (s), the current that the supply delivers into the cell (A) and the other columns' values, from
+    a wrdata file of columns vectors after time."""
     try:
         with open(path) as file:
             lines = file.read().splitlines()
     except OSError as error:
         raise CharacteriseError("%s: no supply waveform %s (%s)" % (point, path, error.strerror))
-    if not lines or len(lines[0].split()) != 2:
-        raise CharacteriseError("%s: %s has no header of two vector names" % (point, path))
-    times, currents = [], []
+    if not lines or len(lines[0].split()) != columns + 1:
+        raise CharacteriseError("%s: %s has no header of %d vector names" % (point, path, columns + 1))
+    rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
         try:
-            time, current = (float(word) for word in words)
+            values = [float(word) for word in words]
         except ValueError:
-            raise CharacteriseError("%s: %s line %d is not two numbers: '%s'" % (point, path, number, line.strip()))
-        if not (math.isfinite(time) and math.isfinite(current)):
+            raise CharacteriseError("%s: %s line %d is not numbers: '%s'" % (point, path, number, line.strip()))
+        if len(values) != columns + 1:
+            raise CharacteriseError("%s: %s line %d has %d values, not %d" % (point, path, number, len(values),
+                                                                                columns + 1))
+        if not all(math.isfinite(value) for value in values):
             raise CharacteriseError("%s: %s line %d holds a value that is no finite number" % (point, path, number))
-        if times and time < times[-1]:
+        if rows and values[0] < rows[-1][0]:
             raise CharacteriseError("%s: %s line %d goes back in time" % (point, path, number))
-        times.append(time)
-        # a source's current is positive into its + node, so the supply delivers the negative of it
-        currents.append(-current)
-    if len(times) < 3:
-        raise CharacteriseError("%s: %s holds %d points, too few to integrate" % (point, path, len(times)))
-    return numpy.array(times), numpy.array(currents)
+        rows.append(values)
+    if len(rows) < 3:
+        raise CharacteriseError("%s: %s holds %d points, too few to integrate" % (point, path, len(rows)))
+    table = numpy.array(rows)
+    # a source's current is positive into its + node, so the supply delivers the negative of it
+    return table[:, 0], -table[:, 1], [table[:, index] for index in range(2, columns + 1)]
+
+
+def read_supply(path, point):
+    """Times (s) and the current that the supply delivers into the cell (A), from a wrdata file."""
+    times, currents, _ = read_waveform(path, 1, point)
+    return times, currents
 
 
 def cores():

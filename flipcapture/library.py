@@ -29,18 +29,22 @@ class Cell:
     # input pin -> (level, ns): before an edge to the other level the pin sits at this level for this long,
     # starting from the DC point at the other level
     held: dict = field(default_factory=dict)
-    # time simulated after an input edge ends; a timing run fails if the output has not crossed by then
+    # time after an input edge ends over which a run keeps its fine grid; a timing run fails if the output
+    # has not crossed by then
     window_ns: float = 3.0
-    # largest time step of a timing run. A 20 ps output edge at 1 fF needs 2 ps, because a 10 ps step
-    # put an inv_4 transition 10 % high; the source's corners are breakpoints, so the input ramp is resolved.
+    # largest time step of the constraint check's own decks, which keep a plain cap apart from the
+    # characteriser's settings
     step_ns: float = 0.002
     summary: str = ""
     flop: Flop = None
-    # input -> time simulated after its edge for switching energy, in transients of their own apart from the
-    # timing runs, where its supply current settles too slowly for them
+    # input -> energy window after its edge (ns), or a window for each corner, for an input whose supply
+    # current settles too slowly for a window that closes on charge; such runs are coarse after the grid
     energy_ns: dict = field(default_factory=dict)
     # input -> the side state of its passive energy table, under which its edge moves no output
     passive: dict = field(default_factory=dict)
+    # input -> the engine's finer settings (engine.FINE) for its arcs' timing runs, where the step check finds
+    # an output edge at the lightest load off by more than its bound with the ordinary ones
+    fine: dict = field(default_factory=dict)
 
 
 # VREF runs through every cell as a rail and carries no signal in the logic cells and fillers
@@ -68,11 +72,13 @@ CELLS = {
         held={"SLEEP": (1, 10.0)},
         # at slow, -40 C the stage's nodes take several nanoseconds to move
         window_ns=12.0,
-        # against a 2 ps step its tables moved by at most 1.7 ps (the SLEEP to Y rising transition at typ)
         step_ns=0.01,
-        # After SLEEP rises the stage's nodes drift down on subthreshold current, and the supply current is
-        # within 1 % of its sleep value only after about 110 us at typ; A's edges get the same window.
-        energy_ns={"A": 1e6, "SLEEP": 1e6},
+        # After SLEEP rises the stage's nodes drift down on subthreshold current. At typ 0.95 % of the
+        # event's charge comes after 30 us and none after 100 us; at slow, 125 C 0.12 % after 10 us.
+        energy_ns={"SLEEP": {"typ": 1e5, "slow": 3e4}},
+        # Y's transition at 1 fF came 0.66 ps over the 0.5 ps reference at typ with the ordinary settings,
+        # and 0.59 ps with the finer grid alone
+        fine={"SLEEP": "tolerance"},
         # A while asleep has no table, because the pair of its edges is zero within what a 1 ms window resolves
         passive={"SLEEP": {"A": 0}},
         summary="double-mirror-compensated receiver with sleep. Y follows A against VREF while SLEEP is low, "
@@ -122,11 +128,12 @@ CELLS = {
             # the master follows D while CLK is low and feeds the slave while it is high
             storage={"M": "CLK&Q | !CLK&D", "MB": "!(CLK&Q | !CLK&D)", "S": "!Q", "SB": "Q"},
         ),
-        # With RESET_B and CLK low the NAND's inner node floats, and its leakage takes about 3 us to settle.
-        energy_ns={"RESET_B": 1e4},
         # Q_N rising into 40 fF at slow brings the supply current within 1 % of its final value only 3 ns
         # after a 0.4 ns clock edge.
         window_ns=4.0,
+        # Q_N's rising transition at 1 fF came 0.60 ps over the 0.5 ps reference at typ with the ordinary
+        # settings, and 0.34 ps with the finer grid
+        fine={"CLK": "grid", "RESET_B": "grid"},
         summary="rising-edge flip-flop with asynchronous active-low reset, transmission-gate master and slave",
     ),
     "sdfrbp_1": Cell(
@@ -140,8 +147,8 @@ CELLS = {
             storage={"M": "CLK&Q | !CLK&(SE&SI | !SE&D)", "MB": "!(CLK&Q | !CLK&(SE&SI | !SE&D))",
                      "S": "!Q", "SB": "Q"},
         ),
-        energy_ns={"RESET_B": 1e4},
         window_ns=4.0,
+        fine={"CLK": "grid", "RESET_B": "grid"},
         summary="rising-edge scan flip-flop with asynchronous active-low reset, SI taken while SE is high, "
                 "dfrbp_1's latches behind a transmission-gate multiplexer",
     ),

@@ -188,16 +188,25 @@ def scenario(cell, timed, rising, side, stored_before):
     return steps
 
 
-def deck_start(title, cell, corner, netlist, ports, steps, slew):
+def deck_start(title, cell, corner, netlist, ports, steps, slew, settings=engine.SETTINGS, stored=None):
+    """Deck lines up to the loads. Each stepped source has its last level as its dc level, and where stored is
+    given a nodeset holds the storage nodes at that final state, so that the operating point after the
+    transients is the final state's. The clear is asserted at the start of every scenario, so the nodeset
+    cannot pick the transient's own starting state."""
     ramp = slew / ((SLEW_PCT[1] - SLEW_PCT[0]) / 100.0)
-    lines = engine.header(title, corner, netlist)
+    lines = engine.header(title, corner, netlist, settings)
     volts = engine.port_volts(cell, ports, corner, {pin: 0 for pin in steps})
     for port in volts:
         if port in steps:
-            lines.append(f"v{port} {port} 0 {pwl(steps[port], ramp, corner.vdd)}")
+            lines.append(f"v{port} {port} 0 dc {steps[port][-1][1] * corner.vdd:g} "
+                         f"{pwl(steps[port], ramp, corner.vdd)}")
         else:
             lines.append(f"v{port} {port} 0 {volts[port]:g}")
     lines.append("xdut %s %s" % (" ".join(ports), cell))
+    if stored is not None:
+        final = {pin: levels[-1][1] for pin, levels in steps.items()}
+        for node, level in storage_levels(cell, final, stored, corner.vdd).items():
+            lines.append(f".nodeset v(xdut.{node})={level:g}")
     return lines, ramp
 
 
@@ -220,7 +229,7 @@ def expected_output(cell, output, stored):
 
 
 def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, loads, folder,
-               with_energy=True):
+               with_energy=True, settings=engine.SETTINGS):
     """Delay and transition of output after the timed pin's edge, for each load, and its switching energy
     unless with_energy is false."""
     edge_name = "rise" if rising else "fall"
@@ -230,22 +239,38 @@ def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before,
         raise CharacteriseError("%s: %s %s leaves %s at %d" % (cell, timed, edge_name, output, before))
     point = Point(cell, corner.name, f"{timed}->{output}", f"{timed} {edge_name}, {logic.state_name(side)}", slew)
     steps = scenario(cell, timed, rising, side, stored_before)
+    settings = combinational.arc_settings(cell, timed, settings)
     lines, ramp = deck_start(f"{cell} {timed} {edge_name} to {output} at {corner.name}, slew {slew} ns",
-                             cell, corner, netlist, ports, steps, slew)
+                             cell, corner, netlist, ports, steps, slew, settings, stored_after(cell, timed, side))
     in_mark = corner.vdd * INPUT_PCT / 100.0
-    tstop = EDGE_NS + ramp + library.CELLS[cell].window_ns
-    window = library.CELLS[cell].energy_ns.get(timed)
+    settled = EDGE_NS + ramp + library.CELLS[cell].window_ns
+    window = combinational.energy_window(cell, timed, corner) if with_energy else None
     energies = [] if with_energy and window is None else None
     delays, transitions = combinational.load_runs(cell, corner, lines, timed, in_mark, edge_name, output,
-                                                  bool(after), before * corner.vdd, EDGE_NS, tstop, loads, folder,
-                                                  point, energies)
-    if with_energy and window is not None:
-        energies = combinational.long_energy_runs(cell, corner, lines, EDGE_NS, window, loads, bool(after), output,
-                                                  folder, point)
+                                                  bool(after), before * corner.vdd, EDGE_NS, settled, loads, folder,
+                                                  point, energies, settings)
+    if window is not None:
+        energies = combinational.long_energy_runs(cell, corner, lines, EDGE_NS, ramp, window, loads, bool(after),
+                                                  output, folder, point, settings)
     found = {"delay": delays, "transition": transitions, "output_rises": bool(after)}
     if with_energy:
         found["energy"] = energies
     return found
+
+
+def tail_job(cell, corner, netlist, ports, timed, rising, side, stored_before, output, folder,
+             settings=engine.SETTINGS):
+    """combinational.tail_run of one arc case at the middle slew."""
+    slew = SLEWS_NS[MIDDLE[0]]
+    edge_name = "rise" if rising else "fall"
+    after = expected_output(cell, output, stored_after(cell, timed, side))
+    point = Point(cell, corner.name, f"{timed}->{output}", f"{timed} {edge_name} tail", slew, LOADS_PF[0])
+    steps = scenario(cell, timed, rising, side, stored_before)
+    lines, ramp = deck_start(f"{cell} {timed} {edge_name} to {output} at {corner.name}, the charge after the window",
+                             cell, corner, netlist, ports, steps, slew, settings, stored_after(cell, timed, side))
+    window = combinational.energy_window(cell, timed, corner)
+    return combinational.tail_run(cell, corner, lines, EDGE_NS, ramp, window, output, bool(after), folder, point,
+                                  settings)
 
 
 def timing_cases(cell):
@@ -295,23 +320,19 @@ def passive_when(cell, pin, side, stored):
     return logic.state_name(side)
 
 
-def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, folder):
+def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, folder, settings=engine.SETTINGS):
     """Energy in fJ of one edge of pin that leaves both outputs where they are, at the lightest load."""
     edge_name = "rise" if rising else "fall"
     when = passive_when(cell, pin, side, stored)
     point = Point(cell, corner.name, f"{pin} passive energy, {when}", edge_name, slew)
     steps = scenario(cell, pin, rising, side, stored)
     lines, ramp = deck_start(f"{cell} {pin} {edge_name} with no output edge, {when}, at {corner.name}",
-                             cell, corner, netlist, ports, steps, slew)
+                             cell, corner, netlist, ports, steps, slew, settings, stored)
     for output, _ in outputs(cell):
         lines.append(f"cload_{output} {output} 0 {LOADS_PF[0]}p")
-    window = library.CELLS[cell].energy_ns.get(pin)
-    stop = EDGE_NS + (window or ramp + library.CELLS[cell].window_ns)
-    step = library.CELLS[cell].step_ns
-    if window:
-        lines.append(engine.long_options())
-    tran = engine.long_tran_line(step, stop) if window else engine.tran_line(step, stop, step)
-    lines += [".control", "set noaskquit", tran]
+    window = combinational.energy_window(cell, pin, corner)
+    control, stop = combinational.passive_control(cell, settings, EDGE_NS, ramp, window)
+    lines += control
     names = []
     for output, _ in outputs(cell):
         name = output.lower()
@@ -319,9 +340,9 @@ def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, f
                   f"meas tran m_{name}_high max v({output}) from={EDGE_NS:g}n to={stop:g}n",
                   f"let {name}_low = m_{name}_low", f"let {name}_high = m_{name}_high"]
         names += [f"{name}_low", f"{name}_high"]
-    lines += ["print " + " ".join(names)] + engine.supply_lines("supply.txt")
-    lines += [f"echo \"{END_MARK}\"", ".endc", ".end"]
-    values = engine.run(folder, lines, names, point)
+    lines += ["print " + " ".join(names)] + engine.supply_lines("supply.txt", [pin for pin, _ in outputs(cell)])
+    lines += engine.supply_dc_lines() + [f"echo \"{END_MARK}\"", ".endc", ".end"]
+    values = engine.run(folder, lines, names + ["supply_dc"], point)
     for output, _ in outputs(cell):
         level = expected_output(cell, output, stored) * corner.vdd
         name = output.lower()
@@ -329,7 +350,8 @@ def passive_job(cell, corner, netlist, ports, pin, rising, side, stored, slew, f
         if worst > 0.1 * corner.vdd:
             raise CharacteriseError("%s: %s leaves its %d by %.3g V, so the edge is no passive one"
                                     % (point, output, expected_output(cell, output, stored), worst))
-    return energy.supply_energy(folder, "supply.txt", EDGE_NS * 1e-9, stop * 1e-9, corner.vdd, 0.0, False, point)
+    return energy.supply_energy(folder, "supply.txt", len(outputs(cell)), EDGE_NS * 1e-9, values["supply_dc"],
+                                corner.vdd, 0.0, False, point, stop * 1e-9 if window else None)[0]
 
 
 def energy_expected(cell):
@@ -359,21 +381,21 @@ def capacitance_cases(cell):
     return cases
 
 
-def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder):
+def capacitance_job(cell, corner, netlist, ports, pin, rising, side, folder, settings=engine.SETTINGS):
     """Charge into the pin over its swing at the middle slew and load, with Q low throughout."""
     slew, load = SLEWS_NS[MIDDLE[0]], LOADS_PF[MIDDLE[1]]
     edge_name = "rise" if rising else "fall"
     point = Point(cell, corner.name, f"{pin} capacitance", f"{edge_name}, {logic.state_name(side)}", slew, load)
     steps = scenario(cell, pin, rising, side, 0)
     lines, ramp = deck_start(f"{cell} {pin} charge, {edge_name}, at {corner.name}", cell, corner, netlist, ports,
-                             steps, slew)
+                             steps, slew, settings)
     for output, _ in outputs(cell):
         lines.append(f"cload_{output} {output} 0 {load}p")
     stop = EDGE_NS + ramp + engine.SETTLE_NS
-    step = library.CELLS[cell].step_ns
-    lines += [
+    elements, tran = engine.transient(settings, EDGE_NS, stop, stop + 0.1)
+    lines += elements + [
         ".control", "set noaskquit",
-        engine.tran_line(step, stop + 0.1, step),
+        tran,
         f"meas tran m_charge integ i(v{pin}) from={EDGE_NS:g}n to={stop:g}n",
         f"meas tran m_q find v({STATE_PIN}) at={stop:g}n",
         "let charge = m_charge",
@@ -431,6 +453,14 @@ def tasks(cell, corner, netlist, ports, work):
             found.append(("timing", (number, slew_index), timing_job,
                           (cell, corner, netlist, ports, timed, rising, side, stored_before, output, slew, LOADS_PF,
                            folder)))
+    tailed = set()
+    for number, case in enumerate(timing_cases(cell)):
+        timed, rising, side, stored_before, output, _, _ = case
+        name = f"{timed}->{output} {output_edge(cell, timed, side, output)}"
+        if name not in tailed:
+            tailed.add(name)
+            found.append(("tail", name, tail_job, (cell, corner, netlist, ports, timed, rising, side, stored_before,
+                                                   output, os.path.join(work, cell, f"tail{number}"))))
     for number, (pin, rising, side) in enumerate(capacitance_cases(cell)):
         found.append(("capacitance", (pin, rising), capacitance_job,
                       (cell, corner, netlist, ports, pin, rising, side, os.path.join(work, cell, f"cap{number}"))))
@@ -450,9 +480,11 @@ def collect(cell, outcomes, result, corner=None):
     """Fills the CellResult from the outcomes of tasks(): the slowest side state at each table point, and with
     the corner given, the energy tables."""
     cases = timing_cases(cell)
-    candidates, capacitance, energies, passive = {}, {}, {}, {}
+    candidates, capacitance, energies, passive, tails = {}, {}, {}, {}, {}
     for kind, key, outcome in outcomes:
-        if kind == "timing":
+        if kind == "tail":
+            tails[key] = outcome
+        elif kind == "timing":
             number, slew_index = key
             timed, _, side, _, output, timing_type, sense = cases[number]
             edge = "rise" if outcome["output_rises"] else "fall"
@@ -472,6 +504,7 @@ def collect(cell, outcomes, result, corner=None):
             result.leakage[key] = outcome
     if corner is not None:
         energy.energy_tables(cell, corner, energies, passive, result)
+        combinational.check_tails(cell, corner, tails)
     rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
     for (timed, output, timing_type, sense), edges in candidates.items():
         arc = result.arcs.setdefault((timed, output), {"sense": sense, "timing_type": timing_type})

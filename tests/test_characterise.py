@@ -87,9 +87,17 @@ def test_held_sleep_before_wake():
     wave, edge, ramp = combinational.edge_wave("rx_dmc_sl_1", "SLEEP", False, 0.03, corner)
     assert ramp == pytest.approx(0.05)
     assert edge == pytest.approx(1.0 + 0.05 + 10.0)
-    assert wave == "pwl(0n 0 1n 0 1.05n 1.2 11.05n 1.2 11.1n 0)"
+    assert wave == "dc 0 pwl(0n 0 1n 0 1.05n 1.2 11.05n 1.2 11.1n 0)"
     wave, edge, _ = combinational.edge_wave("rx_dmc_sl_1", "SLEEP", True, 0.03, corner)
-    assert edge == engine.EDGE_NS and wave.startswith("pwl(0n 0 0.2n 0")
+    assert edge == engine.EDGE_NS and wave.startswith("dc 1.2 pwl(0n 0 0.2n 0")
+
+
+# The wake edge of an energy run starts from a settled sleep, the DC point at SLEEP high
+def test_wake_from_a_settled_sleep():
+    corner = engine.Corner("typ", "tt", 1.2, 25)
+    wave, edge, _ = combinational.edge_wave("rx_dmc_sl_1", "SLEEP", False, 0.03, corner, held=False)
+    assert edge == engine.EDGE_NS
+    assert wave == "dc 0 pwl(0n 1.2 0.2n 1.2 0.25n 0)"
 
 
 def test_input_levels():

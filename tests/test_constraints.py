@@ -410,3 +410,21 @@ def test_a_table_with_two_variants_holds_the_greater(monkeypatch, tmp_path, firs
     assert sorted(tables["min_pulse_width"]) == ["CLK", "RESET_B"]
     assert tables["min_pulse_width"]["CLK"]["rise"] == pytest.approx([0.01, 0.011, 0.012])
     assert runs["min_pulse_width"]["CLK"]["rise"] == [10, 10, 10]
+
+
+# A written value carries the guard above the least passing time, and the next point starts from the found one
+def test_written_value_carries_the_guard(tmp_path, monkeypatch):
+    starts = []
+
+    def find_point(cell, corner, netlist, ports, measure, clock_slew, pin_slew, start, folder, point, base):
+        starts.append(start)
+        return 0.1 + len(starts) * 0.01, 3
+
+    monkeypatch.setattr(constraints, "find_point", find_point)
+    monkeypatch.setattr(constraints, "reference", lambda *arguments: 0.3)
+    table = [table for table in constraints.tables("dfrbp_1") if table.group == "setup_rising"][0]
+    found = constraints.chain_job("dfrbp_1", typ(), SCHEMATIC, [], table, table.measures[0], str(tmp_path))
+    values = [found[point][0] for point in constraints.order(3, 3)]
+    assert values == pytest.approx([0.1 + index * 0.01 + constraints.GUARD_NS for index in range(1, 10)])
+    assert starts[1:] == pytest.approx([0.1 + index * 0.01 for index in range(1, 9)])
+    assert constraints.GUARD_NS == 0.002

@@ -29,60 +29,117 @@ def write(path, times, currents):
 
 
 def test_energy_of_a_known_pulse():
-    # 5 fC above the standing current at 1.2 V is 6 fJ, whatever the standing current
+    # 5 fC above the final state's DC current at 1.2 V is 6 fJ, whatever that current
     times, currents = pulse(5.0, standing_a=30e-6)
-    found = energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT)
+    found, closed = energy.event_energy(times, currents, [], 0.2e-9, 30e-6, VDD, 0.0, False, POINT)
     assert found == pytest.approx(6.0, rel=1e-3)
+    assert 0.25e-9 <= closed < 0.3e-9
 
 
 def test_load_share_comes_off_a_rising_edge():
     times, currents = pulse(5.0)
-    found = energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT)
+    found, _ = energy.event_energy(times, currents, [], 0.2e-9, 1e-10, VDD, 0.002, True, POINT)
     assert found == pytest.approx(6.0 - 0.002e-12 * VDD ** 2 * 1e15, rel=1e-3)
+
+
+def test_dc_level_comes_off_over_the_window_only():
+    # a stated window of 2 ns on 1 uA of DC current: the pulse's 6 fJ and nothing of the DC
+    times, currents = pulse(5.0, standing_a=1e-6)
+    found, closed = energy.event_energy(times, currents, [], 0.2e-9, 1e-6, VDD, 0.0, False, POINT, 2.2e-9)
+    assert found == pytest.approx(6.0, rel=1e-3)
+    assert closed == 2.2e-9
 
 
 def test_charge_less_than_the_load_share_fails_and_names_the_arc():
     # 1.9 fC against 2 fF at 1.2 V, whose share is 2.4 fC
     times, currents = pulse(1.9, standing_a=0)
     with pytest.raises(engine.CharacteriseError, match="less than the load's 2.4 fC") as caught:
-        energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT)
+        energy.event_energy(times, currents, [], 0.2e-9, 0.0, VDD, 0.002, True, POINT)
     assert "inv_1 A->Y A fall at typ" in str(caught.value)
 
 
 def test_charge_just_above_the_load_share_passes():
     times, currents = pulse(2.45, standing_a=0)
-    assert energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.002, True, POINT) > 0
+    assert energy.event_energy(times, currents, [], 0.2e-9, 0.0, VDD, 0.002, True, POINT)[0] > 0
 
 
-def test_current_still_moving_at_the_end_fails():
-    times, currents = pulse(5.0, start=2.5e-9)
-    with pytest.raises(engine.CharacteriseError, match="not back within 1 %"):
-        energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT)
+def test_window_closing_too_near_the_end_fails():
+    # the pulse ends at 2.80 ns, past the 2.72 ns that leaves the last tenth of the run after the edge closed
+    times, currents = pulse(5.0, start=2.75e-9)
+    with pytest.raises(engine.CharacteriseError, match="too near the run's end"):
+        energy.event_energy(times, currents, [], 0.2e-9, 1e-10, VDD, 0.0, False, POINT)
 
 
-def test_settled_just_before_the_tail_passes():
-    # the pulse ends at 2.35 ns, inside the 2.44 ns that leaves the last 20 % of the window settled
-    times, currents = pulse(5.0, start=2.3e-9)
-    assert energy.event_energy(times, currents, 0.2e-9, 3e-9, VDD, 0.0, False, POINT) > 0
+def test_window_closing_just_before_the_last_tenth_passes():
+    times, currents = pulse(5.0, start=2.6e-9)
+    found, closed = energy.event_energy(times, currents, [], 0.2e-9, 1e-10, VDD, 0.0, False, POINT)
+    assert found == pytest.approx(6.0, rel=1e-3)
+    assert closed < 2.72e-9
+
+
+@pytest.mark.parametrize("share, closes", [(1.1e-3, False), (0.9e-3, True)])
+def test_current_left_above_dc_against_its_peak(share, closes):
+    # a step that stays to the end of the run, just above or below CLOSE_SHARE of the pulse's peak
+    times, currents = pulse(5.0, standing_a=0)
+    peak = 2 * 5.0e-15 / 0.05e-9
+    currents = currents + numpy.where(times > 0.3e-9, share * peak, 0.0)
+    if closes:
+        assert energy.event_energy(times, currents, [], 0.2e-9, 0.0, VDD, 0.0, False, POINT)[1] < 0.31e-9
+    else:
+        with pytest.raises(engine.CharacteriseError, match="too near the run's end"):
+            energy.event_energy(times, currents, [], 0.2e-9, 0.0, VDD, 0.0, False, POINT)
+
+
+@pytest.mark.parametrize("share, closes", [(0.011, False), (0.009, True)])
+def test_output_away_from_its_final_level_keeps_the_window_open(share, closes):
+    # the output sits share of the supply away from its final level until 2.9 ns
+    times, currents = pulse(5.0)
+    output = numpy.where(times < 2.9e-9, VDD * (1 - share), VDD)
+    if closes:
+        assert energy.event_energy(times, currents, [output], 0.2e-9, 1e-10, VDD, 0.0, False, POINT)[1] < 0.31e-9
+    else:
+        with pytest.raises(engine.CharacteriseError, match="too near the run's end"):
+            energy.event_energy(times, currents, [output], 0.2e-9, 1e-10, VDD, 0.0, False, POINT)
+
+
+def test_tail_share_of_a_known_tail():
+    # 5 fC within the window and 0.1 fC after it
+    times, currents = pulse(5.0, standing_a=0)
+    _, late = pulse(0.1, standing_a=0, start=2.0e-9)
+    share = energy.tail_share(times, currents + late, 0.2e-9, 1.0e-9, 0.0, POINT)
+    assert share == pytest.approx(0.02, rel=1e-2)
+
+
+def test_tail_share_with_nothing_moved_fails():
+    times = numpy.linspace(0, 3e-9, 300)
+    with pytest.raises(engine.CharacteriseError, match="no charge moves"):
+        energy.tail_share(times, numpy.zeros(300), 0.2e-9, 1.0e-9, 0.0, POINT)
 
 
 def test_window_outside_the_waveform_fails():
     times, currents = pulse(5.0)
     with pytest.raises(engine.CharacteriseError, match="outside the waveform"):
-        energy.event_energy(times, currents, 0.2e-9, 4e-9, VDD, 0.0, False, POINT)
+        energy.event_energy(times, currents, [], 0.2e-9, 1e-10, VDD, 0.0, False, POINT, 4e-9)
 
 
 def test_reads_a_written_waveform(tmp_path):
     times, currents = pulse(5.0)
     path = tmp_path / "supply.txt"
     write(path, times, currents)
-    assert energy.supply_energy(str(tmp_path), "supply.txt", 0.2e-9, 3e-9, VDD, 0, False, POINT) == \
-        pytest.approx(6.0, rel=1e-3)
+    found, _ = energy.supply_energy(str(tmp_path), "supply.txt", 0, 0.2e-9, 1e-10, VDD, 0, False, POINT)
+    assert found == pytest.approx(6.0, rel=1e-3)
     assert not path.exists()
 
 
+def test_a_waveform_short_of_its_output_columns_fails(tmp_path):
+    times, currents = pulse(5.0)
+    write(tmp_path / "supply.txt", times, currents)
+    with pytest.raises(engine.CharacteriseError, match="no header of 3 vector names"):
+        energy.supply_energy(str(tmp_path), "supply.txt", 1, 0.2e-9, 1e-10, VDD, 0, False, POINT)
+
+
 @pytest.mark.parametrize("name, says", [
-    ("garbled.txt", "line 3 is not two numbers"),
+    ("garbled.txt", "line 3 is not numbers"),
     ("cut.txt", "too few to integrate"),
     ("missing.txt", "no supply waveform"),
 ])

@@ -28,15 +28,15 @@ module dfrbp_1 (
   assign Q_N = ~IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.256, 0.285);
+    (posedge CLK => (Q +: D)) = (0.256, 0.284);
     (posedge CLK => (Q_N -: D)) = (0.374, 0.357);
     (negedge RESET_B => (Q +: 1'b0)) = (0.394, 0.394);
     (negedge RESET_B => (Q_N -: 1'b1)) = (0.480, 0.480);
-    $setuphold(posedge CLK, posedge D, 0.005, 0.119, notifier);
-    $setuphold(posedge CLK, negedge D, 0.053, -0.015, notifier);
-    $recrem(posedge RESET_B, posedge CLK, -0.084, 0.136, notifier);
-    $width(posedge CLK, 0.239, 0, notifier);
-    $width(negedge CLK, 0.202, 0, notifier);
-    $width(negedge RESET_B, 0.310, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 0.007, 0.121, notifier);
+    $setuphold(posedge CLK, negedge D, 0.056, -0.014, notifier);
+    $recrem(posedge RESET_B, posedge CLK, -0.082, 0.138, notifier);
+    $width(posedge CLK, 0.241, 0, notifier);
+    $width(negedge CLK, 0.204, 0, notifier);
+    $width(negedge RESET_B, 0.312, 0, notifier);
   endspecify
 endmodule

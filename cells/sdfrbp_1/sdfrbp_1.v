@@ -34,15 +34,15 @@ module sdfrbp_1 (
     (posedge CLK => (Q_N -: ((SE & SI) | (~SE & D)))) = (0.378, 0.369);
     (negedge RESET_B => (Q +: 1'b0)) = (0.390, 0.390);
     (negedge RESET_B => (Q_N -: 1'b1)) = (0.475, 0.475);
-    $setuphold(posedge CLK, posedge D, 0.061, 0.065, notifier);
-    $setuphold(posedge CLK, negedge D, 0.088, -0.061, notifier);
-    $setuphold(posedge CLK, posedge SI, 0.057, 0.077, notifier);
-    $setuphold(posedge CLK, negedge SI, 0.083, -0.054, notifier);
-    $setuphold(posedge CLK, posedge SE, 0.095, -0.010, notifier);
-    $setuphold(posedge CLK, negedge SE, 0.139, -0.001, notifier);
-    $recrem(posedge RESET_B, posedge CLK, -0.089, 0.141, notifier);
-    $width(posedge CLK, 0.245, 0, notifier);
-    $width(negedge CLK, 0.221, 0, notifier);
-    $width(negedge RESET_B, 0.310, 0, notifier);
+    $setuphold(posedge CLK, posedge D, 0.062, 0.067, notifier);
+    $setuphold(posedge CLK, negedge D, 0.090, -0.059, notifier);
+    $setuphold(posedge CLK, posedge SI, 0.059, 0.079, notifier);
+    $setuphold(posedge CLK, negedge SI, 0.085, -0.053, notifier);
+    $setuphold(posedge CLK, posedge SE, 0.097, -0.008, notifier);
+    $setuphold(posedge CLK, negedge SE, 0.141, 0.001, notifier);
+    $recrem(posedge RESET_B, posedge CLK, -0.087, 0.144, notifier);
+    $width(posedge CLK, 0.247, 0, notifier);
+    $width(negedge CLK, 0.223, 0, notifier);
+    $width(negedge RESET_B, 0.312, 0, notifier);
   endspecify
 endmodule

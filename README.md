@@ -7,7 +7,7 @@ Today the library holds tap_1, the receiver rx_dmc_sl_1, the logic cells inv_1, 
 ## Building and checking
 
     make          # every view, then signoff run
-    make test     # pytest, the leakage recompute, the energy check, the between-points check, the constraint check, signoff run and the datasheet check
+    make test     # pytest, the leakage recompute, the energy check, the between-points check, the step check, the constraint check, signoff run and the datasheet check
 
 Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and no release is cut while that list holds a row.
 
@@ -22,8 +22,9 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make verilog` | build/verilog/CELL.v, the function with specify delays from the typ Liberty |
 | `make lib-commit` | copies the built Liberty into lib/ and the built Verilog into cells/CELL/ |
 | `make between` | compares the committed tables with ngspice at every midpoint between their grid points, within 5 % or 2 ps |
+| `make step-check` | the characteriser's run settings against a 0.5 ps cap over the measured edges, on every table kind of inv_1, inv_4, buf_2, rx_dmc_sl_1 and dfrbp_1 at typ (doc/liberty.rst, Run settings) |
 | `make constraint-check` | runs dfrbp_1 and sdfrbp_1 at each written constraint and 10 ps short of it at the slowest slews, in decks of their own, and finds their setup again by a 5 ps sweep |
-| `make energy-check` | inv_1's energy against a hand calculation from its extracted drains, overlaps and wiring, and buf_2's against a whole-run integral in a deck of its own |
+| `make energy-check` | inv_1's energy against a hand calculation from its extracted drains, overlaps and wiring, buf_2's against a whole-run integral in a deck of its own, and rx_dmc_sl_1's SLEEP pair against a sleep-and-wake deck |
 | `make leakage-check` | recomputes every leakage entry of lib/*.lib in a DC run of its own, with the states taken from each cell's function |
 | `make lef-commit` | copies the built LEF into cells/CELL/ after a layout change |
 | `make datasheet-check` | reads every datasheet figure of the last signoff run and fails, naming the bench and condition, where one is missing; signoff only notes a stretch row with no value |
@@ -31,7 +32,7 @@ Only a run of `signoff run signoff/flipcapture.toml` whose last line is SIGNOFF 
 | `make flop-compare RUN=...` | doc/flip_flops.rst, dfrbp_1 and sdfrbp_1 against the kit's sg13g2_dfrbp_1 and sg13g2_sdfrbp_1 at typ and slow, naming that run |
 | `make datasheet RUN=...` | doc/datasheet.rst and its plots from the last signoff run, naming that run; PYTHON must have matplotlib, as the venv that .ci/run builds does |
 
-Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`, which runs pytest (the Icarus scan test of a four-flop sdfrbp_1 chain among them), the leakage recompute, the energy check, the between-points comparison, the constraint check, signoff and the datasheet check.
+Cells build in parallel under `make -j`. Everything made goes under build/, which is never committed. `bash .ci/run` is what CI runs: it installs the packages below, builds every view and calls `make test`, which runs pytest (the Icarus scan test of a four-flop sdfrbp_1 chain among them), the leakage recompute, the energy check, the between-points comparison, the step check, the constraint check, signoff and the datasheet check.
 
 ## Tools
 
