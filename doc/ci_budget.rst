@@ -207,10 +207,71 @@ sdfrbp_1 added 24 timing cases against dfrbp_1's 12 (the clock under all eight l
 
 Characterisation (21.4 min) is over its 16-minute share on 8 cores, although the whole run is within 60 minutes. On 2 cores the estimate is about two hours against 110 minutes. sdfrbp_1's constraint tables took 1622 runs at typ and 1675 at slow, 225 s and 235 s on 8 cores, about 2.5 times dfrbp_1's 641 and 667 (99 and 93 s), because each SE table is searched on two pairs of side levels and the greater is written. Inside signoff the spec check took 85 s, arcs 48 s, faults 31 s, logic 27 s, abutment 22 s and drc 7 s. The between-points check found no miss among 2112 midpoints.
 
+With the run engine
+-------------------
+
+The characteriser's runs were rebuilt on gear with a breakpoint grid over the measured edges and a coarse step after them, energy windows that close on charge, and every cell at both corners in one pool (doc/liberty.rst, Run settings). The step check joined ``make test``, and the receiver's SLEEP pair joined the energy check. The 8-core run is of commit 42d6fa1 on a clean clone with an empty HOME and nothing else running. The "before" column is the clean clone of 1a3ebfc that the characterisation issue quotes, on the same machine kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores, before (1a3ebfc)
+     - 8 cores, 42d6fa1
+     - Share on 8 cores
+   * - Python packages into the venv
+     -
+     - 25 s
+     -
+   * - Layout, LEF and extraction
+     -
+     - 6 s
+     - 1 min
+   * - Liberty characterisation, both corners
+     - 1433 s
+     - 531 s
+     - 12 min for three corners
+   * - pytest (919 tests, 1 listed miss)
+     -
+     - 110 s
+     - 2 min with the next two
+   * - Leakage recompute
+     -
+     - 15 s
+     -
+   * - Energy check
+     -
+     - 4 s
+     -
+   * - Tables between their points
+     - 335 s
+     - 151 s
+     - 4 min with the next two
+   * - Step check
+     -
+     - 93 s
+     -
+   * - Constraint check
+     - 103 s
+     - 107 s
+     -
+   * - signoff run, faults included
+     - 153 s
+     - 143 s
+     - 10 min
+   * - Whole run
+     - 35 min 48 s
+     - 19 min 45 s
+     - 34 min
+
+Characterisation took 531 s against the issue's bar of 7 minutes, so it stays in ``signoff/pending``. The runs used 4177 core-seconds in a local run of the same settings (8 cores kept busy throughout), and the constraint searches are the larger part: 651 and 667 runs for dfrbp_1 and 1638 and 1672 for sdfrbp_1 at typ and slow, about 9 runs a table point as before. Run alone, one of dfrbp_1's timing decks (five loads) took 5.0 s with the 2 ps step and 1.3 s with the engine's settings, and one sdfrbp_1 constraint trial 0.5 s, of which reading the model library is about 0.1 s. The between-points check found no miss among 2112 midpoints, and the step check held all 156 of its figures. Inside signoff the spec check took 97 s, arcs 54 s, faults 44 s, logic 39 s, abutment 25 s and drc 7 s.
+
+The run pinned to 2 cores (``taskset -c 0,1``) of the same commit had not finished when this section was written, so the 2-core column is missing and ``budget:two_cores`` stays in ``signoff/pending``.
+
 Projection to the whole library
 -------------------------------
 
-The figures below are estimates for the architecture's 13 cells at four Liberty corners (typ, slow, cold and fast) and capture8, not measurements. They scale the 2-core run above by the work that each step will have, and the 8-core column divides by the speed-up that each step showed between the two runs (4.1 for characterisation, 3.9 for the tables between their points). Per corner, dfrbp_1 costs about 650 core-seconds of constraint runs (C) and 590 of the rest (A). sdfrbp_1 has 20 constraint chains against dfrbp_1's 12 (setup and hold of D, SI and SE) and about twice the side states, so we count it as 1.67 C and 2 A. dfsbp_1 counts as C and A, and edfrbp_1, with the setup and hold of DE, as 1.33 C and 1.5 A. The four flip-flops therefore cost 5 C + 5.5 A a corner. The other cells cost 131 core-seconds a corner today, and rx_dd_sl_1 adds about the 64 of rx_dmc_sl_1. The energy tables of the scan flip-flop issue are not counted.
+The figures below are estimates for the architecture's 13 cells at three Liberty corners (typ, slow and fast) and capture8, scaled from the 8-core run of 42d6fa1. Characterisation used about 2090 core-seconds a corner. Of these we put about 180 on the receiver and the logic cells, 360 on dfrbp_1's constraint runs (C, 651 runs at 0.55 core-seconds) and 214 on the rest of dfrbp_1 (A), which makes sdfrbp_1 2.5 C and 2 A. dfsbp_1 counts as C and A, edfrbp_1, with the setup and hold of DE, as 1.67 C and 1.5 A, and rx_dd_sl_1 as rx_dmc_sl_1. The four flip-flops then cost 6.2 C + 5.5 A, about 3400 core-seconds a corner, and the library about 3740. The 2-core column takes 1.95 busy cores, and for the checks four times the 8-core time, as the earlier 2-core runs showed.
 
 .. list-table::
    :header-rows: 1
@@ -219,37 +280,41 @@ The figures below are estimates for the architecture's 13 cells at four Liberty 
      - Basis
      - 8 cores
      - 2 cores
-   * - Layout, LEF and extraction
-     - 13 cells at today's cost a cell
-     - 0.2 min
-     - 0.5 min
-   * - Liberty characterisation, four corners
-     - 4 x (5 x 650 + 5.5 x 590 + 195) core-seconds, about 26,700
-     - 54 min
-     - 223 min
-   * - Tables between their points
-     - dfrbp_1's 170 s a corner on 2 cores times 5.5, and the other cells' 60 s, at four corners
-     - 17 min
-     - 66 min
-   * - Constraint check
-     - 39 s a flip-flop and corner on 2 cores, times 5 flip-flop equivalents and four corners
-     - 7 min
-     - 13 min
+     - Share, 8 and 2 cores
+   * - Packages, layout, LEF and extraction
+     - today's
+     - 0.6 min
+     - 0.8 min
+     - 1 and 1 min
+   * - Liberty characterisation, three corners
+     - 3 x 3740 core-seconds
+     - 24 min
+     - 96 min
+     - 12 and 45 min
+   * - Tables between their points, step and constraint checks
+     - the flip-flops' 5.5 A against today's 3 A at three corners, the step check as today
+     - 14 min
+     - 44 min
+     - 4 and 14 min
    * - capture8 through OpenROAD
      - the architecture's share
      - 5 min
      - 10 min
-   * - pytest and leakage recompute
+     - 5 and 10 min
+   * - pytest, leakage recompute and energy check
      - today's, somewhat grown
-     - 1.5 min
-     - 2 min
+     - 2.5 min
+     - 3.5 min
+     - 2 and 3 min
    * - signoff run, faults included
-     - the receiver benches doubled for rx_dd_sl_1, arcs and logic for four flip-flops at four corners, abutment of 13 cells, DRC and LVS of capture8
+     - the receiver benches doubled for rx_dd_sl_1, arcs for four flip-flops at three corners
      - 5 min
-     - 28 min
+     - 20 min
+     - 10 and 30 min
    * - Whole run
      -
-     - about 90 min
-     - about 343 min
+     - about 51 min
+     - about 174 min
+     - 34 and 103 min
 
-The projection misses both bounds, 60 minutes on 8 cores and 110 on 2, and characterisation alone is more than three times its 16-minute share. Regula falsi does what R22 asked of it, but each constraint run costs about twice the 0.45 s that R22 assumed, a point takes about twice its runs, and the flip-flops' delay tables cost as much as their constraints. The step limit is not the way out: a 10 ps step moved hold by 2.5 ps, and the 5 ps step, which moved it by 0.6 ps, was checked at one point only and would save about half of C. The larger savings are in the runs themselves (a shorter reset and preparation before each timed edge, a shorter window after it, and better starting brackets) and in running the corners side by side. Until a run shows the projection within its bounds, ``review:R1``, ``review:R22`` and ``budget:projection`` stay in ``signoff/pending``.
+The projection is within the 60-minute bound on 8 cores but misses the architecture's 34-minute share there, and misses both the share and the 110-minute bound on 2 cores. Characterisation alone is twice its share. The constraint searches are the largest part: about nine runs a table point, each of which reads the kit's model library again, so the next savings are in the search (a narrower first bracket from the neighbouring point and fewer reference runs) rather than in the step. ``review:R1``, ``review:R22`` and ``budget:projection`` stay in ``signoff/pending``.

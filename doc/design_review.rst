@@ -16,7 +16,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Constraint tables of 5 x 5 for four flip-flops at two corners need about 19,000 transient runs, some 68 min on 8 cores for constraints alone.
      - critical
      - Constraint tables of 3 x 3, each bisection bracketed from its neighbour, several staggered flop copies per deck. CI held to 60 min on 8 cores and 110 min on 2.
-     - doc/ci_budget.rst holds the timed runs. With dfrbp_1 characterised, CI took 11 min 11 s on 8 cores (c836dd3) and 39 min 56 s on 2 (5a3e7ea), every step within its share. The constraint runs need a 2 ps step, because a 10 ps step moved hold by 2.5 ps. The projection from these runs to 13 cells at four Liberty corners and capture8 is about 90 min on 8 cores and 343 min on 2, with characterisation about 54 min against its 16-minute share, so the bounds are not yet met. Open.
+     - doc/ci_budget.rst holds the timed runs. With the run engine (doc/liberty.rst, Run settings) CI took 19 min 45 s on 8 cores at 42d6fa1, against 35 min 48 s at 1a3ebfc, with characterisation at 531 s. The 2-core run of that commit had not finished when this was written. The projection to 13 cells at three Liberty corners and capture8 is about 51 min on 8 cores and 174 min on 2, within the 60-minute bound on 8 cores but over the shares and the 110-minute bound on 2. Open.
    * - R2
      - With the planning sizes the stage gain at the trip point is 12.4 at typ and 11.3 at slow, against at least 15 and 10.
      - serious
@@ -121,7 +121,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - With four Liberty corners a bisection from a wide bracket needs about 11 runs a point, and CI on 2 cores reaches about 124 min against 110.
      - serious
      - Regula falsi on the clock-to-Q against data-time curve once the bracket is proved, with a limit on the number of runs. Staggered copies save nothing, so each deck holds one flip-flop.
-     - dfrbp_1's constraint tables are timed at typ and slow on 8 and 2 cores in doc/ci_budget.rst: 641 and 667 runs at typ and slow (8.3 to 8.7 a point on the schematic) at about 1.0 core-second a run on 2 cores, twice the runs and twice the cost a run that this finding assumed. The projection to four corners is about 90 min on 8 cores and 343 min on 2, so both bounds are missed. Open.
+     - doc/ci_budget.rst. With the run engine a constraint run costs about 0.5 core-seconds, but a table point still takes about nine runs (651 and 667 for dfrbp_1, 1638 and 1672 for sdfrbp_1 at typ and slow), so characterisation at three corners projects to about 24 min on 8 cores and 96 on 2, against shares of 12 and 45. Open.
    * - R23
      - The kit's flip-flop energy tables climb 0.72 fJ/fF with load (half of C VDD^2 at 1.2 V), while its inverter tables are flat, so a comparison at 40 fF favours our cells two to one by bookkeeping alone.
      - serious
