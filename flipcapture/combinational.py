@@ -152,7 +152,7 @@ def timing_job(cell, corner, netlist, ports, pin, output, side, rising, slew, lo
     low, high = engine.levels(cell, pin, corner.vdd)
     in_mark = low + (high - low) * INPUT_PCT / 100.0
     start_rail = 0.0 if out_rises else corner.vdd
-    settled = edge + ramp + library.CELLS[cell].window_ns
+    settled = grid_end(cell, edge, ramp)
     window = energy_window(cell, pin, corner) if with_energy else None
     energies = [] if with_energy and window is None else None
     delays, transitions = load_runs(cell, corner, lines, pin, in_mark, edge_name, output, bool(out_rises),
@@ -173,7 +173,7 @@ def tail_run(cell, corner, lines, edge, ramp, window, output, out_rises, folder,
     the charge moved within it, from one run at the lightest load that goes on, coarse, for TAIL_NS past the
     edge or ten stated windows."""
     outputs = library.signal_outputs(library.CELLS[cell])
-    settled = edge + ramp + library.CELLS[cell].window_ns
+    settled = grid_end(cell, edge, ramp, window)
     stop = edge + (10 * window if window else energy.TAIL_NS)
     elements, tran = engine.transient(settings, edge, settled, stop, long=True)
     lines = lines + elements + [engine.long_options(), f"cload_tail {output} 0 {LOADS_PF[0]}p", ".control",
@@ -218,10 +218,12 @@ def check_tails(cell, corner, tails):
           % (cell, corner.name, share * 100, name, length))
 
 
-def long_grid_end(cell, edge, ramp):
-    """Where the grid of a long energy run ends: past the cell's timing window and at least LONG_GRID_NS after
-    the edge, over which the step check compares it with the fine reference."""
-    return edge + max(ramp + library.CELLS[cell].window_ns, LONG_GRID_NS)
+def grid_end(cell, edge, ramp, window=None):
+    """Where a run's grid ends: after the cell's timing window, and for an event with a stated window at least
+    LONG_GRID_NS after the edge, over which the step check compares it with the fine reference."""
+    if window:
+        return edge + max(ramp + library.CELLS[cell].window_ns, LONG_GRID_NS)
+    return edge + ramp + library.CELLS[cell].window_ns
 
 
 def long_energy_runs(cell, corner, lines, edge, ramp, window, loads, out_rises, output, folder, point,
@@ -229,7 +231,7 @@ def long_energy_runs(cell, corner, lines, edge, ramp, window, loads, out_rises, 
     """Switching energy in fJ of each load over window ns from the edge, one transient a load, fine over the
     cell's timing window and coarse after it."""
     stop = edge + window
-    elements, tran = engine.transient(settings, edge, long_grid_end(cell, edge, ramp), stop, long=True)
+    elements, tran = engine.transient(settings, edge, grid_end(cell, edge, ramp, window), stop, long=True)
     lines = lines + elements + [engine.long_options(), f"cload_energy {output} 0 {loads[0]}p", ".control",
                                 "set noaskquit"]
     for index, load in enumerate(loads):
@@ -295,7 +297,7 @@ def passive_cases(cell):
 def passive_control(cell, settings, edge, ramp, window):
     """(lines from the grid to the tran card, stop in ns) of a passive run: fine over the timing window and as
     long again, or over a stated window on the coarse step after the grid."""
-    settled = long_grid_end(cell, edge, ramp) if window else edge + ramp + library.CELLS[cell].window_ns
+    settled = grid_end(cell, edge, ramp, window)
     stop = edge + window if window else settled + (settled - edge)
     if settings.cap_ns is not None and settings.short:
         stop = min(stop, settled)

@@ -65,8 +65,6 @@ def event_energy(times, currents, outputs, start, dc, vdd, load_pf, charges_load
     if stop is None:
         stop = close_time(times, excess, outputs, start, vdd, point)
     stop = clip(times, start, stop, point)
-    if stop <= start:
-        raise CharacteriseError("%s: an empty window at %.4g ns" % (point, start * 1e9))
     delivered = charge(times, currents, start, stop)
     load = load_pf * 1e-12 * vdd if charges_load else 0.0
     if charges_load and delivered < load:

@@ -354,12 +354,6 @@ def read_waveform(path, columns, point):
     return table[:, 0], -table[:, 1], [table[:, index] for index in range(2, columns + 1)]
 
 
-def read_supply(path, point):
-    """Times (s) and the current that the supply delivers into the cell (A), from a wrdata file."""
-    times, currents, _ = read_waveform(path, 1, point)
-    return times, currents
-
-
 def cores():
     try:
         return len(os.sched_getaffinity(0))

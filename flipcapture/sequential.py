@@ -243,7 +243,7 @@ def timing_job(cell, corner, netlist, ports, timed, rising, side, stored_before,
     lines, ramp = deck_start(f"{cell} {timed} {edge_name} to {output} at {corner.name}, slew {slew} ns",
                              cell, corner, netlist, ports, steps, slew, settings, stored_after(cell, timed, side))
     in_mark = corner.vdd * INPUT_PCT / 100.0
-    settled = EDGE_NS + ramp + library.CELLS[cell].window_ns
+    settled = combinational.grid_end(cell, EDGE_NS, ramp)
     window = combinational.energy_window(cell, timed, corner) if with_energy else None
     energies = [] if with_energy and window is None else None
     delays, transitions = combinational.load_runs(cell, corner, lines, timed, in_mark, edge_name, output,

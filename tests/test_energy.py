@@ -145,14 +145,14 @@ def test_a_waveform_short_of_its_output_columns_fails(tmp_path):
 ])
 def test_bad_waveform_fails(name, says):
     with pytest.raises(engine.CharacteriseError, match=says):
-        engine.read_supply(os.path.join(CASES, name), POINT)
+        engine.read_waveform(os.path.join(CASES, name), 1, POINT)
 
 
 def test_waveform_going_back_in_time_fails(tmp_path):
     path = tmp_path / "supply.txt"
     write(path, [0.0, 2e-12, 1e-12, 3e-12], [0.0, 1e-6, 1e-6, 0.0])
     with pytest.raises(engine.CharacteriseError, match="goes back in time"):
-        engine.read_supply(str(path), POINT)
+        engine.read_waveform(str(path), 1, POINT)
 
 
 def test_pair_holds_half_of_the_sum():
