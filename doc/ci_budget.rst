@@ -266,7 +266,7 @@ The characteriser's runs were rebuilt on gear with a breakpoint grid over the me
 
 Characterisation took 531 s against the issue's bar of 7 minutes, so it stays in ``signoff/pending``. The runs used 4177 core-seconds in a local run of the same settings (8 cores kept busy throughout), and the constraint searches are the larger part: 651 and 667 runs for dfrbp_1 and 1638 and 1672 for sdfrbp_1 at typ and slow, about 9 runs a table point as before. Run alone, one of dfrbp_1's timing decks (five loads) took 5.0 s with the 2 ps step and 1.3 s with the engine's settings, and one sdfrbp_1 constraint trial 0.5 s, of which reading the model library is about 0.1 s. The between-points check found no miss among 2112 midpoints, and the step check held all 156 of its figures. Inside signoff the spec check took 97 s, arcs 54 s, faults 44 s, logic 39 s, abutment 25 s and drc 7 s.
 
-The run pinned to 2 cores (``taskset -c 0,1``) of the same commit had not finished when this section was written, so the 2-core column is missing and ``budget:two_cores`` stays in ``signoff/pending``.
+The run pinned to 2 cores (``taskset -c 0,1``) of the same commit was stopped after its first steps, so the 2-core column is missing and ``budget:two_cores`` stays in ``signoff/pending``.
 
 Projection to the whole library
 -------------------------------

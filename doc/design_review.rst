@@ -16,7 +16,7 @@ Three readers went through the plan before any design work and found R1 to R12, 
      - Constraint tables of 5 x 5 for four flip-flops at two corners need about 19,000 transient runs, some 68 min on 8 cores for constraints alone.
      - critical
      - Constraint tables of 3 x 3, each bisection bracketed from its neighbour, several staggered flop copies per deck. CI held to 60 min on 8 cores and 110 min on 2.
-     - doc/ci_budget.rst holds the timed runs. With the run engine (doc/liberty.rst, Run settings) CI took 19 min 45 s on 8 cores at 42d6fa1, against 35 min 48 s at 1a3ebfc, with characterisation at 531 s. The 2-core run of that commit had not finished when this was written. The projection to 13 cells at three Liberty corners and capture8 is about 51 min on 8 cores and 174 min on 2, within the 60-minute bound on 8 cores but over the shares and the 110-minute bound on 2. Open.
+     - doc/ci_budget.rst holds the timed runs. With the run engine (doc/liberty.rst, Run settings) CI took 19 min 45 s on 8 cores at 42d6fa1, against 35 min 48 s at 1a3ebfc, with characterisation at 531 s. The 2-core run of that commit was stopped unfinished. The projection to 13 cells at three Liberty corners and capture8 is about 51 min on 8 cores and 174 min on 2, within the 60-minute bound on 8 cores but over the shares and the 110-minute bound on 2. Open.
    * - R2
      - With the planning sizes the stage gain at the trip point is 12.4 at typ and 11.3 at slow, against at least 15 and 10.
      - serious
